@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/padmux.toml
+CELLS := pad_clamp pad_series tg_mux4 sel_decoder buffer_opamp bias_mirror
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all netlists check test signoff pending tools plots clean
+
+all: netlists
+	signoff sim $(CONFIG) channel --corner tt
+
+netlists: $(NETLISTS)
+
+tools:
+	@for tool in xschem ngspice signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -f $(XSCHEMRC) || { echo "missing kit: $(XSCHEMRC) (set PDK_ROOT)" >&2; exit 1; }
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+build/xschem/%.spice: cells/%.sch | tools
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no netlist of $*: see build/xschem/$*.log" >&2; rm -f $@; exit 1; }
+
+sim-%: netlists
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: netlists test signoff pending
+
+clean:
+	rm -rf build
+
+# datasheet plot of the channel bench at tt (needs matplotlib)
+plots: doc/channel_tt.png
+
+doc/channel_tt.png: netlists benches/channel.sp scripts/plot_channel.py
+	signoff sim $(CONFIG) channel --corner tt
+	$(PYTHON) scripts/plot_channel.py build/signoff/padmux.sim.channel/spec/channel/tt/channel.txt $@

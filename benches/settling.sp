@@ -1,0 +1,35 @@
+settling after a channel switch from 1.15 V to 2.15 V
+.include ../netlist/padmux.spice
+
+xdut pad0 pad1 pad2 pad3 s0 s1 out ibias vdd 0 padmux
+vdd vdd 0 {vdd}
+iref vdd ibias dc 1u
+cload out 0 5p
+
+* pads
+vsource0 source0 0 dc 1.15
+rsource0 source0 pad0 1k
+vsource1 source1 0 dc 2.15
+rsource1 source1 pad1 1k
+vsource2 source2 0 dc 1.65
+rsource2 source2 pad2 1k
+vsource3 source3 0 dc 1.65
+rsource3 source3 pad3 1k
+
+* select: code 0, 1 at 30 us, back to 0 at 60 us
+vselect0 select0 0 pwl(0 0 30u 0 30.01u {vdd} 60u {vdd} 60.01u 0)
+rselect0 select0 s0 1k
+vselect1 select1 0 dc 0
+rselect1 select1 s1 1k
+
+.options method=gear reltol=1e-4 vntol=1e-7
+.tran 5n 90u 0 20n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(out) v(s0)
+wrdata settling.txt v(out) v(s0)
+.endc
+.end

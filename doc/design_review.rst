@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reading it against the specification and the
+locked limits. Each case below was worked by hand from the kit's model cards, and the plan was changed where
+it failed. No limit was eased. The last column names the bench, row or test that covers the case, and the
+results column gives what those runs showed on the schematic.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A 1.2 V select register driving S0 and S1 directly gives the decoder's input NMOS about 0.45 V of
+       overdrive, so codes 1 to 3 read as 0, and each pin draws about 13 uA of crowbar current.
+     - high
+     - S0 and S1 are full-swing VDD-level pins. The codec's level shifters sit between its 1.2 V register
+       and the pins. The datasheet gives the input levels and the crowbar current of a pin held mid-rail.
+     - channel and supply benches (select at VDD levels); input-level table in the datasheet
+   * - 2
+     - A gate-tied PMOS clamp sized for 20 mA of forward current (600 to 1000 um) leaks 4 to 8 nA of GIDL
+       at fast and 85 C with the pad at 0.3 V. A longer L does not help.
+     - high
+     - Clamp widths follow the kit's analog pad (NMOS 88 um, PMOS 266 um at 0.6 um). GIDL bounds the PMOS
+       width, and the leakage budget carries a GIDL line.
+     - leakage bench (row pad_leakage, figure gidl_na), both channel states
+   * - 3
+     - With a 5 pF Miller capacitor the GBW is 1.5 to 1.7 MHz and the margin at fast is 46 to 54 degrees,
+       because Rz is low (bcs) and 1/gm6 high (hot).
+     - medium
+     - Cc of about 8 pF keeps GBW near 1 MHz. The second stage runs at 10 uA with gm6 of at least 90 uS.
+       Rz places the zero near 2 GBW in the left half plane.
+     - stability bench (row phase_margin) at every corner; Rz sweep and ss cold with bcs capacitors
+       outside CI
+   * - 4
+     - From a 0.3 V pad to a 3.0 V pad, the old NMOS still conducts while the new PMOS has turned on, so a
+       delay-based break before make fails. A two-bit change passes through code 0.
+     - medium
+     - Each channel turns on only once the other three ENB outputs are high (feedback, not delay).
+     - switching bench (rows switching_charge and switching_glitch) at every corner, VDD ramp first
+   * - 5
+     - The pad current changes sign over 0.3 to 3.0 V, so a signed maximum misses a leak at one end.
+     - medium
+     - pad_na is the largest magnitude of each pad's current, both channel states, both range ends, the other
+       pads at the opposite end.
+     - leakage bench; tests/test_leakage.py
+   * - 6
+     - Above IMAX per finger the kit's junction model turns linear, so the forward current of one clamp width
+       depends tenfold on its finger count.
+     - medium
+     - Clamps are sized by channel current in the on mode and by the kit pad's widths. Schematic and layout
+       use the same finger count. Forward currents carry the IMAX caveat.
+     - clamp bench at every corner; 2 against 20 fingers outside CI
+   * - 7
+     - In the hv NMOS the threshold rises at short L, so a longer clamp leaks more (3.6 nA instead of 0.2 nA
+       at 1000 um, 2 um long).
+     - medium
+     - The NMOS clamp stays at 0.6 um and is never lengthened. Width sets its leakage.
+     - leakage bench; L of 0.45, 0.6 and 2 um outside CI
+   * - 8
+     - 1 mV on 2.15 V is below ngspice's default reltol, so the settled time moves with the time step.
+     - medium
+     - Benches read to 1 mV run at reltol 1e-4 and vntol 1e-7.
+     - settling, channel and offset benches; settling once at reltol 1e-5 outside CI
+   * - 9
+     - With Cc = CL = 5 pF an 8 uA sink equals Itail(1 + CL/Cc), so the falling edge is sink-limited at fast.
+     - low
+     - 10 uA sink and Cc of about 8 pF (6.5 uA needed).
+     - settling bench, rising and falling, at fast
+   * - 10
+     - The zero-offset ratio ties gm3 to gm6, so gm3/gm1 is about 0.7 and the op-amp's thermal noise
+       exceeds a 5 uVrms budget line.
+     - low
+     - The thermal line is 6 uVrms, with the mirror at W L of at least 20 um2.
+     - noise bench at 85 C with per-device contributions
+
+Cases that held: the supply split of 15 uA, the buffer's input range at slow and cold, output headroom,
+switch Ron with no dead zone at mid-range, rppd near 585 Ohm at wcs and -20 C, a settling total of 4 to 6 us,
+offset sigma near 1.9 mV, noise of 15 to 41 uVrms, the fold's ad and pd (equal to the kit's own ng = 2
+values), power-up with a late reference, and a CI time of 15 to 20 minutes on 8 cores.
+
+Two limits have no row because they lie outside the specification's ranges. While VDD is below about
+VTN + abs(VTP) at power-up, the PMOS switches conduct and tie the pads together. An unselected pad beyond a
+rail forward-biases its off PMOS switch through PROT and disturbs the selected channel.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The specification asks for a script of the project's own that measures the kit's latch-up rule LU.b
+       and the wide-metal spacings on the drawn cells, in addition to the kit's decks. The plan writes none
+       and lists the item as open, so the list can never be emptied for a release.
+     - medium
+     - Still open. The rules are in the kit's main and maximal decks, which signoff's drc runs on every
+       drawn cell, and the project writes no check that signoff makes. The item stays on signoff/pending
+       with this reason until the owner of the specification decides between the two. No cell is drawn
+       yet, so nothing is lost while it stands.
+     - signoff/pending (layout_rule_script)

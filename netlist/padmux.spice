@@ -1,0 +1,23 @@
+* fullswing-padmux channel
+
+.subckt padmux PAD0 PAD1 PAD2 PAD3 S0 S1 OUT IBIAS VDD VSS
+
+* pad chains
+xclamp0 PAD0 VDD VSS pad_clamp
+xseries0 PAD0 PROT0 VDD VSS pad_series
+xclamp1 PAD1 VDD VSS pad_clamp
+xseries1 PAD1 PROT1 VDD VSS pad_series
+xclamp2 PAD2 VDD VSS pad_clamp
+xseries2 PAD2 PROT2 VDD VSS pad_series
+xclamp3 PAD3 VDD VSS pad_clamp
+xseries3 PAD3 PROT3 VDD VSS pad_series
+
+* select and switches
+xdecoder S0 S1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS sel_decoder
+xmux PROT0 PROT1 PROT2 PROT3 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 MUX VDD VSS tg_mux4
+
+* buffer
+xbias IBIAS VBN VDD VSS bias_mirror
+xbuffer MUX OUT OUT VBN VDD VSS buffer_opamp
+
+.ends

@@ -1,0 +1,86 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+import settle
+import wrdata
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "settle.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def waveform(rise_tau, fall_tau, step=1.0, swapped=False):
+    time = numpy.linspace(0, 90e-6, 90001)
+    select = numpy.where((time > 30e-6) & (time < 60e-6), 3.3, 0.0)
+    if swapped:
+        select = 3.3 - select
+    out = numpy.full_like(time, 1.15)
+    rising = (time >= 30e-6) & (time < 60e-6)
+    falling = time >= 60e-6
+    out[rising] = 1.15 + step * (1 - numpy.exp(-(time[rising] - 30e-6) / rise_tau))
+    top = 1.15 + step * (1 - math.exp(-30e-6 / rise_tau))
+    out[falling] = 1.15 + (top - 1.15) * numpy.exp(-(time[falling] - 60e-6) / fall_tau)
+    return {"time": list(time), "v(out)": list(out), "v(s0)": list(select)}
+
+
+def write(path, columns):
+    names = list(columns)
+    lines = [" ".join(names)] + [" ".join(f"{columns[name][i]:.9e}" for name in names) for i in range(len(columns["time"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
+def test_known_exponential():
+    figures = settle.measure(waveform(1e-6, 1e-6), 1.65)
+    assert figures["settle_rise_us"] == pytest.approx(math.log(1000), rel=0.01)
+    assert figures["settle_fall_us"] == pytest.approx(math.log(1000), rel=0.01)
+
+
+def test_factor_of_two():
+    figures = settle.measure(waveform(2e-6, 2e-6), 1.65)
+    assert figures["settle_us"] == pytest.approx(2 * math.log(1000), rel=0.01)
+
+
+def test_worst_in_both_orders():
+    slow_rise = settle.measure(waveform(2e-6, 1e-6), 1.65)
+    slow_fall = settle.measure(waveform(1e-6, 2e-6), 1.65)
+    assert slow_rise["settle_us"] == pytest.approx(slow_rise["settle_rise_us"])
+    assert slow_fall["settle_us"] == pytest.approx(slow_fall["settle_fall_us"])
+    assert slow_rise["settle_us"] == pytest.approx(slow_fall["settle_us"], rel=0.01)
+    assert slow_rise["settle_fall_us"] < 0.6 * slow_rise["settle_rise_us"]
+
+
+def test_swapped_select_edge():
+    figures = settle.measure(waveform(2e-6, 1e-6, swapped=True), 1.65)
+    assert figures["settle_fall_us"] == pytest.approx(2 * math.log(1000), rel=0.01)
+    assert figures["settle_rise_us"] == pytest.approx(math.log(1000), rel=0.01)
+
+
+def test_unsettled_slot_fails():
+    with pytest.raises(wrdata.BadData):
+        settle.measure(waveform(20e-6, 1e-6), 1.65)
+
+
+def test_script_prints_figures(tmp_path):
+    write(tmp_path / "settling.txt", waveform(1e-6, 1e-6))
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "settle_us = 6.9" in done.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    done = run(tmp_path)
+    assert done.returncode != 0 and "settle_us" not in done.stdout
+
+
+def test_garbled_line_fails(tmp_path):
+    (tmp_path / "settling.txt").write_text((CASES / "settling_garbled.txt").read_text())
+    done = run(tmp_path)
+    assert done.returncode != 0 and "settle_us" not in done.stdout
