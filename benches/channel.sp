@@ -25,16 +25,28 @@ rselect1 select1 s1 1k
 .options method=gear reltol=1e-4 vntol=1e-7
 .tran 10n 90u 0 50n
 
-.meas tran error0 find par('abs(v(out) - v(pad0))') at=29.9u
-.meas tran error1 find par('abs(v(out) - v(pad1))') at=49.9u
-.meas tran error2 find par('abs(v(out) - v(pad2))') at=69.9u
-.meas tran error3 find par('abs(v(out) - v(pad3))') at=89.9u
-.meas tran error_mv param='1000 * max(max(error0, error1), max(error2, error3))'
-
 .control
 set wr_singlescale
 set wr_vecnames
 run
+
+* worst error at the end of each slot
+let error = abs(v(out) - v(pad0))
+meas tran error0 find error at=29.9u
+let error = abs(v(out) - v(pad1))
+meas tran error1 find error at=49.9u
+let error = abs(v(out) - v(pad2))
+meas tran error2 find error at=69.9u
+let error = abs(v(out) - v(pad3))
+meas tran error3 find error at=89.9u
+let errors = vector(4)
+let errors[0] = error0
+let errors[1] = error1
+let errors[2] = error2
+let errors[3] = error3
+let error_mv = 1000 * vecmax(errors)
+print error_mv
+
 linearize v(out) v(pad0) v(pad1) v(pad2) v(pad3) v(s0) v(s1) v(vdd)
 wrdata channel.txt v(out) v(pad0) v(pad1) v(pad2) v(pad3) v(s0) v(s1) v(vdd)
 .endc

@@ -1,0 +1,38 @@
+buffer offset in the whole channel, pad 0 selected at 1.65 V
+.include ../netlist/padmux.spice
+
+xdut pad0 pad1 pad2 pad3 s0 s1 out ibias vdd 0 padmux
+* supply and pads ramp up together from zero, because a DC solution at full supply fails for some
+* mismatch samples of the kit's rppd
+vdd vdd 0 pwl(0 0 10u {vdd})
+iref vdd ibias dc 1u
+cload out 0 5p
+
+* every pad at 1.65 V through its source resistor
+vsource0 source0 0 pwl(0 0 10u 1.65)
+rsource0 source0 pad0 1k
+vsource1 source1 0 pwl(0 0 10u 1.65)
+rsource1 source1 pad1 1k
+vsource2 source2 0 pwl(0 0 10u 1.65)
+rsource2 source2 pad2 1k
+vsource3 source3 0 pwl(0 0 10u 1.65)
+rsource3 source3 pad3 1k
+
+* code 0 held
+vselect0 select0 0 dc 0
+rselect0 select0 s0 1k
+vselect1 select1 0 dc 0
+rselect1 select1 s1 1k
+
+.options reltol=1e-4 vntol=1e-7 method=gear
+.save v(out) v(xdut.mux)
+
+.control
+tran 0.1u 100u
+meas tran out_settled avg v(out) from=80u to=100u
+meas tran mux_settled avg v(xdut.mux) from=80u to=100u
+let offset_mv = 1000*(out_settled - mux_settled)
+echo offset_mv = $&offset_mv
+.endc
+
+.end

@@ -1,0 +1,170 @@
+"""Through charge and enable glitch of every select change in the switching bench's table."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wrdata  # noqa: E402
+
+TABLE = "switching.txt"
+GROUP_S = 20e-9
+LEAD_S = 10e-9
+STEADY_S = 50e-9
+PAD_MOVE_V = 1e-3
+CHANGES = [(old, new) for old in range(4) for new in range(4) if old != new]
+
+
+class Event:
+    def __init__(self, time, old, new, levels):
+        self.time, self.old, self.new = time, old, new
+        self.levels = levels
+        self.rising = levels[0] < levels[1]
+        self.charge = 0.0
+        self.glitch = 0.0
+        self.glitch_net = ""
+        self.wrong = 0
+
+    def __str__(self):
+        return (f"code {self.old} to {self.new}, pads {self.levels[0]:.1f} to {self.levels[1]:.1f} V, "
+                f"at {self.time * 1e6:.3f} us")
+
+
+def load(path):
+    columns = wrdata.read(path)
+    names = ["time", "v(s0src)", "v(s1src)"]
+    names += [f"v(pad{k}src)" for k in range(4)] + [f"i(vpad{k})" for k in range(4)]
+    names += [f"v(xdut.en{k})" for k in range(4)] + [f"v(xdut.enb{k})" for k in range(4)]
+    data = {name: np.array(wrdata.column(columns, name)) for name in names}
+    step = np.diff(data["time"])
+    if np.any(step < 0):
+        raise wrdata.BadData(f"{path}: time goes back")
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in data.items()}
+
+
+def supply(data):
+    level = max(data["v(s0src)"].max(), data["v(s1src)"].max())
+    if level <= 0:
+        raise wrdata.BadData("select sources never rise")
+    return level
+
+
+def codes(data):
+    half = 0.5 * supply(data)
+    return 2 * (data["v(s1src)"] > half).astype(int) + (data["v(s0src)"] > half).astype(int)
+
+
+def find_events(data):
+    time = data["time"]
+    code = codes(data)
+    changes = np.flatnonzero(np.diff(code)) + 1
+    events = []
+    index = 0
+    while index < len(changes):
+        first = changes[index]
+        last = first
+        while index + 1 < len(changes) and time[changes[index + 1]] - time[first] < GROUP_S:
+            index += 1
+            last = changes[index]
+        old, new = code[first - 1], code[last]
+        if old != new:
+            levels = [float(np.interp(time[first], time, data[f"v(pad{k}src)"])) for k in (old, new)]
+            events.append(Event(time[first], int(old), int(new), levels))
+        index += 1
+    return events
+
+
+def window_end(data, event, following):
+    time = data["time"]
+    end = time[-1] if following is None else following.time - LEAD_S
+    after = time > event.time
+    for k in range(4):
+        pad = data[f"v(pad{k}src)"]
+        level = np.interp(event.time, time, pad)
+        moved = np.flatnonzero(after & (np.abs(pad - level) > PAD_MOVE_V))
+        if len(moved):
+            end = min(end, time[moved[0]])
+    return end
+
+
+def integral(time, values, start, end):
+    grid = np.concatenate(([start], time[(time > start) & (time < end)], [end]))
+    return np.trapezoid(np.interp(grid, time, values), grid)
+
+
+def selected(data, time, code):
+    """True where channel code alone is on at that time."""
+    level = supply(data)
+    for k in range(4):
+        enable = np.interp(time, data["time"], data[f"v(xdut.en{k})"])
+        inverse = np.interp(time, data["time"], data[f"v(xdut.enb{k})"])
+        on, off = (enable, inverse) if k == code else (inverse, enable)
+        if on < 0.9 * level or off > 0.1 * level:
+            return False
+    return True
+
+
+def measure(data, event, following):
+    time = data["time"]
+    start = event.time - LEAD_S
+    end = window_end(data, event, following)
+    if start - STEADY_S < time[0] or end <= event.time:
+        raise wrdata.BadData(f"no room around the edge of {event}")
+
+    delivered = -data[f"i(vpad{event.old})"]
+    steady = integral(time, delivered, start - STEADY_S, start) / STEADY_S
+    event.charge = integral(time, delivered - steady, start, end)
+
+    event.wrong = int(not selected(data, start, event.old)) + int(not selected(data, end, event.new))
+
+    inside = (time >= start) & (time <= end)
+    for k in range(4):
+        if k in (event.old, event.new):
+            continue
+        enable = data[f"v(xdut.en{k})"]
+        inverse = data[f"v(xdut.enb{k})"]
+        rise = enable[inside].max() - np.interp(start, time, enable)
+        fall = np.interp(start, time, inverse) - inverse[inside].min()
+        for move, net in ((rise, f"EN{k}"), (fall, f"ENB{k}")):
+            if move > event.glitch:
+                event.glitch, event.glitch_net = move, net
+
+
+def evaluate(path):
+    data = load(path)
+    events = find_events(data)
+    missing = {(old, new, rising) for old, new in CHANGES for rising in (False, True)}
+    missing -= {(event.old, event.new, event.rising) for event in events}
+    if missing:
+        listed = ", ".join(f"{old} to {new}" for old, new, _ in sorted(missing))
+        raise wrdata.BadData(f"{path}: changes missing from the run: {listed}")
+    for event, following in zip(events, events[1:] + [None]):
+        measure(data, event, following)
+    return events
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: switching.py RUN_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        events = evaluate(Path(argv[1]) / TABLE)
+    except wrdata.BadData as error:
+        print(f"switching: {error}", file=sys.stderr)
+        return 1
+
+    charge = max(events, key=lambda event: abs(event.charge))
+    glitch = max(events, key=lambda event: event.glitch)
+    print(f"worst charge {charge.charge * 1e15:.2f} fC: {charge}")
+    print(f"worst glitch on {glitch.glitch_net or 'none'}: {glitch}")
+    print(f"events = {len(events)}")
+    print(f"wrong_selections = {sum(event.wrong for event in events)}")
+    print(f"through_fc = {abs(charge.charge) * 1e15:.3f}")
+    print(f"glitch_v = {glitch.glitch:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,179 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {folded switches: two fingers of W/2 share the drain (MUX) and the outer diffusions are the sources (INk).
+the kit computes junctions only when as=0, so the fold's own values are given:
+ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 um, z2 = 0.38 um} -60 -330 0 0 0.25 0.25 {}
+T {NMOS 3 um, PMOS 6 um at minimum L: about 1700 Ohm worst over 0.3 to 3.0 V
+at ss, 3.0 V, -20 C, and 1260 Ohm at ff, 3.0 V, 85 C. the MUX node is kept small} -60 -250 0 0 0.25 0.25 {}
+T {MUX strip and buffer input route} 1240 -40 0 0 0.25 0.25 {}
+T {pad routes} 1240 160 0 0 0.25 0.25 {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=IN0}
+C {iopin.sym} -200 -170 0 0 {name=p2 lab=IN1}
+C {iopin.sym} -200 -140 0 0 {name=p3 lab=IN2}
+C {iopin.sym} -200 -110 0 0 {name=p4 lab=IN3}
+C {ipin.sym} -200 -80 0 0 {name=p5 lab=EN0}
+C {ipin.sym} -200 -50 0 0 {name=p6 lab=EN1}
+C {ipin.sym} -200 -20 0 0 {name=p7 lab=EN2}
+C {ipin.sym} -200 10 0 0 {name=p8 lab=EN3}
+C {ipin.sym} -200 40 0 0 {name=p9 lab=ENB0}
+C {ipin.sym} -200 70 0 0 {name=p10 lab=ENB1}
+C {ipin.sym} -200 100 0 0 {name=p11 lab=ENB2}
+C {ipin.sym} -200 130 0 0 {name=p12 lab=ENB3}
+C {iopin.sym} -200 160 0 0 {name=p13 lab=MUX}
+C {iopin.sym} -200 190 0 0 {name=p14 lab=VDD}
+C {iopin.sym} -200 220 0 0 {name=p15 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP0
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 -130 0 1 {name=p16 sig_type=std_logic lab=IN0}
+C {lab_pin.sym} -20 -100 0 0 {name=p17 sig_type=std_logic lab=ENB0}
+C {lab_pin.sym} 20 -100 0 1 {name=p18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -70 0 1 {name=p19 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN0
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 70 0 1 {name=p20 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} -20 100 0 0 {name=p21 sig_type=std_logic lab=EN0}
+C {lab_pin.sym} 20 100 0 1 {name=p22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 130 0 1 {name=p23 sig_type=std_logic lab=IN0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP1
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 320 -130 0 1 {name=p24 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 280 -100 0 0 {name=p25 sig_type=std_logic lab=ENB1}
+C {lab_pin.sym} 320 -100 0 1 {name=p26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -70 0 1 {name=p27 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 320 70 0 1 {name=p28 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 280 100 0 0 {name=p29 sig_type=std_logic lab=EN1}
+C {lab_pin.sym} 320 100 0 1 {name=p30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 130 0 1 {name=p31 sig_type=std_logic lab=IN1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP2
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 -130 0 1 {name=p32 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} 580 -100 0 0 {name=p33 sig_type=std_logic lab=ENB2}
+C {lab_pin.sym} 620 -100 0 1 {name=p34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -70 0 1 {name=p35 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN2
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 70 0 1 {name=p36 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 580 100 0 0 {name=p37 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 620 100 0 1 {name=p38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 130 0 1 {name=p39 sig_type=std_logic lab=IN2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MP3
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 920 -130 0 1 {name=p40 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 880 -100 0 0 {name=p41 sig_type=std_logic lab=ENB3}
+C {lab_pin.sym} 920 -100 0 1 {name=p42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -70 0 1 {name=p43 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN3
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 920 70 0 1 {name=p44 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 880 100 0 0 {name=p45 sig_type=std_logic lab=EN3}
+C {lab_pin.sym} 920 100 0 1 {name=p46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 130 0 1 {name=p47 sig_type=std_logic lab=IN3}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CMUX model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=p48 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1200 30 0 0 {name=p49 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CIN0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 170 0 0 {name=p50 sig_type=std_logic lab=IN0}
+C {lab_pin.sym} 1200 230 0 0 {name=p51 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1260 200 0 0 {name=CIN1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 170 0 0 {name=p52 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 1260 230 0 0 {name=p53 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1320 200 0 0 {name=CIN2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=p54 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} 1320 230 0 0 {name=p55 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1380 200 0 0 {name=CIN3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1380 170 0 0 {name=p56 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 1380 230 0 0 {name=p57 sig_type=std_logic lab=VSS}

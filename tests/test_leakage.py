@@ -1,0 +1,108 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import leakage
+import wrdata
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "leakage.py"
+CASES = Path(__file__).resolve().parent / "cases"
+LOW, HIGH = 0.3, 3.0
+
+
+def table(current=lambda code, pad, levels: 1e-9):
+    """The bench's 32 states: pad k at one end, the others at the other end, under every code."""
+    rows = []
+    for own in range(4):
+        for own_level, other_level in ((LOW, HIGH), (HIGH, LOW)):
+            levels = [own_level if pad == own else other_level for pad in range(4)]
+            for code in range(4):
+                rows.append((code, levels, [current(code, pad, levels) for pad in range(4)]))
+    columns = {"state": [], "code": []}
+    columns.update({f"vpad{pad}": [] for pad in range(4)})
+    columns.update({f"ipad{pad}": [] for pad in range(4)})
+    for state, (code, levels, currents) in enumerate(rows):
+        columns["state"].append(float(state))
+        columns["code"].append(float(code))
+        for pad in range(4):
+            columns[f"vpad{pad}"].append(levels[pad])
+            columns[f"ipad{pad}"].append(currents[pad])
+    return columns
+
+
+def write(path, columns):
+    names = list(columns)
+    lines = [" ".join(names)] + [" ".join(f"{columns[name][row]:.9e}" for name in names)
+                                 for row in range(len(columns["state"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
+def test_known_leak():
+    pad_na, where = leakage.measure(table(lambda code, pad, levels: 2.5e-9 if levels[pad] < 1 else 0.4e-9))
+    assert pad_na == pytest.approx(2.5, rel=1e-6)
+
+
+def test_factor_of_two():
+    single, _ = leakage.measure(table(lambda code, pad, levels: 1.5e-9))
+    double, _ = leakage.measure(table(lambda code, pad, levels: 3.0e-9))
+    assert single == pytest.approx(1.5, rel=1e-6)
+    assert double == pytest.approx(3.0, rel=1e-6)
+
+
+def test_largest_leak_negative():
+    # out of the pad at the low end, into it at the high end: the sign flips across the range
+    pad_na, where = leakage.measure(table(lambda code, pad, levels: -4e-9 if levels[pad] < 1 else 2e-9))
+    assert pad_na == pytest.approx(4.0, rel=1e-6)
+    assert "-4 nA" in where and "0.30 V" in where
+
+
+def test_largest_leak_positive_among_negatives():
+    pad_na, _ = leakage.measure(table(lambda code, pad, levels: 3e-9 if levels[pad] > 1 else -2e-9))
+    assert pad_na == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("worst_pad", [0, 3])
+def test_unequal_pads_both_orders(worst_pad):
+    pad_na, where = leakage.measure(table(lambda code, pad, levels: 4e-9 if pad == worst_pad else 1e-9))
+    assert pad_na == pytest.approx(4.0, rel=1e-6)
+    assert where.startswith(f"PAD{worst_pad} ")
+
+
+@pytest.mark.parametrize("on", [True, False])
+def test_unequal_states_both_orders(on):
+    pad_na, where = leakage.measure(table(lambda code, pad, levels: 3e-9 if (code == pad) == on else 1e-9))
+    assert pad_na == pytest.approx(3.0, rel=1e-6)
+    assert f"channel {'on' if on else 'off'}" in where
+
+
+def test_missing_state_fails():
+    columns = table()
+    keep = [row for row, level in enumerate(columns["vpad2"]) if level < 1]
+    for name in columns:
+        columns[name] = [columns[name][row] for row in keep]
+    with pytest.raises(wrdata.BadData, match="PAD2 high"):
+        leakage.measure(columns)
+
+
+def test_script_prints_figure(tmp_path):
+    write(tmp_path / "leakage.txt", table(lambda code, pad, levels: -3.9e-9 if levels[pad] < 1 else -1.2e-9))
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "pad_na = 3.9\n" in done.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    done = run(tmp_path)
+    assert done.returncode != 0 and "pad_na" not in done.stdout
+
+
+def test_garbled_line_fails(tmp_path):
+    (tmp_path / "leakage.txt").write_text((CASES / "leakage_garbled.txt").read_text())
+    done = run(tmp_path)
+    assert done.returncode != 0 and "pad_na" not in done.stdout

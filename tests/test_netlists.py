@@ -1,0 +1,91 @@
+"""What the sign-off of kind models leaves to the project: corners, transistor-level blocks, simulated figures."""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", "bias_mirror"]
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
+FOLD_E = 0.38e-6
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def number(word):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", word)
+    assert match, f"not a number: {word}"
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+def devices(text):
+    """(name, nodes, model, parameters) of each element line of a flattened-free netlist."""
+    found = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*." or words[0].lower() == ".end":
+            continue
+        positional = [word for word in words if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        found.append((words[0], positional[1:-1], positional[-1].lower(), parameters))
+    return found
+
+
+def netlist(cell):
+    path = ROOT / "build" / "xschem" / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run make netlists"
+    return path.read_text()
+
+
+def test_corners_are_the_specification_ones():
+    corners = {corner["name"]: corner for corner in tomllib.loads((ROOT / "signoff" / "padmux.limits.toml").read_text())["corner"]}
+    assert (corners["tt"]["process"], corners["tt"]["vdd"], corners["tt"]["temp"]) == ("tt", 3.3, 27)
+    assert (corners["slow"]["process"], corners["slow"]["vdd"], corners["slow"]["temp"]) == ("ss", 3.0, -20)
+    assert (corners["fast"]["process"], corners["fast"]["vdd"], corners["fast"]["temp"]) == ("ff", 3.6, 85)
+    assert {corners["slow"][part] for part in ("res", "cap")} == {"wcs"}
+    assert {corners["fast"][part] for part in ("res", "cap")} == {"bcs"}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cells_hold_only_kit_devices(cell):
+    text = netlist(cell)
+    assert re.search(rf"(?m)^\*\*\.subckt {cell} ", text)
+    for name, _, model, _ in devices(text):
+        assert name[0].upper() == "X", f"{cell}: {name} is a primitive element, not a kit device"
+        assert model in KIT_DEVICES, f"{cell}: {name} is a {model}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cells_have_wire_loads(cell):
+    assert any(model == "cparasitic" for _, _, model, _ in devices(netlist(cell)))
+
+
+def test_switches_are_folded():
+    switches = [device for device in devices(netlist("tg_mux4")) if device[2].startswith("sg13_hv_")]
+    assert len(switches) == 8
+    for name, (drain, _, source, _), _, parameters in switches:
+        assert drain == "MUX" and source.startswith("IN"), f"{name}: the shared drain must be MUX"
+        assert parameters["ng"] == "2", f"{name}: a fold is two fingers"
+        half = number(parameters["w"]) / 2
+        assert number(parameters["ad"]) == pytest.approx(half * FOLD_E, rel=1e-3)
+        assert number(parameters["pd"]) == pytest.approx(2 * (half + FOLD_E), rel=1e-3)
+        assert number(parameters["as"]) > number(parameters["ad"])
+
+
+def test_top_level_uses_only_the_cells():
+    text = (ROOT / "netlist" / "padmux.spice").read_text()
+    instances = [device for device in devices(text)]
+    assert {model for _, _, model, _ in instances} == set(CELLS)
+    assert not any("m" in parameters for _, _, _, parameters in instances)
+    counts = {cell: sum(model == cell for _, _, model, _ in instances) for cell in CELLS}
+    assert counts == {"pad_clamp": 4, "pad_series": 4, "tg_mux4": 1, "sel_decoder": 1, "buffer_opamp": 1, "bias_mirror": 1}
+
+
+def test_benches_are_simulations():
+    config = tomllib.loads((ROOT / "signoff" / "padmux.toml").read_text())
+    for bench in config["bench"]:
+        assert "command" not in bench, f"{bench['name']} must be a deck"
+        deck = (ROOT / bench["deck"]).read_text()
+        assert re.search(r"(?im)^\s*\.?(tran|ac|noise|dc|op|run)\b", deck), f"{bench['name']} runs no analysis"
+        assert not re.search(r"(?im)^\s*\.(temp|lib)\b", deck), f"{bench['name']} sets its own temperature or models"

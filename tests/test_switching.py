@@ -1,0 +1,221 @@
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "switching.py"
+CASES = Path(__file__).resolve().parent / "cases"
+CODES = [3, 0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3]
+VDD = 3.3
+SLOT = 300e-9
+STEP = 0.5e-9
+STEADY = 0.5e-6
+
+
+def pulse(time, center, charge, width=3e-9):
+    """Gaussian current pulse that carries charge."""
+    return charge / (width * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((time - center) / width) ** 2)
+
+
+def ramp(time, start, before, after, length=10e-9):
+    return before + (after - before) * np.clip((time - start) / length, 0, 1)
+
+
+class Bench:
+    """A switching table of the bench's 24 events with clean edges and a steady pad current."""
+
+    def __init__(self):
+        self.events = []
+        for low_first in (True, False):
+            for old, new in zip(CODES, CODES[1:]):
+                self.events.append((old, new, low_first))
+        self.time = np.arange(0, (len(self.events) + 1) * SLOT, STEP)
+        self.columns = {"time": self.time}
+        self.columns["v(s0src)"] = np.zeros_like(self.time)
+        self.columns["v(s1src)"] = np.zeros_like(self.time)
+        for k in range(4):
+            self.columns[f"v(pad{k}src)"] = np.zeros_like(self.time)
+            self.columns[f"i(vpad{k})"] = np.full_like(self.time, -STEADY)
+            self.columns[f"v(xdut.en{k})"] = np.zeros_like(self.time)
+            self.columns[f"v(xdut.enb{k})"] = np.full_like(self.time, VDD)
+
+        first = CODES[0]
+        for bit in range(2):
+            self.columns[f"v(s{bit}src)"][:] = VDD * (first >> bit & 1)
+        self.columns[f"v(xdut.en{first})"][:] = VDD
+        self.columns[f"v(xdut.enb{first})"][:] = 0
+        for index, (old, new, low_first) in enumerate(self.events):
+            start = (index + 0.5) * SLOT
+            edge = self.edge(index)
+            selected, other = (0.3, 3.0) if low_first else (3.0, 0.3)
+            for k in range(4):
+                level = selected if k == old else other
+                column = self.columns[f"v(pad{k}src)"]
+                column[:] = np.where(self.time >= start, ramp(self.time, start, column, level), column)
+                # the pad moves a large charge through every source at the slot start
+                self.columns[f"i(vpad{k})"] -= pulse(self.time, start + 12e-9, 2e-12, 2e-9)
+            for bit in range(2):
+                column = self.columns[f"v(s{bit}src)"]
+                column[:] = np.where(self.time >= edge, ramp(self.time, edge, column, VDD * (new >> bit & 1)), column)
+            for k, on in ((old, False), (new, True)):
+                enable = self.columns[f"v(xdut.en{k})"]
+                inverse = self.columns[f"v(xdut.enb{k})"]
+                switch = edge + 15e-9
+                enable[:] = np.where(self.time >= switch, ramp(self.time, switch, enable, VDD if on else 0, 1e-9), enable)
+                inverse[:] = np.where(self.time >= switch, ramp(self.time, switch, inverse, 0 if on else VDD, 1e-9),
+                                      inverse)
+
+    def edge(self, index):
+        return (index + 1) * SLOT
+
+    def find(self, old, new, low_first):
+        return self.events.index((old, new, low_first))
+
+    def delivered(self, index, pad, charge):
+        """The pad's source delivers charge from 20 ns after the edge of an event."""
+        self.columns[f"i(vpad{pad})"] -= pulse(self.time, self.edge(index) + 20e-9, charge)
+
+    def bump(self, index, net, move):
+        sign = -1 if net.startswith("enb") else 1
+        self.columns[f"v(xdut.{net})"] += sign * pulse(self.time, self.edge(index) + 18e-9, move * 2e-9 * np.sqrt(2 * np.pi),
+                                                       2e-9)
+
+    def write(self, folder, events=None):
+        names = list(self.columns)
+        rows = np.column_stack([self.columns[name] for name in names])
+        if events is not None:
+            rows = rows[self.time < self.edge(events) - 0.25 * SLOT]
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+        (folder / "switching.txt").write_text(text + "\n")
+        return folder
+
+
+def run(folder):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return result.returncode, figures, result.stdout
+
+
+def test_clean_table(tmp_path):
+    code, figures, _ = run(Bench().write(tmp_path))
+    assert code == 0
+    assert figures["events"] == 24
+    assert figures["wrong_selections"] == 0
+    assert figures["through_fc"] < 0.5
+    assert figures["glitch_v"] < 1e-3
+
+
+def test_known_charge(tmp_path):
+    bench = Bench()
+    index = bench.find(1, 2, False)
+    bench.delivered(index, 1, 40e-15)
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["through_fc"] == pytest.approx(40, abs=0.5)
+    assert "code 1 to 2, pads 3.0 to 0.3 V" in output
+
+
+def test_charge_on_the_new_pad_is_not_counted(tmp_path):
+    bench = Bench()
+    bench.delivered(bench.find(0, 3, True), 3, 80e-15)
+    code, figures, _ = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["through_fc"] < 0.5
+
+
+def test_charge_before_the_edge_is_not_counted(tmp_path):
+    bench = Bench()
+    index = bench.find(2, 0, True)
+    bench.columns["i(vpad2)"] -= pulse(bench.time, bench.edge(index) - 100e-9, 80e-15)
+    code, figures, _ = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["through_fc"] < 0.5
+
+
+def test_largest_charge_negative(tmp_path):
+    bench = Bench()
+    bench.delivered(bench.find(0, 1, True), 0, 30e-15)
+    bench.delivered(bench.find(3, 1, False), 3, -70e-15)
+    code, figures, output = run(bench.write(tmp_path))
+    assert figures["through_fc"] == pytest.approx(70, abs=0.5)
+    assert "-70" in output
+
+
+@pytest.mark.parametrize("first, second", [(60e-15, 25e-15), (25e-15, 60e-15)])
+def test_worst_charge_in_either_order(tmp_path, first, second):
+    bench = Bench()
+    bench.delivered(bench.find(1, 3, True), 1, first)
+    bench.delivered(bench.find(3, 2, True), 3, second)
+    code, figures, _ = run(bench.write(tmp_path))
+    assert figures["through_fc"] == pytest.approx(60, abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.08), (0.08, 0.2)])
+def test_worst_glitch_in_either_order(tmp_path, first, second):
+    bench = Bench()
+    bench.bump(bench.find(1, 2, True), "en0", first)
+    bench.bump(bench.find(2, 1, False), "enb3", second)
+    code, figures, _ = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["glitch_v"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_wrong_selection_is_counted(tmp_path):
+    bench = Bench()
+    index = bench.find(0, 2, False)
+    bench.columns["v(xdut.en3)"][bench.time > bench.edge(index) + 30e-9] = VDD
+    code, figures, _ = run(bench.write(tmp_path))
+    assert figures["wrong_selections"] >= 1
+
+
+def test_missing_file(tmp_path):
+    code, figures, _ = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_missing_event(tmp_path):
+    code, figures, _ = run(Bench().write(tmp_path, events=20))
+    assert code != 0
+    assert not figures
+
+
+def test_garbled_line(tmp_path):
+    shutil.copy(CASES / "switching_garbled.txt", tmp_path / "switching.txt")
+    code, figures, _ = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_time_going_back(tmp_path):
+    bench = Bench()
+    bench.time[5000], bench.time[5001] = bench.time[5001], bench.time[5000]
+    code, figures, _ = run(bench.write(tmp_path))
+    assert code != 0
+    assert not figures
+
+
+def generator(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_deck_matches_its_generator():
+    deck = generator(ROOT / "benches" / "switching_deck.py")
+    assert (ROOT / "benches" / "switching.sp").read_text() == deck.deck()
+
+
+def test_schematic_matches_its_generator():
+    cell = generator(ROOT / "cells" / "sel_decoder.py")
+    assert (ROOT / "cells" / "sel_decoder.sch").read_text() == cell.schematic()
