@@ -2,20 +2,21 @@ buffer offset in the whole channel, pad 0 selected at 1.65 V
 .include ../netlist/padmux.spice
 
 xdut pad0 pad1 pad2 pad3 s0 s1 out ibias vdd 0 padmux
-* supply and pads ramp up together from zero, because a DC solution at full supply fails for some
-* mismatch samples of the kit's rppd
+* supply ramps up from zero, because a DC solution at full supply fails for some mismatch samples
+* of the kit's rppd, and the pads follow once it is up, because pads rising with a low supply stall
+* the time step in a few samples
 vdd vdd 0 pwl(0 0 10u {vdd})
 iref vdd ibias dc 1u
 cload out 0 5p
 
-* every pad at 1.65 V through its source resistor
-vsource0 source0 0 pwl(0 0 10u 1.65)
+* every pad to 1.65 V through its source resistor
+vsource0 source0 0 pwl(0 0 10u 0 20u 1.65)
 rsource0 source0 pad0 1k
-vsource1 source1 0 pwl(0 0 10u 1.65)
+vsource1 source1 0 pwl(0 0 10u 0 20u 1.65)
 rsource1 source1 pad1 1k
-vsource2 source2 0 pwl(0 0 10u 1.65)
+vsource2 source2 0 pwl(0 0 10u 0 20u 1.65)
 rsource2 source2 pad2 1k
-vsource3 source3 0 pwl(0 0 10u 1.65)
+vsource3 source3 0 pwl(0 0 10u 0 20u 1.65)
 rsource3 source3 pad3 1k
 
 * code 0 held

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan of the channel was reviewed before design work by reading it against the specification and the
-locked limits. Each case below was worked by hand from the kit's model cards, and the plan was changed where
-it failed. No limit was eased. The last column names the bench, row or test that covers the case, and the
-results column gives what those runs showed on the schematic.
+locked limits. Each case below was worked through from the kit's model cards, and the plan was changed
+where it failed. No limit was eased. The last column names the bench, row or test that covers the case.
+What those runs showed on the schematic follows the table.
 
 Review of the plan
 ------------------
@@ -24,7 +24,8 @@ Review of the plan
      - high
      - S0 and S1 are full-swing VDD-level pins. The codec's level shifters sit between its 1.2 V register
        and the pins. The datasheet gives the input levels and the crowbar current of a pin held mid-rail.
-     - channel and supply benches (select at VDD levels); input-level table in the datasheet
+     - channel and supply benches (select at VDD levels); select_input bench (rows select_high_level and
+       select_low_level)
    * - 2
      - A gate-tied PMOS clamp sized for 20 mA of forward current (600 to 1000 um) leaks 4 to 8 nA of GIDL
        at fast and 85 C with the pad at 0.3 V. A longer L does not help.
@@ -90,6 +91,71 @@ values), power-up with a late reference, and a CI time of 15 to 20 minutes on 8 
 Two limits have no row because they lie outside the specification's ranges. While VDD is below about
 VTN + abs(VTP) at power-up, the PMOS switches conduct and tie the pads together. An unselected pad beyond a
 rail forward-biases its off PMOS switch through PROT and disturbs the selected channel.
+
+Results of the covering runs
+----------------------------
+
+Every figure below is from a schematic simulation. Figures of the benches come from `signoff sim` runs of
+that bench at the named corner, which are the runs that CI repeats. The runs marked as outside CI were
+made once on scratch copies of a bench or a cell, and are not part of the project's make targets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Run
+     - Result
+   * - 1
+     - select_input bench at tt, slow and fast
+     - A rising pin is read as 1 at 0.62, 0.63 and 0.61 of VDD and a falling pin as 0 at 0.41, 0.40 and
+       0.41 of VDD. A pin held at VDD/2 draws 2.9, 2.0 and 3.7 uA from below and 1.9, 1.3 and 2.5 uA from
+       above, and at most 5.2, 4.3 and 5.9 uA anywhere on its sweep.
+   * - 2
+     - leakage bench at fast
+     - pad_na is 3.90 nA (PAD0 at 0.3 V with its channel on). The primary PMOS clamp alone leaks
+       3.26 nA, of which 1.80 nA is GIDL. The budget's PMOS line left out 1.4 nA of subthreshold
+       current, and the row is still met.
+   * - 3
+     - stability bench at tt, slow and fast; Rz from 6.9 to 14.1 kOhm at fast and ss cold with bcs
+       capacitors, outside CI
+     - Phase margin 99.7, 110.3 and 89.8 degrees at GBW of 1.13, 1.32 and 1.01 MHz, DC gain 101 dB.
+       Over the Rz sweep at fast the margin rises from 73 to 90 degrees. At ss and -20 C with bcs
+       capacitors it is 106 degrees at 1.58 MHz.
+   * - 4
+     - switching bench at tt, slow and fast; the same deck with the lock removed from a scratch copy of
+       sel_decoder, and on a four times finer time grid, at tt, outside CI
+     - through_fc 10.6, 10.5 and 11.0 fC, glitch_v 0.038, 0.037 and 0.041 V, no wrong selection. Without
+       the lock the charge grows by 30 to 51 fC and a third channel's enable moves by 3 V. The finer grid
+       gives the same figures.
+   * - 5
+     - tests/test_leakage.py; leakage bench at fast
+     - The worst pad current is taken by magnitude, so a negative leak at either end is found (tested in
+       both orders).
+   * - 6
+     - clamp bench at tt, slow and fast; the clamp devices drawn with 2 and with 20 fingers of the same
+       total width at tt, outside CI
+     - At 1 V beyond the rail the NMOS clamp carries 3.2 to 3.3 mA of channel current and 3.7 to
+       4.2 mA in total, and the PMOS clamp 5.4 to 5.5 mA and 6.7 to 8.2 mA. With 2 and 20 fingers the
+       channel currents agree within 5 %, but the totals do not (NMOS 4.7 and 3.6 mA, PMOS 10.8 and
+       7.0 mA, 2 fingers first), so the junction share of a total depends on the finger count as the
+       case said.
+   * - 7
+     - NMOS clamp alone at fast with L of 0.45, 0.6 and 2 um, outside CI
+     - With the pad at 3.0 V it leaks 1.25, 0.22 and 0.14 nA, and at 0.3 V 0.40, 0.10 and 0.12 nA. The
+       kit's models do not show the longer device leaking more at these lengths, so the case is not
+       reproduced. The clamp stays at 0.6 um as planned.
+   * - 8
+     - settling bench at tt with reltol 1e-5 instead of 1e-4, outside CI
+     - 2.7297 us against 2.7296 us, so the settled time does not move with the tolerance.
+   * - 9
+     - settling bench at tt, slow and fast
+     - Rising and falling steps settle in 2.69 and 2.73, 2.97 and 3.03, 2.42 and 2.42 us, so the falling
+       step is not slower at fast.
+   * - 10
+     - noise bench at tt, slow and fast, at 85 C
+     - 12.1, 12.6 and 11.7 uVrms. At tt the op-amp gives 12.1 uVrms, of which 4.0 is thermal and 11.1
+       flicker, and its input pair 7.2 uVrms a device.
 
 Second review of the plan
 -------------------------

@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each entry is a failure met while the channel was built, with its cause and the fix that was made. All
+runs named here are schematic simulations in ngspice with the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failure
+     - Cause
+     - Fix
+   * - 1
+     - The whole channel found no DC operating point in mismatch samples of the offset bench (30 of 30
+       samples with a 1 um wide rppd gate-line resistor in bias_mirror, 11 of 30 at 2 um).
+     - The rppd mismatch model of a narrow resistor gave the operating point search no stable start.
+     - bias_mirror has no resistor. The gate line is held by an always-on unit NMOS instead.
+   * - 2
+     - With the resistor gone, the offset bench still lost its operating point at full supply in one
+       sample of 30 (NaN at every node).
+     - A DC solution at full supply from a cold start fails for that sample of the kit's rppd.
+     - The offset bench ramps VDD from zero and reads OUT and MUX over 80 to 100 us.
+   * - 3
+     - The first offset cut (input pair 40/1.2 um, load 20/1 um) gave a sigma of 2.21 mV at tt.
+     - Both pairs were below the areas that the budget assumed.
+     - Input pair 48/1.5 um (72 um2) and load 30/1.5 um (45 um2), for 1.70 mV.
+   * - 4
+     - The noise bench read the op-amp's thermal noise high and could not name the device noise
+       vectors in .control.
+     - ngspice counts the channel thermal noise of the kit's hv MOS twice in a device's total, and the
+       names of hierarchical noise vectors are not readable from .control.
+     - The noise bench sums each device's own noise sources and prints the op-amp's contributions by
+       device.
+   * - 5
+     - The first ron bench printed plausible figures while the select never changed.
+     - It set the select from {vdd} inside .control, where the parameter is not defined.
+     - The select is changed by alterparam, and Ron is the pad's voltage step divided by that pad's own
+       current change.
+   * - 6
+     - The leakage bench wrote no data file.
+     - A let on a new plot replaced the constant vectors of the same name.
+     - Each result is first kept in a constant vector of its own name and then copied.
+   * - 7
+     - A long-channel select input inverter drew 6.7 uA with its pin at VDD/2 and 130 uA at its
+       threshold at fast.
+     - A plain inverter conducts fully through both devices near its threshold.
+     - The decoder's inputs are Schmitt triggers with long devices, 2 to 3 uA with the pin mid-rail.
+   * - 8
+     - With 10 um long Schmitt inputs, the two bits of a change from code 1 to code 2 arrived 3 ns apart
+       and the intermediate channel turned fully on.
+     - The slow input stage let code 3 or code 0 be decoded for long enough to turn a switch on.
+     - Schmitt devices at 6 um and a slow pull-down in each channel's NAND3 lock. The largest glitch of
+       a third channel is now 0.04 V.
+   * - 9
+     - The channel bench stopped with "insertnumber fails" in its measures.
+     - A .meas param line does not work when the analysis runs from .control.
+     - The channel bench measures inside .control with meas, vecmax and print.
+   * - 10
+     - With supply and pads ramping together, one offset sample of 30 at tt and one at slow stopped
+       with "timestep too small" at pad 0, with VDD near 0.8 V.
+     - Not found. A step limit of 50 ns cured the tt sample and left the slow one failing, so the
+       failure moves with the step sequence.
+     - The pads are held at 0 V until VDD is up and rise from 10 to 20 us. All 30 samples run at tt,
+       slow and fast.
+   * - 11
+     - The select input bench stopped with "timestep too small" at pad 0 at the instant a slowly swept
+       select pin switched a Schmitt input over, at tt or at fast depending on the options.
+     - The time step collapses while the Schmitt input snaps over. A step limit, a lower abstol or
+       other pad levels only moved the failure to another corner or instant.
+     - The bench runs with trtol = 1 instead of the default 7, and passes at every corner. The benches
+       with 10 ns select edges need no change.
