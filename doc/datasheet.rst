@@ -66,7 +66,9 @@ Performance
 The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, resistors and capacitors wcs) and fast (ff,
 3.6 V, 85 C, resistors and capacitors bcs). Each figure is printed by the named bench under
 `signoff run signoff/padmux.toml` and by `signoff sim` of that bench. The noise bench runs each corner
-at 85 C, and the offset bench is the sigma of 30 seeded mismatch samples at each corner.
+at 85 C. The offset figure is the sigma of 30 seeded mismatch samples. The sign-off runs them at tt, and
+the slow and fast figures are from `signoff sim signoff/padmux.toml offset --corner slow` (and fast),
+which CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +147,9 @@ at 85 C, and the offset bench is the sigma of 30 seeded mismatch samples at each
      - 100
    * - Largest move of a third channel's enable (V)
      - switching
-     - 0.038
-     - 0.037
-     - 0.041
+     - 0.0382
+     - 0.0365
+     - 0.0405
      - 0.3
 
 The stretch limit of 0.5 nA at 85 C is missed at tt and fast. At fast the primary PMOS clamp leaks

@@ -125,9 +125,9 @@ made once on scratch copies of a bench or a cell, and are not part of the projec
    * - 4
      - switching bench at tt, slow and fast; the same deck with the lock removed from a scratch copy of
        sel_decoder, and on a four times finer time grid, at tt, outside CI
-     - through_fc 10.6, 10.5 and 11.0 fC, glitch_v 0.038, 0.037 and 0.041 V, no wrong selection. Without
-       the lock the charge grows by 30 to 51 fC and a third channel's enable moves by 3 V. The finer grid
-       gives the same figures.
+     - through_fc 10.6, 10.5 and 11.0 fC, glitch_v 0.0382, 0.0365 and 0.0405 V, no wrong selection.
+       Without the lock the charge grows by 30 to 51 fC and a third channel's enable moves by 3 V. The
+       finer grid gives the same figures.
    * - 5
      - tests/test_leakage.py; leakage bench at fast
      - The worst pad current is taken by magnitude, so a negative leak at either end is found (tested in

@@ -31,11 +31,11 @@ judged on the schematic for now. The worst corner is named.
 | phase_margin | stability | 55 deg at least | 89.8 deg | fast | met |
 | ron | ron | 3000 Ohm | 2286 Ohm | slow | met (schematic) |
 | pad_leakage | leakage | 5 nA | 3.90 nA | fast | met (schematic) |
-| offset_sigma | offset | 3 mV | 1.70 mV | fast | met |
+| offset_sigma | offset | 3 mV | 1.70 mV | tt, 30 samples | met |
 | noise | noise | 60 uVrms | 12.6 uVrms | slow, 85 C | met |
 | switching_charge | switching | 100 fC | 11.0 fC | fast | met |
-| switching_glitch | switching | 0.3 V | 0.041 V | fast | met |
-| switching_selection | switching | 0 | 0 | every corner | met |
+| switching_glitch | switching | 0.3 V | 0.0405 V | fast | met |
+| switching_selection | switching | 0 | 0 | tt, slow and fast alike | met |
 | select_high_level | select_input | 0.7 VDD | 0.630 VDD | slow | met |
 | select_low_level | select_input | 0.3 VDD at least | 0.403 VDD | slow | met |
 | pad_leakage_stretch | leakage | 0.5 nA (stretch) | 3.90 nA | fast, 85 C | missed, gates nothing |
