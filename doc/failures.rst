@@ -60,14 +60,22 @@ runs named here are schematic simulations in ngspice with the kit's models.
    * - 10
      - With supply and pads ramping together, one offset sample of 30 at tt and one at slow stopped
        with "timestep too small" at pad 0, with VDD near 0.8 V.
-     - Not found. A step limit of 50 ns cured the tt sample and left the slow one failing, so the
+     - Points to the step control of ngspice around the kit's hv MOS models, as in failure 11, rather
+       than to the circuit. A step limit of 50 ns cured the tt sample and left the slow one failing.
+       Rerun with the present cells and that ramp, sample 19 at tt still stops, at 2.15 us, and all 30
+       at slow run. On a copy of the decoder with 2 fF on each Schmitt node, all 30 at tt run. The
        failure moves with the step sequence.
      - The pads are held at 0 V until VDD is up and rise from 10 to 20 us. All 30 samples run at tt,
        slow and fast.
    * - 11
      - The select input bench stopped with "timestep too small" at pad 0 at the instant a slowly swept
        select pin switched a Schmitt input over, at tt or at fast depending on the options.
-     - The time step collapses while the Schmitt input snaps over. A step limit, a lower abstol or
-       other pad levels only moved the failure to another corner or instant.
+     - Points to the step control of ngspice around the kit's hv MOS models rather than to the circuit.
+       At the failing instant at fast (710.86 us), S0's Schmitt node was falling through its snap while
+       pad 0, its protected node, MUX and OUT stood still to within 1 uV. ngspice named pad 0 all the
+       same. On copies of the deck, each of three unrelated changes carried the run past that instant:
+       no primary clamp on pad 0, an ideal resistor in place of pad 0's rppd, or 10 fF on each Schmitt
+       node. 2 fF on each Schmitt node only moved the failure to 2502 us at tt. A step limit, a lower
+       abstol or other pad levels had also only moved the failure to another corner or instant.
      - The bench runs with trtol = 1 instead of the default 7, and passes at every corner. The benches
        with 10 ns select edges need no change.

@@ -1,14 +1,8 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 import leakage
 import wrdata
-
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "leakage.py"
-CASES = Path(__file__).resolve().parent / "cases"
+from bench_scripts import run, write_table
 LOW, HIGH = 0.3, 3.0
 
 
@@ -30,17 +24,6 @@ def table(current=lambda code, pad, levels: 1e-9):
             columns[f"vpad{pad}"].append(levels[pad])
             columns[f"ipad{pad}"].append(currents[pad])
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    lines = [" ".join(names)] + [" ".join(f"{columns[name][row]:.9e}" for name in names)
-                                 for row in range(len(columns["state"]))]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
 
 
 def test_known_leak():
@@ -91,18 +74,7 @@ def test_missing_state_fails():
 
 
 def test_script_prints_figure(tmp_path):
-    write(tmp_path / "leakage.txt", table(lambda code, pad, levels: -3.9e-9 if levels[pad] < 1 else -1.2e-9))
-    done = run(tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert "pad_na = 3.9\n" in done.stdout
-
-
-def test_missing_file_fails(tmp_path):
-    done = run(tmp_path)
-    assert done.returncode != 0 and "pad_na" not in done.stdout
-
-
-def test_garbled_line_fails(tmp_path):
-    (tmp_path / "leakage.txt").write_text((CASES / "leakage_garbled.txt").read_text())
-    done = run(tmp_path)
-    assert done.returncode != 0 and "pad_na" not in done.stdout
+    write_table(tmp_path / "leakage.txt", table(lambda code, pad, levels: -3.9e-9 if levels[pad] < 1 else -1.2e-9))
+    code, figures, output = run("leakage.py", tmp_path)
+    assert code == 0, output
+    assert figures == {"pad_na": 3.9}

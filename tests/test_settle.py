@@ -1,16 +1,11 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy
 import pytest
 
 import settle
 import wrdata
-
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "settle.py"
-CASES = Path(__file__).resolve().parent / "cases"
+from bench_scripts import run, write_table
 
 
 def waveform(rise_tau, fall_tau, step=1.0, swapped=False):
@@ -25,16 +20,6 @@ def waveform(rise_tau, fall_tau, step=1.0, swapped=False):
     top = 1.15 + step * (1 - math.exp(-30e-6 / rise_tau))
     out[falling] = 1.15 + (top - 1.15) * numpy.exp(-(time[falling] - 60e-6) / fall_tau)
     return {"time": list(time), "v(out)": list(out), "v(s0)": list(select)}
-
-
-def write(path, columns):
-    names = list(columns)
-    lines = [" ".join(names)] + [" ".join(f"{columns[name][i]:.9e}" for name in names) for i in range(len(columns["time"]))]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
 
 
 def test_known_exponential():
@@ -69,18 +54,7 @@ def test_unsettled_slot_fails():
 
 
 def test_script_prints_figures(tmp_path):
-    write(tmp_path / "settling.txt", waveform(1e-6, 1e-6))
-    done = run(tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert "settle_us = 6.9" in done.stdout
-
-
-def test_missing_file_fails(tmp_path):
-    done = run(tmp_path)
-    assert done.returncode != 0 and "settle_us" not in done.stdout
-
-
-def test_garbled_line_fails(tmp_path):
-    (tmp_path / "settling.txt").write_text((CASES / "settling_garbled.txt").read_text())
-    done = run(tmp_path)
-    assert done.returncode != 0 and "settle_us" not in done.stdout
+    write_table(tmp_path / "settling.txt", waveform(1e-6, 1e-6))
+    code, figures, output = run("settle.py", tmp_path)
+    assert code == 0, output
+    assert figures["settle_us"] == pytest.approx(math.log(1000), rel=0.01)

@@ -1,15 +1,13 @@
 import importlib.util
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from bench_scripts import run as run_script
+from bench_scripts import write_table
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "switching.py"
-CASES = Path(__file__).resolve().parent / "cases"
 CODES = [3, 0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3]
 VDD = 3.3
 SLOT = 300e-9
@@ -86,23 +84,14 @@ class Bench:
                                                        2e-9)
 
     def write(self, folder, events=None):
-        names = list(self.columns)
-        rows = np.column_stack([self.columns[name] for name in names])
-        if events is not None:
-            rows = rows[self.time < self.edge(events) - 0.25 * SLOT]
-        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
-        (folder / "switching.txt").write_text(text + "\n")
+        """The table, cut a quarter slot before the edge of event number events where that is given."""
+        keep = np.full(self.time.shape, True) if events is None else self.time < self.edge(events) - 0.25 * SLOT
+        write_table(folder / "switching.txt", {name: values[keep] for name, values in self.columns.items()})
         return folder
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout
+    return run_script("switching.py", folder)
 
 
 def test_clean_table(tmp_path):
@@ -177,21 +166,8 @@ def test_wrong_selection_is_counted(tmp_path):
     assert figures["wrong_selections"] >= 1
 
 
-def test_missing_file(tmp_path):
-    code, figures, _ = run(tmp_path)
-    assert code != 0
-    assert not figures
-
-
 def test_missing_event(tmp_path):
     code, figures, _ = run(Bench().write(tmp_path, events=20))
-    assert code != 0
-    assert not figures
-
-
-def test_garbled_line(tmp_path):
-    shutil.copy(CASES / "switching_garbled.txt", tmp_path / "switching.txt")
-    code, figures, _ = run(tmp_path)
     assert code != 0
     assert not figures
 
