@@ -23,7 +23,7 @@ extracted: layout
 	signoff extract signoff/tg_mux4.toml
 
 tools:
-	@for tool in xschem ngspice signoff $(PYTHON) $(PYTHON_EXE); do \
+	@for tool in xschem ngspice signoff iverilog vvp yosys openroad sta $(PYTHON) $(PYTHON_EXE); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "missing kit: $(XSCHEMRC) (set PDK_ROOT)" >&2; exit 1; }
 
@@ -54,6 +54,28 @@ CROSSING_BENCHES := channel supply settling stability ron leakage noise switchin
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
+.PHONY: model-ron-sweep model-thd-sweep
+
+# the model's long sweeps, from fresh block runs of the model bench
+model-ron-sweep: netlists layout
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 2 --out build/model/ron
+	$(PYTHON) -m model.sweeps ron build/model/ron build/model/ron_sweep.txt
+
+model-thd-sweep: netlists layout
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 2 --out build/model/thd
+	$(PYTHON) -m model.sweeps thd build/model/thd build/model/thd_sweep.txt
+
+.PHONY: flow
+
+# the select register and decoder through the kit's stock OpenROAD flow
+FLOW_INPUTS := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl) rtl/sel_register.sv rtl/sel_decoder.sv
+
+flow: build/flow/done
+
+build/flow/done: $(FLOW_INPUTS)
+	bash flow/harden.sh
+	touch $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -70,8 +92,8 @@ check: netlists layout extracted test signoff pending
 clean:
 	rm -rf build
 
-# datasheet plots: the channel bench at tt (needs matplotlib) and the drawn cells
-plots: doc/channel_tt.png $(DRAWN:%=doc/%_layout.png)
+# datasheet plots: the benches' curves (needs matplotlib) and the drawn cells
+plots: doc/channel_tt.png $(DRAWN:%=doc/%_layout.png) doc/ron_corners.png doc/settling_tt.png doc/stability_tt.png doc/noise_tt_85c.png
 
 doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
@@ -79,3 +101,20 @@ doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 doc/channel_tt.png: netlists benches/channel.sp scripts/plot_channel.py
 	signoff sim $(CONFIG) channel --corner tt
 	$(PYTHON) scripts/plot_channel.py build/signoff/padmux.sim.channel/spec/channel/tt/channel.txt $@
+
+doc/ron_corners.png: netlists layout benches/ron.sp scripts/plot_ron.py scripts/plot_run.py
+	signoff sim $(CONFIG) ron --corner tt,slow,fast -j 2 --out build/plots/ron
+	$(PYTHON) scripts/plot_ron.py build/plots/ron $@
+
+doc/settling_tt.png: netlists layout benches/settling.sp scripts/plot_settling.py scripts/plot_run.py
+	signoff sim $(CONFIG) settling --corner tt --out build/plots/settling
+	$(PYTHON) scripts/plot_settling.py build/plots/settling/spec/settling/tt $@
+
+doc/stability_tt.png: netlists layout benches/stability.sp scripts/plot_stability.py scripts/plot_run.py
+	signoff sim $(CONFIG) stability --corner tt --out build/plots/stability
+	$(PYTHON) scripts/plot_stability.py build/plots/stability/spec/stability/tt $@
+
+# the noise row runs at 85 C
+doc/noise_tt_85c.png: netlists layout benches/noise.sp scripts/plot_noise.py scripts/plot_run.py
+	signoff sim $(CONFIG) noise --corner tt --at temp=85 --out build/plots/noise
+	$(PYTHON) scripts/plot_noise.py build/plots/noise/spec/noise/tt_temp_85.0 $@

@@ -25,7 +25,10 @@ rselect1 select1 s1 1k
 .options reltol=1e-4 vntol=1e-7
 
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(out) vsource0 dec 50 20 20k 1
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let out_uvrms = onoise_total*1e6
 echo out_uvrms = $&out_uvrms

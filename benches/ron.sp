@@ -28,6 +28,8 @@ itest xdut.mux 0 dc 1u
 .options method=gear reltol=1e-4 vntol=1e-7
 
 .control
+set wr_singlescale
+set wr_vecnames
 let worst = 0
 set suffix = _ohm
 let channel = 0
@@ -38,6 +40,7 @@ repeat 4
   alterparam code1 = $&bit1
   reset
   dc vsource$&channel 0.3 3.0 0.05 itest -1u 1u 2u
+  wrdata ron_pad{$&channel}.txt v(pad$&channel) v(xdut.mux) i(vsource$&channel)
   let drop = v(pad$&channel) - v(xdut.mux)
   let current = -i(vsource$&channel)
   let points = length(drop) / 2

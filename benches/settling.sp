@@ -37,6 +37,7 @@ meas tran settled avg i(vsource1) from=55u to=60u
 let kick_fc = -1e15 * (delivered - settled * 30u)
 print kick_fc
 
+wrdata settling_pads.txt v(out) v(pad0) v(pad1) v(s0)
 linearize v(out) v(s0) v(source0) v(source1)
 wrdata settling.txt v(out) v(s0) v(source0) v(source1)
 .endc

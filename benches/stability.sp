@@ -17,6 +17,8 @@ iinject 0 inn dc 0 ac 0
 .save v(out) v(inn) i(vinject)
 
 .control
+set wr_singlescale
+set wr_vecnames
 let pm_worst = 360
 let gain_worst = 1000
 let gbw_mid = 0
@@ -56,6 +58,7 @@ foreach level 1.15 1.65 2.15
   end
   if $level = 1.65
     let const.gbw_mid = crossover_hz/1e6
+    wrdata loop_gain.txt loop_db loop_deg
   end
 end
 

@@ -289,7 +289,7 @@ crossing, and the other benches at the crossing's own temperature.
      - 0.3 at least
 
 Two of the benches needed a change to complete at every corner and crossing, both in the step control of
-ngspice (doc/failures.rst, entries 12 and 17). No circuit was changed for the crossings.
+ngspice (Design failures, entries 12 and 17). No circuit was changed for the crossings.
 
 Select inputs
 -------------
@@ -329,6 +329,79 @@ sweeps S0 up and down in 1 ms and then holds it at VDD/2.
 
 Break before make is made by feedback. Each channel turns on only once the other three ENB outputs are
 high, so a change of one or two bits never connects two pads, whatever the skew between S0 and S1.
+
+Select register
+---------------
+
+The codec writes the channel select through sel_register (rtl/sel_register.sv), a two-bit register on
+the codec's control clock with a synchronous reset to channel 0. It drives the SystemVerilog model of
+the decoder (rtl/sel_decoder.sv), whose outputs are the settled EN and ENB of the transistor decoder.
+The register's outputs are 1.2 V signals of the codec's core and reach S0 and S1 through the codec's
+level shifters, so the channel itself keeps its sg13_hv decoder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - Codec control clock, 20 ns period
+   * - reset
+     - in
+     - Synchronous reset to code 0 (EN = 0001, ENB = 1110)
+   * - write
+     - in
+     - Loads select on the rising edge of clk
+   * - select[1:0]
+     - in
+     - Channel code, S1 S0
+   * - en[3:0], enb[3:0]
+     - out
+     - One-hot enables and their complements
+
+The decoder model is written as gates, so an unknown code gives unknown enables and not all channels
+off. A register that misses its reset can then be seen in simulation.
+
+Two self-checking testbenches run in Icarus Verilog (benches/logic.py). The logic bench drives all 16
+changes from one code to another and checks EN and ENB before and after each capture edge, 36 checks in
+all. The reset test starts from an unknown state, resets the register, and resets it again while a
+write of channel 3 is pending. It counts every unknown or wrong bit of the state, EN and ENB after each
+reset edge.
+
+The register and the decoder are hardened together by the kit's stock OpenROAD flow (`make flow`, set up
+in flow/), with a 20 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners,
+and a 5 % derate. The inputs arrive at most 6.0 ns and at least 0.5 ns after the clock edge, and the
+outputs must settle 6.0 ns before the next one. Each corner is timed alone in OpenSTA on the routed
+netlist. The flow's own `make lvs` fails as installed, so the hardened block has no LVS. The density
+rules of the kit's DRC deck apply to the whole chip after the codec's fill, so they are counted apart
+and not as violations (15 on the bare block).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Failed checks of the logic bench
+     - 0
+     - 0
+   * - Unknown or wrong outputs after reset
+     - 0
+     - 0
+   * - Routing and DRC violations
+     - 0
+     - 0
+   * - Worst slack at slow, setup or hold (ns)
+     - 0.40 (hold)
+     - 0 at least
+   * - Worst slack at fast, setup or hold (ns)
+     - 0.16 (hold)
+     - 0 at least
+   * - Cells, area
+     - 33, 339.3 um2
+     -
 
 Clamps
 ------

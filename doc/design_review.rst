@@ -219,7 +219,7 @@ on a scratch copy of the project. The fixes are in the benches and their post sc
        select edge, and a run cut short could print a figure.
      - medium
      - The channel bench runs with trtol = 1 and prints error_mv only when the transient reached its end.
-     - make crossings (every bench completes at each crossing); doc/failures.rst
+     - make crossings (every bench completes at each crossing); Design failures, entry 12
    * - 14
      - A 1.15 to 2.15 V switch delivers about 133 fC into the new source at tt, most of it the buffer's
        input pair while OUT slews, and the fold saves only about 5 fC of it. A model that takes the MUX
@@ -271,3 +271,12 @@ Review of the drawn core
        short of IN0 to MUX was tried first, but a shorted port stops the extraction, so no row can
        measure it).
      - tests/test_rules.py; fault open_drain in signoff/tg_mux4.toml and signoff/padmux.toml
+   * - 17
+     - The reset test can't see an unknown output. The decoder model wrote en = 0000 and then en[code] = 1,
+       which is skipped for an unknown code, so a register with no reset gave en = 0000, enb = 1111 and no
+       unknown output.
+     - medium
+     - The decoder model is written as gates and passes an unknown code through as unknown enables. The
+       reset test checks the register's state and EN = 0001, ENB = 1110 after each reset edge. With the
+       reset dropped it counts 26 unknown or wrong bits.
+     - logic bench (row logic_reset); fault dropped_reset; tests/test_logic.py

@@ -5,15 +5,12 @@ module sel_decoder (
     output logic [3:0] enb
 );
 
-  logic [1:0] code;
-
-  assign code = {s1, s0};
-
   // the transistor decoder adds break before make, which settles within 30 ns, and the model gives the settled outputs
-  always_comb begin
-    en = 4'b0000;
-    en[code] = 1'b1;
-  end
+  // written as gates so that an unknown select bit gives unknown enables rather than all channels off
+  assign en[0] = ~s1 & ~s0;
+  assign en[1] = ~s1 & s0;
+  assign en[2] = s1 & ~s0;
+  assign en[3] = s1 & s0;
 
   assign enb = ~en;
 

@@ -86,10 +86,18 @@ def test_top_level_uses_only_the_cells():
 
 def test_benches_are_simulations():
     config = tomllib.loads((ROOT / "signoff" / "padmux.toml").read_text())
+    commands = {"rules": "layout/rules.py", "logic": "benches/logic.py", "flow": "flow/report.py"}
     for bench in config["bench"]:
-        if bench["name"] == "rules":
-            assert bench["command"].split()[1] == "layout/rules.py" and "no_corners" in bench
+        if bench["name"] in commands:
+            assert commands[bench["name"]] in bench["command"] and "no_corners" in bench
             continue
+
+        # the model simulates every leaf cell at each corner
+        if bench["name"] == "model":
+            assert sorted(bench["cell"]) == sorted(config["library"]["cells"])
+            assert "no_corners" not in bench
+            continue
+
         assert "command" not in bench, f"{bench['name']} must be a deck"
         deck = (ROOT / bench["deck"]).read_text()
         assert re.search(r"(?im)^\s*\.?(tran|ac|noise|dc|op|run)\b", deck), f"{bench['name']} runs no analysis"

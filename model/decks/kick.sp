@@ -1,0 +1,41 @@
+whole channel, switch from pad 0 at 1.15 V to pad 1 at 2.15 V
+.include @HEADER@
+.include @NETLIST@
+.include @CHANNEL@
+
+xdut pad0 pad1 pad2 pad3 s0 s1 out ibias vdd 0 padmux
+vdd vdd 0 {vdd}
+iref vdd ibias dc 1u
+cload out 0 @LOAD@
+
+vsource0 source0 0 dc 1.15
+rsource0 source0 pad0 @SOURCE@
+vsource1 source1 0 dc 2.15
+rsource1 source1 pad1 @SOURCE@
+vsource2 source2 0 dc 1.65
+rsource2 source2 pad2 @SOURCE@
+vsource3 source3 0 dc 1.65
+rsource3 source3 pad3 @SOURCE@
+
+* code 0, then 1 at the switch time
+vselect0 select0 0 pwl(0 0 @SWITCH@ 0 @SWITCH_END@ {vdd})
+rselect0 select0 s0 1k
+vselect1 select1 0 dc 0
+rselect1 select1 s1 1k
+
+* trtol=1 keeps the hv devices from stalling on 'timestep too small'
+.options method=gear reltol=1e-4 vntol=1e-7 trtol=1
+.save v(out) i(vsource1) i(v.xdut.vprobe_buffer)
+.tran 5n @STOP@ 0 20n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let source_a = -i(vsource1)
+let buffer_a = i(v.xdut.vprobe_buffer)
+let out_v = v(out)
+wrdata kick.txt source_a buffer_a out_v
+.endc
+
+.end

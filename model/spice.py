@@ -1,0 +1,102 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+# lines of an ngspice log that void a run even when ngspice exits with 0
+FAILURES = re.compile(
+    r"^\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*no convergence|.*singular matrix)",
+    re.IGNORECASE,
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def render(template, values):
+    """Deck text with every @KEY@ of the template replaced, failing on a key left over."""
+    text = (DECKS / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@([A-Z_]+)@", text)))
+    if left:
+        raise SimulationError(f"{template}: no value for {', '.join(left)}")
+    return text
+
+
+def run(deck, folder, timeout=900):
+    """Runs ngspice in batch on deck (a file in folder) and returns its log, failing on any error."""
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as output:
+        try:
+            done = subprocess.run(
+                ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=timeout
+            )
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from None
+    text = log.read_text(errors="replace")
+    check_log(text, log)
+    if done.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {done.returncode}")
+    return text
+
+
+def check_log(text, name="log"):
+    for line in text.splitlines():
+        if FAILURES.match(line):
+            raise SimulationError(f"{name}: {line.strip()}")
+
+
+def figures(text, names, name="log"):
+    """The last value printed as 'name = number' for each of names; a missing or garbled one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1].lower() in names:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for key in names:
+        if key not in found:
+            raise SimulationError(f"{name}: {key} was not printed")
+        values[key] = number(found[key], f"{name}: {key}")
+    return values
+
+
+def number(word, where="value"):
+    try:
+        value = float(word)
+    except ValueError:
+        raise SimulationError(f"{where}: '{word}' is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{where}: {word} is not finite")
+    return value
+
+
+def read_table(path, names):
+    """Columns of a wrdata table (wr_singlescale and wr_vecnames set) by vector name, as lists of floats.
+
+    Every one of names must be there and every row must be whole and finite.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise SimulationError(f"{path}: fewer than two rows of data")
+    header = [word.lower() for word in rows[0]]
+    columns = {key: [] for key in header}
+    for index, words in enumerate(rows[1:], start=2):
+        if len(words) != len(header):
+            raise SimulationError(f"{path}:{index}: {len(words)} values for {len(header)} columns")
+        for key, word in zip(header, words):
+            columns[key].append(number(word, f"{path}:{index}"))
+    missing = [key for key in names if key.lower() not in columns]
+    if missing:
+        raise SimulationError(f"{path}: no column {', '.join(missing)}")
+    return {key: columns[key.lower()] for key in names}

@@ -1,0 +1,97 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import settling  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
+
+
+def test_first_order_step_settles_in_tau_ln_one_over_window():
+    tau = 1e-6
+    time = numpy.linspace(0, 20e-6, 200001)
+    response = 1 - numpy.exp(-time / tau)
+    assert settling.settle_time(time, response, 1.0, 1e-3) == pytest.approx(tau * math.log(1000), rel=1e-4)
+
+
+def test_twice_the_time_constant_is_caught():
+    time = numpy.linspace(0, 40e-6, 400001)
+    fast = settling.settle_time(time, 1 - numpy.exp(-time / 1e-6), 1.0, 1e-3)
+    slow = settling.settle_time(time, 1 - numpy.exp(-time / 2e-6), 1.0, 1e-3)
+    assert slow == pytest.approx(2 * fast, rel=1e-4)
+
+
+def test_falling_step_settles_alike():
+    time = numpy.linspace(0, 20e-6, 200001)
+    response = numpy.exp(-time / 1e-6)
+    assert settling.settle_time(time, response, 0.0, 1e-3) == pytest.approx(1e-6 * math.log(1000), rel=1e-4)
+
+
+def test_unsettled_response_fails():
+    time = numpy.linspace(0, 2e-6, 2001)
+    with pytest.raises(SimulationError, match="not settled"):
+        settling.settle_time(time, 1 - numpy.exp(-time / 1e-6), 1.0, 1e-3)
+
+
+def test_slew_rate_takes_the_smaller_in_both_orders():
+    # tail-limited: 4 uA / 8 pF = 0.5 V/us against 10 uA / 13 pF
+    assert settling.slew_rate(4e-6, 10e-6, 8e-12, 5e-12) == pytest.approx(0.5e6)
+    # sink-limited: 4 uA / 1 pF = 4 V/us against 3 uA / 6 pF = 0.5 V/us
+    assert settling.slew_rate(4e-6, 3e-6, 1e-12, 5e-12) == pytest.approx(0.5e6)
+
+
+def test_slew_rate_of_a_negative_current_fails():
+    with pytest.raises(SimulationError):
+        settling.slew_rate(-4e-6, 10e-6, 8e-12, 5e-12)
+
+
+def loop(frequency, gain=1e5, pole1=10.0, pole2=2.5e6, zero=1.5e6):
+    return settling.loop_model(numpy.log10([gain, pole1, pole2, zero]), frequency)
+
+
+def test_crossover_of_a_one_pole_loop():
+    frequency = numpy.logspace(0, 8, 321)
+    one_pole = 1e5 / (1 + 1j * frequency / 10.0)
+    assert settling.crossover(frequency, one_pole) == pytest.approx(1e6, rel=1e-3)
+
+
+def test_loop_that_never_crosses_fails():
+    frequency = numpy.logspace(0, 8, 321)
+    with pytest.raises(SimulationError, match="never crosses"):
+        settling.crossover(frequency, numpy.full(len(frequency), 10.0 + 0j))
+
+
+def test_loop_fit_recovers_poles_and_zero():
+    frequency = numpy.logspace(0, 8, 321)
+    data = loop(frequency)
+    shape = settling.fit_loop(frequency, data, settling.crossover(frequency, data))
+    assert shape["pole1_hz"] == pytest.approx(10.0, rel=1e-3)
+    assert shape["pole2_hz"] == pytest.approx(2.5e6, rel=1e-3)
+    assert shape["zero_hz"] == pytest.approx(1.5e6, rel=1e-3)
+
+
+def one_pole_shape(gbw_hz):
+    # a second pole and a zero that cancel leave a first-order closed loop of tau = 1 / (2 pi GBW)
+    return {"gain": 1e6, "pole1_hz": gbw_hz / 1e6, "pole2_hz": 1e9, "zero_hz": 1e9, "gbw_hz": gbw_hz}
+
+
+def test_linear_settling_of_a_first_order_loop():
+    tau = 1 / (2 * math.pi * 1e6)
+    total, slew, linear = settling.settling(1e-2, 1e-3, 1e12, one_pole_shape(1e6))
+    assert slew == 0
+    assert linear == pytest.approx(tau * math.log(10), rel=1e-3)
+
+
+def test_slew_then_linear():
+    rate = 0.5e6
+    gbw = 1e6
+    edge = rate / (2 * math.pi * gbw)
+    total, slew, linear = settling.settling(1.0, 1e-3, rate, one_pole_shape(gbw))
+    assert slew == pytest.approx((1.0 - edge) / rate, rel=1e-6)
+    assert linear == pytest.approx(math.log(edge / 1e-3) / (2 * math.pi * gbw), rel=1e-3)
+    assert total == pytest.approx(slew + linear)
+    halved = settling.settling(1.0, 1e-3, rate / 2, one_pole_shape(gbw))[1]
+    assert halved > 1.9 * slew

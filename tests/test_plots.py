@@ -1,0 +1,275 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from bench_scripts import CASES, write_table
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+
+import plot_noise  # noqa: E402
+import plot_ron  # noqa: E402
+import plot_run  # noqa: E402
+import plot_settling  # noqa: E402
+import plot_stability  # noqa: E402
+
+
+def write_deck(folder, first_line):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(first_line + "\n.end\n")
+
+
+# run conditions and netlist
+
+
+def test_conditions_typical(tmp_path):
+    write_deck(tmp_path, "* run at tt, 3.3 V, 85 C")
+    assert plot_run.conditions(tmp_path) == {"process": "tt", "vdd": 3.3, "temp": 85.0}
+    assert plot_run.describe(tmp_path) == "tt, 3.3 V, 85 C"
+
+
+def test_conditions_with_passives(tmp_path):
+    write_deck(tmp_path, "* run at ss, 3 V, -20 C, res wcs, cap wcs, hbt wcs")
+    found = plot_run.conditions(tmp_path)
+    assert found["temp"] == -20.0 and found["res"] == "wcs" and found["hbt"] == "wcs"
+    assert plot_run.describe(tmp_path) == "ss, 3 V, -20 C, res wcs, cap wcs, hbt wcs"
+
+
+@pytest.mark.parametrize("line", ["* run at tt, 3.3V, 27 C", "run at tt, 3.3 V, 27 C", "* ron bench", ""])
+def test_garbled_conditions_fail(tmp_path, line):
+    write_deck(tmp_path, line)
+    with pytest.raises(plot_run.BadData):
+        plot_run.conditions(tmp_path)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(plot_run.BadData, match="no such file"):
+        plot_run.conditions(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "case, label",
+    [
+        ("plot_cells_extracted.spice", "extracted core"),
+        ("plot_cells_schematic.spice", "schematic"),
+        ("plot_cells_partly_extracted.spice", "extracted tg_mux4, other cells schematic"),
+    ],
+)
+def test_netlist_label(tmp_path, case, label):
+    shutil.copy(CASES / case, tmp_path / "cells.spice")
+    assert plot_run.netlist(tmp_path) == label
+
+
+def test_unlabelled_cell_fails(tmp_path):
+    shutil.copy(CASES / "plot_cells_garbled.spice", tmp_path / "cells.spice")
+    with pytest.raises(plot_run.BadData, match="tg_mux4"):
+        plot_run.netlist(tmp_path)
+
+
+def test_missing_cells_fail(tmp_path):
+    with pytest.raises(plot_run.BadData, match="no such file"):
+        plot_run.netlist(tmp_path)
+    (tmp_path / "cells.spice").write_text("* nothing here\n")
+    with pytest.raises(plot_run.BadData, match="no subcircuit"):
+        plot_run.netlist(tmp_path)
+
+
+# Ron
+
+
+def ron_sweep(ron_of_level, leak=2e-9, offset=1e-3):
+    """The ron bench's sweep: pad levels twice, test current -1 uA then +1 uA, with leakage and offset."""
+    level = numpy.tile(numpy.arange(0.3, 3.0001, 0.05), 2)
+    test = numpy.repeat([-1e-6, 1e-6], len(level) // 2)
+    current = test + leak
+    pad = level + 1e-3 * test
+    mux = pad - ron_of_level(level) * current - offset
+    return level, pad, mux, -current
+
+
+def test_ron_known_curve():
+    level, ron = plot_ron.ron_curve(*ron_sweep(lambda v: 1000 + 500 * v))
+    assert len(level) == 55
+    assert ron == pytest.approx(1000 + 500 * level, rel=1e-6)
+
+
+def test_ron_factor_of_two():
+    _, ron = plot_ron.ron_curve(*ron_sweep(lambda v: 2 * (1000 + 0 * v)))
+    assert ron == pytest.approx(2000, rel=1e-6)
+
+
+def test_ron_swapped_current_sign_fails():
+    level, pad, mux, source_current = ron_sweep(lambda v: 1000 + 0 * v)
+    with pytest.raises(plot_run.BadData, match="not positive"):
+        plot_ron.ron_curve(level, pad, mux, -source_current)
+
+
+def test_ron_unequal_halves_fail():
+    level, pad, mux, source_current = ron_sweep(lambda v: 1000 + 0 * v)
+    with pytest.raises(plot_run.BadData, match="two equal halves"):
+        plot_ron.ron_curve(level[:-1], pad[:-1], mux[:-1], source_current[:-1])
+    shifted = level.copy()
+    shifted[len(level) // 2 :] += 0.05
+    with pytest.raises(plot_run.BadData, match="same levels"):
+        plot_ron.ron_curve(shifted, pad, mux, source_current)
+
+
+def test_worst_channel_both_orders():
+    level = numpy.linspace(0.3, 3.0, 10)
+    low = (level, numpy.full(10, 1500.0))
+    high = (level, numpy.where(level > 2, 2300.0, 1400.0))
+    assert plot_ron.worst_channel({0: low, 1: high}) == 1
+    assert plot_ron.worst_channel({0: high, 1: low}) == 0
+
+
+def test_ron_table_missing_column_fails(tmp_path):
+    level, pad, mux, current = ron_sweep(lambda v: 1000 + 0 * v)
+    for channel in range(4):
+        columns = {"v-sweep": level, f"v(pad{channel})": pad, "v(xdut.mux)": mux, f"i(vsource{channel})": current}
+        if channel == 3:
+            del columns["v(xdut.mux)"]
+        write_table(tmp_path / f"ron_pad{channel}.txt", columns)
+    with pytest.raises(plot_run.BadData, match="no column v"):
+        plot_ron.corner_curves(tmp_path)
+
+
+# loop gain
+
+
+def two_pole_loop(gain=1e5, first_hz=10.0, second_hz=3e6):
+    frequency = numpy.logspace(-1, 8, 361)
+    loop = gain / ((1 + 1j * frequency / first_hz) * (1 + 1j * frequency / second_hz))
+    return frequency, 20 * numpy.log10(abs(loop)), numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+
+
+def exact_crossover(gain=1e5, first_hz=10.0, second_hz=3e6):
+    # |L|^2 = 1 is a quadratic in f^2
+    a = 1 / (first_hz * second_hz) ** 2
+    b = 1 / first_hz**2 + 1 / second_hz**2
+    square = (-b + math.sqrt(b * b + 4 * a * (gain**2 - 1))) / (2 * a)
+    hertz = math.sqrt(square)
+    margin = 180 - math.degrees(math.atan(hertz / first_hz) + math.atan(hertz / second_hz))
+    return hertz, margin
+
+
+def test_crossover_known_answer():
+    hertz, phase, margin = plot_stability.crossover(*two_pole_loop())
+    expected_hertz, expected_margin = exact_crossover()
+    assert hertz == pytest.approx(expected_hertz, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert phase == pytest.approx(margin - 180)
+
+
+def test_crossover_factor_of_two():
+    hertz, _, margin = plot_stability.crossover(*two_pole_loop(gain=2e5))
+    expected_hertz, expected_margin = exact_crossover(gain=2e5)
+    assert hertz == pytest.approx(expected_hertz, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert hertz > 1.3 * plot_stability.crossover(*two_pole_loop())[0]
+
+
+def test_inverted_loop_fails():
+    frequency, gain_db, phase_deg = two_pole_loop()
+    with pytest.raises(plot_run.BadData, match="not near 0"):
+        plot_stability.crossover(frequency, gain_db, phase_deg + 180)
+
+
+def test_no_crossover_fails():
+    frequency, gain_db, phase_deg = two_pole_loop()
+    with pytest.raises(plot_run.BadData, match="never falls"):
+        plot_stability.crossover(frequency, gain_db + 200, phase_deg)
+    with pytest.raises(plot_run.BadData, match="below 0 dB"):
+        plot_stability.crossover(frequency, gain_db - 200, phase_deg)
+
+
+def test_frequency_out_of_order_fails():
+    frequency, gain_db, phase_deg = two_pole_loop()
+    with pytest.raises(plot_run.BadData, match="does not increase"):
+        plot_stability.crossover(frequency[::-1], gain_db, phase_deg)
+
+
+# noise
+
+
+def test_white_noise_rms():
+    frequency = numpy.logspace(math.log10(20), math.log10(20e3), 16)
+    density = numpy.full(16, 10e-9)
+    assert plot_noise.integrated_rms(frequency, density) == pytest.approx(10e-9 * math.sqrt(20e3 - 20), rel=1e-9)
+    assert plot_noise.integrated_rms(frequency, 2 * density) == pytest.approx(20e-9 * math.sqrt(20e3 - 20), rel=1e-9)
+
+
+def test_flicker_noise_rms():
+    frequency = numpy.logspace(math.log10(20), math.log10(20e3), 7)
+    density = 1e-6 / numpy.sqrt(frequency / 20)
+    expected = math.sqrt(1e-12 * 20 * math.log(1000))
+    assert plot_noise.integrated_rms(frequency, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_garbled_fails():
+    frequency = numpy.logspace(math.log10(20), math.log10(20e3), 16)
+    with pytest.raises(plot_run.BadData, match="does not increase"):
+        plot_noise.integrated_rms(frequency[::-1], numpy.full(16, 1e-8))
+    with pytest.raises(plot_run.BadData, match="not positive"):
+        plot_noise.integrated_rms(frequency, numpy.full(16, -1e-8))
+
+
+def test_noise_band_checked():
+    plot_noise.check_band(numpy.array([20.0, 200.0, 20e3]))
+    with pytest.raises(plot_run.BadData, match="not over the band"):
+        plot_noise.check_band(numpy.array([20.0, 200.0, 2e3]))
+    with pytest.raises(plot_run.BadData, match="not over the band"):
+        plot_noise.check_band(numpy.array([2.0, 200.0, 20e3]))
+
+
+# settling step
+
+
+def settling_wave(falling_first=False):
+    time = numpy.linspace(0, 90e-6, 9001)
+    high = (time > 30e-6) & (time < 60e-6)
+    if falling_first:
+        high = ~high
+    select = numpy.where(high, 3.3, 0.0)
+    levels = numpy.where(high, 2.15, 1.15)
+    return time, levels.copy(), select
+
+
+def test_rising_step_found():
+    time, out, select = settling_wave()
+    start, stop, final = plot_settling.rising_step(time, out, select)
+    assert start == pytest.approx(30e-6, abs=1e-8)
+    assert stop == pytest.approx(60e-6, abs=1e-8)
+    assert final == pytest.approx(2.15)
+
+
+def test_rising_step_after_a_falling_one():
+    time, out, select = settling_wave(falling_first=True)
+    start, stop, final = plot_settling.rising_step(time, out, select)
+    assert start == pytest.approx(60e-6, abs=1e-8)
+    assert stop == pytest.approx(90e-6)
+    assert final == pytest.approx(2.15)
+
+
+def test_no_rising_step_fails():
+    time, out, select = settling_wave()
+    with pytest.raises(plot_run.BadData, match="no rising"):
+        plot_settling.rising_step(time, out, numpy.where(time > 30e-6, 0.0, 3.3))
+
+
+# scripts
+
+
+@pytest.mark.parametrize("script", ["plot_ron.py", "plot_settling.py", "plot_stability.py", "plot_noise.py"])
+def test_script_fails_on_missing_run(tmp_path, script):
+    done = subprocess.run(
+        [sys.executable, str(SCRIPTS / script), str(tmp_path / "absent"), str(tmp_path / "out.png")],
+        capture_output=True, text=True,
+    )
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "no such file" in done.stderr
+    assert not (tmp_path / "out.png").exists()

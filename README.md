@@ -60,7 +60,7 @@ and each prints SIGNOFF PASS (DRC clean, LVS matched, row met on the extraction)
 | tg_mux4 | switch_ron | 1900 Ohm | 1746.9 Ohm | slow | 294.5 um2 |
 
 The figures at every corner, the crossings of the ranges, the kick-back charge and what the fold saves,
-the select input levels and the clamp currents are in the datasheet, doc/datasheet.rst. The channel
+the select input levels and the clamp currents are in the datasheet under doc/. The channel
 bench at tt, with OUT following each selected pad after the supply ramp:
 
 ![channel bench at tt](doc/channel_tt.png)
@@ -84,7 +84,9 @@ are targets of their own, and none of them is run by CI:
 | `make sim-BENCH CORNER=slow` | one bench at one corner |
 | `make crossings` | every bench but offset at the five crossings of the ranges, configured in sweeps/crossings.toml |
 | `make kickback-fold` | the settling bench on the schematic with the switches folded and unfolded |
-| `make plots` | the channel plot and the layout pictures |
+| `make plots` | the datasheet's plots: the channel at tt, Ron against pad level, the settling step, the loop gain and phase, the output noise density, and the layout pictures |
+| `make flow` | the stock OpenROAD flow of the select register and decoder (the flow bench runs it too) |
+| `make model-ron-sweep`, `make model-thd-sweep` | the model's Ron against level at each corner, and its THD against level and frequency |
 
 The project needs these tools:
 
@@ -92,6 +94,8 @@ The project needs these tools:
 |---|---|
 | signoff | the project's sign-off, which runs every bench at every corner, clears the drawn cells in DRC and LVS, and holds each figure to its limit |
 | ngspice | every simulation |
+| Icarus Verilog (iverilog, vvp) | the select register's testbenches |
+| OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD, Yosys and OpenSTA | hardening the select register and decoder |
 | xschem | netlists of the leaf cells |
 | KLayout, as the klayout module of PYTHON_EXE (default /opt/eda/bin/python3) | drawing the core with the kit's PCells, and the layout pictures |
 | IHP SG13G2 kit under PDK_ROOT | devices, models, PCells and the xschem symbols |
@@ -131,8 +135,10 @@ of -0.02 um.
 | cells/ | xschem leaf cells; sel_decoder.sch is typed out by sel_decoder.py |
 | netlist/padmux.spice | the channel above the leaf cells, with the route loads between cells |
 | layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py) and the rule script (rules.py) |
-| benches/ | ngspice decks and their post scripts; switching.sp is typed out by switching_deck.py |
-| rtl/sel_decoder.sv | SystemVerilog model of the select decoder |
+| benches/ | ngspice decks and their post scripts (switching.sp is typed out by switching_deck.py), and the Icarus testbenches of the select logic with their runner |
+| rtl/ | the select register (sel_register.sv) and the SystemVerilog model of the select decoder |
+| flow/ | the stock flow's configuration, SDC and script, and the reader of its reports |
+| model/ | the Python model of errors and noise, with its block decks |
 | signoff/ | the sign-off configurations, the copy of the specification's limits and the pending list |
 | sweeps/ | the configuration of the crossings, which CI does not run |
 | scripts/ | plots, and the unfolded copy of the mux netlist for `make kickback-fold` |
