@@ -11,7 +11,8 @@ Every figure in this datasheet is from a simulation in ngspice with the kit's mo
 whether it is extracted or schematic. An extracted figure comes from a run of the whole channel in which
 the drawn core (pad_clamp, pad_series and tg_mux4) is its Magic extraction and the other cells are their
 schematics with estimated wire loads. A schematic figure comes from a run with every cell as its
-schematic. The Python model of errors and noise is not built yet, so no figure is from the model.
+schematic. A model figure comes from the Python model of errors and noise, whose parameters are taken
+from block simulations at the same corner.
 
 Operating conditions
 --------------------
@@ -158,12 +159,50 @@ runs each corner at 85 C. The offset figures are the sigma of 30 seeded mismatch
      - 130.0
      - 123.8
      -
+   * - THD, 1 Vpp at 1 kHz on 1.65 V from 10 kOhm (dB, model)
+     - model
+     - -124.3
+     - -121.1
+     - -140.3
+     - -80 (stretch)
 
 The stretch limit of 0.5 nA at 85 C is missed at tt and fast. The primary PMOS clamp carries most of the
 leak, and its width is set by the kit's analog pad. The extraction reads less leakage than the schematic
 (2.33 against 3.90 nA at fast), because the kit's hv PMOS takes a shorter gate overlap, and so less GIDL,
-when a netlist sets pre_layout = 0, as the extraction does. THD from a 10 kOhm source is a figure of the
-model, which is not built yet.
+when a netlist sets pre_layout = 0, as the extraction does.
+
+Main curves
+-----------
+
+The plots are made by `make plots`, each from a `signoff sim` run of its bench that the target starts,
+and each names its bench, corner and netlist in its title.
+
+.. image:: ron_corners.png
+   :width: 80 %
+
+On-resistance from the pad to MUX against the pad level, rppd included (ron bench, extracted core). The
+peak lies where neither device of the switch has much overdrive, near 2.0 V at slow (2286 Ohm), 2.3 V at
+tt (1746 Ohm) and 2.65 V at fast (1433 Ohm).
+
+.. image:: settling_tt.png
+   :width: 80 %
+
+A channel switch from 1.15 to 2.15 V at tt (settling bench, extracted core). OUT slews at about
+0.5 V/us, set by the tail current and Cc, and is within 1 mV of its final value 2.69 us after the edge.
+The dip on the new pad is the charge kicked back into its 1 kOhm source.
+
+.. image:: stability_tt.png
+   :width: 80 %
+
+Loop gain and phase of the buffer in unity gain with 5 pF, at 1.65 V and tt (stability bench,
+schematic). The crossover is at 1.13 MHz with 100.2 degrees of phase margin. The row's 99.7 degrees
+is the worst of the three input levels, at 1.15 V.
+
+.. image:: noise_tt_85c.png
+   :width: 80 %
+
+Output noise density at tt and 85 C (noise bench, extracted core). The buffer's flicker noise
+dominates the band, and the integrated noise from 20 Hz to 20 kHz is 12.1 uVrms.
 
 Mismatch
 --------
@@ -291,6 +330,168 @@ crossing, and the other benches at the crossing's own temperature.
 Two of the benches needed a change to complete at every corner and crossing, both in the step control of
 ngspice (Design failures, entries 12 and 17). No circuit was changed for the crossings.
 
+Model of errors and noise
+-------------------------
+
+The Python model under model/ gives the channel's errors and noise from its equations, with parameters
+taken from block simulations at the same corner. It runs as the model bench of the sign-off, which
+simulates the blocks in ngspice at each corner, fits the model, runs the whole channel's .noise at the
+corner's temperature, and prints the model's figures beside that run. Its inputs come from these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+     - Parameters from
+   * - On-resistance
+     - rppd plus the parallel conductance of the NMOS and PMOS of one switch, against the pad level
+     - DC sweep of pad_series and one switch of tg_mux4, 0.3 to 3.0 V
+   * - Kick-back charge
+     - charge into the new pad's source, split into the buffer's input and the switch and pad
+     - whole-channel switch from 1.15 to 2.15 V, with current probes at MUX and at the buffer's input
+   * - Settling
+     - slew at min(Itail/Cc, Isink/(CL + Cc)), then the step response of the closed loop to 1 mV
+     - operating point of the buffer, Cc from its netlist, and a fit of the loop gain (DC gain, two poles
+       and a zero) from the buffer's AC run
+   * - Output noise
+     - closed-loop integral from 20 Hz to 20 kHz of the buffer's input noise plus 4kT (Rsource + rppd +
+       Ron), with Rsource = 1 kOhm
+     - .noise run of the buffer and bias mirror
+   * - THD
+     - the tone through Rsource and Ron(vin) into the nonlinear pad and MUX capacitance, to first order
+       in the RC product, then through the buffer's DC transfer
+     - C(v) sweep of the whole channel from 1.0 to 2.3 V and a DC sweep of the buffer in unity gain
+
+The kit's rppd makes thermal noise in .noise (2.87 nV/rtHz for 496.5 Ohm at 27 C, which is 4kTR), so the
+whole-channel run counts the pad resistors as the model does.
+
+The figures below are from the sign-off run (`signoff run signoff/padmux.toml`), with the drawn core
+extracted in the model's block runs and in the benches. The transistor figures of Ron at tt and fast
+are from the run of `make doc/ron_corners.png`, because the ron row is judged at slow only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - slow
+     - fast
+   * - Output noise at the corner's temperature (uVrms)
+     - model
+     - 10.818
+     - 10.119
+     - 11.660
+   * -
+     - whole channel, .noise
+     - 10.816
+     - 10.118
+     - 11.658
+   * - Noise error (%, limit 15)
+     - model against .noise
+     - 0.015
+     - 0.014
+     - 0.015
+   * - Settling to 1 mV, 1.15 to 2.15 V (us)
+     - model
+     - 2.67
+     - 2.93
+     - 2.34
+   * -
+     - settling bench
+     - 2.73
+     - 3.03
+     - 2.42
+   * - Kick-back charge (fC)
+     - model
+     - 128.8
+     - 131.3
+     - 125.4
+   * -
+     - settling bench
+     - 127.2
+     - 130.0
+     - 123.8
+   * - On-resistance, worst over 0.3 to 3.0 V (Ohm)
+     - model
+     - 1743
+     - 2248
+     - 1433
+   * -
+     - ron bench
+     - 1746
+     - 2286
+     - 1433
+   * - THD, 1 Vpp at 1 kHz on 1.65 V, 10 kOhm source (dB, stretch limit -80)
+     - model
+     - -124.3
+     - -121.1
+     - -140.3
+
+The model's noise agrees with the transistors to 0.02 %, because more than 99 % of the output noise is
+the buffer's own and both sides take it from the same device models. The agreement still tests the rest
+of the channel. A scratch copy with a 1000 um long rppd in the route from the mux to the buffer read
+14.2 uVrms on transistors against 10.8 uVrms in the model (24 % apart), so the row failed.
+
+Settling in the model is 1.85 us of slew at 0.50 V/us (tt) and 0.82 us of linear settling. The slew is
+set by the tail current (4.0 uA into 8.0 pF), not by the 10.2 uA sink, on both edges. The model reads 2
+to 3 % short of the bench, which integrates the real edge. At slow the model's Ron is 1.6 % below the
+bench's, because the model's deck drives the switch's gates from the rails and the bench through the
+decoder, near a sharp peak.
+
+THD in the model comes mostly from the buffer's DC transfer. At fast its second harmonic and that of the
+input side partly cancel, which gives the low figure there (-129.7 dB and -128.8 dB apart). The model
+leaves out any nonlinearity of the buffer that its DC transfer does not hold, so the figure is an
+estimate of the static part.
+
+`make model-ron-sweep` and `make model-thd-sweep` write the model's sweeps to build/model/. The Ron sweep
+(extracted core) is fitted within 0.72, 1.22 and 0.31 % at tt, slow and fast. THD against amplitude and
+frequency (extracted core), in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, peak amplitude
+     - 100 Hz
+     - 1 kHz
+     - 5 kHz
+     - 10 kHz
+     - 20 kHz
+   * - tt, 0.5 V
+     - -124.3
+     - -124.3
+     - -123.4
+     - -121.4
+     - -117.5
+   * - slow, 0.5 V
+     - -121.3
+     - -121.1
+     - -118.0
+     - -113.8
+     - -108.4
+   * - fast, 0.5 V
+     - -145.0
+     - -140.3
+     - -128.0
+     - -122.1
+     - -116.1
+   * - slow, 0.6 V
+     - -118.4
+     - -118.3
+     - -115.7
+     - -111.9
+     - -106.6
+
+Every point of the sweep (0.05 to 0.6 V peak, 100 Hz to 20 kHz, three corners) stays below -80 dB. The
+worst is slow at 0.6 V and 20 kHz.
+
+A planted fault shows that a circuit slip moves the model. With the Miller capacitor typed at a tenth of
+its width (fault miller_tenth), the phase margin falls to 19.0 to 28.5 degrees and fails its row, and the
+model's settling time drops from 2.67 to 0.98 us at tt (schematic), because the slew rate rises to
+1.76 V/us and GBW to 4.96 MHz. The settling bench's own figures on that copy are 0.97 us rising and
+1.68 us falling, so the model follows the rising edge but not the ringing of the falling one.
+
 Select inputs
 -------------
 
@@ -377,6 +578,9 @@ outputs must settle 6.0 ns before the next one. Each corner is timed alone in Op
 netlist. The flow's own `make lvs` fails as installed, so the hardened block has no LVS. The density
 rules of the kit's DRC deck apply to the whole chip after the codec's fill, so they are counted apart
 and not as violations (15 on the bare block).
+
+The figures below are from the logic and flow benches of the sign-off run. The slacks are of the
+routed standard-cell netlist with the flow's parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +672,13 @@ Changes from the usual 3.3 V channel
 The usual 3.3 V analog input uses the same three stages. On SG13G2 the channel runs on the sg13_hv
 devices, and these changes follow from them and from the codec:
 
+* Every device is a thick-oxide sg13_hv MOS. The hv NMOS threshold rises as L shrinks toward
+  0.45 um (by about 0.22 V from 2 um), so a longer NMOS clamp leaks more, and the clamp stays at the
+  kit pad's 0.6 um and is never lengthened to cut leakage.
+* The pads take 0.3 to 3.0 V, which the switches pass with no dead zone, while the channel's signal
+  range through the buffer is 1.15 to 2.15 V. The narrower range keeps the buffer's input pair and
+  output stage out of their limits at slow and cold and at fast, with the small currents of a 20 uA
+  budget.
 * The switches are folded, so MUX sees half a drain junction of each device. The switches load MUX with
   12.2 fF against 17.1 fF unfolded at tt, and it carries a further 20 fF of estimated wire between the
   mux and the buffer. The section on the fold below gives what that saves in kicked-back charge.
@@ -521,6 +732,29 @@ so the fold matters less here than in a mux that drives a small sampling capacit
 time does not move with the fold (2.73, 3.03 and 2.42 us both ways). The extracted tg_mux4 keeps the
 fold: Magic splits each shared drain evenly between the two fingers, and the drain area and perimeter on
 MUX add up to the drawn 6.84 pm2 and 42.08 um (tests/test_extracted_fold.py).
+
+The model's kick deck, which probes the current at MUX and at the buffer's input, splits the charge as below
+(model bench in the sign-off run, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kick-back charge (fC)
+     - tt
+     - slow
+     - fast
+   * - Into the buffer's input pair while OUT slews
+     - 87.5
+     - 88.1
+     - 87.1
+   * - Into the switches, the pad cells and the routes
+     - 41.2
+     - 43.2
+     - 38.3
+   * - Total
+     - 128.8
+     - 131.3
+     - 125.4
 
 Drawn core
 ----------

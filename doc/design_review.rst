@@ -260,6 +260,15 @@ Review of the drawn core
        its inner wiring.
      - tests/test_netlists.py (route loads at the top level, none inside a drawn cell); settling bench
        (kick_fc)
+   * - 17
+     - The reset test can't see an unknown output. The decoder model wrote en = 0000 and then en[code] = 1,
+       which is skipped for an unknown code, so a register with no reset gave en = 0000, enb = 1111 and no
+       unknown output.
+     - medium
+     - The decoder model is written as gates and passes an unknown code through as unknown enables. The
+       reset test checks the register's state and EN = 0001, ENB = 1110 after each reset edge. With the
+       reset dropped it counts 26 unknown or wrong bits.
+     - logic bench (row logic_reset); fault dropped_reset; tests/test_logic.py
    * - 18
      - A layout fault aimed at lu_b_um can't be a slip. By the review's estimate, a tie ring left open on
        one side still keeps every N+ point of these cells within about 12 um of a tie, and only moving every
@@ -271,12 +280,12 @@ Review of the drawn core
        short of IN0 to MUX was tried first, but a shorted port stops the extraction, so no row can
        measure it).
      - tests/test_rules.py; fault open_drain in signoff/tg_mux4.toml and signoff/padmux.toml
-   * - 17
-     - The reset test can't see an unknown output. The decoder model wrote en = 0000 and then en[code] = 1,
-       which is skipped for an unknown code, so a register with no reset gave en = 0000, enb = 1111 and no
-       unknown output.
-     - medium
-     - The decoder model is written as gates and passes an unknown code through as unknown enables. The
-       reset test checks the register's state and EN = 0001, ENB = 1110 after each reset edge. With the
-       reset dropped it counts 26 unknown or wrong bits.
-     - logic bench (row logic_reset); fault dropped_reset; tests/test_logic.py
+   * - 19
+     - A circuit fault meant to move a figure of the model can move none. With Cc at a tenth the phase
+       margin fails, but noise_error_pct compares two runs of the same faulty buffer, and thd_db holds no
+       Cc.
+     - low
+     - The model prints its own noise_uvrms, settle_us, kick_fc and ron_ohm. The planted fault is the
+       Miller capacitor typed at a tenth of its width, which the phase_margin row catches (19.0 to 28.5
+       degrees) and which moves the model's settle_us from 2.67 to 0.98 us at tt (schematic).
+     - fault miller_tenth; model bench (settle_us)

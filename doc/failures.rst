@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the channel was built, with its cause and the fix that was made. Runs
-up to entry 11 are schematic simulations in ngspice with the kit's models. The later entries were met while
-the core was drawn, in the kit's DRC deck, in signoff's LVS or in benches on the extracted core.
+up to entry 11 are schematic simulations in ngspice with the kit's models. Entries 12 to 17 were met
+while the core was drawn, in the kit's DRC deck, in signoff's LVS or in benches on the extracted core.
+Entries 18 to 21 were met in the model's decks, and 22 to 25 in the select register's testbenches and
+its flow.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +124,40 @@ the core was drawn, in the kit's DRC deck, in signoff's LVS or in benches on the
      - The bench runs with reltol = 1e-5 as well as trtol = 1. That deck completed at tt, slow, fast and
        the five crossings (109 s for the seven corners on 4 cores).
 
+   * - 18
+     - The model's first kick-back charge read -11.6 fC, against about 130 fC from the settling bench.
+     - The deck resampled the source current onto a 5 ns grid (linearize) before integrating it, which
+       missed the sub-nanosecond current of the switch edge.
+     - The model integrates the raw transient points.
+   * - 19
+     - The model's buffer deck stopped with "no such plot named noise1".
+     - ngspice numbers the noise plots after the AC plots that came before them in the same run.
+     - The deck runs .noise first.
+   * - 20
+     - The model's C(v) sweep printed no values.
+     - Vectors of the operating point plot are out of reach once an AC run has made its own plot, and
+       `let const.x` updates only a vector that already exists.
+     - The result vectors are made in the constants plot before the loop.
+   * - 21
+     - The model's kick deck stopped with "no such vector i(xdut.vprobe_buffer)".
+     - ngspice names a voltage source inside a subcircuit v.xdut.vprobe_buffer.
+     - The deck reads the current under that name.
+   * - 22
+     - The stock flow stopped at the power grid (PDN-0185) with a 40 um core.
+     - The platform grid's TopMetal1 straps do not fit in a core that small.
+     - The core is 60 um wide in a 100 um die.
+   * - 23
+     - A second run of the flow kept the results of the first after config.mk changed.
+     - The stock flow does not track changes of its configuration.
+     - flow/harden.sh clears build/flow before each run, and make reruns it when flow/ or the RTL
+       changes. A lock on build/flow.lock keeps two runs in one checkout from clearing each other.
+   * - 24
+     - A select register clocked on the falling edge passed the logic bench.
+     - The inputs were driven and checked on the falling edge, which left half a cycle of slack either
+       way.
+     - Inputs change a quarter cycle after the rising edge, and the outputs are checked before and after
+       every capture edge. The same copy then fails 23 checks.
+   * - 25
+     - Both corners' slack read 0.0000 ns.
+     - OpenSTA's worst_slack_cmd returns seconds, which the report rounded to zero.
+     - flow/corner_slack.tcl uses worst_slack -max and -min, which give ns.

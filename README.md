@@ -20,8 +20,9 @@ IBIAS (1 uA in) ── bias_mirror ───────────────
 Every figure is printed by `signoff run signoff/padmux.toml`, which simulates the whole channel in
 ngspice (each bench can be rerun alone with `make sim-BENCH CORNER=...`). The drawn core (pad_clamp,
 pad_series, tg_mux4) is simulated from its Magic extraction, and the select decoder, the buffer and the
-bias mirror from their schematics. The Netlist column says which rows the extracted core bears on. The
-worst corner is named.
+bias mirror from their schematics. The model, logic and flow rows come from the Python model under
+model/, the Icarus testbenches of the select register and the kit's stock OpenROAD flow, which the same
+command runs. The Netlist column says which netlist each row bears on. The worst corner is named.
 
 | Row | Bench | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -45,10 +46,21 @@ worst corner is named.
 | latchup_reach | rules | 20 um | 5.07 um | pad_clamp | drawn GDS | met |
 | wide_line_space | rules | 0 um at least | 0.14 um | pad_series | drawn GDS | met |
 | pad_leakage_stretch | leakage | 0.5 nA (stretch) | 2.33 nA | fast, 85 C | extracted core | missed, gates nothing |
-| thd | model | -80 dB (stretch) | none | | model | model not built |
-| model_noise_agreement | model | 15 % | none | | model | model not built |
-| logic_bench, logic_reset | logic | 0 | none | | RTL | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | flow | 0, 0 ns, 0 ns | none | | standard cells | not built |
+| model_noise_agreement | model | 15 % | 0.015 % | tt | model against extracted core | met |
+| thd | model | -80 dB (stretch) | -121.1 dB | slow | model of extracted core | met, gates nothing |
+| logic_bench, logic_reset | logic | 0, 0 | 0, 0 | once | RTL in Icarus | met |
+| flow_violations | flow | 0 | 0 | once | routed standard cells | met |
+| flow_slack_slow, flow_slack_fast | flow | 0 ns at least | 0.40 ns, 0.16 ns (hold) | slow, fast | routed standard cells | met |
+
+The same run applies four planted faults, each a patch in tests/cases/ whose first lines say that it is
+a deliberate test bug, and each is caught by its row:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| lock_lost | the decoder's lock of the other channels left out | switching_overlap (24.3 to 39.2 fC) |
+| miller_tenth | the Miller capacitor typed at a tenth of its width | phase_margin (19.0 to 28.5 deg); the model's settle_us falls from 2.67 to 0.98 us at tt |
+| open_drain | the drain stub of channel 0's NMOS switch left out of the layout | ron (1.79 MOhm), and LVS in tg_mux4's own configuration |
+| dropped_reset | the select register's reset branch dropped | logic_reset (26 unknown or wrong outputs) |
 
 The drawn cells have configurations of their own, each of kind analog with one row on that cell alone,
 and each prints SIGNOFF PASS (DRC clean, LVS matched, row met on the extraction):
@@ -104,8 +116,9 @@ The project needs these tools:
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every item that failed is listed in signoff/pending, which `make check` prints. That list holds every
-row that is not met yet and every part of the specification that is not built yet: the model, the select
-register and its flow, and the planted faults in the model and in the logic.
+row that is not met yet and every part of the specification that is not built yet. In the last whole
+run every configuration printed SIGNOFF PASS, and the list holds only the stretch row of pad leakage at
+85 C, which is missed with its best figure given.
 
 ## Checks of the project's own
 
@@ -119,7 +132,13 @@ and uses no m= on them, and that every bench is a deck with an analysis, except 
 tests/test_extracted_fold.py checks that the extracted tg_mux4 puts exactly the fold's drain area and
 perimeter on MUX. Every figure is printed by a deck or by a script that reads the deck's own output or
 the drawn GDS, and each script (benches/settle.py, benches/leakage.py, benches/switching.py,
-layout/rules.py, scripts/unfold.py) has tests of known answers in tests/.
+layout/rules.py, scripts/unfold.py, the plot scripts) has tests of known answers in tests/. The model
+bench lists every leaf cell and runs at every corner (tests/test_netlists.py), simulates its blocks
+through the netlists that signoff hands it, and stops on any ngspice error or missing figure. Its
+fitting and measuring code is tested on known answers (a white density against 4kTR times the band, a
+first-order step against its time constants, a known quadratic against its second harmonic), and so
+are the Icarus runner (benches/logic.py) and the reader of the flow's reports (flow/report.py), on
+garbled and missing inputs as well.
 
 layout/rules.py measures two of the kit's rules on every drawn cell: the distance of every point of N+
 active outside NWell to the nearest substrate tie (LU.b asks for 20 um at most), and the margin of the
