@@ -1,7 +1,11 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import wrdata  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -79,24 +83,12 @@ def number(word, where="value"):
 
 
 def read_table(path, names):
-    """Columns of a wrdata table (wr_singlescale and wr_vecnames set) by vector name, as lists of floats.
-
-    Every one of names must be there and every row must be whole and finite.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: no such file")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(rows) < 3:
+    """Columns of a wrdata table by vector name; every one of names must be there, with two rows at least."""
+    try:
+        columns = wrdata.read(path)
+        table = {key: wrdata.column(columns, key) for key in names}
+    except wrdata.BadData as error:
+        raise SimulationError(str(error)) from None
+    if any(len(values) < 2 for values in table.values()):
         raise SimulationError(f"{path}: fewer than two rows of data")
-    header = [word.lower() for word in rows[0]]
-    columns = {key: [] for key in header}
-    for index, words in enumerate(rows[1:], start=2):
-        if len(words) != len(header):
-            raise SimulationError(f"{path}:{index}: {len(words)} values for {len(header)} columns")
-        for key, word in zip(header, words):
-            columns[key].append(number(word, f"{path}:{index}"))
-    missing = [key for key in names if key.lower() not in columns]
-    if missing:
-        raise SimulationError(f"{path}: no column {', '.join(missing)}")
-    return {key: columns[key.lower()] for key in names}
+    return table
