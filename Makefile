@@ -67,8 +67,8 @@ model-thd-sweep: netlists layout
 
 .PHONY: flow
 
-# the select register and decoder through the kit's stock OpenROAD flow
-FLOW_INPUTS := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl) rtl/sel_register.sv rtl/sel_decoder.sv
+# the select register through the kit's stock OpenROAD flow
+FLOW_INPUTS := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl) rtl/sel_register.sv
 
 flow: build/flow/done
 
@@ -87,7 +87,7 @@ signoff: netlists layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlists layout extracted test signoff pending
+check: netlists layout extracted flow test signoff pending
 
 clean:
 	rm -rf build

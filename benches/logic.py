@@ -11,6 +11,11 @@ BENCHES = {
     "unknown_outputs": ("benches/sel_reset_tb.sv", "sel_reset_tb"),
 }
 
+# the hardened register with the kit's cell models; the decoder stays the testbenches' model
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+GATE_SOURCES = ["rtl/sel_decoder.sv"]
+PORTS = {"clk": "input", "reset": "input", "write": "input", "select[1:0]": "input", "sel[1:0]": "output"}
+
 
 class BenchError(Exception):
     pass
@@ -31,9 +36,24 @@ def read_count(text, name):
     return int(figures[0])
 
 
-def simulate(root, bench, top, folder):
+def netlist_ports(text, module="sel_register"):
+    """Ports of a module in a flat Verilog netlist, as name (name[msb:lsb] for a bus) to direction."""
+    header = re.search(rf"^module\s+{module}\s*\((.*?)\);(.*?)^endmodule", text, re.MULTILINE | re.DOTALL)
+    if header is None:
+        raise BenchError(f"no module {module} in the netlist")
+    names = [name.strip() for name in header.group(1).split(",")]
+    declared = {}
+    for direction, bus, name in re.findall(r"^\s*(input|output|inout)\s+(\[\d+:\d+\])?\s*(\w+)\s*;",
+                                           header.group(2), re.MULTILINE):
+        declared[name] = (name + bus, direction)
+    if not all(re.fullmatch(r"\w+", name) for name in names) or sorted(names) != sorted(declared):
+        raise BenchError(f"garbled port list of {module}: {header.group(1).strip()}")
+    return dict(declared[name] for name in names)
+
+
+def simulate(root, bench, top, folder, sources=None):
     image = Path(folder) / f"{top}.vvp"
-    sources = [str(Path(root) / name) for name in SOURCES + [bench]]
+    sources = [str(Path(root) / name) for name in (sources or SOURCES) + [bench]]
 
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-s", top, "-o", str(image), *sources],
@@ -64,9 +84,32 @@ def main(root=ROOT, folder=None):
         print(f"{name} = {value}")
 
 
+def gates(netlist, root=ROOT, folder=None, models=CELL_MODELS):
+    """Both testbenches on the flow's final netlist; gate_failures counts failed checks and wrong or unknown bits."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"missing netlist: {netlist}")
+    ports = netlist_ports(netlist.read_text())
+    if ports != PORTS:
+        raise BenchError(f"the final netlist has ports {ports}, expected {PORTS}")
+
+    folder = Path(folder or Path(root) / "build" / "logic_gates")
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = [str(Path(models) / name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
+    sources = [str(netlist.resolve()), *cells] + GATE_SOURCES
+
+    total = 0
+    for name, (bench, top) in BENCHES.items():
+        total += read_count(simulate(root, bench, top, folder, sources), name)
+    print(f"gate_failures = {total}")
+
+
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT)
+        if len(sys.argv) == 3 and sys.argv[1] == "--netlist":
+            gates(sys.argv[2])
+        else:
+            main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT)
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

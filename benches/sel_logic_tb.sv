@@ -6,6 +6,7 @@ module sel_logic_tb;
   logic       reset;
   logic       write;
   logic [1:0] select;
+  logic [1:0] sel;
   logic [3:0] en;
   logic [3:0] enb;
 
@@ -18,8 +19,15 @@ module sel_logic_tb;
       .reset (reset),
       .write (write),
       .select(select),
-      .en    (en),
-      .enb   (enb)
+      .sel   (sel)
+  );
+
+  // the transistor decoder's settled outputs
+  sel_decoder decoder (
+      .s0 (sel[0]),
+      .s1 (sel[1]),
+      .en (en),
+      .enb(enb)
   );
 
   always #10 clk = ~clk;

@@ -6,6 +6,7 @@ module sel_reset_tb;
   logic       reset;
   logic       write;
   logic [1:0] select;
+  logic [1:0] sel;
   logic [3:0] en;
   logic [3:0] enb;
 
@@ -17,8 +18,15 @@ module sel_reset_tb;
       .reset (reset),
       .write (write),
       .select(select),
-      .en    (en),
-      .enb   (enb)
+      .sel   (sel)
+  );
+
+  // the transistor decoder's settled outputs
+  sel_decoder decoder (
+      .s0 (sel[0]),
+      .s1 (sel[1]),
+      .en (en),
+      .enb(enb)
   );
 
   always #10 clk = ~clk;
@@ -28,14 +36,14 @@ module sel_reset_tb;
     logic [9:0] seen;
     logic [9:0] expected;
     int bad;
-    seen = {dut.code, en, enb};
+    seen = {sel, en, enb};
     expected = {2'b00, 4'b0001, 4'b1110};
     bad = 0;
     for (int i = 0; i < 10; i++) if (seen[i] !== expected[i]) bad++;
     checks++;
     unknown_outputs += bad;
     if (bad > 0)
-      $display("FAIL %s: state %b en %b enb %b, expected state 00 en 0001 enb 1110", step, dut.code,
+      $display("FAIL %s: state %b en %b enb %b, expected state 00 en 0001 enb 1110", step, sel,
                en, enb);
   endtask
 

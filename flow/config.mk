@@ -7,7 +7,7 @@ PADMUX_ROOT := $(patsubst %/,%,$(dir $(PADMUX_FLOW)))
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PADMUX_ROOT)/rtl/sel_register.sv $(PADMUX_ROOT)/rtl/sel_decoder.sv
+export VERILOG_FILES = $(PADMUX_ROOT)/rtl/sel_register.sv
 export SDC_FILE = $(PADMUX_FLOW)/sel_register.sdc
 
 # slow and fast corners of the codec's 1.2 V core

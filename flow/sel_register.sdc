@@ -15,9 +15,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -max 6.0 -clock clk $control_inputs
 set_input_delay -min 0.5 -clock clk $control_inputs
 
-# the enables must settle 6 ns before the next edge, the level shifters' share of the cycle
-set_output_delay -max 6.0 -clock clk [all_outputs]
-set_output_delay -min 0.0 -clock clk [all_outputs]
+# the code bits must settle 6 ns before the next edge, the level shifters' share of the cycle
+set_output_delay -max 6.0 -clock clk [get_ports {sel[*]}]
+set_output_delay -min 0.0 -clock clk [get_ports {sel[*]}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -3,24 +3,15 @@ module sel_register (
     input  logic       reset,
     input  logic       write,
     input  logic [1:0] select,
-    output logic [3:0] en,
-    output logic [3:0] enb
+    output logic [1:0] sel
 );
 
-  logic [1:0] code;
-
+  // sel leaves straight from the flip-flops for the codec's level shifters
   always_ff @(posedge clk) begin
     if (reset)
-      code <= 2'd0;
+      sel <= 2'd0;
     else if (write)
-      code <= select;
+      sel <= select;
   end
-
-  sel_decoder decoder (
-      .s0 (code[0]),
-      .s1 (code[1]),
-      .en (en),
-      .enb(enb)
-  );
 
 endmodule

@@ -100,3 +100,71 @@ def test_broken_testbench(tmp_path, bench, top):
     shutil.copy(CASES / bench, root / bench)
     with pytest.raises(logic.BenchError):
         logic.simulate(root, bench, top, tmp_path)
+
+
+# the same testbenches on a gate netlist with the kit's cell models
+GATES = CASES / "logic_gates_register.v"
+FINAL = ROOT / "build/flow/results/ihp-sg13g2/sel_register/base/6_final.v"
+
+
+def gate_failures(netlist, root, capsys):
+    logic.gates(netlist, root, root / "gates")
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 1 and printed[0].startswith("gate_failures = ")
+    return int(printed[0].split(" = ")[1])
+
+
+def test_ports_known_answer():
+    assert logic.netlist_ports(GATES.read_text()) == logic.PORTS
+
+
+def test_ports_swapped_direction():
+    text = GATES.read_text().replace(" output [1:0] sel;", " input [1:0] sel;")
+    assert logic.netlist_ports(text)["sel[1:0]"] == "input"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("    select);", "    select,\n    en);"),
+    ("module sel_register", "module sel_reg"),
+    (" input write;\n", ""),
+])
+def test_ports_unreadable(old, new):
+    with pytest.raises(logic.BenchError):
+        logic.netlist_ports(GATES.read_text().replace(old, new))
+
+
+def test_gates_clean(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    assert gate_failures(GATES, root, capsys) == 0
+
+
+def test_gates_dropped_reset(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    netlist = tmp_path / "dropped_reset.v"
+    netlist.write_text(GATES.read_text().replace(".A(reset)", ".A(1'b0)"))
+    # the reset test's 26 bits as on the RTL, and the first check of the self-checking bench
+    assert gate_failures(netlist, root, capsys) == 27
+
+
+def test_gates_wrong_ports(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    netlist = tmp_path / "decoder_inside.v"
+    netlist.write_text(GATES.read_text().replace(" output [1:0] sel;", " output [1:0] sel;\n output [3:0] en;")
+                       .replace("    select);", "    select,\n    en);"))
+    with pytest.raises(logic.BenchError):
+        logic.gates(netlist, root, root / "gates")
+    assert capsys.readouterr().out == ""
+
+
+def test_gates_missing_netlist(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.gates(tmp_path / "6_final.v", copy_project(tmp_path), tmp_path / "gates")
+
+
+def test_gates_missing_cell_models(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.gates(GATES, copy_project(tmp_path), tmp_path / "gates", models=tmp_path / "nokit")
+
+
+def test_final_netlist_ports():
+    assert logic.netlist_ports(FINAL.read_text()) == logic.PORTS
