@@ -535,10 +535,11 @@ Select register
 ---------------
 
 The codec writes the channel select through sel_register (rtl/sel_register.sv), a two-bit register on
-the codec's control clock with a synchronous reset to channel 0. It drives the SystemVerilog model of
-the decoder (rtl/sel_decoder.sv), whose outputs are the settled EN and ENB of the transistor decoder.
-The register's outputs are 1.2 V signals of the codec's core and reach S0 and S1 through the codec's
-level shifters, so the channel itself keeps its sg13_hv decoder.
+the codec's control clock with a synchronous reset to channel 0. Its outputs sel[1:0] leave straight
+from its flip-flops as 1.2 V signals of the codec's core and reach S0 and S1 through the codec's level
+shifters, so the channel itself keeps its sg13_hv decoder. The decoder's SystemVerilog model
+(rtl/sel_decoder.sv), whose outputs are the settled EN and ENB of the transistor decoder, is used by the
+testbenches only.
 
 .. list-table::
    :header-rows: 1
@@ -551,33 +552,35 @@ level shifters, so the channel itself keeps its sg13_hv decoder.
      - Codec control clock, 20 ns period
    * - reset
      - in
-     - Synchronous reset to code 0 (EN = 0001, ENB = 1110)
+     - Synchronous reset to code 0
    * - write
      - in
      - Loads select on the rising edge of clk
    * - select[1:0]
      - in
      - Channel code, S1 S0
-   * - en[3:0], enb[3:0]
+   * - sel[1:0]
      - out
-     - One-hot enables and their complements
+     - Registered code, to the level shifters that drive S1 and S0
 
 The decoder model is written as gates, so an unknown code gives unknown enables and not all channels
 off. A register that misses its reset can then be seen in simulation.
 
-Two self-checking testbenches run in Icarus Verilog (benches/logic.py). The logic bench drives all 16
-changes from one code to another and checks EN and ENB before and after each capture edge, 36 checks in
-all. The reset test starts from an unknown state, resets the register, and resets it again while a
-write of channel 3 is pending. It counts every unknown or wrong bit of the state, EN and ENB after each
-reset edge.
+Two self-checking testbenches run in Icarus Verilog (benches/logic.py), each with the register and the
+decoder model. The logic bench drives all 16 changes from one code to another and checks EN and ENB
+before and after each capture edge, 36 checks in all. The reset test starts from an unknown state,
+resets the register, and resets it again while a write of channel 3 is pending. It counts every unknown
+or wrong bit of sel, EN and ENB after each reset edge.
 
-The register and the decoder are hardened together by the kit's stock OpenROAD flow (`make flow`, set up
-in flow/), with a 20 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners,
-and a 5 % derate. The inputs arrive at most 6.0 ns and at least 0.5 ns after the clock edge, and the
-outputs must settle 6.0 ns before the next one. Each corner is timed alone in OpenSTA on the routed
-netlist. The flow's own `make lvs` fails as installed, so the hardened block has no LVS. The density
-rules of the kit's DRC deck apply to the whole chip after the codec's fill, so they are counted apart
-and not as violations (15 on the bare block).
+The register alone is hardened by the kit's stock OpenROAD flow (`make flow`, set up in flow/), with a
+20 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners, and a 5 % derate.
+The inputs arrive at most 6.0 ns and at least 0.5 ns after the clock edge, and sel[1:0] must settle
+6.0 ns before the next one. Each corner is timed alone in OpenSTA on the routed netlist. The same two
+testbenches then run on the flow's final netlist (6_final.v) with the kit's standard-cell Verilog
+models and no timing, after a check that its ports are exactly clk, reset, write, select[1:0] (in) and
+sel[1:0] (out). The flow's own `make lvs` fails as installed, so the hardened block has no LVS. The
+density rules of the kit's DRC deck apply to the whole chip after the codec's fill, so they are counted
+apart and not as violations (15 on the bare block).
 
 The figures below are from the logic and flow benches of the sign-off run. The slacks are of the
 routed standard-cell netlist with the flow's parasitics.
@@ -588,23 +591,26 @@ routed standard-cell netlist with the flow's parasitics.
    * - Figure
      - Result
      - Limit
-   * - Failed checks of the logic bench
+   * - Failed checks of the logic bench (RTL)
      - 0
      - 0
-   * - Unknown or wrong outputs after reset
+   * - Unknown or wrong outputs after reset (RTL)
+     - 0
+     - 0
+   * - Failed checks and wrong or unknown bits on the final netlist
      - 0
      - 0
    * - Routing and DRC violations
      - 0
      - 0
    * - Worst slack at slow, setup or hold (ns)
-     - 0.40 (hold)
+     - 0.39 (hold)
      - 0 at least
    * - Worst slack at fast, setup or hold (ns)
-     - 0.16 (hold)
+     - 0.14 (hold)
      - 0 at least
    * - Cells, area
-     - 33, 339.3 um2
+     - 19, 234.1 um2
      -
 
 Clamps

@@ -50,7 +50,8 @@ command runs. The Netlist column says which netlist each row bears on. The worst
 | thd | model | -80 dB (stretch) | -121.1 dB | slow | model of extracted core | met, gates nothing |
 | logic_bench, logic_reset | logic | 0, 0 | 0, 0 | once | RTL in Icarus | met |
 | flow_violations | flow | 0 | 0 | once | routed standard cells | met |
-| flow_slack_slow, flow_slack_fast | flow | 0 ns at least | 0.40 ns, 0.16 ns (hold) | slow, fast | routed standard cells | met |
+| flow_slack_slow, flow_slack_fast | flow | 0 ns at least | 0.39 ns, 0.14 ns (hold) | slow, fast | routed standard cells | met |
+| gate_failures | flow | 0 | 0 | once | final netlist in Icarus | met |
 
 The same run applies four planted faults, each a patch in tests/cases/ whose first lines say that it is
 a deliberate test bug, and each is caught by its row:
@@ -84,7 +85,7 @@ the layout pictures in doc/.
 
 ```
 make          # netlists the cells, draws the core and runs the channel bench at tt
-make check    # extraction of tg_mux4, pytest tests, signoff run on each configuration in signoff/, then signoff/pending
+make check    # extraction of tg_mux4, the select register's flow, pytest tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
 Both start from a fresh checkout. `make` stops with a message when a tool, the kit or a netlist is
@@ -97,7 +98,7 @@ are targets of their own, and none of them is run by CI:
 | `make crossings` | every bench but offset at the five crossings of the ranges, configured in sweeps/crossings.toml |
 | `make kickback-fold` | the settling bench on the schematic with the switches folded and unfolded |
 | `make plots` | the datasheet's plots: the channel at tt, Ron against pad level, the settling step, the loop gain and phase, the output noise density, and the layout pictures |
-| `make flow` | the stock OpenROAD flow of the select register and decoder (the flow bench runs it too) |
+| `make flow` | the stock OpenROAD flow of the select register (`make check` and the flow bench run it too) |
 | `make model-ron-sweep`, `make model-thd-sweep` | the model's Ron against level at each corner, and its THD against level and frequency |
 
 The project needs these tools:
@@ -107,7 +108,7 @@ The project needs these tools:
 | signoff | the project's sign-off, which runs every bench at every corner, clears the drawn cells in DRC and LVS, and holds each figure to its limit |
 | ngspice | every simulation |
 | Icarus Verilog (iverilog, vvp) | the select register's testbenches |
-| OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD, Yosys and OpenSTA | hardening the select register and decoder |
+| OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD, Yosys and OpenSTA | hardening the select register |
 | xschem | netlists of the leaf cells |
 | KLayout, as the klayout module of PYTHON_EXE (default /opt/eda/bin/python3) | drawing the core with the kit's PCells, and the layout pictures |
 | IHP SG13G2 kit under PDK_ROOT | devices, models, PCells and the xschem symbols |
@@ -138,7 +139,9 @@ through the netlists that signoff hands it, and stops on any ngspice error or mi
 fitting and measuring code is tested on known answers (a white density against 4kTR times the band, a
 first-order step against its time constants, a known quadratic against its second harmonic), and so
 are the Icarus runner (benches/logic.py) and the reader of the flow's reports (flow/report.py), on
-garbled and missing inputs as well.
+garbled and missing inputs as well. The runner also reads the ports of the flow's final netlist, and a
+test holds them to clk, reset, write, select[1:0] and sel[1:0]; its gate-level mode is tested on a
+hand-written gate netlist of the register in tests/cases/, with and without its reset.
 
 layout/rules.py measures two of the kit's rules on every drawn cell: the distance of every point of N+
 active outside NWell to the nearest substrate tie (LU.b asks for 20 um at most), and the margin of the
@@ -155,7 +158,7 @@ of -0.02 um.
 | netlist/padmux.spice | the channel above the leaf cells, with the route loads between cells |
 | layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py) and the rule script (rules.py) |
 | benches/ | ngspice decks and their post scripts (switching.sp is typed out by switching_deck.py), and the Icarus testbenches of the select logic with their runner |
-| rtl/ | the select register (sel_register.sv) and the SystemVerilog model of the select decoder |
+| rtl/ | the select register (sel_register.sv), and the SystemVerilog model of the select decoder that its testbenches use |
 | flow/ | the stock flow's configuration, SDC and script, and the reader of its reports |
 | model/ | the Python model of errors and noise, with its block decks |
 | signoff/ | the sign-off configurations, the copy of the specification's limits and the pending list |
