@@ -9,7 +9,7 @@ DRAWN := pad_clamp pad_series tg_mux4
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted check test signoff pending tools plots clean kickback-fold crossings
+.PHONY: all netlists layout extracted check test signoff pending tools plots clean kickback-fold crossings kit-strap
 
 all: netlists layout
 	signoff sim $(CONFIG) channel --corner tt
@@ -36,6 +36,10 @@ build/xschem/%.spice: cells/%.sch | tools
 # kit PCells need the klayout module of PYTHON_EXE
 build/gds/%.gds: layout/%.py layout/kit.py | tools
 	$(PYTHON_EXE) layout/$*.py $@
+
+# the clamp_strap row's limit: the kit's analog pad measured by the rule script, from the kit's own GDS
+kit-strap:
+	$(PYTHON) layout/kit_strap.py
 
 sim-%: netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
