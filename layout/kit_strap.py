@@ -7,7 +7,8 @@ import klayout.db as db
 
 import rules
 
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_GDS = KIT / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
 CELL = "sg13g2_IOPadAnalog"
 
 # the kit's own port names

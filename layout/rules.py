@@ -151,7 +151,6 @@ class Nets:
     """
 
     def __init__(self, layout, top):
-        self.name = top.name
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
         def make(layer, name):
@@ -360,15 +359,20 @@ def clamp_fingers(layout, top, nets, pad_names, rail_names):
 def strap_um2_per_um(layout, top, nets, pads=CLAMP_NETS, rails=RAIL_NETS):
     """Least metal cross-section per um of gate width from a clamp finger to its pad or rail bus.
 
+    A clamp is a MOS with diffusion on a pad net, and its fingers are its source and drain strips.
     Each finger's lane is its diffusion widened to the middle of the gates beside it, and runs the
     length of the cell along the finger. From each end of the finger the lane is followed to the
-    first stretch that the finger's net covers across the lane's whole width, which is taken as the
-    bus. On the way the cross-section is the covered width times thickness, summed over the metals
-    joined by vias over the finger, and the least of it over the way is divided by the gate width
-    that the finger serves. A bus is swept along the fingers it serves, over the run of stretches
-    that it covers, and its least cross-section is divided by the gate width of every finger that
-    reaches it. An end scores the lesser of its strap's and its bus's figure, a finger the better of
-    its two ends, and the cell its worst finger. A cell with no clamp finger gives None.
+    first stretch that the net's port (its metal that carries the net's label on that layer) covers
+    across the lane's whole width, which is taken as the bus. On the way the cross-section is the
+    covered width times thickness, summed over the metals joined by vias over the finger, and the
+    least of it is divided by the gate width that the finger serves. A bus is swept along the
+    fingers that reach it, over the run of stretches that it covers, and its least cross-section is
+    divided by the gate width of all those fingers, because where the port is joined at the level
+    above is not known here. An end scores the lesser of its strap's and its bus's figure, a finger
+    the better of its two ends, and the cell its worst finger. A cell with no clamp gives None.
+
+    A strap that leaves its lane or changes layer beyond the finger is not followed, and such a
+    finger fails the run.
     """
     dbu = layout.dbu
     pad_names, rail_names = nets.names(pads), nets.names(rails)
@@ -408,8 +412,9 @@ def strap_um2_per_um(layout, top, nets, pads=CLAMP_NETS, rails=RAIL_NETS):
                 least, index = found
                 low, high, covering = band(stretches, index, width)
                 box = db.Box(left, low, right, high)
+                port = metal(finger["net"], transpose)[len(METALS):]
                 ports = {(k, str(polygon.bbox())) for k in covering
-                         for polygon in metal(finger["net"], transpose)[len(METALS) + k].interacting(db.Region(box)).each()}
+                         for polygon in port[k].interacting(db.Region(box)).each()}
                 ends.append({"finger": number, "strap": least / finger["served"], "net": finger["net"],
                              "transpose": transpose, "box": box, "covering": covering, "ports": ports})
 
@@ -450,8 +455,10 @@ def strap_um2_per_um(layout, top, nets, pads=CLAMP_NETS, rails=RAIL_NETS):
 def measure(path):
     layout, top = read(path)
     nets = Nets(layout, top)
-    return {"cell": top.name, "lu_b_um": lu_b_um(layout, top), "wide_space_margin_um": wide_space_margin_um(layout, top),
-            "unguarded_um2": unguarded_um2(layout, top, nets), "strap_um2_per_um": strap_um2_per_um(layout, top, nets)}
+    return {"cell": top.name, "lu_b_um": lu_b_um(layout, top),
+            "wide_space_margin_um": wide_space_margin_um(layout, top),
+            "unguarded_um2": unguarded_um2(layout, top, nets),
+            "strap_um2_per_um": strap_um2_per_um(layout, top, nets)}
 
 
 def main(paths):

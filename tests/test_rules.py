@@ -204,6 +204,9 @@ def pmos_device(net="PAD"):
     return nmos_device(net) + [(PSD, (-0.2, -0.2, 4.2, 10.2))]
 
 
+DRAIN = pytest.approx(10.0)
+
+
 def unguarded(shapes):
     layout, top = cell(shapes)
     return rules.unguarded_um2(layout, top, rules.Nets(layout, top))
@@ -218,17 +221,17 @@ def test_nmos_in_a_closed_double_ring():
 
 
 def test_nmos_with_the_outer_ring_open():
-    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16) + ntap_ring(-4, -8, 8, 18, sides=3)) == pytest.approx(10.0)
-    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16, sides=3) + ntap_ring(-4, -8, 8, 18)) == pytest.approx(10.0)
+    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16) + ntap_ring(-4, -8, 8, 18, sides=3)) == DRAIN
+    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16, sides=3) + ntap_ring(-4, -8, 8, 18)) == DRAIN
 
 
 def test_nmos_rings_of_the_wrong_kind():
     # the other type alone, the rings swapped, the outer ring without its well, rings on other nets
-    assert unguarded(nmos_device() + ntap_ring(-4, -8, 8, 18)) == pytest.approx(10.0)
-    assert unguarded(nmos_device() + ptap_ring(-4, -8, 8, 18) + ntap_ring(-2, -6, 6, 16)) == pytest.approx(10.0)
-    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16) + ntap_ring(-4, -8, 8, 18, well=False)) == pytest.approx(10.0)
-    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16, "GND") + ntap_ring(-4, -8, 8, 18)) == pytest.approx(10.0)
-    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16) + ntap_ring(-4, -8, 8, 18, "VDDA")) == pytest.approx(10.0)
+    assert unguarded(nmos_device() + ntap_ring(-4, -8, 8, 18)) == DRAIN
+    assert unguarded(nmos_device() + ptap_ring(-4, -8, 8, 18) + ntap_ring(-2, -6, 6, 16)) == DRAIN
+    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16) + ntap_ring(-4, -8, 8, 18, well=False)) == DRAIN
+    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16, "GND") + ntap_ring(-4, -8, 8, 18)) == DRAIN
+    assert unguarded(nmos_device() + ptap_ring(-2, -6, 6, 16) + ntap_ring(-4, -8, 8, 18, "VDDA")) == DRAIN
 
 
 def pmos_cell(inner=True, outer=True, outer_sides=4):
@@ -283,7 +286,8 @@ def nmos_clamp(drain=0.4, sources=0.9, pad_bus=2.0, layers=1, neck=None, reach=1
     for metal in metals:
         shapes += [(metal, area) for area in strap] + [(metal, bus)]
     if layers == 2:
-        shapes += [(VIA1, (1.905, 4.905, 2.095, 5.095)), (VIA1, (0, 12 + pad_bus / 2 - 0.095, 0.19, 12 + pad_bus / 2 + 0.095))]
+        middle = 12 + pad_bus / 2
+        shapes += [(VIA1, (1.905, 4.905, 2.095, 5.095)), (VIA1, (0, middle - 0.095, 0.19, middle + 0.095))]
     shapes += [(METAL1_TEXT, (4, 12 + pad_bus / 2, "PAD"))]
     for x in (0.5, 3.5):
         shapes.append((METAL1, (x - sources / 2, -2, x + sources / 2, 10)))
