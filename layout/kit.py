@@ -14,6 +14,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "pSD": (14, 0), "nSD": (7, 0), "NWell": (31, 0), "nBuLay": (32, 0),
     "ThickGateOx": (44, 0), "Substrate": (40, 0),
 }
@@ -44,8 +45,12 @@ def box(layout, top, name, left, bottom, right, top_edge):
     top.shapes(layer(layout, name)).insert(db.DBox(left, bottom, right, top_edge))
 
 
-def vias(layout, top, left, bottom, right, top_edge, pitch=0.5, inset=0.1, size=0.19):
-    """Via1 array centred in a box, on the 5 nm grid."""
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = ("Via1", "Via2", "Via3", "Via4")
+
+
+def vias(layout, top, left, bottom, right, top_edge, pitch=0.5, inset=0.1, size=0.19, cut="Via1"):
+    """Via array centred in a box, on the 5 nm grid."""
     # the small term keeps a box of exactly one via from rounding down to none
     columns = int((right - left - 2 * inset - size) / pitch + 1e-6) + 1
     rows = int((top_edge - bottom - 2 * inset - size) / pitch + 1e-6) + 1
@@ -54,7 +59,16 @@ def vias(layout, top, left, bottom, right, top_edge, pitch=0.5, inset=0.1, size=
     for column in range(columns):
         for row in range(rows):
             x, y = x0 + column * pitch, y0 + row * pitch
-            box(layout, top, "Via1", x, y, x + size, y + size)
+            box(layout, top, cut, x, y, x + size, y + size)
+
+
+def plate(layout, top, left, bottom, right, top_edge, metals=METALS, pitch=0.5, inset=0.12):
+    """The same box on each metal, joined by via arrays."""
+    for metal in metals:
+        box(layout, top, metal, left, bottom, right, top_edge)
+    for lower in metals[:-1]:
+        cut = CUTS[METALS.index(lower)]
+        vias(layout, top, left, bottom, right, top_edge, pitch=pitch, inset=inset, cut=cut)
 
 
 def snap(value):
@@ -74,6 +88,9 @@ def write(layout, path):
     layout.write(str(path))
 
 
+JOINT = 0.1
+
+
 def ring(layout, top, tie, left, bottom, right, top_edge, width=1.0):
     """A closed tie ring of ptap1 or ntap1 bars whose outer edge is the given box, with a Metal1 frame over it.
 
@@ -82,14 +99,37 @@ def ring(layout, top, tie, left, bottom, right, top_edge, width=1.0):
     inner = top_edge - bottom - 2 * width
     bars = [(left, bottom, right - left, width), (left, top_edge - width, right - left, width),
             (left, bottom + width, width, inner), (right - width, bottom + width, width, inner)]
-    for x, y, w, h in bars:
-        across, along = (h, w) if w > h else (w, h)
+    for index, (x, y, w, h) in enumerate(bars):
+        # the PCell centres its contacts and can put them 0.08 um from a bar's end, too near the
+        # next bar's contacts, so each side bar's PCell stops short and bare diffusion closes the ring
+        joint = JOINT if index >= 2 else 0.0
+        across, along = (h, w) if w > h else (w, h - 2 * joint)
         cell = layout.create_cell(tie, "SG13_dev", {"w": f"{across:.3f}u", "l": f"{along:.3f}u"})
         rotation = 1 if w > h else 0
-        origin = db.DVector(x + w, y) if rotation else db.DVector(x, y)
+        origin = db.DVector(x + w, y) if rotation else db.DVector(x, y + joint)
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, origin)))
+        if joint:
+            box(layout, top, "Activ", x, y, x + w, y + h)
+            if tie == "ptap1":
+                box(layout, top, "pSD", x - 0.03, y - 0.03, x + w + 0.03, y + h + 0.03)
+                box(layout, top, "Substrate", x, y, x + w, y + h)
     inset = 0.08
     for x, y, w, h in bars:
         box(layout, top, "Metal1", x + inset, y + inset, x + w - inset, y + h - inset)
     box(layout, top, "Metal1", left + inset, bottom + inset, left + width - inset, top_edge - inset)
     box(layout, top, "Metal1", right - width + inset, bottom + inset, right - inset, top_edge - inset)
+
+
+def double_ring(layout, top, inner_tie, outer, width=1.0, gap=1.0):
+    """A tie ring of the device's own type inside one of the other type, both closed.
+
+    Returns the inner ring's outer edge. An ntap ring is filled with NWell up to its outer edge.
+    """
+    left, bottom, right, top_edge = outer
+    inner = (left + width + gap, bottom + width + gap, right - width - gap, top_edge - width - gap)
+    outer_tie = "ptap1" if inner_tie == "ntap1" else "ntap1"
+    ring(layout, top, outer_tie, *outer, width=width)
+    ring(layout, top, inner_tie, *inner, width=width)
+    if inner_tie == "ntap1":
+        box(layout, top, "NWell", inner[0] - 0.24, inner[1] - 0.24, inner[2] + 0.24, inner[3] + 0.24)
+    return inner
