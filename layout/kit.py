@@ -120,10 +120,10 @@ def ring(layout, top, tie, left, bottom, right, top_edge, width=1.0):
     box(layout, top, "Metal1", right - width + inset, bottom + inset, right - inset, top_edge - inset)
 
 
-def double_ring(layout, top, inner_tie, outer, width=1.0, gap=1.0):
+def double_ring(layout, top, inner_tie, outer, width=1.0, gap=1.0, well=0.24):
     """A tie ring of the device's own type inside one of the other type, both closed.
 
-    Returns the inner ring's outer edge. An ntap ring is filled with NWell up to its outer edge.
+    Returns the inner ring's outer edge. An ntap ring is filled with NWell to well beyond its outer edge.
     """
     left, bottom, right, top_edge = outer
     inner = (left + width + gap, bottom + width + gap, right - width - gap, top_edge - width - gap)
@@ -131,5 +131,26 @@ def double_ring(layout, top, inner_tie, outer, width=1.0, gap=1.0):
     ring(layout, top, outer_tie, *outer, width=width)
     ring(layout, top, inner_tie, *inner, width=width)
     if inner_tie == "ntap1":
-        box(layout, top, "NWell", inner[0] - 0.24, inner[1] - 0.24, inner[2] + 0.24, inner[3] + 0.24)
+        box(layout, top, "NWell", inner[0] - well, inner[1] - well, inner[2] + well, inner[3] + well)
     return inner
+
+
+def join_rings(layout, top, lower, upper, width=1.0):
+    """Ties the rings of an NMOS below to those of a PMOS above on Metal2, both pairs (inner, outer) of equal outer width.
+
+    The NMOS's outer NWell ring goes to the PMOS's N+ ring on the left, and the PMOS's outer P+ ring to the
+    NMOS's P+ ring on the right.
+    """
+    (lower_inner, lower_outer), (upper_inner, upper_outer) = lower, upper
+    edge = 0.1
+    left = lower_outer[0] + edge, upper_inner[1] + width - edge
+    box(layout, top, "Metal2", left[0], lower_outer[3] - width + edge, lower_outer[0] + width - edge, left[1])
+    box(layout, top, "Metal2", left[0], upper_inner[1] + edge, upper_inner[0] + width - edge, left[1])
+    vias(layout, top, left[0], lower_outer[3] - width + edge, lower_outer[0] + width - edge, lower_outer[3] - edge)
+    vias(layout, top, upper_inner[0] + edge, upper_inner[1] + edge, upper_inner[0] + width - edge, left[1])
+
+    right = upper_outer[2] - edge, lower_inner[3] - width + edge
+    box(layout, top, "Metal2", upper_outer[2] - width + edge, right[1], right[0], upper_outer[1] + width - edge)
+    box(layout, top, "Metal2", lower_inner[2] - width + edge, right[1], right[0], lower_inner[3] - edge)
+    vias(layout, top, upper_outer[2] - width + edge, upper_outer[1] + edge, right[0], upper_outer[1] + width - edge)
+    vias(layout, top, lower_inner[2] - width + edge, right[1], lower_inner[2] - edge, lower_inner[3] - edge)

@@ -1,6 +1,6 @@
 import sys
 
-from kit import box, double_ring, new_layout, pin, place, plate, vias, write
+from kit import box, double_ring, join_rings, new_layout, pin, place, plate, vias, write
 
 LENGTH = 0.6
 PITCH = 0.98
@@ -90,19 +90,7 @@ def main(path):
     plate(layout, top, pmos_bar[0], nmos_bar[3], pmos_bar[2], pmos_bar[1], metals=("Metal2", "Metal3", "Metal4", "Metal5"))
     pin(layout, top, "Metal2", pmos_bar[0], nmos_bar[1], pmos_bar[2], pmos_bar[3], "PAD")
 
-    # NWell ring of the nmos to the pmos's N+ ring, on the left
-    link = (nmos_outer[0] + 0.1, nmos_outer[3] - TIE + 0.1, nmos_outer[0] + TIE - 0.1, pmos_ring[1] + TIE - 0.1)
-    box(layout, top, "Metal2", *link)
-    box(layout, top, "Metal2", link[0], pmos_ring[1] + 0.1, pmos_ring[0] + TIE - 0.1, link[3])
-    vias(layout, top, link[0], link[1], link[2], nmos_outer[3] - 0.1)
-    vias(layout, top, pmos_ring[0] + 0.1, pmos_ring[1] + 0.1, pmos_ring[0] + TIE - 0.1, link[3])
-
-    # outer P+ ring of the pmos to the nmos's P+ ring, on the right
-    link = (pmos_outer[2] - TIE + 0.1, nmos_ring[3] - TIE + 0.1, pmos_outer[2] - 0.1, pmos_outer[1] + TIE - 0.1)
-    box(layout, top, "Metal2", *link)
-    box(layout, top, "Metal2", nmos_ring[2] - TIE + 0.1, link[1], link[2], nmos_ring[3] - 0.1)
-    vias(layout, top, link[0], pmos_outer[1] + 0.1, link[2], link[3])
-    vias(layout, top, nmos_ring[2] - TIE + 0.1, link[1], nmos_ring[2] - 0.1, nmos_ring[3] - 0.1)
+    join_rings(layout, top, (nmos_ring, nmos_outer), (pmos_ring, pmos_outer), width=TIE)
 
     write(layout, path)
 

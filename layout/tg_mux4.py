@@ -1,7 +1,7 @@
 import sys
 
 import kit
-from kit import db, box, pin, ring
+from kit import db, box, pin
 
 SWITCHES = {"nmosHV": {"w": "3u", "l": "0.45u", "ng": 2}, "pmosHV": {"w": "6u", "l": "0.4u", "ng": 2}}
 SPAN = {"nmosHV": 1.96, "pmosHV": 1.86}
@@ -17,8 +17,8 @@ RING = 1.0
 ROW_GAP = 0.8
 RING_GAP = 0.6
 WELL_GAP = 0.7
-RINGS_APART = 1.4
-WELL_MARGIN = 0.62
+RINGS_APART = 1.4   # between the nmos's NWell ring and the pmos's P+ ring
+WELL_MARGIN = 0.62  # NW.e1, the ties lie inside ThickGateOx
 
 
 def turned(layout, top, device, x, y, side):
@@ -88,16 +88,21 @@ def main(path):
     nmos_low = RING + RING_GAP
     nmos_high = nmos_low + SPAN["nmosHV"] + ROW_GAP
     nmos_top = nmos_high + SPAN["nmosHV"] + RING_GAP + RING
-    ring(layout, top, "ptap1", -RING_X, 0, RING_X, nmos_top, width=RING)
+    outer = RING_X + 2 * RING
+    nmos_rings = (kit.double_ring(layout, top, "ptap1", (-outer, -2 * RING, outer, nmos_top + 2 * RING)),
+                  (-outer, -2 * RING, outer, nmos_top + 2 * RING))
 
     # pmos well: inner channel low, outer channel high
-    well_bottom = nmos_top + RINGS_APART
+    well_bottom = nmos_top + 4 * RING + 0.24 + RINGS_APART
     pmos_low = well_bottom + RING + WELL_GAP
     pmos_high = pmos_low + SPAN["pmosHV"] + ROW_GAP
     well_top = pmos_high + SPAN["pmosHV"] + WELL_GAP + RING
-    ring(layout, top, "ntap1", -RING_X, well_bottom, RING_X, well_top, width=RING)
-    box(layout, top, "NWell", -RING_X - WELL_MARGIN, well_bottom - WELL_MARGIN, RING_X + WELL_MARGIN, well_top + WELL_MARGIN)
-    box(layout, top, "ThickGateOx", -RING_X - 0.5, -0.5, RING_X + 0.5, well_top + 0.5)
+    pmos_rings = (kit.double_ring(layout, top, "ntap1", (-outer, well_bottom - 2 * RING, outer, well_top + 2 * RING),
+                                  well=WELL_MARGIN),
+                  (-outer, well_bottom - 2 * RING, outer, well_top + 2 * RING))
+    kit.join_rings(layout, top, nmos_rings, pmos_rings, width=RING)
+    for bottom, top_edge in ((0, nmos_top), (well_bottom, well_top)):
+        box(layout, top, "ThickGateOx", -RING_X - 0.5, bottom - 0.5, RING_X + 0.5, top_edge + 0.5)
 
     mux = {"nmosHV": [], "pmosHV": []}
     for side, (inner, outer) in CHANNELS.items():
