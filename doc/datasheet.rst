@@ -617,36 +617,46 @@ Clamps
 ------
 
 Clamp snapback is not modelled, so ESD conduction is shown only in the forward mode (the junction to
-the rail conducts) and the on mode (the clamp's channel conducts). The clamp bench puts each primary
-clamp, as extracted, 1 V beyond its rail.
+the rail conducts) and the on mode (the clamp's channel conducts). The clamp bench puts the drawn
+pad_clamp, as extracted, 1 V beyond each rail and takes the whole current into its PAD (rows
+clamp_low_total and clamp_high_total). The extraction splits each clamp into single-finger devices, whose
+channel current can't be read apart, so the bench also runs a schematic copy of each device at the same
+size and finger count and prints its channel current (rows clamp_nmos_channel and clamp_pmos_channel).
+All four rows are stretch rows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Clamp current at 1 V beyond the rail (mA)
+   * - Current at 1 V beyond the rail (mA)
+     - Netlist
      - tt
      - slow
      - fast
-   * - NMOS, channel
+   * - Drawn cell, pad below VSS (NMOS channel and junctions)
+     - extracted
+     - 5.26
+     - 4.37
+     - 6.39
+   * - Drawn cell, pad above VDD (PMOS channel and junctions)
+     - extracted
+     - 11.86
+     - 9.73
+     - 14.78
+   * - NMOS, channel only
+     - schematic
      - 3.26
      - 3.26
      - 3.17
-   * - NMOS, total
-     - 3.92
-     - 3.65
-     - 4.18
-   * - PMOS, channel
+   * - PMOS, channel only
+     - schematic
      - 5.50
      - 5.38
      - 5.40
-   * - PMOS, total
-     - 7.45
-     - 6.74
-     - 8.18
 
 Above the kit's IMAX per finger, its junction model turns linear, so a total current depends on the
-finger count. The channel currents do not. The schematic uses the finger count that the layout will
-have (8 NMOS and 14 PMOS fingers).
+finger count. The channel currents do not. The schematic and the layout use the same finger count
+(8 NMOS and 14 PMOS fingers). The extraction carries capacitance only, so the wider straps of the drawn
+cell do not change these currents; they set what the metal can carry.
 
 Blocks
 ------
@@ -770,6 +780,14 @@ layout/ (`make layout` writes build/gds). Each is clean in the kit's DRC deck an
 signoff's LVS, under a configuration of its own with one row on that cell alone. The areas are reported
 by LVS and are not bound.
 
+Every pad-connected device (drain or source on PAD, PROT or a switch input) sits in two closed rings: its
+own tie ring (P+ to VSS around an NMOS, N+ to VDD around a PMOS's NWell) and an outer ring of the other
+type (an NWell ring with N+ to VDD around the NMOS, a P+ ring to VSS around the PMOS), as I/O clamps are
+drawn. Electrons that a pad pulled below VSS injects from its N+ are collected by the outer NWell ring
+before they reach a PMOS well. Every source and drain finger of the primary clamps carries a 0.7 um strip
+on each of Metal1 to Metal5 with a via column over its whole length, and the strips end on PAD and rail
+bars of 3 um (NMOS) and 5 um (PMOS) on the same five layers.
+
 .. list-table::
    :header-rows: 1
 
@@ -778,20 +796,20 @@ by LVS and are not bound.
      - Row, extracted
      - Area (um2)
    * - pad_clamp
-     - NMOS 8 x 11 um in a closed ptap ring, PMOS 14 x 19 um in its NWell with a closed ntap ring, wide
-       PAD strap and rails on Metal1 and Metal2
+     - NMOS 8 x 11 um and PMOS 14 x 19 um, each in a double ring, every finger strapped on Metal1 to Metal5,
+       PAD bars joined on Metal2 to Metal5 across the rings
      - clamp_leakage 1.91 nA at fast (5 nA)
-     - 835.6
+     - 1418.9
    * - pad_series
-     - rppd 1 x 1.66 um with its PAD head at the cell's edge, secondary PMOS 4 x 13 um and NMOS 2 x 9 um in
-       their rings, PROT strap over both
+     - rppd 1 x 1.66 um with its PAD head at the cell's edge, secondary PMOS 4 x 13 um and NMOS 2 x 9 um,
+       each in a double ring, outer rings tied on Metal3, PROT strap over both
      - series_resistance 538.9 Ohm at slow (590 Ohm)
-     - 430.5
+     - 669.1
    * - tg_mux4
      - four identical gates mirrored about a short MUX strip, each device two fingers with the shared drain
-       toward MUX, EN and ENB on Metal3
+       toward MUX, EN and ENB on Metal3, the NMOS row and the PMOS well each in a double ring
      - switch_ron 1746.9 Ohm at slow (1900 Ohm)
-     - 294.5
+     - 496.5
 
 .. image:: pad_clamp_layout.png
    :width: 45 %
@@ -800,6 +818,43 @@ by LVS and are not bound.
 .. image:: tg_mux4_layout.png
    :width: 45 %
 
-layout/rules.py measures two of the kit's rules on the drawn GDS. Every point of N+ active outside NWell
-lies within 5.07 um of a contacted substrate tie (pad_clamp, worst), against 20 um for LU.b, and the
-least space beside a wide line exceeds its rule by 0.14 um (pad_series).
+layout/rules.py measures on the drawn GDS two of the kit's rules and two figures of the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result (worst cell)
+     - Limit
+   * - Largest distance of N+ active outside NWell to a contacted substrate tie (LU.b)
+     - 8.01 um (pad_clamp)
+     - 20 um at most
+   * - Least space beside a wide line, over its rule's space
+     - 0.04 um (pad_clamp)
+     - 0 at least
+   * - Area of pad-connected N+ or P+ active outside a closed double ring
+     - 0 um2 (every cell)
+     - 0 at most
+   * - Least metal cross-section per um of gate width between a primary clamp finger and PAD or a rail
+     - 0.0438 um2/um (pad_clamp)
+     - 0.02244 um2/um at least
+
+The guard figure joins Activ (cut by the gates), the contacts, the metals and the vias into nets named by
+the cells' port labels. N+ on a pad net counts as guarded only inside a closed ptap ring on VSS that is
+itself inside a closed ntap ring on VDD, and P+ only inside a closed ntap ring on VDD whose NWell lies
+inside a closed ptap ring on VSS. A single ring of either type does not count. The cells as first drawn,
+with one ring each, read 92.8 um2 (67.3 um2 in pad_clamp).
+
+The strap figure follows each clamp finger's metal, summed over the layers that vias join over the finger,
+to the first stretch of the labelled PAD or rail metal, and divides its narrowest cross-section (width
+times the layer's thickness, 0.42 um for Metal1 and 0.49 um for Metal2 to Metal5 from the kit's process
+specification) by the gate width that the finger serves. Each bar is swept along the fingers that reach
+it, divided by their whole gate width. The limit is the same figure measured by the same code on the
+kit's analog pad, sg13g2_IOPadAnalog (`make kit-strap`), where the PMOS clamp's drain fingers set it
+with 0.61 um of Metal2 over 13.32 um of gate. The fingers here are 11 and 19 um against the kit's 4.4 and
+6.66 um, which is why the figure is taken per um of width. The cells as first drawn read 0.00177 um2/um,
+one finger's 0.16 um of Metal1.
+
+The extra metal and the rings add wiring capacitance to each pad, about 236 fF to VDD and 89 fF to VSS
+in the extraction, against 32 fF before. No row of the channel moved with it (ron 2286 Ohm at slow,
+pad_na 2.33 nA at fast, settle_us 3.03 us at slow, from single bench runs on the new extraction).
