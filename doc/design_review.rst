@@ -289,3 +289,56 @@ Review of the drawn core
        Miller capacitor typed at a tenth of its width, which the phase_margin row catches (19.0 to 28.5
        degrees) and which moves the model's settle_us from 2.67 to 0.98 us at tt (schematic).
      - fault miller_tenth; model bench (settle_us)
+
+Review of the signed-off channel
+--------------------------------
+
+The channel as signed off was read again at a design review: the drawn cells, their extraction, the
+planted faults, the select flow's final netlist and the model's code, with short runs on scratch copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - The primary clamps' fingers had only the PCell's 0.16 um of Metal1, with no Metal2 or via, while
+       the extracted cell takes 5.26 and 11.86 mA at 1 V beyond the rails at tt, several times the kit's
+       Metal1 rating per um, and ESD currents are amperes.
+     - high
+     - Every source and drain finger carries a 0.7 um strip on Metal1 to Metal5 with a via column over its
+       length, ending on PAD and rail bars of 3 and 5 um on the same layers. rules.py measures the least
+       metal cross-section per um of gate width between a finger and PAD or a rail: 0.0438 um2/um against
+       the kit analog pad's 0.02244 (0.00177 before).
+     - row clamp_strap (rules bench); tests/test_rules.py
+   * - 21
+     - The clamps had a single guard ring. The NMOS clamp's pad-connected N+ lay 5.46 um from the PMOS
+       clamp's NWell with only its own P+ ring between, so a pad pulled below VSS injects electrons that
+       the PMOS's well collects.
+     - high
+     - Every pad-connected device in pad_clamp, pad_series and tg_mux4 sits in its own ring and a closed
+       outer ring of the other type, and the devices moved apart. rules.py measures the pad-connected
+       diffusion outside such a double ring: 0 um2 in every cell (92.8 um2 before).
+     - row pad_guard_rings (rules bench); fault outer_ring_left_out (16.72 um2); tests/test_rules.py
+   * - 22
+     - The hardened select block did not have the channel's pins. The flow hardened the register with the
+       decoder model, so the final netlist had en[3:0] and enb[3:0] as 1.2 V standard-cell outputs with no
+       break before make, the code bits had no port, and the output budget sat on en and enb.
+     - medium
+     - The register outputs sel[1:0] from its flip-flops and is hardened alone, with its output delays on
+       sel[*]. The decoder model stays in the testbenches. Both testbenches also run on the final netlist
+       with the kit's cell models, after a check of its ports.
+     - row gate_failures (flow bench); tests/test_logic.py (ports of the final netlist, a hand-written gate
+       netlist with and without its reset)
+   * - 23
+     - The clamp rows measured two standalone devices at the schematic's size, 3.92 and 7.45 mA at tt,
+       while the drawn cell in the same deck takes 5.26 and 11.86 mA, because the extraction splits the
+       clamp into single-finger devices and the junction model turns linear above IMAX per finger.
+     - low
+     - The rows take the total current into the extracted pad_clamp. The devices' channel currents stay as
+       schematic figures, labelled so in the rows and the datasheet.
+     - rows clamp_low_total and clamp_high_total (clamp bench)

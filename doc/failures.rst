@@ -5,7 +5,8 @@ Each entry is a failure met while the channel was built, with its cause and the 
 up to entry 11 are schematic simulations in ngspice with the kit's models. Entries 12 to 17 were met
 while the core was drawn, in the kit's DRC deck, in signoff's LVS or in benches on the extracted core.
 Entries 18 to 21 were met in the model's decks, and 22 to 25 in the select register's testbenches and
-its flow.
+its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells were redrawn with double
+rings and strapped clamps.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +162,18 @@ its flow.
      - Both corners' slack read 0.0000 ns.
      - OpenSTA's worst_slack_cmd returns seconds, which the report rounded to zero.
      - flow/corner_slack.tcl uses worst_slack -max and -min, which give ns.
+   * - 26
+     - The redrawn rings failed Cnt.b (12 errors) at their corners.
+     - The ptap1 and ntap1 PCells centre their contacts, so for some bar lengths a side bar's first
+       contact sat 0.08 um from its end and 0.16 um from the next bar's contacts.
+     - The side bars of a ring stop 0.1 um short of each corner, and bare Activ (with pSD and Substrate
+       for a ptap ring) closes the ring (layout/kit.py, ring).
+   * - 27
+     - pad_clamp failed V2.b, V3.b and V4.b (204 errors each).
+     - The Metal2 to Metal5 plate that joins the two PAD bars overlapped the NMOS's PAD bar, so two via
+       arrays on different grids landed on each other.
+     - The plate starts at the bar's top edge, and the NMOS's PAD bar is as wide as the PMOS's.
+   * - 28
+     - tg_mux4 failed NW.e1 once its PMOS row had an outer P+ ring.
+     - The NWell reached only 0.24 um past the ntap ring inside ThickGateOx, where the rule asks 0.62 um.
+     - The double ring takes a well margin, 0.62 um in tg_mux4, and ThickGateOx is one box per row.
