@@ -1,9 +1,11 @@
+import math
 import re
 from pathlib import Path
 
 import numpy
 
-from . import charge, distortion, netlist, noise, ron, settling, spice
+from . import charge, distortion, kit, netlist, noise, ron, settling, spice
+from .spice import settle, wrdata
 
 SOURCE_OHM = 1e3
 LOAD_F = 5e-12
@@ -19,9 +21,13 @@ TONE_FREQUENCY_HZ = 1e3
 TONE_AMPLITUDE_V = 0.5
 SWEEP_V = (1.0, 2.3)
 
-# kick-back window: the select edge at 30 us, as in the settling bench
+# the lag's AC run, far below the buffer's bandwidth
+LAG_FREQUENCY_HZ = 1e3
+
+# kick-back window: the select edges at 30 and 60 us, as in the settling bench
 SWITCH_S = 30e-6
-STOP_S = 60e-6
+BACK_S = 60e-6
+STOP_S = 90e-6
 SETTLED_S = 55e-6
 
 
@@ -101,28 +107,155 @@ def probe_channel(corner):
 
 # block runs
 
-def run_blocks(corner):
-    corner.simulate("ron.sp", SOURCE=SOURCE_OHM, LOW=PAD_RANGE_V[0], HIGH=PAD_RANGE_V[1], STEP=0.05)
-    cells = Path(corner.cells).read_text()
+def node(port):
+    """A buffer_opamp net as the buffer's block deck names it."""
+    top = {"INP": "inp", "INN": "inn", "OUT": "out", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
+    return top.get(port, f"xbuffer.{port.lower()}")
+
+
+def echo(name, expression):
+    return f"let {name} = {expression}\necho {name} = $&{name}"
+
+
+def point_lines(roles):
+    def mean(devices, quantity):
+        terms = " + ".join(device.point("xbuffer", quantity) for device in devices)
+        return f"({terms}) / {len(devices)}"
+
+    inverting, diode = roles["inverting"], roles["diode"]
+    lines = [
+        echo("pair_gm", mean(roles["pair"], "gm")),
+        echo("load_gm", mean(roles["load"], "gm")),
+        echo("pair_drain_v", f"v({node(inverting.drain)})"),
+        echo("pair_gate_v", f"v({node(inverting.gate)})"),
+        echo("pair_source_v", f"v({node(inverting.source)})"),
+        echo("load_drain_v", f"v({node(diode.drain)})"),
+        echo("load_gate_v", f"v({node(diode.gate)})"),
+        echo("load_source_v", f"v({node(diode.source)})"),
+    ]
+    return "\n".join(lines)
+
+
+def input_lines(roles, edge):
+    device = roles["input"]
+    lines = [echo(f"input_{edge}_{quantity}", device.point("xbuffer", quantity)) for quantity in CAPACITANCES]
+    lines.append(echo(f"input_{edge}_vgs", f"v({node(device.gate)}) - v({node(device.source)})"))
+    return "\n".join(lines)
+
+
+def switch_lines(nmos, pmos, edge):
+    return "\n".join(
+        [echo(f"switch_{edge}_vgt_n", nmos[0].point("xmux", "vgt")), echo(f"switch_{edge}_vgt_p", pmos[0].point("xmux", "vgt"))]
+    )
+
+
+# the input device's intrinsic capacitances and its two overlaps, which the kit's op lists apart
+CAPACITANCES = ("cgs", "cgd", "cgb", "cgsol", "cgdol")
+
+NOISE_SOURCES = "flicker idid ididedge igig igs igd ibd ibs rgate rbulk rwell rdrain rsource rjund rjuns"
+
+
+def noise_group_lines(groups):
+    """Control lines that print each device group's output noise in the whole-channel run."""
+    lines = [f"set sources = ( {NOISE_SOURCES} )"]
+    for name, devices in groups.items():
+        names = " ".join(devices)
+        lines += [
+            "let group_sq = 0",
+            "let thermal_sq = 0",
+            "let flicker_sq = 0",
+            f"foreach device {names}",
+            "  foreach source $sources",
+            "    let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2",
+            "  end",
+            "  let thermal_sq = thermal_sq + onoise_total_n.xdut.{$device}_idid^2",
+            "  let flicker_sq = flicker_sq + onoise_total_n.xdut.{$device}_flicker^2",
+            "end",
+            echo(f"transistor_{name}_uvrms", "sqrt(group_sq) * 1e6"),
+            echo(f"transistor_{name}_thermal_uvrms", "sqrt(thermal_sq) * 1e6"),
+            echo(f"transistor_{name}_flicker_uvrms", "sqrt(flicker_sq) * 1e6"),
+        ]
+    return "\n".join(lines)
+
+
+def instance_names(prefix, devices):
+    return [f"{prefix}.{device.name}.n{'sg13_hv_nmos' if device.kind == 'nmos' else 'sg13_hv_pmos'}" for device in devices]
+
+
+def noise_groups(cells):
+    roles = netlist.buffer_roles(cells)
+    by_name = {device.name: device for device in netlist.devices(netlist.subcircuit(cells, "buffer_opamp"))}
+    bias = netlist.devices(netlist.subcircuit(cells, "bias_mirror"))
+    return {
+        "pair": instance_names("xbuffer", roles["pair"]),
+        "load": instance_names("xbuffer", roles["load"]),
+        "second": instance_names("xbuffer", roles["second"]),
+        "tail": instance_names("xbuffer", [by_name[name] for name in roles["tail"]]),
+        "sink": instance_names("xbuffer", [by_name[name] for name in roles["sink"]]),
+        "bias": instance_names("xbias", bias),
+    }
+
+
+def run_buffer(corner, cells):
+    roles = netlist.buffer_roles(cells)
     tail, sink = netlist.bias_devices(cells)
     corner.simulate(
         "buffer.sp",
         LOAD=LOAD_F,
         LEVEL=MID_V,
+        LOW=STEP_V[0],
+        HIGH=STEP_V[1],
+        FLOW=BAND_HZ[0],
+        FHIGH=BAND_HZ[1],
         MILLER=netlist.miller_capacitor(cells),
         CURRENTS=netlist.current_lines(tail, sink),
+        POINT=point_lines(roles),
+        INPUT_LOW=input_lines(roles, "low"),
+        INPUT_HIGH=input_lines(roles, "high"),
     )
-    corner.simulate("transfer.sp", LOAD=LOAD_F, LEVEL=MID_V, LOW=SWEEP_V[0], HIGH=SWEEP_V[1], STEP=0.01)
-    probed = probe_channel(corner)
+    return roles
+
+
+def run_devices(corner, roles):
+    bias = spice.figures(corner.log("buffer.sp"), BIAS_NAMES, "buffer.log")
+    pair, load = roles["inverting"], roles["diode"]
+    if pair.bulk != "VSS" or load.bulk != load.source:
+        raise spice.SimulationError("the one-device runs hold the pair's bulk at VSS and the load's at its source")
     corner.simulate(
-        "kick.sp",
-        CHANNEL=probed,
-        LOAD=LOAD_F,
-        SOURCE=SOURCE_OHM,
-        SWITCH=SWITCH_S,
-        SWITCH_END=SWITCH_S + 10e-9,
-        STOP=STOP_S,
+        "devices.sp",
+        PAIR_DRAIN=bias["pair_drain_v"],
+        PAIR_GATE=bias["pair_gate_v"],
+        PAIR_SOURCE=bias["pair_source_v"],
+        PAIR_SIZE=pair.size(),
+        LOAD_DRAIN=bias["load_drain_v"],
+        LOAD_GATE=bias["load_gate_v"],
+        LOAD_SOURCE=bias["load_source_v"],
+        LOAD_SIZE=load.size(),
+        FLOW=BAND_HZ[0],
+        FHIGH=BAND_HZ[1],
     )
+
+
+def run_blocks(corner):
+    corner.simulate("ron.sp", SOURCE=SOURCE_OHM, LOW=PAD_RANGE_V[0], HIGH=PAD_RANGE_V[1], STEP=0.05)
+    cells = Path(corner.cells).read_text()
+    roles = run_buffer(corner, cells)
+    run_devices(corner, roles)
+    corner.simulate("lag.sp", LOAD=LOAD_F, LEVELS=levels(SWEEP_V[0], SWEEP_V[1], 0.05), FREQUENCY=LAG_FREQUENCY_HZ)
+    corner.simulate("transfer.sp", LOAD=LOAD_F, LEVEL=MID_V, LOW=SWEEP_V[0], HIGH=SWEEP_V[1], STEP=0.01)
+    nmos, pmos, _ = netlist.switch_devices(cells)
+    corner.simulate(
+        "mux.sp",
+        ROUTE=netlist.wire_capacitance(netlist.CHANNEL.read_text(), "padmux", "MUX"),
+        LEVELS=levels(STEP_V[0], STEP_V[1], 0.5),
+        FREQUENCY=TONE_FREQUENCY_HZ,
+        VDD=corner.vdd,
+        LOW=STEP_V[0],
+        HIGH=STEP_V[1],
+        SWITCH_LOW=switch_lines(nmos, pmos, "low"),
+        SWITCH_HIGH=switch_lines(nmos, pmos, "high"),
+    )
+    probed = probe_channel(corner)
     corner.simulate(
         "capacitance.sp",
         CHANNEL=probed,
@@ -133,7 +266,20 @@ def run_blocks(corner):
     )
 
 
-def run_channel_noise(corner):
+def run_channel(corner):
+    """The whole channel's noise and switch: what the model is compared with, never what it is built from."""
+    probed = probe_channel(corner)
+    corner.simulate(
+        "kick.sp",
+        CHANNEL=probed,
+        LOAD=LOAD_F,
+        SOURCE=SOURCE_OHM,
+        SWITCH=SWITCH_S,
+        SWITCH_END=SWITCH_S + 10e-9,
+        BACK=BACK_S,
+        BACK_END=BACK_S + 10e-9,
+        STOP=STOP_S,
+    )
     corner.simulate(
         "noise.sp",
         CHANNEL=netlist.CHANNEL,
@@ -142,10 +288,24 @@ def run_channel_noise(corner):
         LEVEL=MID_V,
         FLOW=BAND_HZ[0],
         FHIGH=BAND_HZ[1],
+        GROUPS=noise_group_lines(noise_groups(Path(corner.cells).read_text())),
     )
 
 
 # the model's parameters, read back from the block runs
+
+BIAS_NAMES = (
+    "pair_drain_v",
+    "pair_gate_v",
+    "pair_source_v",
+    "load_drain_v",
+    "load_gate_v",
+    "load_source_v",
+)
+BUFFER_NAMES = ("tail_a", "sink_a", "miller_f", "pair_gm", "load_gm") + tuple(
+    f"input_{edge}_{quantity}" for edge in ("low", "high") for quantity in CAPACITANCES + ("vgs",)
+)
+
 
 def switch_resistance(corner):
     table = spice.read_table(corner.folder / "ron.txt", ("level", "resistor_ohm", "switch_ohm"))
@@ -153,16 +313,27 @@ def switch_resistance(corner):
     return model, error, table
 
 
-def buffer(corner):
-    values = spice.figures(corner.log("buffer.sp"), ("tail_a", "sink_a", "miller_f", "buffer_uvrms"), "buffer.log")
-    table = spice.read_table(corner.folder / "buffer_loop.txt", ("frequency", "loop_re", "loop_im"))
+def loop_shape(corner, edge):
+    table = spice.read_table(corner.folder / f"buffer_loop_{edge}.txt", ("frequency", "loop_re", "loop_im"))
     frequency = numpy.array(table["frequency"])
     loop = numpy.array(table["loop_re"]) + 1j * numpy.array(table["loop_im"])
-    shape = settling.fit_loop(frequency, loop, settling.crossover(frequency, loop))
-    spectrum = spice.read_table(
-        corner.folder / "buffer_noise.txt", ("frequency", "onoise_spectrum", "inoise_spectrum")
-    )
-    return values, shape, spectrum
+    return settling.fit_loop(frequency, loop, settling.crossover(frequency, loop))
+
+
+def buffer(corner):
+    values = spice.figures(corner.log("buffer.sp"), BUFFER_NAMES, "buffer.log")
+    table = spice.read_table(corner.folder / "buffer_closed.txt", ("frequency", "closed_re", "closed_im"))
+    closed = numpy.array(table["closed_re"]) + 1j * numpy.array(table["closed_im"])
+    return values, {edge: loop_shape(corner, edge) for edge in ("low", "high")}, (numpy.array(table["frequency"]), closed)
+
+
+def device_flicker(corner, name, card, device):
+    table = spice.read_table(corner.folder / f"{name}_noise.txt", ("frequency", "inoise_spectrum", "thermal"))
+    frequency = numpy.array(table["frequency"])
+    total = numpy.array(table["inoise_spectrum"]) ** 2
+    thermal = numpy.array(table["thermal"]) ** 2
+    found = noise.flicker_coefficient(*noise.flicker_part(frequency, total, thermal), card.cox, device.width, device.length)
+    return found
 
 
 def transfer(corner):
@@ -173,11 +344,34 @@ def transfer(corner):
     return lambda level: level + error(level)
 
 
-def kick(corner):
-    table = spice.read_table(corner.folder / "kick.txt", ("time", "source_a", "buffer_a"))
-    total = charge.kicked_charge(table["time"], table["source_a"], SWITCH_S, STOP_S, SETTLED_S)
-    into_buffer = charge.kicked_charge(table["time"], table["buffer_a"], SWITCH_S, STOP_S, SETTLED_S)
-    return total, into_buffer
+def lag(corner):
+    """tau(v) of the buffer in unity gain, smoothed over the swept levels."""
+    table = rows(corner.log("lag.sp"), 3, "lag.log")
+    tau = distortion.lag(table[:, 1] + 1j * table[:, 2], LAG_FREQUENCY_HZ)
+    return distortion.smooth(table[:, 0], tau), tau
+
+
+def mux_run(corner):
+    table = rows(corner.log("mux.sp"), 2, "mux.log")
+    if numpy.any(table[:, 1] <= 0):
+        raise spice.SimulationError("mux.log: the MUX node's capacitance is not positive")
+    overdrive = spice.figures(
+        corner.log("mux.sp"),
+        tuple(f"switch_{edge}_vgt_{kind}" for edge in ("low", "high") for kind in ("n", "p")),
+        "mux.log",
+    )
+    return table, overdrive
+
+
+def kick_run(corner):
+    """Charge into the new source and into the buffer from the whole channel's switch, and its settling."""
+    columns = wrdata.read(corner.folder / "kick.txt")
+    table = {key: numpy.array(wrdata.column(columns, key)) for key in ("time", "source_a", "buffer_a")}
+    total = charge.kicked_charge(table["time"], table["source_a"], SWITCH_S, BACK_S, SETTLED_S)
+    into_buffer = charge.kicked_charge(table["time"], table["buffer_a"], SWITCH_S, BACK_S, SETTLED_S)
+    select = wrdata.column(columns, "v(s0)")
+    edges = settle.measure(columns, (min(select) + max(select)) / 2)
+    return total, into_buffer, edges
 
 
 def loads(corner):
@@ -199,9 +393,10 @@ class Tone:
         self.range_v = (level[0], level[-1])
         self.switch = switch
         self.transfer = transfer(corner)
+        self.lag, _ = lag(corner)
         self.mid_f = (float(numpy.interp(MID_V, level, total_f - mux_f)), float(numpy.interp(MID_V, level, mux_f)))
 
-    def thd_db(self, amplitude_v, frequency_hz, source_ohm=TONE_SOURCE_OHM, parts=("input", "buffer")):
+    def thd_db(self, amplitude_v, frequency_hz, source_ohm=TONE_SOURCE_OHM, parts=("input", "buffer", "lag")):
         if MID_V - amplitude_v < self.range_v[0] or MID_V + amplitude_v > self.range_v[1]:
             raise spice.SimulationError(f"a tone of {amplitude_v:g} V reaches beyond the swept {self.range_v} V")
         source_v, slope = distortion.tone(MID_V, amplitude_v, frequency_hz)
@@ -216,87 +411,216 @@ class Tone:
             self.switch if "input" in parts else (lambda v: 0.0 * v),
             self.mux_f,
             self.transfer if "buffer" in parts else (lambda v: v),
+            self.lag if "lag" in parts else None,
         )
         return distortion.thd_db(output)
 
 
 def simulate(corner):
     run_blocks(corner)
-    run_channel_noise(corner)
+    run_channel(corner)
     return figures(corner)
+
+
+def resistance_figures(corner):
+    switch, error, _ = switch_resistance(corner)
+    worst, where = switch.worst(*PAD_RANGE_V)
+    found = {
+        "ron_ohm": worst,
+        "ron_worst_level_v": where,
+        "ron_mid_ohm": float(switch(MID_V)),
+        "ron_rppd_ohm": switch.series_ohm,
+        "ron_fit_error_pct": 100 * error,
+    }
+    return switch, found
+
+
+def settling_figures(values, shapes):
+    step = STEP_V[1] - STEP_V[0]
+    rates = {
+        "rise": settling.rising_slew_rate(values["tail_a"], values["miller_f"]),
+        "fall": settling.falling_slew_rate(values["tail_a"], values["sink_a"], values["miller_f"], LOAD_F),
+    }
+    found = {}
+    for edge, end in (("rise", "high"), ("fall", "low")):
+        total_s, slew_s, linear_s = settling.settling(step, WINDOW_V, rates[edge], shapes[end])
+        found.update(
+            {
+                f"settle_{edge}_us": total_s * 1e6,
+                f"settle_{edge}_slew_us": slew_s * 1e6,
+                f"settle_{edge}_linear_us": linear_s * 1e6,
+                f"slew_{edge}_v_per_us": rates[edge] * 1e-6,
+                f"gbw_{end}_mhz": shapes[end]["gbw_hz"] * 1e-6,
+                f"pole2_{end}_mhz": shapes[end]["pole2_hz"] * 1e-6,
+                f"zero_{end}_mhz": shapes[end]["zero_hz"] * 1e-6,
+            }
+        )
+    found["settle_us"] = max(found["settle_rise_us"], found["settle_fall_us"])
+    found.update(
+        {
+            "tail_ua": values["tail_a"] * 1e6,
+            "sink_ua": values["sink_a"] * 1e6,
+            "miller_pf": values["miller_f"] * 1e12,
+            "loop_fit_error": max(shape["fit_error"] for shape in shapes.values()),
+        }
+    )
+    return found
+
+
+def noise_densities(corner, values, cards, roles, switch):
+    """Input-referred density of each device group, in V^2/Hz on the frequency grid of the closed loop."""
+    pair, load = roles["inverting"], roles["diode"]
+    pair_kf, pair_ef = device_flicker(corner, "pair", cards["nmos"], pair)
+    load_kf, load_ef = device_flicker(corner, "load", cards["pmos"], load)
+    gm1, gm3 = values["pair_gm"], values["load_gm"]
+    frequency = spice.read_table(corner.folder / "buffer_closed.txt", ("frequency",))["frequency"]
+    ratio = gm3 / gm1
+    groups = {
+        "pair_thermal": noise.pair_thermal(gm1, corner.temp),
+        "load_thermal": noise.load_thermal(gm1, gm3, corner.temp),
+        "pair_flicker": 2 * noise.flicker_density(pair_kf, pair_ef, cards["nmos"].cox, pair.width, pair.length, frequency),
+        "load_flicker": 2
+        * ratio**2
+        * noise.flicker_density(load_kf, load_ef, cards["pmos"].cox, load.width, load.length, frequency),
+        "resistors": noise.thermal_density(SOURCE_OHM + float(switch(MID_V)), corner.temp),
+    }
+    parameters = {
+        "gm1_us": gm1 * 1e6,
+        "gm3_us": gm3 * 1e6,
+        "kf_nmos": pair_kf,
+        "ef_nmos": pair_ef,
+        "kf_pmos": load_kf,
+        "ef_pmos": load_ef,
+    }
+    return groups, parameters
+
+
+TRANSISTOR_GROUPS = ("pair", "load", "second", "tail", "sink", "bias")
+
+
+def noise_figures(corner, values, closed, cards, roles, switch):
+    frequency, gain = closed
+    groups, parameters = noise_densities(corner, values, cards, roles, switch)
+    total_v, shares = noise.output_noise(frequency, gain, groups, *BAND_HZ)
+    names = ("channel_uvrms",) + tuple(
+        f"transistor_{group}_{part}uvrms" for group in TRANSISTOR_GROUPS for part in ("", "thermal_", "flicker_")
+    )
+    transistors = spice.figures(corner.log("noise.sp"), names, "noise.log")
+    channel_uv = transistors["channel_uvrms"]
+    found = {
+        "noise_uvrms": total_v * 1e6,
+        "transistor_noise_uvrms": channel_uv,
+        "noise_error_pct": noise.error_pct(total_v * 1e6, channel_uv),
+    }
+    found.update({f"noise_{name}_uvrms": value * 1e6 for name, value in shares.items()})
+    found.update(parameters)
+
+    # the transistors' own split, to set each group beside its equation
+    listed = 0.0
+    for group in ("pair", "load"):
+        for part in ("thermal", "flicker"):
+            found[f"transistor_{group}_{part}_uvrms"] = transistors[f"transistor_{group}_{part}_uvrms"]
+    for group in TRANSISTOR_GROUPS:
+        found[f"transistor_{group}_uvrms"] = transistors[f"transistor_{group}_uvrms"]
+        listed += transistors[f"transistor_{group}_uvrms"] ** 2
+    found["transistor_resistors_rest_uvrms"] = math.sqrt(max(channel_uv**2 - listed, 0.0))
+    return found
+
+
+def kick_figures(corner, values, cards, cells):
+    low, high = STEP_V
+    step = high - low
+    nmos, pmos, on_mux = netlist.switch_devices(cells)
+    widths = netlist.switch_widths(on_mux)
+    table, overdrive = mux_run(corner)
+    route_f = netlist.wire_capacitance(netlist.CHANNEL.read_text(), "padmux", "MUX")
+
+    def junctions(level_low, level_high, folded=True):
+        total = 0.0
+        for (kind, _), width in widths.items():
+            if kind == "nmos":
+                total += charge.drain_charge(cards[kind], width, level_low, level_high, folded)
+            else:
+                total -= charge.drain_charge(cards[kind], width, corner.vdd - level_low, corner.vdd - level_high, folded)
+        return total
+
+    overlap_f = sum(cards[kind].overlap_per_width * width for (kind, _), width in widths.items())
+
+    def mux_capacitance(level, delta=1e-3):
+        return (junctions(level - delta, level + delta) / (2 * delta)) + overlap_f + route_f
+
+    mux_charge = junctions(low, high) + (overlap_f + route_f) * step
+    fold_saving = junctions(low, high, folded=False) - junctions(low, high)
+
+    def mean(*quantities):
+        return sum(values[f"input_{edge}_{quantity}"] for edge in ("low", "high") for quantity in quantities) / 2
+
+    cgs = mean("cgs", "cgsol")
+    cgd = mean("cgd", "cgdol")
+    cgb = mean("cgb")
+    wire_f = netlist.wire_capacitance(cells, "buffer_opamp", "INP")
+    vgs_rise = values["input_high_vgs"] - values["input_low_vgs"]
+    buffer_q = charge.buffer_charge(cgb, cgd, cgs, wire_f, step, vgs_rise)
+
+    width_n = sum(device.width for device in nmos)
+    width_p = sum(device.width for device in pmos)
+    switch_q = charge.switch_charge(
+        corner.vdd,
+        (cards["nmos"], width_n, nmos[0].length),
+        (cards["pmos"], width_p, pmos[0].length),
+        (overdrive["switch_low_vgt_n"], overdrive["switch_low_vgt_p"]),
+        (overdrive["switch_high_vgt_n"], overdrive["switch_high_vgt_p"]),
+    )
+
+    total = mux_charge + buffer_q + switch_q
+    transistor_total, transistor_buffer, edges = kick_run(corner)
+    return {
+        "kick_fc": total * 1e15,
+        "kick_mux_fc": mux_charge * 1e15,
+        "kick_buffer_fc": buffer_q * 1e15,
+        "kick_switch_fc": switch_q * 1e15,
+        "mux_cap_formula_ff": mux_capacitance(MID_V) * 1e15,
+        "mux_cap_run_ff": float(numpy.interp(MID_V, table[:, 0], table[:, 1])) * 1e15,
+        "fold_saving_fc": fold_saving * 1e15,
+        "input_vgs_rise_v": vgs_rise,
+        "input_cgs_ff": cgs * 1e15,
+        "input_cgd_ff": cgd * 1e15,
+        "input_cgb_ff": cgb * 1e15,
+        "transistor_kick_fc": transistor_total * 1e15,
+        "transistor_kick_buffer_fc": transistor_buffer * 1e15,
+    }, edges
 
 
 def figures(corner):
     found = {}
+    cells = Path(corner.cells).read_text()
+    roles = netlist.buffer_roles(cells)
+    pre_layout = netlist.pre_layout(cells, "tg_mux4")
+    cards = kit.cards(corner.header, pre_layout)
 
-    switch, error, _ = switch_resistance(corner)
-    worst, where = switch.worst(*PAD_RANGE_V)
-    found.update(
-        {
-            "ron_ohm": worst,
-            "ron_worst_level_v": where,
-            "ron_mid_ohm": float(switch(MID_V)),
-            "ron_rppd_ohm": switch.series_ohm,
-            "ron_fit_error_pct": 100 * error,
-        }
-    )
+    switch, resistance = resistance_figures(corner)
+    found.update(resistance)
 
-    values, shape, spectrum = buffer(corner)
-    rate = settling.slew_rate(values["tail_a"], values["sink_a"], values["miller_f"], LOAD_F)
-    total_s, slew_s, linear_s = settling.settling(STEP_V[1] - STEP_V[0], WINDOW_V, rate, shape)
-    found.update(
-        {
-            "settle_us": total_s * 1e6,
-            "settle_slew_us": slew_s * 1e6,
-            "settle_linear_us": linear_s * 1e6,
-            "slew_v_per_us": rate * 1e-6,
-            "tail_ua": values["tail_a"] * 1e6,
-            "sink_ua": values["sink_a"] * 1e6,
-            "miller_pf": values["miller_f"] * 1e12,
-            "gbw_mhz": shape["gbw_hz"] * 1e-6,
-            "pole2_mhz": shape["pole2_hz"] * 1e-6,
-            "zero_mhz": shape["zero_hz"] * 1e-6,
-            "loop_fit_error": shape["fit_error"],
-        }
-    )
+    values, shapes, closed = buffer(corner)
+    found.update(settling_figures(values, shapes))
+    found.update(noise_figures(corner, values, closed, cards, roles, switch))
 
-    # the kit's rppd is noisy in .noise (4kTR checked), so the transistors count the same resistors
-    resistance = SOURCE_OHM + float(switch(MID_V))
-    model_v = noise.output_noise(
-        spectrum["frequency"],
-        spectrum["onoise_spectrum"],
-        spectrum["inoise_spectrum"],
-        resistance,
-        corner.temp,
-        *BAND_HZ,
-    )
-    transistors_uv = spice.figures(corner.log("noise.sp"), ("channel_uvrms",), "noise.log")["channel_uvrms"]
-    found.update(
-        {
-            "noise_uvrms": model_v * 1e6,
-            "transistor_noise_uvrms": transistors_uv,
-            "noise_error_pct": noise.error_pct(model_v * 1e6, transistors_uv),
-            "buffer_noise_uvrms": values["buffer_uvrms"],
-        }
-    )
-
-    total, into_buffer = kick(corner)
-    found.update(
-        {
-            "kick_fc": total * 1e15,
-            "kick_buffer_fc": into_buffer * 1e15,
-            "kick_switch_pad_fc": (total - into_buffer) * 1e15,
-        }
-    )
+    kick, edges = kick_figures(corner, values, cards, cells)
+    found.update(kick)
+    found.update({f"transistor_{name}": value for name, value in edges.items()})
 
     tone = Tone(corner, switch)
+    _, tau = lag(corner)
     found.update(
         {
             "pad_cap_ff": tone.mid_f[0] * 1e15,
             "mux_cap_ff": tone.mid_f[1] * 1e15,
+            "lag_mid_ns": float(tone.lag(MID_V)) * 1e9,
+            "lag_slope_ns_per_v": float(tone.lag.deriv()(MID_V)) * 1e9,
             "thd_db": tone.thd_db(TONE_AMPLITUDE_V, TONE_FREQUENCY_HZ),
+            "thd_static_db": tone.thd_db(TONE_AMPLITUDE_V, TONE_FREQUENCY_HZ, parts=("input", "buffer")),
             "thd_input_db": tone.thd_db(TONE_AMPLITUDE_V, TONE_FREQUENCY_HZ, parts=("input",)),
-            "thd_buffer_db": tone.thd_db(TONE_AMPLITUDE_V, TONE_FREQUENCY_HZ, parts=("buffer",)),
+            "thd_buffer_db": tone.thd_db(TONE_AMPLITUDE_V, TONE_FREQUENCY_HZ, parts=("buffer", "lag")),
         }
     )
     return found

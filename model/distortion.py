@@ -4,7 +4,11 @@ The RC products are far below the tone's period, so the mux node lags the source
 currents alone (first order in w R C):
 
     vmux = vs - Rs (Ctotal(vs) dvs/dt + Ipad(vs)) - Ron(vs) Cmux(vs) dvs/dt
-    vout = f(vmux), the buffer's DC transfer
+    vout = f(vmux) - tau(vmux) dvmux/dt
+
+f is the buffer's DC transfer and tau(v) its closed-loop lag at level v, -arg H(j w) / w from an AC run
+at each level. The input pair's gm follows the common-mode level, so tau does too, and the product
+tau(v) dv/dt gives a second harmonic of tau' A w / 2 relative to the tone.
 """
 
 import math
@@ -48,14 +52,25 @@ def tone(centre_v, amplitude_v, frequency_hz, points=4096):
     return centre_v + amplitude_v * numpy.sin(phase), amplitude_v * 2 * math.pi * frequency_hz * numpy.cos(phase)
 
 
-def channel_output(source_v, slope_v_s, source_ohm, total_f, pad_a, ron_ohm, mux_f, transfer):
-    """Buffer output for the source waveform, each of total_f, pad_a, ron_ohm, mux_f and transfer a function of level."""
+def lag(closed_loop, frequency_hz):
+    """Closed-loop lag in s of a follower, from H(j w) at a frequency far below its bandwidth."""
+    closed_loop = numpy.asarray(closed_loop)
+    if numpy.any(numpy.abs(closed_loop) < 0.5) or numpy.any(closed_loop.real <= 0):
+        raise SimulationError("the closed loop is not near unity gain at the lag's frequency")
+    return -numpy.angle(closed_loop) / (2 * math.pi * frequency_hz)
+
+
+def channel_output(source_v, slope_v_s, source_ohm, total_f, pad_a, ron_ohm, mux_f, transfer, lag_s=None):
+    """Buffer output for the source waveform, each of total_f, pad_a, ron_ohm, mux_f, transfer and lag_s a function of level."""
     mux_v = (
         source_v
         - source_ohm * (total_f(source_v) * slope_v_s + pad_a(source_v))
         - ron_ohm(source_v) * mux_f(source_v) * slope_v_s
     )
-    return transfer(mux_v)
+    output = transfer(mux_v)
+    if lag_s is not None:
+        output = output - lag_s(mux_v) * slope_v_s
+    return output
 
 
 def transfer_function(level, output):

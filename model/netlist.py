@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .spice import SimulationError
+from .spice import SimulationError, scaled
 
 CHANNEL = Path(__file__).resolve().parents[1] / "netlist" / "padmux.spice"
 
@@ -61,6 +61,94 @@ def miller_capacitor(text):
         raise SimulationError(f"buffer_opamp holds {len(found)} cap_cmim, one expected")
     _, _, parameters = found[0]
     return "cap_cmim " + " ".join(f"{key}={value}" for key, value in parameters.items())
+
+
+class Device:
+    def __init__(self, name, nodes, parameters, kind):
+        self.name = name.lower()
+        self.drain, self.gate, self.source, self.bulk = (node.upper() for node in nodes[:4])
+        self.kind = kind
+        self.width = scaled(parameters.get("w", "0"), f"{name} w")
+        self.length = scaled(parameters.get("l", "0"), f"{name} l")
+        if scaled(parameters.get("m", "1")) != 1:
+            raise SimulationError(f"{name} has m={parameters['m']}, which the model does not read")
+        if not self.width > 0 or not self.length > 0:
+            raise SimulationError(f"{name} has no width or length")
+
+    def size(self):
+        return f"w={self.width:.6g} l={self.length:.6g}"
+
+    def point(self, prefix, quantity):
+        return f"@n.{prefix}.{self.name}.n{'sg13_hv_nmos' if self.kind == 'nmos' else 'sg13_hv_pmos'}[{quantity}]"
+
+
+def devices(body):
+    found = []
+    for kind in ("nmos", "pmos"):
+        found += [Device(name, nodes, parameters, kind) for name, nodes, parameters in instances(body, f"sg13_hv_{kind}")]
+    return found
+
+
+def buffer_roles(text):
+    """Pair, mirror load and second stage of buffer_opamp by their connections."""
+    body = devices(subcircuit(text, "buffer_opamp"))
+    pair = [device for device in body if device.kind == "nmos" and device.gate in ("INP", "INN")]
+    if len(pair) != 2 or {device.gate for device in pair} != {"INP", "INN"}:
+        raise SimulationError(f"buffer_opamp: {len(pair)} input devices on INP and INN")
+    inverting = next(device for device in pair if device.gate == "INN")
+    load = [device for device in body if device.kind == "pmos" and device.gate == inverting.drain]
+    second = [device for device in body if device.kind == "pmos" and device.drain == "OUT"]
+    if len(load) != 2 or not second:
+        raise SimulationError(f"buffer_opamp: {len(load)} mirror devices and {len(second)} output devices")
+    tail, sink = bias_devices(text)
+    return {
+        "pair": pair,
+        "input": next(device for device in pair if device.gate == "INP"),
+        "inverting": inverting,
+        "load": load,
+        "diode": next(device for device in load if device.drain == device.gate),
+        "second": second,
+        "tail": tail,
+        "sink": sink,
+    }
+
+
+def wire_capacitance(text, cell, node):
+    """Sum of the cparasitic loads on one node of a cell."""
+    total = 0.0
+    for name, nodes, parameters in instances(subcircuit(text, cell), "cparasitic"):
+        if node.upper() in (word.upper() for word in nodes):
+            total += scaled(parameters.get("C", parameters.get("c", "0")), name)
+    return total
+
+
+def switch_devices(text, channel=0):
+    """The NMOS and PMOS of one transmission gate of tg_mux4 (every finger), and every device on MUX."""
+    body = devices(subcircuit(text, "tg_mux4"))
+    on_mux = [device for device in body if "MUX" in (device.drain, device.source)]
+    nmos = [device for device in on_mux if device.kind == "nmos" and device.gate == f"EN{channel}"]
+    pmos = [device for device in on_mux if device.kind == "pmos" and device.gate == f"ENB{channel}"]
+    if not nmos or not pmos:
+        raise SimulationError(f"tg_mux4: channel {channel} has {len(nmos)} NMOS and {len(pmos)} PMOS fingers on MUX")
+    return nmos, pmos, on_mux
+
+
+def switch_widths(on_mux):
+    """Total width of each switch device on MUX, by gate net, for the fold's formula."""
+    widths = {}
+    for device in on_mux:
+        key = (device.kind, device.gate)
+        widths[key] = widths.get(key, 0.0) + device.width
+    return widths
+
+
+def pre_layout(text, cell):
+    """pre_layout of a cell's MOS devices: 0 where extracted, the kit's default 1 in a schematic."""
+    values = {parameters.get("pre_layout", "1") for _, _, parameters in instances(subcircuit(text, cell), "sg13_hv_nmos")}
+    values |= {parameters.get("pre_layout", "1") for _, _, parameters in instances(subcircuit(text, cell), "sg13_hv_pmos")}
+    if len(values) != 1:
+        raise SimulationError(f"{cell} mixes pre_layout values {sorted(values)}")
+    return scaled(values.pop())
 
 
 def current_lines(tail, sink):

@@ -1,9 +1,17 @@
-"""Output noise of the channel: the buffer's own input noise plus the thermal noise of the source, the pad's
-rppd and the switch, all through the closed loop.
+"""Output noise of the channel from the buffer's devices and the resistors in front of it.
 
-    Sout(f) = |H(f)|^2 (Sbuffer(f) + 4 k T (Rsource + Rrppd + Rswitch))
-    vout = sqrt(integral of Sout from 20 Hz to 20 kHz)
+    pair thermal   2 (8kT / (3 gm1))
+    load thermal   2 (8kT / (3 gm1)) (gm3 / gm1)
+    pair flicker   2 KFn / (Coxn W1 L1 f^efn)
+    load flicker   2 KFp / (Coxp W3 L3 f^efp) (gm3 / gm1)^2
+    resistors      4kT (Rsource + Rrppd + Ron)
+    vout = sqrt(integral of |H(f)|^2 (sum of the above) from 20 Hz to 20 kHz)
+
+KF and ef of each device type come from the gate-referred flicker density of one device alone:
+KF = Svg(f) Cox W L f^ef.
 """
+
+import math
 
 import numpy
 
@@ -13,11 +21,58 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 
+def kelvin(temp_c):
+    return temp_c + ZERO_CELSIUS
+
+
 def thermal_density(resistance_ohm, temp_c):
     """4kTR in V^2/Hz."""
     if resistance_ohm < 0:
         raise SimulationError(f"resistance of {resistance_ohm:g} Ohm is negative")
-    return 4 * BOLTZMANN * (temp_c + ZERO_CELSIUS) * resistance_ohm
+    return 4 * BOLTZMANN * kelvin(temp_c) * resistance_ohm
+
+
+def pair_thermal(gm1, temp_c):
+    """Both input devices, 8kT/(3 gm) each, in V^2/Hz at the input."""
+    if not gm1 > 0:
+        raise SimulationError(f"gm1 of {gm1:g} S is not positive")
+    return 2 * 8 * BOLTZMANN * kelvin(temp_c) / (3 * gm1)
+
+
+def load_thermal(gm1, gm3, temp_c):
+    if not gm3 > 0:
+        raise SimulationError(f"gm3 of {gm3:g} S is not positive")
+    return pair_thermal(gm1, temp_c) * gm3 / gm1
+
+
+def flicker_coefficient(frequency, density, cox, width, length):
+    """KF and ef fitted to a gate-referred flicker density (V^2/Hz) of one device."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if len(frequency) != len(density) or len(frequency) < 3:
+        raise SimulationError("flicker spectrum is too short or ragged")
+    if numpy.any(density <= 0):
+        raise SimulationError("flicker density is not positive over the band")
+    slope, intercept = numpy.polyfit(numpy.log(frequency), numpy.log(density), 1)
+    exponent = -slope
+    if not 0.5 < exponent < 1.5:
+        raise SimulationError(f"flicker density falls as f^-{exponent:.2f}, not near 1/f")
+    return math.exp(intercept) * cox * width * length, exponent
+
+
+def flicker_density(coefficient, exponent, cox, width, length, frequency):
+    return coefficient / (cox * width * length * numpy.asarray(frequency, dtype=float) ** exponent)
+
+
+def flicker_part(frequency, total, thermal, share=0.1):
+    """The flicker part of a device's gate-referred density where it is at least share of the total."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    total = numpy.asarray(total, dtype=float)
+    flicker = total - numpy.asarray(thermal, dtype=float)
+    keep = flicker >= share * total
+    if keep.sum() < 3:
+        raise SimulationError("the device's flicker noise stands out of its thermal noise at fewer than 3 points")
+    return frequency[keep], flicker[keep]
 
 
 def integrate(frequency, density, low, high):
@@ -36,15 +91,15 @@ def integrate(frequency, density, low, high):
     return float(numpy.trapezoid(density[keep], frequency[keep]))
 
 
-def output_noise(frequency, output_density, input_density, resistance_ohm, temp_c, low, high):
-    """Model output noise in Vrms, from the buffer's .noise run (densities in V/sqrt(Hz)) and the resistors."""
-    output_density = numpy.asarray(output_density, dtype=float)
-    input_density = numpy.asarray(input_density, dtype=float)
-    if numpy.any(input_density <= 0):
-        raise SimulationError("input-referred noise density is not positive")
-    closed_loop = (output_density / input_density) ** 2
-    total = closed_loop * (input_density**2 + thermal_density(resistance_ohm, temp_c))
-    return float(numpy.sqrt(integrate(frequency, total, low, high)))
+def output_noise(frequency, closed_loop, groups, low, high):
+    """Vrms at the output of each group (input densities in V^2/Hz) through the closed loop, and their total."""
+    gain = numpy.abs(numpy.asarray(closed_loop)) ** 2
+    shares = {}
+    for name, density in groups.items():
+        density = numpy.broadcast_to(numpy.asarray(density, dtype=float), gain.shape)
+        shares[name] = math.sqrt(integrate(frequency, gain * density, low, high))
+    total = math.sqrt(sum(value**2 for value in shares.values()))
+    return total, shares
 
 
 def error_pct(model, reference):

@@ -1,10 +1,11 @@
 """Settling of the buffer after a channel switch: slew, then linear settling of the closed loop.
 
-    SR = min(Itail / Cc, Isink / (CL + Cc))
+    SR rising = Itail / Cc
+    SR falling = min(Itail / Cc, Isink / (CL + Cc))
     T(s) = A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)),  H(s) = T / (1 + T)
 
 The output slews until the error is SR / wu, the largest error the input pair follows linearly, and
-then settles as the step response of H.
+then settles as the step response of H, whose loop is taken at the level where the edge ends.
 """
 
 import math
@@ -16,11 +17,21 @@ from scipy.optimize import least_squares
 from .spice import SimulationError
 
 
-def slew_rate(tail_a, sink_a, miller_f, load_f):
-    """Slew rate in V/s: the first stage charging Cc, or the sink discharging CL and Cc."""
-    for name, value in (("tail", tail_a), ("sink", sink_a), ("Cc", miller_f), ("CL", load_f)):
+def positive(**values):
+    for name, value in values.items():
         if not value > 0:
             raise SimulationError(f"{name} of {value:g} is not positive")
+
+
+def rising_slew_rate(tail_a, miller_f):
+    """V/s of a rising edge: the first stage charging Cc, while the second stage sources what CL takes."""
+    positive(tail=tail_a, Cc=miller_f)
+    return tail_a / miller_f
+
+
+def falling_slew_rate(tail_a, sink_a, miller_f, load_f):
+    """V/s of a falling edge: the first stage, or the sink discharging CL and taking the current of Cc."""
+    positive(tail=tail_a, sink=sink_a, Cc=miller_f, CL=load_f)
     return min(tail_a / miller_f, sink_a / (load_f + miller_f))
 
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import settle  # noqa: E402
 import wrdata  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -80,6 +81,17 @@ def number(word, where="value"):
     if not math.isfinite(value):
         raise SimulationError(f"{where}: {word} is not finite")
     return value
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def scaled(word, where="value"):
+    """A netlist number with its SPICE scale suffix (48u, 20f, 1.5meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?", word.strip().lower())
+    if not match:
+        raise SimulationError(f"{where}: '{word}' is not a netlist number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 def read_table(path, names):

@@ -87,3 +87,62 @@ def test_falling_transfer_fails():
 def test_short_sweep_fails_the_smoothing_fit():
     with pytest.raises(SimulationError):
         distortion.smooth([1.0, 1.5, 2.0], [0.0, 0.0, 0.0])
+
+
+def test_level_dependent_lag_against_a_hand_value():
+    # vout = v - tau(v) dv/dt with tau = tau0 + tau1 (v - 1.65): H2 / H1 = tau1 A w / 2
+    amplitude, frequency, tau0, tau1 = 0.5, 1e3, 150e-9, -8e-9
+    source, slope = distortion.tone(1.65, amplitude, frequency)
+    output = distortion.channel_output(
+        source,
+        slope,
+        0.0,
+        constant(0.0),
+        constant(0.0),
+        constant(0.0),
+        constant(0.0),
+        lambda v: v,
+        lambda v: tau0 + tau1 * (v - 1.65),
+    )
+    harmonics = distortion.harmonics(output)
+    expected = abs(tau1) * amplitude * 2 * math.pi * frequency / 2
+    assert harmonics[1] / harmonics[0] == pytest.approx(expected, rel=1e-6)
+    assert distortion.thd_db(output) == pytest.approx(20 * math.log10(expected), abs=1e-4)
+    assert expected == pytest.approx(1.2566e-5, rel=1e-4)
+
+
+def test_lag_harmonic_grows_20_db_a_decade():
+    def thd(frequency):
+        source, slope = distortion.tone(1.65, 0.5, frequency)
+        output = distortion.channel_output(
+            source, slope, 0.0, constant(0.0), constant(0.0), constant(0.0), constant(0.0), lambda v: v,
+            lambda v: 150e-9 - 8e-9 * (v - 1.65),
+        )
+        return distortion.thd_db(output)
+
+    assert thd(10e3) - thd(1e3) == pytest.approx(20.0, abs=1e-3)
+
+
+def test_constant_lag_adds_no_harmonic():
+    source, slope = distortion.tone(1.65, 0.5, 1e3)
+    output = distortion.channel_output(
+        source, slope, 0.0, constant(0.0), constant(0.0), constant(0.0), constant(0.0), lambda v: v, constant(150e-9)
+    )
+    with pytest.raises(SimulationError, match="no harmonic"):
+        distortion.thd_db(output)
+
+
+def test_lag_from_the_closed_loop_phase():
+    # a one-pole follower of 1 MHz lags by 1 / (2 pi 1 MHz) = 159.2 ns
+    frequency = 1e3
+    closed = 1 / (1 + 1j * frequency / 1e6)
+    assert distortion.lag(numpy.array([closed]), frequency)[0] == pytest.approx(159.155e-9, rel=1e-5)
+    faster = 1 / (1 + 1j * frequency / 2e6)
+    assert distortion.lag(numpy.array([faster]), frequency)[0] == pytest.approx(159.155e-9 / 2, rel=1e-5)
+
+
+def test_lag_of_an_inverting_or_dead_loop_fails():
+    with pytest.raises(SimulationError, match="unity"):
+        distortion.lag(numpy.array([-1.0 + 0j]), 1e3)
+    with pytest.raises(SimulationError, match="unity"):
+        distortion.lag(numpy.array([0.01 + 0j]), 1e3)

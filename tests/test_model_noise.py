@@ -35,24 +35,94 @@ def test_flicker_density_integrates_to_a_logarithm():
     assert noise.integrate(frequency, density, *BAND) == pytest.approx(1e-12 * math.log(1000), rel=1e-4)
 
 
-def test_output_noise_adds_resistors_through_the_loop():
+def test_white_group_through_unity_gain_is_4ktr_over_the_band():
     frequency = grid()
-    buffer_in = numpy.full_like(frequency, 10e-9)
-    gain = numpy.full_like(frequency, 1.0)
-    alone = noise.output_noise(frequency, gain * buffer_in, buffer_in, 0.0, 27, *BAND)
-    with_source = noise.output_noise(frequency, gain * buffer_in, buffer_in, 2e3, 27, *BAND)
-    bandwidth = BAND[1] - BAND[0]
-    assert alone == pytest.approx(10e-9 * math.sqrt(bandwidth), rel=1e-9)
-    expected = math.sqrt((100e-18 + noise.thermal_density(2e3, 27)) * bandwidth)
-    assert with_source == pytest.approx(expected, rel=1e-9)
+    total, shares = noise.output_noise(
+        frequency, numpy.ones_like(frequency), {"resistors": noise.thermal_density(2e3, 27)}, *BAND
+    )
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 2e3 * (BAND[1] - BAND[0]))
+    assert total == pytest.approx(expected, rel=1e-9)
+    assert shares["resistors"] == pytest.approx(expected, rel=1e-9)
 
 
-def test_closed_loop_gain_of_two_doubles_the_noise():
+def test_groups_add_in_power_and_a_gain_of_two_doubles_them():
     frequency = grid()
-    buffer_in = numpy.full_like(frequency, 10e-9)
-    unity = noise.output_noise(frequency, buffer_in, buffer_in, 1e3, 27, *BAND)
-    double = noise.output_noise(frequency, 2 * buffer_in, buffer_in, 1e3, 27, *BAND)
+    groups = {"first": 1e-16, "second": 3e-16}
+    unity, shares = noise.output_noise(frequency, numpy.ones_like(frequency), groups, *BAND)
+    double, _ = noise.output_noise(frequency, numpy.full(len(frequency), 2.0 + 0j), groups, *BAND)
+    assert unity == pytest.approx(math.sqrt(4e-16 * (BAND[1] - BAND[0])), rel=1e-9)
+    assert shares["second"] == pytest.approx(math.sqrt(3) * shares["first"], rel=1e-9)
     assert double == pytest.approx(2 * unity, rel=1e-9)
+
+
+def test_a_group_left_out_reads_low():
+    frequency = grid()
+    groups = {"pair": 1e-16, "load": 1e-16}
+    whole, _ = noise.output_noise(frequency, numpy.ones_like(frequency), groups, *BAND)
+    part, _ = noise.output_noise(frequency, numpy.ones_like(frequency), {"pair": 1e-16}, *BAND)
+    assert noise.error_pct(part, whole) == pytest.approx(100 * (1 - 1 / math.sqrt(2)), rel=1e-6)
+
+
+def test_pair_thermal_against_a_hand_value():
+    # 2 x 8kT/(3 gm) with gm = 50 uS at 300 K: 2 x 8 x 4.1419e-21 / 1.5e-4 = 4.418e-16 V^2/Hz
+    assert noise.pair_thermal(50e-6, 26.85) == pytest.approx(4.418e-16, rel=1e-3)
+    assert math.sqrt(noise.pair_thermal(50e-6, 26.85)) == pytest.approx(21.02e-9, rel=1e-3)
+
+
+def test_load_thermal_scales_with_gm3_over_gm1():
+    assert noise.load_thermal(50e-6, 35e-6, 27) == pytest.approx(0.7 * noise.pair_thermal(50e-6, 27), rel=1e-12)
+    assert noise.load_thermal(50e-6, 70e-6, 27) == pytest.approx(2 * noise.load_thermal(50e-6, 35e-6, 27), rel=1e-12)
+
+
+def test_twice_the_gm_halves_the_thermal_density():
+    assert noise.pair_thermal(100e-6, 27) == pytest.approx(noise.pair_thermal(50e-6, 27) / 2, rel=1e-12)
+
+
+def test_negative_gm_fails():
+    with pytest.raises(SimulationError, match="not positive"):
+        noise.pair_thermal(-50e-6, 27)
+    with pytest.raises(SimulationError, match="not positive"):
+        noise.load_thermal(50e-6, 0.0, 27)
+
+
+def test_flicker_coefficient_recovers_kf_and_exponent():
+    frequency = grid()
+    cox, width, length = 4.65e-3, 48e-6, 1.5e-6
+    density = 1.6e-24 / (cox * width * length * frequency**1.15)
+    coefficient, exponent = noise.flicker_coefficient(frequency, density, cox, width, length)
+    assert coefficient == pytest.approx(1.6e-24, rel=1e-6)
+    assert exponent == pytest.approx(1.15, rel=1e-6)
+    back = noise.flicker_density(coefficient, exponent, cox, width, length, 1e3)
+    assert back == pytest.approx(1.6e-24 / (cox * width * length * 1e3**1.15), rel=1e-6)
+
+
+def test_flicker_of_half_the_area_is_twice_the_density():
+    whole = noise.flicker_density(1.6e-24, 1.0, 4.65e-3, 48e-6, 1.5e-6, 1e3)
+    half = noise.flicker_density(1.6e-24, 1.0, 4.65e-3, 24e-6, 1.5e-6, 1e3)
+    assert half == pytest.approx(2 * whole, rel=1e-12)
+
+
+def test_flicker_part_drops_the_thermal_floor():
+    frequency = grid()
+    thermal = numpy.full_like(frequency, 1e-16)
+    flicker = 1e-13 / frequency
+    kept, part = noise.flicker_part(frequency, flicker + thermal, thermal)
+    assert numpy.allclose(part, 1e-13 / kept, rtol=1e-9)
+    # flicker stays a tenth of the total up to 9 kHz
+    assert 8e3 < kept[-1] <= 9e3
+
+
+def test_white_only_device_fails_the_flicker_fit():
+    frequency = grid()
+    thermal = numpy.full_like(frequency, 1e-16)
+    with pytest.raises(SimulationError, match="fewer than 3"):
+        noise.flicker_part(frequency, thermal * 1.01, thermal)
+
+
+def test_density_rising_with_frequency_fails_the_flicker_fit():
+    frequency = grid()
+    with pytest.raises(SimulationError, match="not near 1/f"):
+        noise.flicker_coefficient(frequency, 1e-20 * frequency, 4.65e-3, 48e-6, 1.5e-6)
 
 
 def test_error_in_both_orders():

@@ -36,16 +36,29 @@ def test_unsettled_response_fails():
         settling.settle_time(time, 1 - numpy.exp(-time / 1e-6), 1.0, 1e-3)
 
 
-def test_slew_rate_takes_the_smaller_in_both_orders():
+def test_rising_slew_is_the_first_stage_alone():
+    # 4 uA / 8 pF = 0.5 V/us, however small the sink
+    assert settling.rising_slew_rate(4e-6, 8e-12) == pytest.approx(0.5e6)
+
+
+def test_falling_slew_takes_the_smaller_in_both_orders():
     # tail-limited: 4 uA / 8 pF = 0.5 V/us against 10 uA / 13 pF
-    assert settling.slew_rate(4e-6, 10e-6, 8e-12, 5e-12) == pytest.approx(0.5e6)
+    assert settling.falling_slew_rate(4e-6, 10e-6, 8e-12, 5e-12) == pytest.approx(0.5e6)
     # sink-limited: 4 uA / 1 pF = 4 V/us against 3 uA / 6 pF = 0.5 V/us
-    assert settling.slew_rate(4e-6, 3e-6, 1e-12, 5e-12) == pytest.approx(0.5e6)
+    assert settling.falling_slew_rate(4e-6, 3e-6, 1e-12, 5e-12) == pytest.approx(0.5e6)
+
+
+def test_sink_at_the_limit_of_review_finding_9():
+    # Cc = CL = 5 pF and an 8 uA sink equal Itail (1 + CL/Cc) with 4 uA: both limits are 0.8 V/us
+    assert settling.falling_slew_rate(4e-6, 8e-6, 5e-12, 5e-12) == pytest.approx(0.8e6)
+    assert settling.falling_slew_rate(4e-6, 6e-6, 5e-12, 5e-12) == pytest.approx(0.6e6)
 
 
 def test_slew_rate_of_a_negative_current_fails():
     with pytest.raises(SimulationError):
-        settling.slew_rate(-4e-6, 10e-6, 8e-12, 5e-12)
+        settling.falling_slew_rate(-4e-6, 10e-6, 8e-12, 5e-12)
+    with pytest.raises(SimulationError):
+        settling.rising_slew_rate(4e-6, 0.0)
 
 
 def loop(frequency, gain=1e5, pole1=10.0, pole2=2.5e6, zero=1.5e6):

@@ -65,3 +65,27 @@ def test_rows_of_a_loop():
 def test_template_key_left_over_fails():
     with pytest.raises(spice.SimulationError, match="no value for"):
         spice.render("ron.sp", {"HEADER": "h", "NETLIST": "n"})
+
+
+def test_garbled_lag_row_fails():
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        channel.rows((CASES / "model_lag_garbled.log").read_text(), 3, "lag.log")
+
+
+def test_switch_overdrive_missing_fails():
+    names = tuple(f"switch_{edge}_vgt_{kind}" for edge in ("low", "high") for kind in ("n", "p"))
+    with pytest.raises(spice.SimulationError, match="switch_high_vgt_p was not printed"):
+        spice.figures((CASES / "model_mux_missing.log").read_text(), names, "mux.log")
+
+
+def test_device_noise_without_its_thermal_column_fails():
+    with pytest.raises(spice.SimulationError, match="no column thermal"):
+        spice.read_table(CASES / "model_pair_noise_short.txt", ("frequency", "inoise_spectrum", "thermal"))
+
+
+def test_netlist_numbers_with_their_scale():
+    assert spice.scaled("48u") == pytest.approx(48e-6)
+    assert spice.scaled("20f") == pytest.approx(20e-15)
+    assert spice.scaled("1.5meg") == pytest.approx(1.5e6)
+    with pytest.raises(spice.SimulationError, match="not a netlist number"):
+        spice.scaled("4 8u")

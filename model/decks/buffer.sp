@@ -8,7 +8,7 @@ xbias ibias vbn vdd 0 bias_mirror
 xbuffer inp inn out vbn vdd 0 buffer_opamp
 cload out 0 @LOAD@
 
-vinput inp 0 dc @LEVEL@ ac 1
+vinput inp 0 dc @LEVEL@ ac 0
 vinject inn out dc 0 ac 0
 
 * the miller capacitor as the buffer's netlist draws it
@@ -21,34 +21,43 @@ xmiller cap 0 @MILLER@
 set wr_singlescale
 set wr_vecnames
 
-* input-referred noise and the closed loop, first so that its plots are noise1 and noise2
-noise v(out) vinput dec 50 20 20k 1
-setplot noise1
-wrdata buffer_noise.txt onoise_spectrum inoise_spectrum
-setplot noise2
-let buffer_uvrms = onoise_total * 1e6
-echo buffer_uvrms = $&buffer_uvrms
-
-* bias currents
+* operating point at mid-range: gm and bias of each device
 op
 @CURRENTS@
+@POINT@
 
 * miller capacitance
-alter vinput acmag = 0
 alter vcap acmag = 1
 ac lin 1 1k 1k
 let miller_f = -imag(i(vcap)) / (2 * pi * 1k)
 echo miller_f = $&miller_f
 alter vcap acmag = 0
 
-* loop gain, voltage injected at INN
+* closed loop over the noise band
+alter vinput acmag = 1
+ac dec 50 @FLOW@ @FHIGH@
+let closed_re = real(v(out))
+let closed_im = imag(v(out))
+wrdata buffer_closed.txt closed_re closed_im
+alter vinput acmag = 0
+
+* loop gain and input device at the ends of the step, voltage injected at INN
 alter vinject acmag = 1
+alter vinput dc = @LOW@
 ac dec 40 1 100meg
 let loop_re = real(-v(out) / v(inn))
 let loop_im = imag(-v(out) / v(inn))
-wrdata buffer_loop.txt loop_re loop_im
-alter vinject acmag = 0
+wrdata buffer_loop_low.txt loop_re loop_im
+op
+@INPUT_LOW@
 
+alter vinput dc = @HIGH@
+ac dec 40 1 100meg
+let loop_re = real(-v(out) / v(inn))
+let loop_im = imag(-v(out) / v(inn))
+wrdata buffer_loop_high.txt loop_re loop_im
+op
+@INPUT_HIGH@
 .endc
 
 .end

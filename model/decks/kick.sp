@@ -1,4 +1,4 @@
-whole channel, switch from pad 0 at 1.15 V to pad 1 at 2.15 V
+whole channel, switch from pad 0 at 1.15 V to pad 1 at 2.15 V and back
 .include @HEADER@
 .include @NETLIST@
 .include @CHANNEL@
@@ -17,15 +17,15 @@ rsource2 source2 pad2 @SOURCE@
 vsource3 source3 0 dc 1.65
 rsource3 source3 pad3 @SOURCE@
 
-* code 0, then 1 at the switch time
-vselect0 select0 0 pwl(0 0 @SWITCH@ 0 @SWITCH_END@ {vdd})
+* code 0, then 1 at the switch time, then 0 again
+vselect0 select0 0 pwl(0 0 @SWITCH@ 0 @SWITCH_END@ {vdd} @BACK@ {vdd} @BACK_END@ 0)
 rselect0 select0 s0 1k
 vselect1 select1 0 dc 0
 rselect1 select1 s1 1k
 
 * trtol=1 keeps the hv devices from stalling on 'timestep too small'
 .options method=gear reltol=1e-4 vntol=1e-7 trtol=1
-.save v(out) i(vsource1) i(v.xdut.vprobe_buffer)
+.save v(out) v(s0) v(source0) v(source1) i(vsource1) i(v.xdut.vprobe_buffer)
 .tran 5n @STOP@ 0 20n
 
 .control
@@ -34,8 +34,7 @@ set wr_vecnames
 run
 let source_a = -i(vsource1)
 let buffer_a = i(v.xdut.vprobe_buffer)
-let out_v = v(out)
-wrdata kick.txt source_a buffer_a out_v
+wrdata kick.txt source_a buffer_a v(out) v(s0) v(source0) v(source1)
 .endc
 
 .end

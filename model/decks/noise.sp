@@ -29,6 +29,7 @@ noise v(out) vsource0 dec 50 @FLOW@ @FHIGH@ 1
 setplot noise2
 let channel_uvrms = onoise_total * 1e6
 echo channel_uvrms = $&channel_uvrms
+@GROUPS@
 .endc
 
 .end
