@@ -54,7 +54,7 @@ CROSSING_BENCHES := channel supply settling stability ron leakage noise switchin
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
-.PHONY: model-ron-sweep model-thd-sweep
+.PHONY: model-ron-sweep model-thd-sweep thd-transient
 
 # the model's long sweeps, from fresh block runs of the model bench
 model-ron-sweep: netlists layout
@@ -64,6 +64,11 @@ model-ron-sweep: netlists layout
 model-thd-sweep: netlists layout
 	signoff sim $(CONFIG) model --corner tt,slow,fast -j 2 --out build/model/thd
 	$(PYTHON) -m model.sweeps thd build/model/thd build/model/thd_sweep.txt
+
+# the THD row's tone through the transistors at tt, at two solver tolerances, beside the model's thd_db
+thd-transient: netlists layout
+	signoff sim sweeps/thd.toml thd_transient --corner tt -j 1 --out build/thd/reltol_1e-6
+	signoff sim sweeps/thd_tight.toml thd_transient --corner tt -j 1 --out build/thd/reltol_1e-7
 
 .PHONY: flow
 
