@@ -332,8 +332,7 @@ def device_flicker(corner, name, card, device):
     frequency = numpy.array(table["frequency"])
     total = numpy.array(table["inoise_spectrum"]) ** 2
     thermal = numpy.array(table["thermal"]) ** 2
-    found = noise.flicker_coefficient(*noise.flicker_part(frequency, total, thermal), card.cox, device.width, device.length)
-    return found
+    return noise.flicker_coefficient(*noise.flicker_part(frequency, total, thermal), card.cox, device.width, device.length)
 
 
 def transfer(corner):
@@ -348,7 +347,7 @@ def lag(corner):
     """tau(v) of the buffer in unity gain, smoothed over the swept levels."""
     table = rows(corner.log("lag.sp"), 3, "lag.log")
     tau = distortion.lag(table[:, 1] + 1j * table[:, 2], LAG_FREQUENCY_HZ)
-    return distortion.smooth(table[:, 0], tau), tau
+    return distortion.smooth(table[:, 0], tau)
 
 
 def mux_run(corner):
@@ -393,7 +392,7 @@ class Tone:
         self.range_v = (level[0], level[-1])
         self.switch = switch
         self.transfer = transfer(corner)
-        self.lag, _ = lag(corner)
+        self.lag = lag(corner)
         self.mid_f = (float(numpy.interp(MID_V, level, total_f - mux_f)), float(numpy.interp(MID_V, level, mux_f)))
 
     def thd_db(self, amplitude_v, frequency_hz, source_ohm=TONE_SOURCE_OHM, parts=("input", "buffer", "lag")):
@@ -610,7 +609,6 @@ def figures(corner):
     found.update({f"transistor_{name}": value for name, value in edges.items()})
 
     tone = Tone(corner, switch)
-    _, tau = lag(corner)
     found.update(
         {
             "pad_cap_ff": tone.mid_f[0] * 1e15,
