@@ -148,7 +148,10 @@ active outside NWell to the nearest substrate tie (LU.b asks for 20 um at most),
 space beside wide lines over the rule's width and run. The kit's LU.b flags a merged N+ area only when no
 part of it is within reach, and a scratch copy of pad_clamp with a wide Metal1 strap 0.20 um from the
 wide ring frame, where 0.22 um is required, passed the kit's DRC deck, while rules.py printed a margin
-of -0.02 um.
+of -0.02 um. The same script measures two figures that no deck of the kit has: the area of pad-connected
+diffusion outside a closed double ring (its own tie ring inside a ring of the other type), and the least
+metal cross-section per um of gate width between a primary clamp finger and PAD or a rail, held against
+the same figure of the kit's analog pad, which `make kit-strap` measures with the same code.
 
 ## Files
 
@@ -156,7 +159,7 @@ of -0.02 um.
 |---|---|
 | cells/ | xschem leaf cells; sel_decoder.sch is typed out by sel_decoder.py |
 | netlist/padmux.spice | the channel above the leaf cells, with the route loads between cells |
-| layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py) and the rule script (rules.py) |
+| layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py), the rule script (rules.py) and its measure of the kit's analog pad (kit_strap.py) |
 | benches/ | ngspice decks and their post scripts (switching.sp is typed out by switching_deck.py), and the Icarus testbenches of the select logic with their runner |
 | rtl/ | the select register (sel_register.sv), and the SystemVerilog model of the select decoder that its testbenches use |
 | flow/ | the stock flow's configuration, SDC and script, and the reader of its reports |
