@@ -342,3 +342,83 @@ planted faults, the select flow's final netlist and the model's code, with short
      - The rows take the total current into the extracted pad_clamp. The devices' channel currents stay as
        schematic figures, labelled so in the rows and the datasheet.
      - rows clamp_low_total and clamp_high_total (clamp bench)
+   * - 24
+     - The model did not predict noise or kick-back. Its noise term was the buffer's own .noise density,
+       so noise_error_pct read 0.015 % and compared the kit's models with themselves, and its kick_fc
+       re-integrated the whole channel's transient. A slip in the input pair moved the model and the
+       transistors alike.
+     - medium
+     - Noise is built from the buffer's operating points (gm1, gm3), each device type's flicker
+       coefficient from one-device .noise runs, and 4kTR of the source, rppd and Ron, through the closed
+       loop, and each group's share is printed. The kick-back is C_MUX dV from the fold's junction formula
+       with the kit's Cj and Cjsw, the off switches and the route, plus the input pair's net gate charge
+       and the switch's channel charge. The whole-channel runs are printed beside and used as no input.
+     - row model_noise_agreement (model bench); tests/test_model_noise.py, test_model_charge.py,
+       test_model_kit.py; fault miller_tenth (settle_us)
+   * - 25
+     - Supply ripple reaches OUT at -60 dB at 1 kHz and -34 dB at 20 kHz at every corner, because Cc ties
+       the second stage's gate to OUT above the dominant pole.
+     - medium
+     - Open. The buffer's indirect compensation and a psrr bench with own rows are not built yet.
+     - none yet
+   * - 26
+     - The model's THD was the buffer's DC transfer alone (-124.3 dB at tt), while a transistor transient
+       of the channel gives about -98 dB, the buffer's second harmonic from a lag that follows the
+       common-mode level.
+     - medium
+     - The model adds the level-dependent lag, tau(v) from the buffer's closed-loop AC run at each level,
+       to its DC transfer. make thd-transient runs the whole channel's transient at tt at two tolerances,
+       and the datasheet puts its H2, H3 and THD beside the model's.
+     - model bench (row thd, stretch); make thd-transient; make model-thd-sweep; tests/test_thd.py,
+       test_model_distortion.py
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 27
+     - A split-length PMOS load can't meet supply-rejection rows, because its middle node is held to VDD
+       and Cc still sees VDD - OUT.
+     - high
+     - Open. Cc is to return to the source of an NMOS cascode over the pair, which is not built yet.
+     - none yet
+   * - 28
+     - A cascode at the pair's own 2 uA leaves the loop near 0 dB at 5 to 9 MHz at fast while the first
+       unity crossing reads over 100 degrees, so pm_deg alone would pass.
+     - high
+     - Open. The cascode is to run at a current of its own, with gain-margin rows in the stability bench;
+       not built yet.
+     - none yet
+   * - 29
+     - The one-cell rows of bias_mirror and buffer_opamp can't be measured on either cell alone without an
+       ideal source or load.
+     - medium
+     - Open. Neither cell is drawn yet; their benches are to take the stage before and after as
+       schematics.
+     - none yet
+   * - 30
+     - A strap figure compared per finger with the kit's clamp passes straps that carry 2.5 to 2.85 times
+       the kit's current, because the kit's fingers are 4.4 and 6.66 um and these are 11 and 19 um.
+     - medium
+     - The figure is the metal cross-section per um of gate width, and its limit is the same figure of
+       the kit's sg13g2_IOPadAnalog measured by the same code (0.02244 um2/um).
+     - row clamp_strap; make kit-strap; tests/test_rules.py (one layer against two, a neck, a narrow bus,
+       both orders)
+   * - 31
+     - A guard figure that counts any closed ring of the other type read 0 on the single-ringed pad_clamp,
+       whose PAD N+ sits inside its own P+ ring, and tg_mux4's INk diffusions on PROT had one ring.
+     - medium
+     - Pad-connected N+ counts as guarded only inside its own P+ ring to VSS inside a closed NWell ring to
+       VDD, and P+ only inside its NWell inside a closed P+ ring to VSS, on every drawn cell. The
+       single-ringed cells read 92.8 um2, and a copy with the NMOS clamp's outer ring left out reads
+       16.72 um2.
+     - row pad_guard_rings; fault outer_ring_left_out; tests/test_rules.py (single ring, double ring open
+       on one side, closed double ring)
