@@ -333,10 +333,11 @@ ngspice (Design failures, entries 12 and 17). No circuit was changed for the cro
 Model of errors and noise
 -------------------------
 
-The Python model under model/ gives the channel's errors and noise from its equations, with parameters
-taken from block simulations at the same corner. It runs as the model bench of the sign-off, which
-simulates the blocks in ngspice at each corner, fits the model, runs the whole channel's .noise at the
-corner's temperature, and prints the model's figures beside that run. Its inputs come from these runs:
+The Python model under model/ predicts the channel's errors and noise from device and block parameters,
+taken from short block runs at the same corner. It runs as the model bench of the sign-off, which
+simulates the blocks in ngspice at each corner, evaluates the equations, and prints its figures beside
+the whole channel's own runs (.noise, a 1.15 to 2.15 V switch and its settling). Those whole-channel
+runs are what the model is compared with, and never an input of it.
 
 .. list-table::
    :header-rows: 1
@@ -347,28 +348,36 @@ corner's temperature, and prints the model's figures beside that run. Its inputs
    * - On-resistance
      - rppd plus the parallel conductance of the NMOS and PMOS of one switch, against the pad level
      - DC sweep of pad_series and one switch of tg_mux4, 0.3 to 3.0 V
-   * - Kick-back charge
-     - charge into the new pad's source, split into the buffer's input and the switch and pad
-     - whole-channel switch from 1.15 to 2.15 V, with current probes at MUX and at the buffer's input
-   * - Settling
-     - slew at min(Itail/Cc, Isink/(CL + Cc)), then the step response of the closed loop to 1 mV
-     - operating point of the buffer, Cc from its netlist, and a fit of the loop gain (DC gain, two poles
-       and a zero) from the buffer's AC run
    * - Output noise
-     - closed-loop integral from 20 Hz to 20 kHz of the buffer's input noise plus 4kT (Rsource + rppd +
-       Ron), with Rsource = 1 kOhm
-     - .noise run of the buffer and bias mirror
+     - input-referred density 2 (8kT/(3 gm1)) (1 + gm3/gm1) plus the flicker of the pair and of the load,
+       each KF/(Cox W L f^EF) with the load's referred through (gm3/gm1) squared, plus 4kT (Rsource + rppd
+       + Ron), shaped by the closed loop and integrated from 20 Hz to 20 kHz
+     - operating points of the buffer (gm1, gm3), one-device .noise runs of an sg13_hv_nmos and an
+       sg13_hv_pmos at the pair's and the load's size and bias (KF, EF), the buffer's closed-loop AC run
+   * - Kick-back charge
+     - C_MUX dV, with C_MUX from the fold's junction formula ((W/2)E Cj + 2(W/2 + E) Cjsw per finger pair),
+       the off switches and the route, plus the input pair's net gate charge (gate-to-bulk and drain
+       overlap over the whole step, gate-source over the rise of VGS that the body effect gives), plus
+       half the old switch's channel charge
+     - Cj and Cjsw of the kit's model cards at the corner, the switch sizes of the tg_mux4 netlist, the
+       pair's operating point at each end of the step, a capacitance run of the MUX node as a check
+   * - Settling
+     - slew at min(Itail/Cc, Isink/(CL + Cc)), then the step response of the closed loop to 1 mV, for the
+       rising and the falling edge apart
+     - operating point of the buffer, Cc from its netlist, and a fit of the loop gain (DC gain, two poles
+       and a zero) from the buffer's AC run at each end of the step
    * - THD
-     - the tone through Rsource and Ron(vin) into the nonlinear pad and MUX capacitance, to first order
-       in the RC product, then through the buffer's DC transfer
-     - C(v) sweep of the whole channel from 1.0 to 2.3 V and a DC sweep of the buffer in unity gain
+     - the tone through Rsource and Ron(vin) into the nonlinear pad and MUX capacitance, to first order in
+       the RC product, then through the buffer's DC transfer and its lag tau(v), which follows the
+       common-mode level
+     - C(v) sweep of the whole channel from 1.0 to 2.3 V, a DC sweep of the buffer in unity gain, and its
+       closed-loop AC run at each level from 1.15 to 2.15 V
 
 The kit's rppd makes thermal noise in .noise (2.87 nV/rtHz for 496.5 Ohm at 27 C, which is 4kTR), so the
 whole-channel run counts the pad resistors as the model does.
 
-The figures below are from the sign-off run (`signoff run signoff/padmux.toml`), with the drawn core
-extracted in the model's block runs and in the benches. The transistor figures of Ron at tt and fast
-are from the run of `make doc/ron_corners.png`, because the ron row is judged at slow only.
+The figures below are from the model bench and the settling bench of the last sign-off run
+(`signoff run signoff/padmux.toml`), with the drawn core extracted and the buffer from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -380,24 +389,34 @@ are from the run of `make doc/ron_corners.png`, because the ron row is judged at
      - fast
    * - Output noise at the corner's temperature (uVrms)
      - model
-     - 10.818
-     - 10.119
-     - 11.660
+     - 10.94
+     - 10.21
+     - 11.82
    * -
      - whole channel, .noise
-     - 10.816
-     - 10.118
-     - 11.658
+     - 10.82
+     - 10.12
+     - 11.66
    * - Noise error (%, limit 15)
      - model against .noise
-     - 0.015
-     - 0.014
-     - 0.015
-   * - Settling to 1 mV, 1.15 to 2.15 V (us)
+     - 1.11
+     - 0.89
+     - 1.35
+   * - Settling to 1 mV, rising 1.15 to 2.15 V (us)
      - model
-     - 2.67
-     - 2.93
-     - 2.34
+     - 2.66
+     - 2.92
+     - 2.33
+   * -
+     - settling bench
+     - 2.69
+     - 2.97
+     - 2.42
+   * - Settling to 1 mV, falling 2.15 to 1.15 V (us)
+     - model
+     - 2.69
+     - 2.95
+     - 2.37
    * -
      - settling bench
      - 2.73
@@ -405,14 +424,14 @@ are from the run of `make doc/ron_corners.png`, because the ron row is judged at
      - 2.42
    * - Kick-back charge (fC)
      - model
-     - 128.8
-     - 131.3
-     - 125.4
+     - 131.9
+     - 131.1
+     - 131.8
    * -
      - settling bench
-     - 127.2
-     - 130.0
-     - 123.8
+     - 127.8
+     - 130.6
+     - 124.0
    * - On-resistance, worst over 0.3 to 3.0 V (Ohm)
      - model
      - 1743
@@ -425,72 +444,89 @@ are from the run of `make doc/ron_corners.png`, because the ron row is judged at
      - 1433
    * - THD, 1 Vpp at 1 kHz on 1.65 V, 10 kOhm source (dB, stretch limit -80)
      - model
-     - -124.3
-     - -121.1
-     - -140.3
+     - -98.2
+     - -98.8
+     - -97.9
 
-The model's noise agrees with the transistors to 0.02 %, because more than 99 % of the output noise is
-the buffer's own and both sides take it from the same device models. The agreement still tests the rest
-of the channel. A scratch copy with a 1000 um long rppd in the route from the mux to the buffer read
-14.2 uVrms on transistors against 10.8 uVrms in the model (24 % apart), so the row failed.
+The transistor figures of Ron at tt and fast are from the run of `make doc/ron_corners.png`, because the
+ron row is judged at slow only.
 
-Settling in the model is 1.85 us of slew at 0.50 V/us (tt) and 0.82 us of linear settling. The slew is
-set by the tail current (4.0 uA into 8.0 pF), not by the 10.2 uA sink, on both edges. The model reads 2
-to 3 % short of the bench, which integrates the real edge. At slow the model's Ron is 1.6 % below the
-bench's, because the model's deck drives the switch's gates from the rails and the bench through the
-decoder, near a sharp peak.
-
-THD in the model comes mostly from the buffer's DC transfer. At fast its second harmonic and that of the
-input side partly cancel, which gives the low figure there (-129.7 dB and -128.8 dB apart). The model
-leaves out any nonlinearity of the buffer that its DC transfer does not hold, so the figure is an
-estimate of the static part.
-
-`make model-ron-sweep` and `make model-thd-sweep` write the model's sweeps to build/model/. The Ron sweep
-(extracted core) is fitted within 0.72, 1.22 and 0.31 % at tt, slow and fast. THD against amplitude and
-frequency (extracted core), in dB:
+Each noise group is printed by the model and, for comparison, taken from the whole-channel run's
+per-device contributions (uVrms over the band, at tt):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, peak amplitude
-     - 100 Hz
-     - 1 kHz
-     - 5 kHz
-     - 10 kHz
-     - 20 kHz
-   * - tt, 0.5 V
-     - -124.3
-     - -124.3
-     - -123.4
-     - -121.4
-     - -117.5
-   * - slow, 0.5 V
-     - -121.3
-     - -121.1
-     - -118.0
-     - -113.8
-     - -108.4
-   * - fast, 0.5 V
-     - -145.0
-     - -140.3
-     - -128.0
-     - -122.1
-     - -116.1
-   * - slow, 0.6 V
-     - -118.4
-     - -118.3
-     - -115.7
-     - -111.9
-     - -106.6
+   * - Group
+     - Model
+     - Whole channel, .noise
+   * - Input pair, thermal
+     - 2.92
+     - 2.47
+   * - Mirror load, thermal
+     - 2.31
+     - 2.29
+   * - Input pair, flicker
+     - 8.77
+     - 8.62
+   * - Mirror load, flicker
+     - 5.30
+     - 5.13
+   * - Source, rppd and switch
+     - 0.89
+     - 0.89
+   * - Second stage, tail, sink and bias together
+     - not modelled
+     - 0.15 (each under 0.07)
 
-Every point of the sweep (0.05 to 0.6 V peak, 100 Hz to 20 kHz, three corners) stays below -80 dB. The
-worst is slow at 0.6 V and 20 kHz.
+The pair's thermal term reads about 18 % high, because 8kT/(3 gm) is the strong-inversion figure and the
+pair runs in weak to moderate inversion (gm1 51.6 uS at 2 uA). Flicker noise sets the total, so the
+agreement holds within 1.4 % at every corner. The agreement row fails on a model with the pair's flicker
+left out (39.5 % at tt, scratch copy), but not on one with the load's flicker left out (11.6 %) or with
+one input device's thermal noise in place of two (1.9 %); those slips are caught by the model's unit
+tests instead.
+
+The kick-back charge splits at tt into 29.0 fC on the MUX node, 88.0 fC into the buffer's input pair and
+14.9 fC of the switch's channel charge. The formula gives C_MUX = 29.0 fF against 33.1 fF from the
+capacitance run of the MUX node (29.4 and 35.4 fF at slow, 28.7 and 30.7 fF at fast). The formula takes
+the switches' overlap as a fixed plate from the model card and the junctions at their reference
+temperature, and reads 9 to 17 % low. The pair's gate charge is 45.9 fF gate-to-bulk and 17.1 fF drain
+overlap over the 1 V step, and 78.3 fF gate-source over a 0.191 V rise of VGS. The same formula with the
+unfolded geometry (W E Cj + 2 (W + E) Cjsw) gives the fold's saving as 4.97, 5.52 and 4.46 fC at tt,
+slow and fast, against 4.95, 5.42 and 4.50 fC from `make kickback-fold` (the settling bench on the
+schematic with the switches folded and unfolded).
+
+Settling in the model is 1.86 us of slew at 0.50 V/us (tt) and 0.80 us of linear settling on the rising
+edge. Both edges slew at Itail/Cc (4.0 uA into 8.0 pF), because the 10.2 uA sink exceeds Itail (1 +
+CL/Cc). The model reads 1 to 4 % short of the bench, which integrates the real edge. At fast the loop
+fit puts its second pole and zero far above the band (the pole-zero doublet is not resolved), so those
+two parameters carry no meaning there, while the settling time still agrees within 3 %. At slow the
+model's Ron is 1.7 % below the bench's, because the model's deck drives the switch's gates from the rails
+and the bench through the decoder, near a sharp peak.
+
+THD in the model is set by the buffer. Its DC transfer alone gives -124.3 dB at tt, and the lag tau(v),
+157 ns at 1.65 V falling by 7.5 ns per volt of level as the pair's gm rises with the tail node, adds a
+second harmonic that grows 20 dB a decade with frequency and gives -98.2 dB at 1 kHz. The input side
+(source, Ron and the pads' and MUX's C(v)) gives -144.5 dB. A long transistor transient of the whole
+channel at tt (`make thd-transient`, 1 Vpp at 1 kHz on 1.65 V from 10 kOhm, four periods after 1 ms of
+settling, extracted core) gives:
+
+THD_TRANSIENT_TABLE
+
+`make model-ron-sweep` and `make model-thd-sweep` write the model's sweeps to build/model/. The Ron sweep
+(extracted core) is fitted within 0.72, 1.22 and 0.31 % at tt, slow and fast. THD against amplitude and
+frequency (model, extracted core), in dB:
+
+THD_SWEEP_TABLE
 
 A planted fault shows that a circuit slip moves the model. With the Miller capacitor typed at a tenth of
-its width (fault miller_tenth), the phase margin falls to 19.0 to 28.5 degrees and fails its row, and the
-model's settling time drops from 2.67 to 0.98 us at tt (schematic), because the slew rate rises to
-1.76 V/us and GBW to 4.96 MHz. The settling bench's own figures on that copy are 0.97 us rising and
-1.68 us falling, so the model follows the rising edge but not the ringing of the falling one.
+its width (fault miller_tenth), the phase margin falls to 19.0 to 28.5 degrees and fails its row. In the
+model bench at tt (schematic, scratch copy) the model's rising settling time drops from 2.66 to 0.78 us
+and the falling one from 2.69 to 0.99 us, because the slew rate rises (the falling edge to 1.76 V/us,
+now sink-limited) and the loop bandwidth goes from 1.08 to 4.85 MHz, and thd_db moves from -98.2 to
+-117.4 dB. The bench's own edges on that copy are 0.94 us rising and 1.66 us falling. The model's two-pole
+fit does not follow the ringing of the falling edge at 19 degrees of margin, so it reads that edge
+short. Noise, kick-back and Ron do not move with Cc.
 
 Select inputs
 -------------

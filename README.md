@@ -35,7 +35,7 @@ command runs. The Netlist column says which netlist each row bears on. The worst
 | pad_leakage | leakage | 5 nA | 2.33 nA | fast | extracted core | met |
 | offset_sigma | offset | 3 mV | 1.16 mV | tt, 30 samples | extracted core | met |
 | noise | noise | 60 uVrms | 12.6 uVrms | slow, 85 C | extracted core | met |
-| switching_charge | switching | 100 fC | 7.8 fC | fast | extracted core | met |
+| switching_charge | switching | 100 fC | 8.6 fC | fast | extracted core | met |
 | switching_glitch | switching | 0.3 V | 0.040 V | fast | extracted core | met |
 | switching_overlap | switching | 1 fC | 0 fC | tt, slow and fast alike | extracted core | met |
 | switching_selection | switching | 0 | 0 | tt, slow and fast alike | extracted core | met |
@@ -43,24 +43,29 @@ command runs. The Netlist column says which netlist each row bears on. The worst
 | offset_sigma_slow, offset_sigma_fast | offset | 3 mV | 1.15 mV, 1.16 mV | 30 samples each | extracted core | met |
 | select_high_level | select_input | 0.7 VDD | 0.630 VDD | slow | extracted core | met |
 | select_low_level | select_input | 0.3 VDD at least | 0.403 VDD | slow | extracted core | met |
-| latchup_reach | rules | 20 um | 5.07 um | pad_clamp | drawn GDS | met |
-| wide_line_space | rules | 0 um at least | 0.14 um | pad_series | drawn GDS | met |
+| latchup_reach | rules | 20 um | 8.01 um | pad_clamp | drawn GDS | met |
+| wide_line_space | rules | 0 um at least | 0.04 um | pad_clamp | drawn GDS | met |
+| pad_guard_rings | rules | 0 um2 | 0 um2 | every drawn cell | drawn GDS | met |
+| clamp_strap | rules | 0.02244 um2/um at least | 0.0438 um2/um | pad_clamp | drawn GDS | met |
 | pad_leakage_stretch | leakage | 0.5 nA (stretch) | 2.33 nA | fast, 85 C | extracted core | missed, gates nothing |
-| model_noise_agreement | model | 15 % | 0.015 % | tt | model against extracted core | met |
-| thd | model | -80 dB (stretch) | -121.1 dB | slow | model of extracted core | met, gates nothing |
+| model_noise_agreement | model | 15 % | 1.35 % | fast | model against extracted core | met |
+| thd | model | -80 dB (stretch) | -97.9 dB | fast | model of extracted core | met, gates nothing |
+| clamp_low_total, clamp_high_total | clamp | 1 mA at least (stretch) | 4.37 mA, 9.73 mA | slow | extracted pad_clamp | met, gates nothing |
+| clamp_nmos_channel, clamp_pmos_channel | clamp | 1 mA at least (stretch) | 3.17 mA, 5.38 mA | fast, slow | schematic copies of the clamp devices | met, gates nothing |
 | logic_bench, logic_reset | logic | 0, 0 | 0, 0 | once | RTL in Icarus | met |
 | flow_violations | flow | 0 | 0 | once | routed standard cells | met |
 | flow_slack_slow, flow_slack_fast | flow | 0 ns at least | 0.39 ns, 0.14 ns (hold) | slow, fast | routed standard cells | met |
 | gate_failures | flow | 0 | 0 | once | final netlist in Icarus | met |
 
-The same run applies four planted faults, each a patch in tests/cases/ whose first lines say that it is
+The same run applies five planted faults, each a patch in tests/cases/ whose first lines say that it is
 a deliberate test bug, and each is caught by its row:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| lock_lost | the decoder's lock of the other channels left out | switching_overlap (24.3 to 39.2 fC) |
-| miller_tenth | the Miller capacitor typed at a tenth of its width | phase_margin (19.0 to 28.5 deg); the model's settle_us falls from 2.67 to 0.98 us at tt |
+| lock_lost | the decoder's lock of the other channels left out | switching_overlap (16.0 to 24.2 fC) |
+| miller_tenth | the Miller capacitor typed at a tenth of its width | phase_margin (19.0 to 28.5 deg); the model's settle_us falls from 2.69 to 0.99 us at tt |
 | open_drain | the drain stub of channel 0's NMOS switch left out of the layout | ron (1.79 MOhm), and LVS in tg_mux4's own configuration |
+| outer_ring_left_out | the NMOS clamp's outer NWell ring left out of pad_clamp's layout | pad_guard_rings (16.72 um2) |
 | dropped_reset | the select register's reset branch dropped | logic_reset (26 unknown or wrong outputs) |
 
 The drawn cells have configurations of their own, each of kind analog with one row on that cell alone,
@@ -68,9 +73,9 @@ and each prints SIGNOFF PASS (DRC clean, LVS matched, row met on the extraction)
 
 | Cell | Row | Limit | Figure | Corner | Area |
 |---|---|---|---|---|---|
-| pad_clamp | clamp_leakage | 5 nA | 1.91 nA | fast | 835.6 um2 |
-| pad_series | series_resistance | 590 Ohm | 538.9 Ohm | slow | 430.5 um2 |
-| tg_mux4 | switch_ron | 1900 Ohm | 1746.9 Ohm | slow | 294.5 um2 |
+| pad_clamp | clamp_leakage | 5 nA | 1.91 nA | fast | 1418.8 um2 |
+| pad_series | series_resistance | 590 Ohm | 538.9 Ohm | slow | 669.1 um2 |
+| tg_mux4 | switch_ron | 1900 Ohm | 1746.9 Ohm | slow | 496.5 um2 |
 
 The figures at every corner, the crossings of the ranges, the kick-back charge and what the fold saves,
 the select input levels and the clamp currents are in the datasheet under doc/. The channel
@@ -100,6 +105,8 @@ are targets of their own, and none of them is run by CI:
 | `make plots` | the datasheet's plots: the channel at tt, Ron against pad level, the settling step, the loop gain and phase, the output noise density, and the layout pictures |
 | `make flow` | the stock OpenROAD flow of the select register (`make check` and the flow bench run it too) |
 | `make model-ron-sweep`, `make model-thd-sweep` | the model's Ron against level at each corner, and its THD against level and frequency |
+| `make thd-transient` | the whole channel's THD transient at tt, at reltol 1e-6 and 1e-7, configured in sweeps/thd.toml and sweeps/thd_tight.toml |
+| `make kit-strap` | the strap figure of the kit's analog pad, which is the clamp_strap row's limit |
 
 The project needs these tools:
 
@@ -133,11 +140,13 @@ and uses no m= on them, and that every bench is a deck with an analysis, except 
 tests/test_extracted_fold.py checks that the extracted tg_mux4 puts exactly the fold's drain area and
 perimeter on MUX. Every figure is printed by a deck or by a script that reads the deck's own output or
 the drawn GDS, and each script (benches/settle.py, benches/leakage.py, benches/switching.py,
-layout/rules.py, scripts/unfold.py, the plot scripts) has tests of known answers in tests/. The model
+layout/rules.py, benches/thd.py, scripts/unfold.py, the plot scripts) has tests of known answers in tests/. The model
 bench lists every leaf cell and runs at every corner (tests/test_netlists.py), simulates its blocks
 through the netlists that signoff hands it, and stops on any ngspice error or missing figure. Its
-fitting and measuring code is tested on known answers (a white density against 4kTR times the band, a
-first-order step against its time constants, a known quadratic against its second harmonic), and so
+equations and its fitting and measuring code are tested on known answers (a white density against
+4kTR times the band, the thermal term and the junction formula against hand values, the unfolded
+formula against the folded one, a first-order step against its time constants, a known quadratic and a
+level-dependent lag against their second harmonics), and so
 are the Icarus runner (benches/logic.py) and the reader of the flow's reports (flow/report.py), on
 garbled and missing inputs as well. The runner also reads the ports of the flow's final netlist, and a
 test holds them to clk, reset, write, select[1:0] and sel[1:0]; its gate-level mode is tested on a
