@@ -511,13 +511,82 @@ second harmonic that grows 20 dB a decade with frequency and gives -98.2 dB at 1
 channel at tt (`make thd-transient`, 1 Vpp at 1 kHz on 1.65 V from 10 kOhm, four periods after 1 ms of
 settling, extracted core) gives:
 
-THD_TRANSIENT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dB)
+     - transistors, reltol 1e-6
+     - transistors, reltol 1e-7
+     - model
+   * - H2
+     - -98.31
+     - -98.31
+     - -98.2 (buffer)
+   * - H3
+     - -116.44
+     - -116.44
+     -
+   * - THD
+     - -98.24
+     - -98.24
+     - -98.24
 
 `make model-ron-sweep` and `make model-thd-sweep` write the model's sweeps to build/model/. The Ron sweep
 (extracted core) is fitted within 0.72, 1.22 and 0.31 % at tt, slow and fast. THD against amplitude and
 frequency (model, extracted core), in dB:
 
-THD_SWEEP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, peak amplitude
+     - 100 Hz
+     - 1 kHz
+     - 5 kHz
+     - 10 kHz
+     - 20 kHz
+   * - fast, 0.5 V
+     - -117.9
+     - -97.9
+     - -83.9
+     - -77.9
+     - -71.8
+   * - fast, 0.6 V
+     - -116.2
+     - -96.2
+     - -82.2
+     - -76.2
+     - -70.2
+   * - slow, 0.5 V
+     - -116.9
+     - -98.8
+     - -84.9
+     - -78.8
+     - -72.8
+   * - slow, 0.6 V
+     - -114.7
+     - -97.0
+     - -83.1
+     - -77.0
+     - -71.0
+   * - tt, 0.5 V
+     - -117.3
+     - -98.2
+     - -84.3
+     - -78.3
+     - -72.2
+   * - tt, 0.6 V
+     - -115.4
+     - -96.5
+     - -82.6
+     - -76.5
+     - -70.5
+
+The two tolerances give the same harmonics (H2 moves by about 1e-6 dB), with a 0.2 us step limit, so
+the transient is converged. The model was checked against transistors at 1 kHz only, and its lag is of
+first order, which holds while the tone stays far below the loop bandwidth near 1 MHz. The lag's second
+harmonic grows 20 dB a decade, so a 1 Vpp tone (0.5 V peak) crosses -80 dB between 5 and 10 kHz at every
+corner, while the stretch row's 1 kHz tone clears it by about 18 dB. A tail that holds its current over
+the signal range, or a wider loop bandwidth, would lower it.
 
 A planted fault shows that a circuit slip moves the model. With the Miller capacitor typed at a tenth of
 its width (fault miller_tenth), the phase margin falls to 19.0 to 28.5 degrees and fails its row. In the
