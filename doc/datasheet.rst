@@ -137,9 +137,9 @@ runs each corner at 85 C. The offset figures are the sigma of 30 seeded mismatch
      - 60
    * - Charge from the old pad after a select edge (fC)
      - switching
-     - 5.9
-     - 5.3
-     - 7.8
+     - 6.5
+     - 5.6
+     - 8.6
      - 100
    * - Charge while two channels conduct (fC)
      - switching
@@ -155,15 +155,15 @@ runs each corner at 85 C. The offset figures are the sigma of 30 seeded mismatch
      - 0.3
    * - Charge kicked back into the new pad's source, 1.15 to 2.15 V (fC)
      - settling
-     - 127.2
-     - 130.0
-     - 123.8
+     - 127.8
+     - 130.6
+     - 124.0
      -
    * - THD, 1 Vpp at 1 kHz on 1.65 V from 10 kOhm (dB, model)
      - model
-     - -124.3
-     - -121.1
-     - -140.3
+     - -98.2
+     - -98.8
+     - -97.9
      - -80 (stretch)
 
 The stretch limit of 0.5 nA at 85 C is missed at tt and fast. The primary PMOS clamp carries most of the
@@ -836,9 +836,9 @@ can't be run against the extracted layout.
      - slow
      - fast
    * - Extracted core (sign-off run)
-     - 127.2
-     - 130.0
-     - 123.8
+     - 127.8
+     - 130.6
+     - 124.0
    * - Schematic, folded switches
      - 131.3
      - 133.7
@@ -848,14 +848,15 @@ can't be run against the extracted layout.
      - 139.1
      - 132.9
 
-The fold saves 4.5 to 5.4 fC, about 4 % of the charge. Most of the charge is not the mux's junctions,
-so the fold matters less here than in a mux that drives a small sampling capacitor directly. The settled
-time does not move with the fold (2.73, 3.03 and 2.42 us both ways). The extracted tg_mux4 keeps the
-fold: Magic splits each shared drain evenly between the two fingers, and the drain area and perimeter on
-MUX add up to the drawn 6.84 pm2 and 42.08 um (tests/test_extracted_fold.py).
+The fold saves 4.5 to 5.4 fC, about 4 % of the charge, and the model's junction formula gives the
+same saving (4.97, 5.52 and 4.46 fC). Most of the charge is not the mux's junctions, so the fold matters
+less here than in a mux that drives a small sampling capacitor directly. The settled time does not move
+with the fold (2.73, 3.03 and 2.42 us both ways, schematic). The extracted tg_mux4 keeps the fold: Magic
+splits each shared drain evenly between the two fingers, and the drain area and perimeter on MUX add up
+to the drawn 6.84 pm2 and 42.08 um (tests/test_extracted_fold.py).
 
-The model's kick deck, which probes the current at MUX and at the buffer's input, splits the charge as below
-(model bench in the sign-off run, extracted core).
+The model splits the charge from its own equations (model bench in the sign-off run, extracted core),
+and its own whole-channel switch, which probes the current at the buffer's input, is printed beside.
 
 .. list-table::
    :header-rows: 1
@@ -864,18 +865,30 @@ The model's kick deck, which probes the current at MUX and at the buffer's input
      - tt
      - slow
      - fast
-   * - Into the buffer's input pair while OUT slews
+   * - MUX node, C_MUX dV (model)
+     - 29.0
+     - 29.4
+     - 28.7
+   * - Input pair's net gate charge (model)
+     - 88.0
      - 87.5
+     - 88.6
+   * - Switch's channel charge (model)
+     - 14.9
+     - 14.2
+     - 14.4
+   * - Total (model)
+     - 131.9
+     - 131.1
+     - 131.8
+   * - Into the buffer's input, whole-channel switch (transistors)
+     - 87.6
      - 88.1
      - 87.1
-   * - Into the switches, the pad cells and the routes
-     - 41.2
-     - 43.2
-     - 38.3
-   * - Total
-     - 128.8
-     - 131.3
-     - 125.4
+   * - Total, whole-channel switch (transistors)
+     - 129.1
+     - 131.7
+     - 125.5
 
 Drawn core
 ----------
