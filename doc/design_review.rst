@@ -272,8 +272,8 @@ Review of the drawn core
    * - 18
      - A layout fault aimed at lu_b_um can't be a slip. By the review's estimate, a tie ring left open on
        one side still keeps every N+ point of these cells within about 12 um of a tie, and only moving every
-       tie away fails, which is a weakened layout. The drawn cells measure 5.07 um at worst with closed
-       rings.
+       tie away fails, which is a weakened layout. The cells as first drawn measured 5.07 um at worst with
+       closed rings, and 8.01 um with the double rings.
      - medium
      - lu_b_um is proven by its unit tests. The planted layout fault is a wiring slip, the drain stub of
        channel 0's NMOS left out, which LVS in tg_mux4's own configuration and the ron row catch (a
@@ -287,7 +287,8 @@ Review of the drawn core
      - low
      - The model prints its own noise_uvrms, settle_us, kick_fc and ron_ohm. The planted fault is the
        Miller capacitor typed at a tenth of its width, which the phase_margin row catches (19.0 to 28.5
-       degrees) and which moves the model's settle_us from 2.67 to 0.98 us at tt (schematic).
+       degrees) and which moves the model's settle_us from 2.67 to 0.98 us at tt (schematic), and from 2.69
+       to 0.99 us in the model that predicts from device parameters.
      - fault miller_tenth; model bench (settle_us)
 
 Review of the signed-off channel
