@@ -222,7 +222,9 @@ Crossings of the ranges
 
 Besides the three corners, every bench but offset was run once at the crossings that the specification's
 ranges allow, by `make crossings` (configuration sweeps/crossings.toml, which CI does not run), with the
-drawn core extracted. No bench stopped and no row was missed. The noise bench runs at 85 C at every
+drawn core extracted, last with the double-ringed and strapped pad cells. No bench stopped and no row
+was missed but the stretch row of pad leakage at 85 C. Against the run on the cells as first drawn, only
+the two charges moved, by less than 1 fC. The noise bench runs at 85 C at every
 crossing, and the other benches at the crossing's own temperature.
 
 .. list-table::
@@ -285,11 +287,11 @@ crossing, and the other benches at the crossing's own temperature.
      - 12.5
      - 60
    * - Charge from the old pad (fC)
-     - 6.8
-     - 5.5
-     - 7.7
-     - 6.4
-     - 6.8
+     - 7.3
+     - 5.7
+     - 8.1
+     - 6.7
+     - 7.2
      - 100
    * - Charge while two channels conduct (fC)
      - 0
@@ -306,11 +308,11 @@ crossing, and the other benches at the crossing's own temperature.
      - 0.044
      - 0.3
    * - Kick-back charge into the new source (fC)
-     - 127.5
-     - 124.1
-     - 129.8
-     - 126.1
-     - 128.4
+     - 127.7
+     - 124.7
+     - 129.9
+     - 126.7
+     - 128.7
      -
    * - Rising select pin read as 1 (share of VDD)
      - 0.617
