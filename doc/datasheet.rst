@@ -963,7 +963,10 @@ The guard figure joins Activ (cut by the gates), the contacts, the metals and th
 the cells' port labels. N+ on a pad net counts as guarded only inside a closed ptap ring on VSS that is
 itself inside a closed ntap ring on VDD, and P+ only inside a closed ntap ring on VDD whose NWell lies
 inside a closed ptap ring on VSS. A single ring of either type does not count. The cells as first drawn,
-with one ring each, read 92.8 um2 (67.3 um2 in pad_clamp).
+with one ring each, read 92.8 um2 (67.3 um2 in pad_clamp). The planted layout fault outer_ring_left_out, a copy of
+pad_clamp with the NMOS clamp's outer NWell ring left out, reads 16.72 um2. That copy still matches in
+LVS, and it also fails the kit's DRC at the Via1 (V1.c1) of the tie that joined the missing ring to the
+PMOS's rings; the fault is judged in the channel's configuration, where only the guard row sees it.
 
 The strap figure follows each clamp finger's metal, summed over the layers that vias join over the finger,
 to the first stretch of the labelled PAD or rail metal, and divides its narrowest cross-section (width
