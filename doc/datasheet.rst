@@ -966,7 +966,7 @@ inside a closed ptap ring on VSS. A single ring of either type does not count. T
 with one ring each, read 92.8 um2 (67.3 um2 in pad_clamp). The planted layout fault outer_ring_left_out, a copy of
 pad_clamp with the NMOS clamp's outer NWell ring left out, reads 16.72 um2. That copy still matches in
 LVS, and it also fails the kit's DRC at the Via1 (V1.c1) of the tie that joined the missing ring to the
-PMOS's rings; the fault is judged in the channel's configuration, where only the guard row sees it.
+PMOS's rings. The fault entry of the channel's configuration reruns the guard row alone.
 
 The strap figure follows each clamp finger's metal, summed over the layers that vias join over the finger,
 to the first stretch of the labelled PAD or rail metal, and divides its narrowest cross-section (width
