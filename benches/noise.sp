@@ -82,9 +82,31 @@ let opamp_sq = opamp_sq + group_sq
 let noise_m4_uvrms = sqrt(group_sq)*1e6
 echo noise_m4_uvrms = $&noise_m4_uvrms
 
+* cascodes
+let group_sq = 0
+foreach device xbuffer.xmc1.nsg13_hv_nmos xbuffer.xmc2.nsg13_hv_nmos
+  foreach source $sources
+    let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
+  end
+end
+let opamp_sq = opamp_sq + group_sq
+let noise_mc_uvrms = sqrt(group_sq)*1e6
+echo noise_mc_uvrms = $&noise_mc_uvrms
+
+* cascode sinks
+let group_sq = 0
+foreach device xbuffer.xms1a.nsg13_hv_nmos xbuffer.xms1b.nsg13_hv_nmos xbuffer.xms2a.nsg13_hv_nmos xbuffer.xms2b.nsg13_hv_nmos
+  foreach source $sources
+    let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
+  end
+end
+let opamp_sq = opamp_sq + group_sq
+let noise_ms_uvrms = sqrt(group_sq)*1e6
+echo noise_ms_uvrms = $&noise_ms_uvrms
+
 * second stage
 let group_sq = 0
-foreach device xbuffer.xm6a.nsg13_hv_pmos xbuffer.xm6b.nsg13_hv_pmos xbuffer.xm6c.nsg13_hv_pmos xbuffer.xm6d.nsg13_hv_pmos xbuffer.xm6e.nsg13_hv_pmos
+foreach device xbuffer.xm6.nsg13_hv_pmos
   foreach source $sources
     let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
   end
@@ -106,7 +128,7 @@ echo noise_m5_uvrms = $&noise_m5_uvrms
 
 * sink
 let group_sq = 0
-foreach device xbuffer.xm7a.nsg13_hv_nmos xbuffer.xm7b.nsg13_hv_nmos xbuffer.xm7c.nsg13_hv_nmos xbuffer.xm7d.nsg13_hv_nmos xbuffer.xm7e.nsg13_hv_nmos xbuffer.xm7f.nsg13_hv_nmos xbuffer.xm7g.nsg13_hv_nmos xbuffer.xm7h.nsg13_hv_nmos xbuffer.xm7i.nsg13_hv_nmos xbuffer.xm7j.nsg13_hv_nmos
+foreach device xbuffer.xm7a.nsg13_hv_nmos xbuffer.xm7b.nsg13_hv_nmos xbuffer.xm7c.nsg13_hv_nmos xbuffer.xm7d.nsg13_hv_nmos xbuffer.xm7e.nsg13_hv_nmos
   foreach source $sources
     let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
   end
@@ -114,6 +136,17 @@ end
 let opamp_sq = opamp_sq + group_sq
 let noise_m7_uvrms = sqrt(group_sq)*1e6
 echo noise_m7_uvrms = $&noise_m7_uvrms
+
+* cascode gate bias
+let group_sq = 0
+foreach device xbuffer.xms3.nsg13_hv_nmos xbuffer.xmpd.nsg13_hv_pmos xbuffer.xmpb.nsg13_hv_pmos xbuffer.xmda.nsg13_hv_nmos xbuffer.xmdb.nsg13_hv_nmos
+  foreach source $sources
+    let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
+  end
+end
+let opamp_sq = opamp_sq + group_sq
+let noise_vcn_uvrms = sqrt(group_sq)*1e6
+echo noise_vcn_uvrms = $&noise_vcn_uvrms
 
 * bias diode and gate line
 let group_sq = 0
@@ -129,19 +162,10 @@ echo noise_bias_uvrms = $&noise_bias_uvrms
 * channel thermal and flicker parts over the same devices
 let thermal_sq = 0
 let flicker_sq = 0
-foreach device xbuffer.xm1.nsg13_hv_nmos xbuffer.xm2.nsg13_hv_nmos xbuffer.xm3.nsg13_hv_pmos xbuffer.xm4.nsg13_hv_pmos xbuffer.xm6a.nsg13_hv_pmos xbuffer.xm6b.nsg13_hv_pmos xbuffer.xm6c.nsg13_hv_pmos xbuffer.xm6d.nsg13_hv_pmos xbuffer.xm6e.nsg13_hv_pmos xbuffer.xm5a.nsg13_hv_nmos xbuffer.xm5b.nsg13_hv_nmos xbuffer.xm5c.nsg13_hv_nmos xbuffer.xm5d.nsg13_hv_nmos xbuffer.xm7a.nsg13_hv_nmos xbuffer.xm7b.nsg13_hv_nmos xbuffer.xm7c.nsg13_hv_nmos xbuffer.xm7d.nsg13_hv_nmos xbuffer.xm7e.nsg13_hv_nmos xbuffer.xm7f.nsg13_hv_nmos xbuffer.xm7g.nsg13_hv_nmos xbuffer.xm7h.nsg13_hv_nmos xbuffer.xm7i.nsg13_hv_nmos xbuffer.xm7j.nsg13_hv_nmos xbias.xmb.nsg13_hv_nmos xbias.xmg.nsg13_hv_nmos
+foreach device xbuffer.xm1.nsg13_hv_nmos xbuffer.xm2.nsg13_hv_nmos xbuffer.xm3.nsg13_hv_pmos xbuffer.xm4.nsg13_hv_pmos xbuffer.xmc1.nsg13_hv_nmos xbuffer.xmc2.nsg13_hv_nmos xbuffer.xms1a.nsg13_hv_nmos xbuffer.xms1b.nsg13_hv_nmos xbuffer.xms2a.nsg13_hv_nmos xbuffer.xms2b.nsg13_hv_nmos xbuffer.xm6.nsg13_hv_pmos xbuffer.xm5a.nsg13_hv_nmos xbuffer.xm5b.nsg13_hv_nmos xbuffer.xm5c.nsg13_hv_nmos xbuffer.xm5d.nsg13_hv_nmos xbuffer.xm7a.nsg13_hv_nmos xbuffer.xm7b.nsg13_hv_nmos xbuffer.xm7c.nsg13_hv_nmos xbuffer.xm7d.nsg13_hv_nmos xbuffer.xm7e.nsg13_hv_nmos xbuffer.xms3.nsg13_hv_nmos xbuffer.xmpd.nsg13_hv_pmos xbuffer.xmpb.nsg13_hv_pmos xbuffer.xmda.nsg13_hv_nmos xbuffer.xmdb.nsg13_hv_nmos xbias.xmb.nsg13_hv_nmos xbias.xmg.nsg13_hv_nmos
   let thermal_sq = thermal_sq + onoise_total_n.xdut.{$device}_idid^2
   let flicker_sq = flicker_sq + onoise_total_n.xdut.{$device}_flicker^2
 end
-
-* nulling resistor, whose source names hold spaces
-let rz_sq = "onoise_total_n.xdut.xbuffer.xrz.nr1_body thermal noise"^2
-let rz_sq = rz_sq + "onoise_total_n.xdut.xbuffer.xrz.nr1_body 1/f noise"^2
-let rz_sq = rz_sq + "onoise_total_n.xdut.xbuffer.xrz.nr1_end 1 resistance thermal noise"^2
-let rz_sq = rz_sq + "onoise_total_n.xdut.xbuffer.xrz.nr1_end 2 resistance thermal noise"^2
-let opamp_sq = opamp_sq + rz_sq
-let rz_uvrms = sqrt(rz_sq)*1e6
-echo noise_rz_uvrms = $&rz_uvrms
 
 * totals by kind
 let opamp_uvrms = sqrt(opamp_sq)*1e6

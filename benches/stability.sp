@@ -19,9 +19,6 @@ iinject 0 inn dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-let pm_worst = 360
-let gain_worst = 1000
-let gbw_mid = 0
 
 foreach level 1.15 1.65 2.15
   alter vsource dc = $level
@@ -29,14 +26,14 @@ foreach level 1.15 1.65 2.15
   * voltage run: tv = -v(out)/v(inn)
   alter vinject acmag = 1
   alter iinject acmag = 0
-  ac dec 40 0.1 100meg
+  ac dec 40 0.1 1g
   let tv = -v(out)/v(inn)
   set voltage_run = $curplot
 
   * current run: ti = i(vinject)/i(into INN)
   alter vinject acmag = 0
   alter iinject acmag = 1
-  ac dec 40 0.1 100meg
+  ac dec 40 0.1 1g
   let ti = i(vinject)/(1 - i(vinject))
 
   * loop gain from the two runs
@@ -44,27 +41,10 @@ foreach level 1.15 1.65 2.15
   let loop = (tvv*ti - 1)/(tvv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
-  meas ac crossover_hz when loop_db=0
-  meas ac phase_at_crossover_deg find loop_deg at=crossover_hz
-  meas ac loop_gain_db find loop_db at=0.1
-  let pm = 180 + phase_at_crossover_deg
-  echo at $level V: phase margin $&pm deg
-
-  if pm < pm_worst
-    let const.pm_worst = pm
-  end
-  if loop_gain_db < gain_worst
-    let const.gain_worst = loop_gain_db
-  end
-  if $level = 1.65
-    let const.gbw_mid = crossover_hz/1e6
-    wrdata loop_gain.txt loop_db loop_deg
-  end
+  set table = loop_{$level}.txt
+  wrdata $table loop_db loop_deg
+  alter iinject acmag = 0
 end
-
-echo pm_deg = $&pm_worst
-echo gbw_mhz = $&gbw_mid
-echo dc_gain_db = $&gain_worst
 .endc
 
 .end

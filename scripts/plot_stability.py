@@ -40,7 +40,7 @@ def main(arguments):
     case, target = Path(arguments[0]), arguments[1]
 
     try:
-        frequency, gain_db, phase_deg = plot_run.read(case, "loop_gain.txt", "frequency", "loop_db", "loop_deg")
+        frequency, gain_db, phase_deg = plot_run.read(case, "loop_1.65.txt", "frequency", "loop_db", "loop_deg")
         hertz, phase, margin = crossover(frequency, gain_db, phase_deg)
         title = f"stability bench, {plot_run.describe(case)}, {plot_run.netlist(case)}, input at {LEVEL_V} V"
     except plot_run.BadData as error:
