@@ -40,7 +40,7 @@ let opamp_sq = 0
 
 * input pair, inverting side
 let group_sq = 0
-foreach device xbuffer.xm1.nsg13_hv_nmos
+foreach device xbuffer.xm1a.nsg13_hv_nmos xbuffer.xm1b.nsg13_hv_nmos xbuffer.xm1c.nsg13_hv_nmos xbuffer.xm1d.nsg13_hv_nmos
   foreach source $sources
     let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
   end
@@ -51,7 +51,7 @@ echo noise_m1_uvrms = $&noise_m1_uvrms
 
 * input pair, non-inverting side
 let group_sq = 0
-foreach device xbuffer.xm2.nsg13_hv_nmos
+foreach device xbuffer.xm2a.nsg13_hv_nmos xbuffer.xm2b.nsg13_hv_nmos xbuffer.xm2c.nsg13_hv_nmos xbuffer.xm2d.nsg13_hv_nmos
   foreach source $sources
     let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
   end
@@ -62,7 +62,7 @@ echo noise_m2_uvrms = $&noise_m2_uvrms
 
 * mirror load, diode side
 let group_sq = 0
-foreach device xbuffer.xm3.nsg13_hv_pmos
+foreach device xbuffer.xm3a.nsg13_hv_pmos xbuffer.xm3b.nsg13_hv_pmos
   foreach source $sources
     let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
   end
@@ -73,7 +73,7 @@ echo noise_m3_uvrms = $&noise_m3_uvrms
 
 * mirror load, output side
 let group_sq = 0
-foreach device xbuffer.xm4.nsg13_hv_pmos
+foreach device xbuffer.xm4a.nsg13_hv_pmos xbuffer.xm4b.nsg13_hv_pmos
   foreach source $sources
     let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
   end
@@ -84,7 +84,7 @@ echo noise_m4_uvrms = $&noise_m4_uvrms
 
 * cascodes
 let group_sq = 0
-foreach device xbuffer.xmc1.nsg13_hv_nmos xbuffer.xmc2.nsg13_hv_nmos
+foreach device xbuffer.xmc1a.nsg13_hv_nmos xbuffer.xmc1b.nsg13_hv_nmos xbuffer.xmc2a.nsg13_hv_nmos xbuffer.xmc2b.nsg13_hv_nmos
   foreach source $sources
     let group_sq = group_sq + onoise_total_n.xdut.{$device}_{$source}^2
   end
@@ -162,7 +162,7 @@ echo noise_bias_uvrms = $&noise_bias_uvrms
 * channel thermal and flicker parts over the same devices
 let thermal_sq = 0
 let flicker_sq = 0
-foreach device xbuffer.xm1.nsg13_hv_nmos xbuffer.xm2.nsg13_hv_nmos xbuffer.xm3.nsg13_hv_pmos xbuffer.xm4.nsg13_hv_pmos xbuffer.xmc1.nsg13_hv_nmos xbuffer.xmc2.nsg13_hv_nmos xbuffer.xms1a.nsg13_hv_nmos xbuffer.xms1b.nsg13_hv_nmos xbuffer.xms2a.nsg13_hv_nmos xbuffer.xms2b.nsg13_hv_nmos xbuffer.xm6.nsg13_hv_pmos xbuffer.xm5a.nsg13_hv_nmos xbuffer.xm5b.nsg13_hv_nmos xbuffer.xm5c.nsg13_hv_nmos xbuffer.xm5d.nsg13_hv_nmos xbuffer.xm7a.nsg13_hv_nmos xbuffer.xm7b.nsg13_hv_nmos xbuffer.xm7c.nsg13_hv_nmos xbuffer.xm7d.nsg13_hv_nmos xbuffer.xm7e.nsg13_hv_nmos xbuffer.xms3.nsg13_hv_nmos xbuffer.xmpd.nsg13_hv_pmos xbuffer.xmpb.nsg13_hv_pmos xbuffer.xmda.nsg13_hv_nmos xbuffer.xmdb.nsg13_hv_nmos xbias.xmb.nsg13_hv_nmos xbias.xmg.nsg13_hv_nmos
+foreach device xbuffer.xm1a.nsg13_hv_nmos xbuffer.xm1b.nsg13_hv_nmos xbuffer.xm1c.nsg13_hv_nmos xbuffer.xm1d.nsg13_hv_nmos xbuffer.xm2a.nsg13_hv_nmos xbuffer.xm2b.nsg13_hv_nmos xbuffer.xm2c.nsg13_hv_nmos xbuffer.xm2d.nsg13_hv_nmos xbuffer.xm3a.nsg13_hv_pmos xbuffer.xm3b.nsg13_hv_pmos xbuffer.xm4a.nsg13_hv_pmos xbuffer.xm4b.nsg13_hv_pmos xbuffer.xmc1a.nsg13_hv_nmos xbuffer.xmc1b.nsg13_hv_nmos xbuffer.xmc2a.nsg13_hv_nmos xbuffer.xmc2b.nsg13_hv_nmos xbuffer.xms1a.nsg13_hv_nmos xbuffer.xms1b.nsg13_hv_nmos xbuffer.xms2a.nsg13_hv_nmos xbuffer.xms2b.nsg13_hv_nmos xbuffer.xm6.nsg13_hv_pmos xbuffer.xm5a.nsg13_hv_nmos xbuffer.xm5b.nsg13_hv_nmos xbuffer.xm5c.nsg13_hv_nmos xbuffer.xm5d.nsg13_hv_nmos xbuffer.xm7a.nsg13_hv_nmos xbuffer.xm7b.nsg13_hv_nmos xbuffer.xm7c.nsg13_hv_nmos xbuffer.xm7d.nsg13_hv_nmos xbuffer.xm7e.nsg13_hv_nmos xbuffer.xms3.nsg13_hv_nmos xbuffer.xmpd.nsg13_hv_pmos xbuffer.xmpb.nsg13_hv_pmos xbuffer.xmda.nsg13_hv_nmos xbuffer.xmdb.nsg13_hv_nmos xbias.xmb.nsg13_hv_nmos xbias.xmg.nsg13_hv_nmos
   let thermal_sq = thermal_sq + onoise_total_n.xdut.{$device}_idid^2
   let flicker_sq = flicker_sq + onoise_total_n.xdut.{$device}_flicker^2
 end
