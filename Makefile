@@ -54,7 +54,7 @@ kickback-fold: netlists
 
 # each block's benches once at the crossings of the ranges, outside CI
 CROSSINGS := hot_low,slow_bcs,fast_wcs,fast_cold_low,slow_hot_high
-CROSSING_BENCHES := channel supply settling stability ron leakage noise switching clamp select_input
+CROSSING_BENCHES := channel supply settling stability psrr ron leakage noise switching clamp select_input
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
@@ -102,7 +102,7 @@ clean:
 	rm -rf build
 
 # datasheet plots: the benches' curves (needs matplotlib) and the drawn cells
-plots: doc/channel_tt.png $(DRAWN:%=doc/%_layout.png) doc/ron_corners.png doc/settling_tt.png doc/stability_tt.png doc/noise_tt_85c.png
+plots: doc/channel_tt.png $(DRAWN:%=doc/%_layout.png) doc/ron_corners.png doc/settling_tt.png doc/stability_tt.png doc/noise_tt_85c.png doc/psrr_corners.png
 
 doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
@@ -127,3 +127,7 @@ doc/stability_tt.png: netlists layout benches/stability.sp scripts/plot_stabilit
 doc/noise_tt_85c.png: netlists layout benches/noise.sp scripts/plot_noise.py scripts/plot_run.py
 	signoff sim $(CONFIG) noise --corner tt --at temp=85 --out build/plots/noise
 	$(PYTHON) scripts/plot_noise.py build/plots/noise/spec/noise/tt_temp_85.0 $@
+
+doc/psrr_corners.png: netlists layout benches/psrr.sp scripts/plot_psrr.py scripts/plot_run.py
+	signoff sim $(CONFIG) psrr --corner tt,slow,fast -j 2 --out build/plots/psrr
+	$(PYTHON) scripts/plot_psrr.py build/plots/psrr $@

@@ -13,6 +13,7 @@ SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
 import plot_noise  # noqa: E402
+import plot_psrr  # noqa: E402
 import plot_ron  # noqa: E402
 import plot_run  # noqa: E402
 import plot_settling  # noqa: E402
@@ -264,7 +265,7 @@ def test_no_rising_step_fails():
 # scripts
 
 
-@pytest.mark.parametrize("script", ["plot_ron.py", "plot_settling.py", "plot_stability.py", "plot_noise.py"])
+@pytest.mark.parametrize("script", ["plot_ron.py", "plot_settling.py", "plot_stability.py", "plot_noise.py", "plot_psrr.py"])
 def test_script_fails_on_missing_run(tmp_path, script):
     done = subprocess.run(
         [sys.executable, str(SCRIPTS / script), str(tmp_path / "absent"), str(tmp_path / "out.png")],
@@ -273,3 +274,21 @@ def test_script_fails_on_missing_run(tmp_path, script):
     assert done.returncode == 1, done.stdout + done.stderr
     assert "no such file" in done.stderr
     assert not (tmp_path / "out.png").exists()
+
+
+# supply rejection
+
+
+def test_rejection_known_slope():
+    frequency = numpy.logspace(1, 7, 121)
+    rejection = 120 - 20 * numpy.log10(frequency / 10)
+    assert plot_psrr.rejection_at(frequency, rejection, 1e3) == pytest.approx(80, abs=1e-6)
+    assert plot_psrr.rejection_at(frequency, rejection, 2e3) == pytest.approx(80 - 20 * math.log10(2), abs=0.01)
+
+
+def test_rejection_outside_sweep_fails():
+    frequency = numpy.logspace(3, 7, 81)
+    with pytest.raises(plot_run.BadData, match="outside"):
+        plot_psrr.rejection_at(frequency, numpy.zeros_like(frequency), 100)
+    with pytest.raises(plot_run.BadData, match="does not increase"):
+        plot_psrr.rejection_at(frequency[::-1], numpy.zeros_like(frequency), 1e4)
