@@ -6,7 +6,9 @@ up to entry 11 are schematic simulations in ngspice with the kit's models. Entri
 while the core was drawn, in the kit's DRC deck, in signoff's LVS or in benches on the extracted core.
 Entries 18 to 21 were met in the model's decks, and 22 to 25 in the select register's testbenches and
 its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells were redrawn with double
-rings and strapped clamps.
+rings and strapped clamps. Entries 29 to 31 were met in schematic runs of the buffer while its compensation
+was moved to the cascode's source (scratch decks of the stability, supply-rejection and operating-point
+benches at tt, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +179,28 @@ rings and strapped clamps.
      - tg_mux4 failed NW.e1 once its PMOS row had an outer P+ ring.
      - The NWell reached only 0.24 um past the ntap ring inside ThickGateOx, where the rule asks 0.62 um.
      - The double ring takes a well margin, 0.62 um in tg_mux4, and ThickGateOx is one box per row.
+   * - 29
+     - The first cascoded buffer was unstable in unity gain. Its loop gain flattened at 15 to 20 dB from
+       100 kHz to 1 MHz and crossed -180 deg at 0.69 MHz with 15 dB of gain left.
+     - The cascode gate's PMOS source took its gate from the mirror's diode node N1, which carries half
+       the differential signal. VCN, a node of about 1 MOhm, passed that signal on to both cascode gates
+       about twenty times larger, which closed a second loop through the cascodes.
+     - The PMOS source (MPB) takes its gate from a diode of its own (MPD) fed by one VBN unit (MS3), so
+       VCN carries no signal.
+   * - 30
+     - With one sink unit a side (cascode at 3 uA) the gain margin was 4.2 to 5.5 dB at 12 MHz, and at
+       slow the loop crossed unity three times (phase margins 107, 75 and 46 deg).
+     - Above the left-half-plane zero of the compensation (near the cascode's gm over Cc) the loop gain
+       flattens toward gm1 over the cascode's gm, which sat only 2 to 4 dB under unity.
+     - Two sink units a side, so the cascode runs at 4 uA: 8.3 to 8.6 dB of gain margin and one crossing
+       at every corner.
+   * - 31
+     - At the top of the input range at fast the pair's drain sat 0.03 V above its source (two stacked
+       1/8 um diodes at 1 uA for VCN), and a later cut (0.5 uA into one 0.3/30 um diode) dropped GBW to
+       0.15 MHz at 2.15 V and the supply rejection at fast to 65 dB at 1 kHz.
+     - A stack of weakly inverted diodes falls by 0.3 V from slow to fast, while the tail node rises with
+       the falling threshold. The second cut halved both the current and the length, which halves the
+       diode's overdrive, so VCN fell below what the pair needs.
+     - One strongly inverted diode of 0.3/120 um (two 60 um devices in series) at 0.5 uA holds VCN at
+       2.70, 2.73 and 2.80 V at slow, tt and fast, so the pair keeps 0.43 V and the cascode 0.53 V across
+       them at the top of the range at slow.
