@@ -113,33 +113,60 @@ def node(port):
     return top.get(port, f"xbuffer.{port.lower()}")
 
 
+def voltage(port):
+    return "0" if port == "VSS" else f"v({node(port)})"
+
+
 def echo(name, expression):
     return f"let {name} = {expression}\necho {name} = $&{name}"
 
 
-def point_lines(roles):
-    def mean(devices, quantity):
-        terms = " + ".join(device.point("xbuffer", quantity) for device in devices)
-        return f"({terms}) / {len(devices)}"
+# groups whose gm, gds and current the buffer's operating point prints, parallel units summed
+POINT_GROUPS = (
+    "pair_inverting",
+    "pair_input",
+    "cascode_inverting",
+    "cascode_input",
+    "cascode_sink_inverting",
+    "cascode_sink_input",
+    "diode",
+    "mirror",
+    "second",
+    "tail",
+    "sink",
+)
+POINT_QUANTITIES = ("gm", "gds", "ids")
 
-    inverting, diode = roles["inverting"], roles["diode"]
+# the unit of each group that a one-device .noise run takes at its own bias
+UNITS = {"pair": "pair_inverting", "load": "diode", "cascode_sink": "cascode_sink_inverting", "cascode": "cascode_inverting"}
+TERMINALS = ("drain", "gate", "source", "bulk")
+
+
+def total(devices, quantity):
+    return " + ".join(device.point("xbuffer", quantity) for device in devices)
+
+
+def point_lines(roles):
     lines = [
-        echo("pair_gm", mean(roles["pair"], "gm")),
-        echo("load_gm", mean(roles["load"], "gm")),
-        echo("pair_drain_v", f"v({node(inverting.drain)})"),
-        echo("pair_gate_v", f"v({node(inverting.gate)})"),
-        echo("pair_source_v", f"v({node(inverting.source)})"),
-        echo("load_drain_v", f"v({node(diode.drain)})"),
-        echo("load_gate_v", f"v({node(diode.gate)})"),
-        echo("load_source_v", f"v({node(diode.source)})"),
+        echo(f"{role}_{quantity}", total(roles[role].devices, quantity))
+        for role in POINT_GROUPS
+        for quantity in POINT_QUANTITIES
     ]
+    coupling = roles["cascode_input"].devices
+    lines.append(echo("cascode_coupling_f", f"{total(coupling, 'cgd')} + {total(coupling, 'cgdol')}"))
+    for name, role in UNITS.items():
+        unit = roles[role].unit
+        lines += [echo(f"{name}_{terminal}_v", voltage(getattr(unit, terminal))) for terminal in TERMINALS]
     return "\n".join(lines)
 
 
 def input_lines(roles, edge):
-    device = roles["input"]
-    lines = [echo(f"input_{edge}_{quantity}", device.point("xbuffer", quantity)) for quantity in CAPACITANCES]
-    lines.append(echo(f"input_{edge}_vgs", f"v({node(device.gate)}) - v({node(device.source)})"))
+    group = roles["pair_input"]
+    unit = group.unit
+    lines = [echo(f"input_{edge}_{quantity}", total(group.devices, quantity)) for quantity in CAPACITANCES]
+    lines.append(echo(f"input_{edge}_vgs", f"{voltage(unit.gate)} - {voltage(unit.source)}"))
+    lines.append(echo(f"input_{edge}_vgd", f"{voltage(unit.gate)} - {voltage(unit.drain)}"))
+    lines.append(echo(f"second_gate_{edge}_v", voltage(roles["second"].node("gate"))))
     return "\n".join(lines)
 
 
@@ -184,21 +211,30 @@ def instance_names(prefix, devices):
 
 def noise_groups(cells):
     roles = netlist.buffer_roles(cells)
-    by_name = {device.name: device for device in netlist.devices(netlist.subcircuit(cells, "buffer_opamp"))}
-    bias = netlist.devices(netlist.subcircuit(cells, "bias_mirror"))
+
+    def units(*names):
+        return instance_names("xbuffer", [device for name in names for device in roles[name].devices])
+
     return {
-        "pair": instance_names("xbuffer", roles["pair"]),
-        "load": instance_names("xbuffer", roles["load"]),
-        "second": instance_names("xbuffer", roles["second"]),
-        "tail": instance_names("xbuffer", [by_name[name] for name in roles["tail"]]),
-        "sink": instance_names("xbuffer", [by_name[name] for name in roles["sink"]]),
-        "bias": instance_names("xbias", bias),
+        "pair": units("pair_inverting", "pair_input"),
+        "load": units("diode", "mirror"),
+        "cascode": units("cascode_inverting", "cascode_input"),
+        "cascode_sink": units("cascode_sink_inverting", "cascode_sink_input"),
+        "cascode_bias": instance_names("xbuffer", roles["cascode_bias"]),
+        "second": units("second"),
+        "tail": units("tail"),
+        "sink": units("sink"),
+        "bias": instance_names("xbias", netlist.devices(netlist.subcircuit(cells, "bias_mirror"))),
     }
+
+
+def compensation_lines(roles):
+    """The compensation capacitor's units as the buffer's netlist draws them, between cap and ground."""
+    return "\n".join(f"xcompensation{index} cap 0 {line}" for index, line in enumerate(roles["compensation"].lines))
 
 
 def run_buffer(corner, cells):
     roles = netlist.buffer_roles(cells)
-    tail, sink = netlist.bias_devices(cells)
     corner.simulate(
         "buffer.sp",
         LOAD=LOAD_F,
@@ -207,8 +243,8 @@ def run_buffer(corner, cells):
         HIGH=STEP_V[1],
         FLOW=BAND_HZ[0],
         FHIGH=BAND_HZ[1],
-        MILLER=netlist.miller_capacitor(cells),
-        CURRENTS=netlist.current_lines(tail, sink),
+        COMPENSATION=compensation_lines(roles),
+        CASCODE_GATE=node(roles["cascode_inverting"].node("gate")),
         POINT=point_lines(roles),
         INPUT_LOW=input_lines(roles, "low"),
         INPUT_HIGH=input_lines(roles, "high"),
@@ -216,23 +252,40 @@ def run_buffer(corner, cells):
     return roles
 
 
+def device_lines(name, unit, bias):
+    """One unit alone with its four terminals held at their voltages in the buffer, and a sense of its drain current."""
+    kind = "sg13_hv_nmos" if unit.kind == "nmos" else "sg13_hv_pmos"
+    nodes = {terminal: f"{terminal}_{name}" for terminal in TERMINALS}
+    lines = [f"* {name}"]
+    for terminal in TERMINALS:
+        alternating = " ac 1" if terminal == "gate" else ""
+        lines.append(f"v{nodes[terminal]} {nodes[terminal]} 0 dc {bias[f'{name}_{terminal}_v']:.6g}{alternating}")
+    lines.append(f"x{name} {' '.join(nodes[terminal] for terminal in TERMINALS)} {kind} {unit.size()}")
+    lines.append(f"hsense_{name} sense_{name} 0 vdrain_{name} 1")
+    return "\n".join(lines)
+
+
+def device_runs(roles):
+    """A .noise run of each unit; each run leaves two plots, its spectrum first."""
+    lines = []
+    for index, (name, role) in enumerate(UNITS.items()):
+        kind = "sg13_hv_nmos" if roles[role].kind == "nmos" else "sg13_hv_pmos"
+        lines += [
+            f"noise v(sense_{name}) vgate_{name} dec 20 {BAND_HZ[0]:g} {BAND_HZ[1]:g} 1",
+            f"setplot noise{2 * index + 1}",
+            f"let thermal = onoise_n.x{name}.n{kind}_idid / (onoise_spectrum / inoise_spectrum)",
+            f"wrdata {name}_noise.txt inoise_spectrum thermal",
+        ]
+    return "\n".join(lines)
+
+
 def run_devices(corner, roles):
-    bias = spice.figures(corner.log("buffer.sp"), BIAS_NAMES, "buffer.log")
-    pair, load = roles["inverting"], roles["diode"]
-    if pair.bulk != "VSS" or load.bulk != load.source:
-        raise spice.SimulationError("the one-device runs hold the pair's bulk at VSS and the load's at its source")
+    names = tuple(f"{name}_{terminal}_v" for name in UNITS for terminal in TERMINALS)
+    bias = spice.figures(corner.log("buffer.sp"), names, "buffer.log")
     corner.simulate(
         "devices.sp",
-        PAIR_DRAIN=bias["pair_drain_v"],
-        PAIR_GATE=bias["pair_gate_v"],
-        PAIR_SOURCE=bias["pair_source_v"],
-        PAIR_SIZE=pair.size(),
-        LOAD_DRAIN=bias["load_drain_v"],
-        LOAD_GATE=bias["load_gate_v"],
-        LOAD_SOURCE=bias["load_source_v"],
-        LOAD_SIZE=load.size(),
-        FLOW=BAND_HZ[0],
-        FHIGH=BAND_HZ[1],
+        DEVICES="\n\n".join(device_lines(name, roles[role].unit, bias) for name, role in UNITS.items()),
+        RUNS=device_runs(roles),
     )
 
 
@@ -294,17 +347,17 @@ def run_channel(corner):
 
 # the model's parameters, read back from the block runs
 
-BIAS_NAMES = (
-    "pair_drain_v",
-    "pair_gate_v",
-    "pair_source_v",
-    "load_drain_v",
-    "load_gate_v",
-    "load_source_v",
+BUFFER_NAMES = (
+    ("cc_f", "cascode_coupling_f")
+    + tuple(f"{role}_{quantity}" for role in POINT_GROUPS for quantity in POINT_QUANTITIES)
+    + tuple(f"input_{edge}_{quantity}" for edge in ("low", "high") for quantity in CAPACITANCES + ("vgs", "vgd"))
+    + tuple(f"second_gate_{edge}_v" for edge in ("low", "high"))
 )
-BUFFER_NAMES = ("tail_a", "sink_a", "miller_f", "pair_gm", "load_gm") + tuple(
-    f"input_{edge}_{quantity}" for edge in ("low", "high") for quantity in CAPACITANCES + ("vgs",)
-)
+
+
+def side_mean(values, role, quantity):
+    """A quantity of one role, summed over its units and averaged over the pair's two sides."""
+    return (values[f"{role}_inverting_{quantity}"] + values[f"{role}_input_{quantity}"]) / 2
 
 
 def switch_resistance(corner):
@@ -322,9 +375,36 @@ def loop_shape(corner, edge):
 
 def buffer(corner):
     values = spice.figures(corner.log("buffer.sp"), BUFFER_NAMES, "buffer.log")
+    values["tail_a"] = values["tail_ids"]
+    values["sink_a"] = values["sink_ids"]
+    values["gm1"] = side_mean(values, "pair", "gm")
+    values["gm3"] = (values["diode_gm"] + values["mirror_gm"]) / 2
+    values["gm_cascode_sink"] = side_mean(values, "cascode_sink", "gm")
+    values["gm_cascode"] = side_mean(values, "cascode", "gm")
+    values["cascode_gate_s"], values["cascode_gate_f"] = cascode_gate_admittance(corner)
     table = spice.read_table(corner.folder / "buffer_closed.txt", ("frequency", "closed_re", "closed_im"))
     closed = numpy.array(table["closed_re"]) + 1j * numpy.array(table["closed_im"])
     return values, {edge: loop_shape(corner, edge) for edge in ("low", "high")}, (numpy.array(table["frequency"]), closed)
+
+
+def cascode_gate_admittance(corner):
+    """Conductance and capacitance of the cascodes' gate node to ground, from a current into it."""
+    table = spice.read_table(corner.folder / "buffer_cascode_gate_y.txt", ("frequency", "gate_y_re", "gate_y_im"))
+    omega = 2 * math.pi * numpy.array(table["frequency"])
+    conductance = float(numpy.median(table["gate_y_re"]))
+    capacitance = float(numpy.median(numpy.array(table["gate_y_im"]) / omega))
+    if not conductance > 0 or not capacitance > 0:
+        raise spice.SimulationError("the cascodes' gate has no positive conductance and capacitance to ground")
+    return conductance, capacitance
+
+
+def cascode_gate_noise(corner, frequency):
+    """V^2/Hz on the cascodes' gate from the buffer's own run, on the closed loop's frequencies."""
+    table = spice.read_table(corner.folder / "buffer_cascode_gate.txt", ("frequency", "cascode_gate_noise"))
+    grid = numpy.array(table["frequency"])
+    if grid[0] > frequency[0] * (1 + 1e-9) or grid[-1] < frequency[-1] * (1 - 1e-9):
+        raise spice.SimulationError("buffer_cascode_gate.txt does not span the noise band")
+    return numpy.interp(numpy.log(frequency), numpy.log(grid), numpy.array(table["cascode_gate_noise"]) ** 2)
 
 
 def device_flicker(corner, name, card, device):
@@ -434,72 +514,138 @@ def resistance_figures(corner):
     return switch, found
 
 
-def settling_figures(values, shapes):
+def settling_figures(values, shapes, vdd):
     step = STEP_V[1] - STEP_V[0]
+    compensation_f = values["cc_f"]
+    tail_rate = settling.rising_slew_rate(values["tail_a"], compensation_f)
+    sink_rate = settling.sink_slew_rate(values["sink_a"], compensation_f, LOAD_F)
     rates = {
-        "rise": settling.rising_slew_rate(values["tail_a"], values["miller_f"]),
-        "fall": settling.falling_slew_rate(values["tail_a"], values["sink_a"], values["miller_f"], LOAD_F),
+        "rise": tail_rate,
+        "fall": settling.falling_slew_rate(values["tail_a"], values["sink_a"], compensation_f, LOAD_F),
     }
+
+    # a sink-limited fall cuts the second stage off and lifts X to VDD; X's return at the end of the
+    # slew kicks the cascodes' gate, whose slow recovery OUT follows through Cc
+    gate_tau_s = values["cascode_gate_f"] / values["cascode_gate_s"]
+    unity_tau_s = compensation_f / values["gm1"]
+    kicks = {"rise": 0.0, "fall": 0.0}
+    if sink_rate < tail_rate:
+        swing_v = vdd - values["second_gate_low_v"]
+        kicks["fall"] = settling.gate_kick(values["cascode_coupling_f"], values["cascode_gate_f"], swing_v)
+
     found = {}
     for edge, end in (("rise", "high"), ("fall", "low")):
-        total_s, slew_s, linear_s = settling.settling(step, WINDOW_V, rates[edge], shapes[end])
+        tail_v = settling.gate_tail(kicks[edge], gate_tau_s, unity_tau_s)
+        total_s, slew_s, linear_s = settling.settling(step, WINDOW_V, rates[edge], shapes[end], (tail_v, gate_tau_s))
         found.update(
             {
                 f"settle_{edge}_us": total_s * 1e6,
                 f"settle_{edge}_slew_us": slew_s * 1e6,
                 f"settle_{edge}_linear_us": linear_s * 1e6,
                 f"slew_{edge}_v_per_us": rates[edge] * 1e-6,
+                f"gate_kick_{edge}_mv": kicks[edge] * 1e3,
+                f"gate_tail_{edge}_mv": tail_v * 1e3,
                 f"gbw_{end}_mhz": shapes[end]["gbw_hz"] * 1e-6,
-                f"pole2_{end}_mhz": shapes[end]["pole2_hz"] * 1e-6,
+                f"pair_{end}_mhz": shapes[end]["pair_hz"] * 1e-6,
+                f"pair_q_{end}": shapes[end]["pair_q"],
+                f"pole3_{end}_mhz": shapes[end]["pole3_hz"] * 1e-6,
                 f"zero_{end}_mhz": shapes[end]["zero_hz"] * 1e-6,
             }
         )
     found["settle_us"] = max(found["settle_rise_us"], found["settle_fall_us"])
     found.update(
         {
+            "slew_fall_tail_v_per_us": tail_rate * 1e-6,
+            "slew_fall_sink_v_per_us": sink_rate * 1e-6,
+            "slew_fall_sink_limited": float(sink_rate < tail_rate),
+            "gbw_formula_mhz": 1e-6 / (2 * math.pi * unity_tau_s),
+            "zero_formula_mhz": values["gm_cascode"] / (2 * math.pi * compensation_f) * 1e-6,
+            "cascode_gate_tau_us": gate_tau_s * 1e6,
+            "cascode_gate_ff": values["cascode_gate_f"] * 1e15,
+            "cascode_coupling_ff": values["cascode_coupling_f"] * 1e15,
             "tail_ua": values["tail_a"] * 1e6,
             "sink_ua": values["sink_a"] * 1e6,
-            "miller_pf": values["miller_f"] * 1e12,
+            "cascode_sink_ua": (values["cascode_sink_inverting_ids"] + values["cascode_sink_input_ids"]) * 1e6,
+            "cc_pf": compensation_f * 1e12,
             "loop_fit_error": max(shape["fit_error"] for shape in shapes.values()),
         }
     )
     return found
 
 
-def noise_densities(corner, values, cards, roles, switch):
+def cascode_admittances(cells, roles, values, frequency):
+    """Admittance to ground at each cascode's source: the pair's and the sink's gds, the wire, and Cc where it lands."""
+    omega = 2 * math.pi * numpy.asarray(frequency, dtype=float)
+    found = {}
+    for side in netlist.SIDES:
+        source = roles[f"pair_{side}"].node("drain")
+        capacitance = netlist.wire_capacitance(cells, "buffer_opamp", source)
+        if roles["compensation"].node == source:
+            capacitance += values["cc_f"]
+        conductance = values[f"pair_{side}_gds"] + values[f"cascode_sink_{side}_gds"]
+        found[side] = conductance + 1j * omega * capacitance
+    return found
+
+
+def noise_densities(corner, values, cards, roles, switch, cells):
     """Input-referred density of each device group, in V^2/Hz on the frequency grid of the closed loop."""
-    pair, load = roles["inverting"], roles["diode"]
-    pair_kf, pair_ef = device_flicker(corner, "pair", cards["nmos"], pair)
-    load_kf, load_ef = device_flicker(corner, "load", cards["pmos"], load)
-    gm1, gm3 = values["pair_gm"], values["load_gm"]
-    frequency = spice.read_table(corner.folder / "buffer_closed.txt", ("frequency",))["frequency"]
-    ratio = gm3 / gm1
+    frequency = numpy.array(spice.read_table(corner.folder / "buffer_closed.txt", ("frequency",))["frequency"])
+    coefficients = {
+        name: device_flicker(corner, name, cards[roles[role].kind], roles[role].unit) for name, role in UNITS.items()
+    }
+
+    def flicker(name, role):
+        coefficient, exponent = coefficients[name]
+        group = roles[role]
+        return noise.flicker_density(coefficient, exponent, cards[group.kind].cox, group.width, group.length, frequency)
+
+    temp = corner.temp
+    gm1, gm3, gm_sink = values["gm1"], values["gm3"], values["gm_cascode_sink"]
+    sides = netlist.SIDES
+
+    # each cascode passes its own gate noise through its source admittance, and their common gate
+    # noise only through the difference of the two admittances, which is Cc where it lands
+    admittances = cascode_admittances(cells, roles, values, frequency)
+    transfers = {side: noise.cascode_transfer(values[f"cascode_{side}_gm"], admittances[side]) for side in sides}
+    cascode = 0.0
+    for side in sides:
+        gate = noise.gate_thermal(values[f"cascode_{side}_gm"], temp) + flicker("cascode", f"cascode_{side}")
+        cascode = cascode + noise.referred(gate, transfers[side], gm1)
+    cascode_gate = noise.referred(cascode_gate_noise(corner, frequency), transfers["input"] - transfers["inverting"], gm1)
+
     groups = {
-        "pair_thermal": noise.pair_thermal(gm1, corner.temp),
-        "load_thermal": noise.load_thermal(gm1, gm3, corner.temp),
-        "pair_flicker": 2 * noise.flicker_density(pair_kf, pair_ef, cards["nmos"].cox, pair.width, pair.length, frequency),
-        "load_flicker": 2
-        * ratio**2
-        * noise.flicker_density(load_kf, load_ef, cards["pmos"].cox, load.width, load.length, frequency),
-        "resistors": noise.thermal_density(SOURCE_OHM + float(switch(MID_V)), corner.temp),
+        "pair_thermal": noise.pair_thermal(gm1, temp),
+        "pair_flicker": sum(flicker("pair", f"pair_{side}") for side in sides),
+        "load_thermal": noise.load_thermal(gm1, gm3, temp),
+        "load_flicker": (gm3 / gm1) ** 2 * (flicker("load", "diode") + flicker("load", "mirror")),
+        "cascode_sink_thermal": noise.load_thermal(gm1, gm_sink, temp),
+        "cascode_sink_flicker": (gm_sink / gm1) ** 2
+        * sum(flicker("cascode_sink", f"cascode_sink_{side}") for side in sides),
+        "cascode": cascode,
+        "cascode_bias": cascode_gate,
+        "resistors": noise.thermal_density(SOURCE_OHM + float(switch(MID_V)), temp),
     }
     parameters = {
         "gm1_us": gm1 * 1e6,
         "gm3_us": gm3 * 1e6,
-        "kf_nmos": pair_kf,
-        "ef_nmos": pair_ef,
-        "kf_pmos": load_kf,
-        "ef_pmos": load_ef,
+        "gm_cascode_sink_us": gm_sink * 1e6,
+        "gm_cascode_us": values["gm_cascode"] * 1e6,
     }
+    for name, (coefficient, exponent) in coefficients.items():
+        parameters[f"kf_{name}"] = coefficient
+        parameters[f"ef_{name}"] = exponent
     return groups, parameters
 
 
-TRANSISTOR_GROUPS = ("pair", "load", "second", "tail", "sink", "bias")
+TRANSISTOR_GROUPS = ("pair", "load", "cascode", "cascode_sink", "cascode_bias", "second", "tail", "sink", "bias")
+
+# groups of the model that hold a thermal and a flicker part
+SPLIT_GROUPS = ("pair", "load", "cascode_sink")
 
 
-def noise_figures(corner, values, closed, cards, roles, switch):
+def noise_figures(corner, values, closed, cards, roles, switch, cells):
     frequency, gain = closed
-    groups, parameters = noise_densities(corner, values, cards, roles, switch)
+    groups, parameters = noise_densities(corner, values, cards, roles, switch, cells)
     total_v, shares = noise.output_noise(frequency, gain, groups, *BAND_HZ)
     names = ("channel_uvrms",) + tuple(
         f"transistor_{group}_{part}uvrms" for group in TRANSISTOR_GROUPS for part in ("", "thermal_", "flicker_")
@@ -512,11 +658,13 @@ def noise_figures(corner, values, closed, cards, roles, switch):
         "noise_error_pct": noise.error_pct(total_v * 1e6, channel_uv),
     }
     found.update({f"noise_{name}_uvrms": value * 1e6 for name, value in shares.items()})
+    for group in SPLIT_GROUPS:
+        found[f"noise_{group}_uvrms"] = math.hypot(shares[f"{group}_thermal"], shares[f"{group}_flicker"]) * 1e6
     found.update(parameters)
 
     # the transistors' own split, to set each group beside its equation
     listed = 0.0
-    for group in ("pair", "load"):
+    for group in SPLIT_GROUPS + ("cascode",):
         for part in ("thermal", "flicker"):
             found[f"transistor_{group}_{part}_uvrms"] = transistors[f"transistor_{group}_{part}_uvrms"]
     for group in TRANSISTOR_GROUPS:
@@ -559,7 +707,8 @@ def kick_figures(corner, values, cards, cells):
     cgb = mean("cgb")
     wire_f = netlist.wire_capacitance(cells, "buffer_opamp", "INP")
     vgs_rise = values["input_high_vgs"] - values["input_low_vgs"]
-    buffer_q = charge.buffer_charge(cgb, cgd, cgs, wire_f, step, vgs_rise)
+    vgd_rise = values["input_high_vgd"] - values["input_low_vgd"]
+    buffer_q = charge.buffer_charge(cgb, cgd, cgs, wire_f, step, vgs_rise, vgd_rise)
 
     width_n = sum(device.width for device in nmos)
     width_p = sum(device.width for device in pmos)
@@ -582,6 +731,7 @@ def kick_figures(corner, values, cards, cells):
         "mux_cap_run_ff": float(numpy.interp(MID_V, table[:, 0], table[:, 1])) * 1e15,
         "fold_saving_fc": fold_saving * 1e15,
         "input_vgs_rise_v": vgs_rise,
+        "input_vgd_rise_v": vgd_rise,
         "input_cgs_ff": cgs * 1e15,
         "input_cgd_ff": cgd * 1e15,
         "input_cgb_ff": cgb * 1e15,
@@ -601,8 +751,8 @@ def figures(corner):
     found.update(resistance)
 
     values, shapes, closed = buffer(corner)
-    found.update(settling_figures(values, shapes))
-    found.update(noise_figures(corner, values, closed, cards, roles, switch))
+    found.update(settling_figures(values, shapes, corner.vdd))
+    found.update(noise_figures(corner, values, closed, cards, roles, switch, cells))
 
     kick, edges = kick_figures(corner, values, cards, cells)
     found.update(kick)

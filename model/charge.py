@@ -3,12 +3,14 @@
     Q = Qmux + Qbuffer + Qswitch
     Qmux = sum over the drains on MUX of the junction charge from V1 to V2 + (Coverlap + Croute) (V2 - V1)
     drain junction per finger pair: (W/2)E Cj + 2(W/2 + E) Cjsw, unfolded W E Cj + 2(W + E) Cjsw
-    Qbuffer = (Cgb + Cgd + Cwire)(V2 - V1) + Cgs dVGS
+    Qbuffer = (Cgb + Cwire)(V2 - V1) + Cgd dVGD + Cgs dVGS
     Qswitch = Qp(V2) - Qn(V2) - (Qp(V1) - Qn(V1)) / 2 + VDD (Cov,p Wp - Cov,n Wn)
 
 The junction capacitance falls with reverse bias as Cj0 (1 + V/Vbi)^-P, so its charge over the step is
-the integral of that. The gate edges of the old and new switch cancel on MUX, because the four gates are
-alike, and leave the new switch's overlap on its pad side. The old switch leaves half its channel on MUX.
+the integral of that. The cascodes hold the input pair's drains, so VGD follows nearly the whole step,
+while VGS rises only by the body effect on the tail node. The gate edges of the old and new switch
+cancel on MUX, because the four gates are alike, and leave the new switch's overlap on its pad side.
+The old switch leaves half its channel on MUX.
 """
 
 import numpy
@@ -77,12 +79,12 @@ def switch_charge(vdd, nmos, pmos, old_overdrive, new_overdrive):
     return channel(new_overdrive) - channel(old_overdrive) / 2 + edge
 
 
-def buffer_charge(gate_bulk_f, gate_drain_f, gate_source_f, wire_f, step_v, gate_source_rise_v):
-    """Net charge into the input device's gate once OUT has settled."""
+def buffer_charge(gate_bulk_f, gate_drain_f, gate_source_f, wire_f, step_v, gate_source_rise_v, gate_drain_rise_v):
+    """Net charge into the input devices' gates once OUT has settled."""
     for name, value in (("Cgb", gate_bulk_f), ("Cgd", gate_drain_f), ("Cgs", gate_source_f), ("wire", wire_f)):
         if value < 0:
             raise SimulationError(f"{name} of {value:g} F is negative")
-    return (gate_bulk_f + gate_drain_f + wire_f) * step_v + gate_source_f * gate_source_rise_v
+    return (gate_bulk_f + wire_f) * step_v + gate_drain_f * gate_drain_rise_v + gate_source_f * gate_source_rise_v
 
 
 def kicked_charge(time, current, start, stop, settled_from):

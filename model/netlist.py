@@ -40,29 +40,6 @@ def instances(body, model):
     return found
 
 
-def bias_devices(text):
-    """Tail and sink NMOS of the buffer: the devices whose gate is VBN, split by whether the drain is OUT."""
-    body = subcircuit(text, "buffer_opamp")
-    tail, sink = [], []
-    for name, nodes, _ in instances(body, "sg13_hv_nmos"):
-        drain, gate = nodes[0].upper(), nodes[1].upper()
-        if gate != "VBN":
-            continue
-        (sink if drain == "OUT" else tail).append(name.lower())
-    if not tail or not sink:
-        raise SimulationError(f"buffer_opamp: {len(tail)} tail and {len(sink)} sink devices on VBN")
-    return tail, sink
-
-
-def miller_capacitor(text):
-    """The buffer's one cap_cmim as an instance line without its nodes (model and parameters)."""
-    found = instances(subcircuit(text, "buffer_opamp"), "cap_cmim")
-    if len(found) != 1:
-        raise SimulationError(f"buffer_opamp holds {len(found)} cap_cmim, one expected")
-    _, _, parameters = found[0]
-    return "cap_cmim " + " ".join(f"{key}={value}" for key, value in parameters.items())
-
-
 class Device:
     def __init__(self, name, nodes, parameters, kind):
         self.name = name.lower()
@@ -89,29 +66,136 @@ def devices(body):
     return found
 
 
-def buffer_roles(text):
-    """Pair, mirror load and second stage of buffer_opamp by their connections."""
-    body = devices(subcircuit(text, "buffer_opamp"))
-    pair = [device for device in body if device.kind == "nmos" and device.gate in ("INP", "INN")]
-    if len(pair) != 2 or {device.gate for device in pair} != {"INP", "INN"}:
-        raise SimulationError(f"buffer_opamp: {len(pair)} input devices on INP and INN")
-    inverting = next(device for device in pair if device.gate == "INN")
-    load = [device for device in body if device.kind == "pmos" and device.gate == inverting.drain]
-    second = [device for device in body if device.kind == "pmos" and device.drain == "OUT"]
-    if len(load) != 2 or not second:
-        raise SimulationError(f"buffer_opamp: {len(load)} mirror devices and {len(second)} output devices")
-    tail, sink = bias_devices(text)
-    return {
-        "pair": pair,
-        "input": next(device for device in pair if device.gate == "INP"),
-        "inverting": inverting,
-        "load": load,
-        "diode": next(device for device in load if device.drain == device.gate),
-        "second": second,
-        "tail": tail,
-        "sink": sink,
-    }
+PORTS = ("INP", "INN", "OUT", "VBN", "VDD", "VSS")
+SIDES = ("inverting", "input")
 
+
+class Group:
+    """Devices of one role in parallel, as units of one length whose widths add."""
+
+    def __init__(self, role, devices):
+        if not devices:
+            raise SimulationError(f"buffer_opamp: no {role}")
+        if len({device.kind for device in devices}) != 1:
+            raise SimulationError(f"buffer_opamp: the {role} mixes NMOS and PMOS")
+        if max(device.length for device in devices) > 1.0001 * min(device.length for device in devices):
+            raise SimulationError(f"buffer_opamp: the {role} units differ in length")
+        self.role = role
+        self.devices = devices
+        self.kind = devices[0].kind
+        self.width = sum(device.width for device in devices)
+        self.length = devices[0].length
+        self.unit = devices[0]
+
+    def node(self, terminal):
+        """The node that every unit has on one terminal."""
+        nodes = {getattr(device, terminal) for device in self.devices}
+        if len(nodes) != 1:
+            listed = ", ".join(sorted(nodes))
+            raise SimulationError(f"buffer_opamp: the {self.role} units have their {terminal}s on {listed}")
+        return nodes.pop()
+
+    def names(self):
+        return [device.name for device in self.devices]
+
+
+class Compensation:
+    """The cap_cmim units between OUT and one node of the first stage."""
+
+    def __init__(self, text):
+        found = instances(subcircuit(text, "buffer_opamp"), "cap_cmim")
+        if not found:
+            raise SimulationError("buffer_opamp holds no cap_cmim")
+        ends = {node.upper() for _, nodes, _ in found for node in nodes[:2]}
+        if len(ends) != 2 or "OUT" not in ends:
+            raise SimulationError("buffer_opamp: the cap_cmim units are not all between OUT and one other node")
+        self.node = (ends - {"OUT"}).pop()
+        self.lines = [
+            "cap_cmim " + " ".join(f"{key}={value}" for key, value in parameters.items()) for _, _, parameters in found
+        ]
+
+
+def off(device):
+    """A dummy, whose gate sits on the rail that keeps it off."""
+    return device.gate == ("VSS" if device.kind == "nmos" else "VDD")
+
+
+def branch(start, left, stops):
+    """Devices joined to a node through their drains, gates and sources, stopping at the given nodes."""
+    nodes, found = {start}, []
+    grown = True
+    while grown:
+        grown = False
+        for device in list(left):
+            terminals = {device.drain, device.gate, device.source}
+            if terminals & nodes:
+                found.append(device)
+                left.remove(device)
+                nodes |= terminals - set(stops)
+                grown = True
+    return found
+
+
+def buffer_roles(text):
+    """Every device of buffer_opamp by its connections to the ports, parallel units grouped.
+
+    Only port names are read, because a drawn cell's extraction names its inner nodes its own way.
+    """
+    left = [device for device in devices(subcircuit(text, "buffer_opamp")) if not off(device)]
+
+    def take(role, test):
+        found = [device for device in left if test(device)]
+        for device in found:
+            left.remove(device)
+        return Group(role, found)
+
+    def nmos(device):
+        return device.kind == "nmos"
+
+    def pmos(device):
+        return device.kind == "pmos"
+
+    roles = {
+        "pair_inverting": take("input device on INN", lambda device: nmos(device) and device.gate == "INN"),
+        "pair_input": take("input device on INP", lambda device: nmos(device) and device.gate == "INP"),
+    }
+    tail_node = roles["pair_inverting"].node("source")
+    if roles["pair_input"].node("source") != tail_node:
+        raise SimulationError("buffer_opamp: the two sides of the pair have no common source")
+    drains = {side: roles[f"pair_{side}"].node("drain") for side in SIDES}
+    if drains["inverting"] == drains["input"]:
+        raise SimulationError("buffer_opamp: the two sides of the pair share their drain")
+    roles["tail"] = take("tail", lambda device: nmos(device) and device.drain == tail_node)
+    for side in SIDES:
+        roles[f"cascode_sink_{side}"] = take(
+            f"cascode sink on the {side} side",
+            lambda device: nmos(device) and device.drain == drains[side] and device.source == "VSS",
+        )
+    for side in SIDES:
+        roles[f"cascode_{side}"] = take(
+            f"cascode on the {side} side", lambda device: nmos(device) and device.source == drains[side]
+        )
+    gate = roles["cascode_inverting"].node("gate")
+    if roles["cascode_input"].node("gate") != gate or gate in PORTS:
+        raise SimulationError("buffer_opamp: the cascodes have no common gate of their own")
+    diode_node = roles["cascode_inverting"].node("drain")
+    output_node = roles["cascode_input"].node("drain")
+    roles["diode"] = take("mirror diode", lambda device: pmos(device) and device.drain == diode_node == device.gate)
+    roles["mirror"] = take(
+        "mirror output", lambda device: pmos(device) and device.drain == output_node and device.gate == diode_node
+    )
+    roles["second"] = take(
+        "second stage", lambda device: pmos(device) and device.gate == output_node and device.drain == "OUT"
+    )
+    roles["sink"] = take("output sink", lambda device: nmos(device) and device.drain == "OUT" and device.source == "VSS")
+    inner = (tail_node, diode_node, output_node, *drains.values())
+    roles["cascode_bias"] = branch(gate, left, PORTS + inner)
+    if not roles["cascode_bias"]:
+        raise SimulationError("buffer_opamp: nothing drives the cascodes' gate")
+    if left:
+        raise SimulationError(f"buffer_opamp: no role for {', '.join(device.name for device in left)}")
+    roles["compensation"] = Compensation(text)
+    return roles
 
 def wire_capacitance(text, cell, node):
     """Sum of the cparasitic loads on one node of a cell."""
@@ -149,15 +233,6 @@ def pre_layout(text, cell):
     if len(values) != 1:
         raise SimulationError(f"{cell} mixes pre_layout values {sorted(values)}")
     return scaled(values.pop())
-
-
-def current_lines(tail, sink):
-    """Control lines that print the tail and sink currents from the operating point."""
-    lines = []
-    for label, devices in (("tail_a", tail), ("sink_a", sink)):
-        terms = " + ".join(f"@n.xbuffer.{device}.nsg13_hv_nmos[ids]" for device in devices)
-        lines += [f"let {label} = {terms}", f"echo {label} = $&{label}"]
-    return "\n".join(lines)
 
 
 def probed_channel(text):

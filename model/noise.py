@@ -1,14 +1,28 @@
 """Output noise of the channel from the buffer's devices and the resistors in front of it.
 
-    pair thermal   2 (8kT / (3 gm1))
-    load thermal   2 (8kT / (3 gm1)) (gm3 / gm1)
-    pair flicker   2 KFn / (Coxn W1 L1 f^efn)
-    load flicker   2 KFp / (Coxp W3 L3 f^efp) (gm3 / gm1)^2
-    resistors      4kT (Rsource + Rrppd + Ron)
+    pair thermal          2 (8kT / (3 gm1))
+    load thermal          2 (8kT / (3 gm1)) (gm3 / gm1)
+    cascode sink thermal  2 (8kT / (3 gm1)) (gms / gm1)
+    pair flicker          2 KFn / (Coxn W1 L1 f^efn)
+    load flicker          2 KFp / (Coxp W3 L3 f^efp) (gm3 / gm1)^2
+    cascode sink flicker  2 KFs / (Coxn Ws Ls f^efs) (gms / gm1)^2
+    cascode               sum over both sides of Svc |gmc Y / (gmc + Y)|^2 / gm1^2
+    cascode gate          Svcn |gmc Yx / (gmc + Yx) - gmc Yn / (gmc + Yn)|^2 / gm1^2
+    resistors             4kT (Rsource + Rrppd + Ron)
     vout = sqrt(integral of |H(f)|^2 (sum of the above) from 20 Hz to 20 kHz)
 
-KF and ef of each device type come from the gate-referred flicker density of one device alone:
-KF = Svg(f) Cox W L f^ef.
+A cascode sink's drain noise enters the cascode's source node and passes the cascode into the mirror
+as the pair's own does, so it is referred to the input through gms/gm1. Y is the admittance from a
+cascode's source to ground (the pair's and the sink's gds, the wire, and Cc where it lands), which sets
+how much of the cascode's own gate noise reaches its drain.
+
+The cascodes and their gate branch add little. A cascode over a source of high impedance passes to its
+drain only that admittance times its gate noise, which is well below gm1. The gate branch moves both
+cascodes at once, and the mirror cancels what they pass except the part that Cc on one side adds, so
+that noise reaches the input only as (w Cc / gm1) squared.
+
+KF and ef of each device group come from the gate-referred flicker density of one of its units alone at
+its own bias: KF = Svg(f) Cox W L f^ef.
 """
 
 import math
@@ -39,10 +53,33 @@ def pair_thermal(gm1, temp_c):
     return 2 * 8 * BOLTZMANN * kelvin(temp_c) / (3 * gm1)
 
 
-def load_thermal(gm1, gm3, temp_c):
-    if not gm3 > 0:
-        raise SimulationError(f"gm3 of {gm3:g} S is not positive")
-    return pair_thermal(gm1, temp_c) * gm3 / gm1
+def load_thermal(gm1, gm, temp_c):
+    """Two devices of transconductance gm whose drain noise adds to the pair's output current, at the input."""
+    if not gm > 0:
+        raise SimulationError(f"gm of {gm:g} S is not positive")
+    return pair_thermal(gm1, temp_c) * gm / gm1
+
+
+def gate_thermal(gm, temp_c):
+    """8kT/(3 gm) of one device at its gate, in V^2/Hz."""
+    if not gm > 0:
+        raise SimulationError(f"gm of {gm:g} S is not positive")
+    return 8 * BOLTZMANN * kelvin(temp_c) / (3 * gm)
+
+
+def cascode_transfer(gm_cascode, admittance):
+    """Drain current per volt at a cascode's gate, with its source on an admittance to ground."""
+    if not gm_cascode > 0:
+        raise SimulationError(f"cascode gm of {gm_cascode:g} S is not positive")
+    admittance = numpy.asarray(admittance)
+    return gm_cascode * admittance / (gm_cascode + admittance)
+
+
+def referred(density, transfer, gm1):
+    """A gate density that reaches the pair's output current through transfer (S), at the input."""
+    if not gm1 > 0:
+        raise SimulationError(f"gm1 of {gm1:g} S is not positive")
+    return numpy.asarray(density, dtype=float) * numpy.abs(numpy.asarray(transfer)) ** 2 / gm1**2
 
 
 def flicker_coefficient(frequency, density, cox, width, length):

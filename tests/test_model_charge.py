@@ -114,17 +114,23 @@ def test_forward_junction_fails():
 
 
 def test_buffer_charge_against_the_hand_check():
-    # 46 fF gate-bulk and 17.5 fF drain overlap over 1 V, 78 fF over a 0.19 V rise of VGS, 10 fF of wire
-    assert charge.buffer_charge(46e-15, 17.5e-15, 78e-15, 10e-15, 1.0, 0.19) == pytest.approx(88.32e-15, rel=1e-9)
+    # 45 fF gate-bulk and 18 fF gate-drain over 1 V, 79 fF over a 0.19 V rise of VGS, 10 fF of wire
+    assert charge.buffer_charge(45e-15, 18e-15, 79e-15, 10e-15, 1.0, 0.19, 1.0) == pytest.approx(88.01e-15, rel=1e-9)
+
+
+def test_drain_that_follows_the_gate_takes_no_gate_drain_charge():
+    held = charge.buffer_charge(45e-15, 18e-15, 79e-15, 10e-15, 1.0, 0.19, 1.0)
+    following = charge.buffer_charge(45e-15, 18e-15, 79e-15, 10e-15, 1.0, 0.19, 0.0)
+    assert held - following == pytest.approx(18e-15, rel=1e-9)
 
 
 def test_buffer_charge_of_a_falling_step_is_negative():
-    assert charge.buffer_charge(46e-15, 17.5e-15, 78e-15, 10e-15, -1.0, -0.19) == pytest.approx(-88.32e-15, rel=1e-9)
+    assert charge.buffer_charge(45e-15, 18e-15, 79e-15, 10e-15, -1.0, -0.19, -1.0) == pytest.approx(-88.01e-15, rel=1e-9)
 
 
 def test_negative_capacitance_fails():
     with pytest.raises(SimulationError, match="negative"):
-        charge.buffer_charge(46e-15, -17.5e-15, 78e-15, 10e-15, 1.0, 0.19)
+        charge.buffer_charge(45e-15, -18e-15, 79e-15, 10e-15, 1.0, 0.19, 1.0)
 
 
 def test_channel_charge_against_a_hand_value():

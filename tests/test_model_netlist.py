@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -7,48 +8,111 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import netlist  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
-BUFFER = """\
-.subckt buffer_opamp INP INN OUT VBN VDD VSS
-XM1 N1 INN TAIL VSS sg13_hv_nmos w=48u l=1.5u ng=1 m=1
-XM5a TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
-XM5b TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
-XM7a OUT VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
-XM6a OUT X VDD VDD sg13_hv_pmos w=30u l=1.5u ng=1 m=1
-XCC NZ OUT cap_cmim w=73.0e-6 l=73.0e-6 m=1
-.ends
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+BUFFER = (CASES / "model_buffer_units.spice").read_text()
 
 
-def test_tail_and_sink_devices():
-    tail, sink = netlist.bias_devices(BUFFER)
-    assert tail == ["xm5a", "xm5b"]
-    assert sink == ["xm7a"]
+def names(group):
+    return sorted(group.names())
 
 
-def test_sink_missing_fails():
-    with pytest.raises(SimulationError, match="0 sink"):
-        netlist.bias_devices(BUFFER.replace("XM7a OUT VBN", "XM7a OUT X"))
+def test_roles_of_the_cascoded_buffer():
+    roles = netlist.buffer_roles(BUFFER)
+    assert names(roles["pair_inverting"]) == ["xm1a", "xm1b", "xm1c", "xm1d"]
+    assert names(roles["pair_input"]) == ["xm2a", "xm2b", "xm2c", "xm2d"]
+    assert names(roles["cascode_inverting"]) == ["xmc1a", "xmc1b"]
+    assert names(roles["cascode_input"]) == ["xmc2a", "xmc2b"]
+    assert names(roles["cascode_sink_inverting"]) == ["xms1a", "xms1b"]
+    assert names(roles["cascode_sink_input"]) == ["xms2a", "xms2b"]
+    assert names(roles["diode"]) == ["xm3a", "xm3b"]
+    assert names(roles["mirror"]) == ["xm4a", "xm4b"]
+    assert names(roles["second"]) == ["xm6"]
+    assert names(roles["tail"]) == ["xm5a", "xm5b", "xm5c", "xm5d"]
+    assert names(roles["sink"]) == ["xm7a", "xm7b", "xm7c", "xm7d", "xm7e"]
+    assert sorted(device.name for device in roles["cascode_bias"]) == ["xmda", "xmdb", "xmpb", "xmpd", "xms3"]
 
 
-def test_miller_capacitor_line():
-    assert netlist.miller_capacitor(BUFFER) == "cap_cmim w=73.0e-6 l=73.0e-6 m=1"
+def test_units_add_their_widths():
+    roles = netlist.buffer_roles(BUFFER)
+    assert roles["pair_input"].width == pytest.approx(48e-6)
+    assert roles["pair_input"].length == pytest.approx(1.5e-6)
+    assert roles["diode"].width == pytest.approx(30e-6)
+    assert roles["cascode_sink_input"].width == pytest.approx(4e-6)
+    assert roles["sink"].width == pytest.approx(10e-6)
+    assert roles["pair_input"].unit.size() == "w=1.2e-05 l=1.5e-06"
 
 
-def test_second_miller_capacitor_fails():
-    doubled = BUFFER.replace(".ends", "XCD NZ OUT cap_cmim w=10e-6 l=10e-6 m=1\n.ends")
-    with pytest.raises(SimulationError, match="2 cap_cmim"):
-        netlist.miller_capacitor(doubled)
+def test_a_device_split_later_keeps_its_width():
+    split = BUFFER.replace(
+        "XM6 OUT X VDD VDD sg13_hv_pmos w=30u l=1.5u ng=1 m=1",
+        "XM6a OUT X VDD VDD sg13_hv_pmos w=10u l=1.5u ng=1 m=1\n"
+        "XM6b OUT X VDD VDD sg13_hv_pmos w=10u l=1.5u ng=1 m=1\n"
+        "XM6c OUT X VDD VDD sg13_hv_pmos w=10u l=1.5u ng=1 m=1",
+    )
+    second = netlist.buffer_roles(split)["second"]
+    assert names(second) == ["xm6a", "xm6b", "xm6c"]
+    assert second.width == pytest.approx(30e-6)
+
+
+def test_inner_node_names_do_not_matter():
+    renamed = BUFFER
+    for old, new in (("N1", "a_7#"), ("X", "a_8#"), ("C1", "a_9#"), ("C2", "a_10#"), ("TAIL", "a_11#"), ("VCN", "a_12#")):
+        renamed = re.sub(rf"(?<= ){old}(?= )", new, renamed)
+    roles = netlist.buffer_roles(renamed)
+    assert names(roles["cascode_input"]) == ["xmc2a", "xmc2b"]
+    assert names(roles["mirror"]) == ["xm4a", "xm4b"]
+    assert roles["compensation"].node == "A_10#"
+
+
+def test_dummy_is_left_out():
+    dummy = BUFFER.replace(".ends buffer_opamp", "XMX1 C2 VSS C2 VSS sg13_hv_nmos w=12u l=1.5u ng=1 m=1\n.ends buffer_opamp")
+    roles = netlist.buffer_roles(dummy)
+    assert names(roles["cascode_sink_input"]) == ["xms2a", "xms2b"]
+
+
+def test_device_of_no_role_fails():
+    stray = BUFFER.replace(".ends buffer_opamp", "XSTRAY OUT INP VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1\n.ends buffer_opamp")
+    with pytest.raises(SimulationError, match="no role for xstray"):
+        netlist.buffer_roles(stray)
+
+
+def test_units_of_unequal_length_fail():
+    uneven = BUFFER.replace("XM2d C2 INP TAIL VSS sg13_hv_nmos w=12u l=1.5u", "XM2d C2 INP TAIL VSS sg13_hv_nmos w=12u l=2u")
+    with pytest.raises(SimulationError, match="differ in length"):
+        netlist.buffer_roles(uneven)
+
+
+def test_buffer_without_cascode_sinks_fails():
+    bare = "\n".join(line for line in BUFFER.splitlines() if not line.startswith("XMS1"))
+    with pytest.raises(SimulationError, match="no cascode sink on the inverting side"):
+        netlist.buffer_roles(bare)
 
 
 def test_missing_subcircuit_fails():
     with pytest.raises(SimulationError, match="no subcircuit buffer_opamp"):
-        netlist.bias_devices(BUFFER.replace("buffer_opamp", "other"))
+        netlist.buffer_roles(BUFFER.replace("buffer_opamp", "other"))
 
 
-def test_current_lines_sum_every_device():
-    lines = netlist.current_lines(["xm5a", "xm5b"], ["xm7a"])
-    assert "let tail_a = @n.xbuffer.xm5a.nsg13_hv_nmos[ids] + @n.xbuffer.xm5b.nsg13_hv_nmos[ids]" in lines
-    assert "echo sink_a = $&sink_a" in lines
+def test_compensation_lands_on_the_cascode_source():
+    compensation = netlist.buffer_roles(BUFFER)["compensation"]
+    assert compensation.node == "C2"
+    assert compensation.lines == ["cap_cmim w=36.0e-6 l=36.0e-6 m=1"]
+
+
+def test_compensation_split_in_two_keeps_both_units():
+    split = BUFFER.replace(
+        "XCC C2 OUT cap_cmim w=36.0e-6 l=36.0e-6 m=1",
+        "XCCa C2 OUT cap_cmim w=36.0e-6 l=18.0e-6 m=1\nXCCb OUT C2 cap_cmim w=36.0e-6 l=18.0e-6 m=1",
+    )
+    compensation = netlist.Compensation(split)
+    assert compensation.node == "C2"
+    assert len(compensation.lines) == 2
+
+
+def test_second_capacitor_elsewhere_fails():
+    doubled = BUFFER.replace(".ends buffer_opamp", "XCD X OUT cap_cmim w=10e-6 l=10e-6 m=1\n.ends buffer_opamp")
+    with pytest.raises(SimulationError, match="not all between OUT"):
+        netlist.buffer_roles(doubled)
 
 
 def test_probes_go_in_front_of_the_buffer_and_the_switch():
@@ -67,13 +131,6 @@ def test_channel_without_a_buffer_fails():
 
 OPAMP = """\
 .subckt buffer_opamp INP INN OUT VBN VDD VSS
-XM3 N1 N1 VDD VDD sg13_hv_pmos w=30u l=1.5u ng=1 m=1
-XM4 X N1 VDD VDD sg13_hv_pmos w=30u l=1.5u ng=1 m=1
-XM6a OUT X VDD VDD sg13_hv_pmos w=30u l=1.5u ng=1 m=1
-XM1 N1 INN TAIL VSS sg13_hv_nmos w=48u l=1.5u ng=1 m=1
-XM2 X INP TAIL VSS sg13_hv_nmos w=48u l=1.5u ng=1 m=1
-XM5a TAIL VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
-XM7a OUT VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
 XCI INP VSS cparasitic C=10f
 .ends
 """
@@ -87,21 +144,6 @@ X3 IN0 ENB0 MUX VDD sg13_hv_pmos ad=1.02p pd=6.68u as=0.57p ps=3.38u w=3u l=0.4u
 X4 MUX EN1 IN1 VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
 .ends
 """
-
-
-def test_buffer_roles_by_connection():
-    roles = netlist.buffer_roles(OPAMP)
-    assert roles["input"].name == "xm2"
-    assert roles["inverting"].name == "xm1"
-    assert roles["diode"].name == "xm3"
-    assert [device.name for device in roles["load"]] == ["xm3", "xm4"]
-    assert roles["input"].width == pytest.approx(48e-6)
-    assert roles["diode"].size() == "w=3e-05 l=1.5e-06"
-
-
-def test_buffer_without_its_mirror_fails():
-    with pytest.raises(SimulationError, match="0 mirror"):
-        netlist.buffer_roles(OPAMP.replace("XM3 N1 N1", "XM3 N1 X").replace("XM4 X N1", "XM4 X X"))
 
 
 def test_input_wire_load():

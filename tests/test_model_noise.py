@@ -154,3 +154,51 @@ def test_frequencies_out_of_order_fail():
 def test_zero_reference_fails():
     with pytest.raises(SimulationError):
         noise.error_pct(10.0, 0.0)
+
+
+def test_cascode_sink_thermal_against_a_hand_value():
+    # 2 x 8kT/(3 gm1) x gms/gm1 with gm1 = 50 uS and gms = 17 uS at 300 K: 4.418e-16 x 0.34
+    assert noise.load_thermal(50e-6, 17e-6, 26.85) == pytest.approx(1.502e-16, rel=1e-3)
+
+
+def test_gate_thermal_of_one_device():
+    # 8kT/(3 gm) is half the pair's two devices
+    assert noise.gate_thermal(50e-6, 27) == pytest.approx(noise.pair_thermal(50e-6, 27) / 2, rel=1e-12)
+    with pytest.raises(SimulationError, match="not positive"):
+        noise.gate_thermal(0.0, 27)
+
+
+def test_sink_flicker_is_referred_through_gms_over_gm1_squared():
+    # a sink of a third of the pair's gm contributes a ninth of its own gate density
+    gate = noise.flicker_density(2e-24, 1.0, 4.65e-3, 4e-6, 4e-6, 1e3)
+    assert noise.referred(gate, 17e-6, 51e-6) == pytest.approx(gate / 9, rel=1e-12)
+    assert noise.referred(gate, 34e-6, 51e-6) == pytest.approx(4 * noise.referred(gate, 17e-6, 51e-6), rel=1e-12)
+
+
+def test_cascode_passes_half_when_its_source_admittance_equals_its_gm():
+    assert noise.cascode_transfer(80e-6, 80e-6) == pytest.approx(40e-6)
+    # a stiff cascode over a high-impedance source passes only the source's admittance
+    assert noise.cascode_transfer(80e-6, 0.1e-6) == pytest.approx(0.1e-6, rel=2e-3)
+
+
+def test_cascode_share_grows_with_cc_on_its_source():
+    frequency = numpy.array([1e3, 2e3])
+    admittance = 0.1e-6 + 1j * 2 * math.pi * frequency * 2e-12
+    transfer = noise.cascode_transfer(80e-6, admittance)
+    density = noise.referred(1e-12, transfer, 50e-6)
+    # above the corner of gds and Cc the share rises as f^2
+    high = 0.1e-6 + 1j * 2 * math.pi * numpy.array([1e5, 2e5]) * 2e-12
+    rising = noise.referred(1e-12, noise.cascode_transfer(80e-6, high), 50e-6)
+    assert density[1] > density[0]
+    assert rising[1] / rising[0] == pytest.approx(4, rel=0.02)
+
+
+def test_common_gate_noise_cancels_over_equal_sources():
+    admittance = 0.1e-6 + 1j * 2 * math.pi * 1e3 * 5e-15
+    difference = noise.cascode_transfer(80e-6, admittance) - noise.cascode_transfer(80e-6, admittance)
+    assert noise.referred(1e-12, difference, 50e-6) == 0
+
+
+def test_referred_with_no_pair_gm_fails():
+    with pytest.raises(SimulationError, match="gm1"):
+        noise.referred(1e-12, 1e-6, 0.0)

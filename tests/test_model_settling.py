@@ -61,8 +61,20 @@ def test_slew_rate_of_a_negative_current_fails():
         settling.rising_slew_rate(4e-6, 0.0)
 
 
-def loop(frequency, gain=1e5, pole1=10.0, pole2=2.5e6, zero=1.5e6):
-    return settling.loop_model(numpy.log10([gain, pole1, pole2, zero]), frequency)
+def test_sink_slew_takes_cl_and_cc():
+    # 5 uA into 5 pF and 1.95 pF: 0.7194 V/us, below 4 uA / 1.95 pF = 2.05 V/us, so the sink limits
+    assert settling.sink_slew_rate(5e-6, 1.95e-12, 5e-12) == pytest.approx(0.7194e6, rel=1e-4)
+    assert settling.falling_slew_rate(4e-6, 5e-6, 1.95e-12, 5e-12) == pytest.approx(0.7194e6, rel=1e-4)
+    assert settling.rising_slew_rate(4e-6, 1.95e-12) == pytest.approx(2.0513e6, rel=1e-4)
+
+
+SHAPE = {"gain": 5e5, "pole1_hz": 8.0, "pair_hz": 13e6, "pair_q": 1.0, "pole3_hz": 7e6, "zero_hz": 5.5e6}
+
+
+def loop(frequency, shape=SHAPE):
+    parameters = [math.log10(shape[key]) for key in ("gain", "pole1_hz", "pair_hz")]
+    parameters += [shape["pair_q"], math.log10(shape["pole3_hz"]), math.log10(shape["zero_hz"])]
+    return settling.loop_model(parameters, frequency)
 
 
 def test_crossover_of_a_one_pole_loop():
@@ -77,18 +89,25 @@ def test_loop_that_never_crosses_fails():
         settling.crossover(frequency, numpy.full(len(frequency), 10.0 + 0j))
 
 
-def test_loop_fit_recovers_poles_and_zero():
+def test_loop_fit_recovers_the_pole_pair_and_the_zero():
     frequency = numpy.logspace(0, 8, 321)
     data = loop(frequency)
     shape = settling.fit_loop(frequency, data, settling.crossover(frequency, data))
-    assert shape["pole1_hz"] == pytest.approx(10.0, rel=1e-3)
-    assert shape["pole2_hz"] == pytest.approx(2.5e6, rel=1e-3)
-    assert shape["zero_hz"] == pytest.approx(1.5e6, rel=1e-3)
+    assert shape["fit_error"] < 1e-6
+    for key in ("gain", "pole1_hz", "pair_hz", "pair_q", "pole3_hz", "zero_hz"):
+        assert shape[key] == pytest.approx(SHAPE[key], rel=1e-3)
+
+
+def test_loop_fit_tells_a_peaking_pair_apart():
+    frequency = numpy.logspace(0, 8, 321)
+    data = loop(frequency, {**SHAPE, "pair_q": 2.0})
+    assert settling.fit_loop(frequency, data, settling.crossover(frequency, data))["pair_q"] == pytest.approx(2.0, rel=1e-3)
 
 
 def one_pole_shape(gbw_hz):
-    # a second pole and a zero that cancel leave a first-order closed loop of tau = 1 / (2 pi GBW)
-    return {"gain": 1e6, "pole1_hz": gbw_hz / 1e6, "pole2_hz": 1e9, "zero_hz": 1e9, "gbw_hz": gbw_hz}
+    # poles and a zero far above leave a first-order closed loop of tau = 1 / (2 pi GBW)
+    far = 1e12
+    return {"gain": 1e6, "pole1_hz": gbw_hz / 1e6, "pair_hz": far, "pair_q": 0.5, "pole3_hz": far, "zero_hz": far, "gbw_hz": gbw_hz}
 
 
 def test_linear_settling_of_a_first_order_loop():
@@ -108,3 +127,29 @@ def test_slew_then_linear():
     assert total == pytest.approx(slew + linear)
     halved = settling.settling(1.0, 1e-3, rate / 2, one_pole_shape(gbw))[1]
     assert halved > 1.9 * slew
+
+
+def test_slow_tail_sets_the_settling_time():
+    # a fast loop leaves the tail alone: 4 mV falling with 0.3 us crosses 1 mV after 0.3 ln 4 us
+    total, slew, linear = settling.settling(1e-2, 1e-3, 1e12, one_pole_shape(100e6), (4e-3, 0.3e-6))
+    assert linear == pytest.approx(0.3e-6 * math.log(4), rel=2e-3)
+    doubled = settling.settling(1e-2, 1e-3, 1e12, one_pole_shape(100e6), (8e-3, 0.3e-6))[2]
+    assert doubled - linear == pytest.approx(0.3e-6 * math.log(2), rel=2e-3)
+
+
+def test_gate_kick_against_a_hand_value():
+    # 9.2 fF of gate-drain coupling into a 149 fF gate node, X swinging 0.75 V: 46.3 mV
+    assert settling.gate_kick(9.2e-15, 149e-15, 0.75) == pytest.approx(46.31e-3, rel=1e-3)
+    assert settling.gate_kick(9.2e-15, 149e-15, -0.75) == pytest.approx(-46.31e-3, rel=1e-3)
+
+
+def test_coupling_larger_than_the_gate_node_fails():
+    with pytest.raises(SimulationError, match="not physical"):
+        settling.gate_kick(200e-15, 149e-15, 0.75)
+
+
+def test_gate_tail_is_the_kick_over_the_ratio_of_time_constants():
+    # 46 mV recovering in 0.3 us seen through a loop of 38 ns: 5.83 mV, whichever the kick's sign
+    assert settling.gate_tail(46e-3, 0.3e-6, 38e-9) == pytest.approx(5.827e-3, rel=1e-3)
+    assert settling.gate_tail(-46e-3, 0.3e-6, 38e-9) == pytest.approx(5.827e-3, rel=1e-3)
+    assert settling.gate_tail(46e-3, 0.6e-6, 38e-9) == pytest.approx(5.827e-3 / 2, rel=1e-3)

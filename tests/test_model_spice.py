@@ -10,13 +10,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_figures_take_the_last_value_printed():
-    text = "tail_a = 1.0E-06\nsink_a = 1.0E-05\ntail_a = 4.00868E-06\n"
-    assert spice.figures(text, ("tail_a", "sink_a")) == {"tail_a": 4.00868e-06, "sink_a": 1e-05}
+    text = "tail_ids = 1.0E-06\nsink_ids = 1.0E-05\ntail_ids = 4.00874E-06\n"
+    assert spice.figures(text, ("tail_ids", "sink_ids")) == {"tail_ids": 4.00874e-06, "sink_ids": 1e-05}
 
 
 def test_figure_printed_empty_fails():
-    with pytest.raises(spice.SimulationError, match="sink_a was not printed"):
-        spice.figures((CASES / "model_buffer_missing.log").read_text(), ("tail_a", "sink_a", "miller_f"))
+    with pytest.raises(spice.SimulationError, match="sink_ids was not printed"):
+        spice.figures((CASES / "model_buffer_missing.log").read_text(), ("tail_ids", "sink_ids", "cc_f"))
 
 
 def test_garbled_figure_fails():

@@ -11,9 +11,12 @@ cload out 0 @LOAD@
 vinput inp 0 dc @LEVEL@ ac 0
 vinject inn out dc 0 ac 0
 
-* the miller capacitor as the buffer's netlist draws it
+* the compensation capacitor as the buffer's netlist draws it
 vcap cap 0 dc 0 ac 0
-xmiller cap 0 @MILLER@
+@COMPENSATION@
+
+* current into the cascodes' gate, for its admittance
+igate 0 @CASCODE_GATE@ dc 0 ac 0
 
 .options method=gear reltol=1e-4 vntol=1e-7
 
@@ -23,15 +26,28 @@ set wr_vecnames
 
 * operating point at mid-range: gm and bias of each device
 op
-@CURRENTS@
 @POINT@
 
-* miller capacitance
+* compensation capacitance
 alter vcap acmag = 1
 ac lin 1 1k 1k
-let miller_f = -imag(i(vcap)) / (2 * pi * 1k)
-echo miller_f = $&miller_f
+let cc_f = -imag(i(vcap)) / (2 * pi * 1k)
+echo cc_f = $&cc_f
 alter vcap acmag = 0
+
+* noise of the cascodes' gate over the band, the first noise run of the deck
+noise v(@CASCODE_GATE@) vinput dec 50 @FLOW@ @FHIGH@ 1
+setplot noise1
+let cascode_gate_noise = onoise_spectrum
+wrdata buffer_cascode_gate.txt cascode_gate_noise
+
+* admittance of the cascodes' gate, below the closed loop's bandwidth
+alter igate acmag = 1
+ac dec 10 1k 1meg
+let gate_y_re = real(1 / v(@CASCODE_GATE@))
+let gate_y_im = imag(1 / v(@CASCODE_GATE@))
+wrdata buffer_cascode_gate_y.txt gate_y_re gate_y_im
+alter igate acmag = 0
 
 * closed loop over the noise band
 alter vinput acmag = 1
