@@ -71,21 +71,25 @@ SIDES = ("inverting", "input")
 
 
 class Group:
-    """Devices of one role in parallel, as units of one length whose widths add."""
+    """Devices of one role in parallel, whose widths add."""
 
     def __init__(self, role, devices):
         if not devices:
             raise SimulationError(f"buffer_opamp: no {role}")
         if len({device.kind for device in devices}) != 1:
             raise SimulationError(f"buffer_opamp: the {role} mixes NMOS and PMOS")
-        if max(device.length for device in devices) > 1.0001 * min(device.length for device in devices):
-            raise SimulationError(f"buffer_opamp: the {role} units differ in length")
         self.role = role
         self.devices = devices
         self.kind = devices[0].kind
         self.width = sum(device.width for device in devices)
-        self.length = devices[0].length
         self.unit = devices[0]
+
+    @property
+    def length(self):
+        """The units' common length, which a flicker term of the summed width needs."""
+        if max(device.length for device in self.devices) > 1.0001 * min(device.length for device in self.devices):
+            raise SimulationError(f"buffer_opamp: the {self.role} units differ in length")
+        return self.unit.length
 
     def node(self, terminal):
         """The node that every unit has on one terminal."""

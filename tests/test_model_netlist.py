@@ -78,8 +78,10 @@ def test_device_of_no_role_fails():
 
 def test_units_of_unequal_length_fail():
     uneven = BUFFER.replace("XM2d C2 INP TAIL VSS sg13_hv_nmos w=12u l=1.5u", "XM2d C2 INP TAIL VSS sg13_hv_nmos w=12u l=2u")
+    roles = netlist.buffer_roles(uneven)
     with pytest.raises(SimulationError, match="differ in length"):
-        netlist.buffer_roles(uneven)
+        roles["pair_input"].length
+    assert roles["pair_inverting"].length == pytest.approx(1.5e-6)
 
 
 def test_buffer_without_cascode_sinks_fails():
