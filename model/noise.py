@@ -22,7 +22,9 @@ cascodes at once, and the mirror cancels what they pass except the part that Cc 
 that noise reaches the input only as (w Cc / gm1) squared.
 
 KF and ef of each device group come from the gate-referred flicker density of one of its units alone at
-its own bias: KF = Svg(f) Cox W L f^ef.
+its own bias: KF = Svg(f) Cox W L f^ef. The cascode sinks get a run of their own rather than the pair's KF
+scaled by area, because the kit's flicker model depends on the inversion level, and the sinks run in
+moderate inversion where the pair runs in weak inversion.
 """
 
 import math
