@@ -444,12 +444,15 @@ def mux_run(corner):
 
 def kick_run(corner):
     """Charge into the new source and into the buffer from the whole channel's switch, and its settling."""
-    columns = wrdata.read(corner.folder / "kick.txt")
-    table = {key: numpy.array(wrdata.column(columns, key)) for key in ("time", "source_a", "buffer_a")}
+    try:
+        columns = wrdata.read(corner.folder / "kick.txt")
+        table = {key: numpy.array(wrdata.column(columns, key)) for key in ("time", "source_a", "buffer_a")}
+        select = wrdata.column(columns, "v(s0)")
+        edges = settle.measure(columns, (min(select) + max(select)) / 2)
+    except wrdata.BadData as error:
+        raise spice.SimulationError(f"kick.txt: {error}") from None
     total = charge.kicked_charge(table["time"], table["source_a"], SWITCH_S, BACK_S, SETTLED_S)
     into_buffer = charge.kicked_charge(table["time"], table["buffer_a"], SWITCH_S, BACK_S, SETTLED_S)
-    select = wrdata.column(columns, "v(s0)")
-    edges = settle.measure(columns, (min(select) + max(select)) / 2)
     return total, into_buffer, edges
 
 

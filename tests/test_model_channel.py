@@ -131,3 +131,16 @@ def test_fall_within_the_sink_is_tail_limited_and_kicks_nothing():
     assert found["slew_fall_v_per_us"] == pytest.approx(found["slew_rise_v_per_us"])
     assert found["gate_kick_fall_mv"] == 0
     assert found["settle_fall_us"] == pytest.approx(found["settle_rise_us"], rel=1e-6)
+
+
+def test_channel_that_never_settles_fails(tmp_path):
+    # OUT rings about the new level and never reaches the selected source
+    time = numpy.linspace(0, 90e-6, 9001)
+    select = numpy.where((time > 30e-6) & (time < 60e-6), 3.3, 0.0)
+    out = numpy.where(select > 0, 2.16, 1.15) + 0.05 * numpy.sin(2 * math.pi * 2e6 * time)
+    rows = [f"{t:.6e} 1e-12 0 {v:.6e} {s:.3f} 1.15 2.15" for t, v, s in zip(time, out, select)]
+    header = "time source_a buffer_a v(out) v(s0) v(source0) v(source1)\n"
+    (tmp_path / "kick.txt").write_text(header + "\n".join(rows) + "\n")
+    corner = channel.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, 27)
+    with pytest.raises(SimulationError, match="kick.txt: OUT ends at"):
+        channel.kick_run(corner)
