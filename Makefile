@@ -5,7 +5,7 @@ CELLS := pad_clamp pad_series tg_mux4 sel_decoder buffer_opamp bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := pad_clamp pad_series tg_mux4
+DRAWN := pad_clamp pad_series tg_mux4 buffer_opamp bias_mirror
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
@@ -14,7 +14,7 @@ CORNER ?= tt
 all: netlists layout
 	signoff sim $(CONFIG) channel --corner tt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/subckt/bias_mirror.spice
 
 layout: $(LAYOUTS)
 
@@ -33,9 +33,17 @@ build/xschem/%.spice: cells/%.sch | tools
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no netlist of $*: see build/xschem/$*.log" >&2; rm -f $@; exit 1; }
 
+# the bias mirror as a subcircuit, the stage before the drawn buffer in the buffer's own configuration
+build/subckt/%.spice: cells/%.sch | tools
+	@mkdir -p build/subckt $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/subckt $< >build/subckt/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit of $*: see build/subckt/$*.log" >&2; rm -f $@; exit 1; }
+
 # kit PCells need the klayout module of PYTHON_EXE
 build/gds/%.gds: layout/%.py layout/kit.py | tools
 	$(PYTHON_EXE) layout/$*.py $@
+
+build/gds/buffer_opamp.gds build/gds/bias_mirror.gds: layout/units.py
 
 # the clamp_strap row's limit: the kit's analog pad measured by the rule script, from the kit's own GDS
 kit-strap:

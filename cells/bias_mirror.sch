@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {reference diode: the unit device (2/4 um) that the tail (4) and sink (10) repeat.
+T {reference diode: the unit device (2/4 um) that the tail (4), sink (5), cascode sinks (4) and cascode bias (1) repeat.
 L = 4 um keeps the mirrors' error from channel-length modulation small} 80 -60 0 0 0.2 0.2 {}
 T {gate line: always on (gate at VDD), no DC current, so VBN equals the diode voltage.
 Same unit size. A poly resistor here fails the mismatch operating point} 80 140 0 0 0.2 0.2 {}
-T {wire load of the VBN run to the buffer} 280 240 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=IBIAS}
 C {opin.sym} -200 -170 0 0 {name=p2 lab=VBN}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=VDD}
@@ -37,10 +36,3 @@ C {lab_pin.sym} 20 170 0 1 {name=p9 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -20 200 0 0 {name=p10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 230 0 1 {name=p11 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 200 0 1 {name=p12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 260 0 0 {name=CB
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 240 230 0 1 {name=p13 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 240 290 0 1 {name=p14 sig_type=std_logic lab=VSS}

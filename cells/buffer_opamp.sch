@@ -305,11 +305,11 @@ C {lab_pin.sym} 470 370 0 1 {name=l99 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 430 400 0 0 {name=l100 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 470 430 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 400 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {second stage: 5 uA, gm6 about 120 uS} 700 -420 0 0 0.2 0.2 {}
+T {second stage: 5 uA, gm6 about 120 uS, two fingers of 15/1.5 beside the load} 700 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -300 0 0 {name=M6
 l=1.5u
 w=30u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -453,60 +453,3 @@ C {lab_pin.sym} 1560 -10 0 1 {name=l145 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 1520 20 0 0 {name=l146 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1560 50 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 20 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 1800 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -50 0 0 {name=CWX
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 -80 0 1 {name=l149 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1800 -20 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 -50 0 0 {name=CWN1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1900 -80 0 1 {name=l151 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1900 -20 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -50 0 0 {name=CWC2
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 -80 0 1 {name=l153 sig_type=std_logic lab=C2}
-C {lab_pin.sym} 2000 -20 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -50 0 0 {name=CWC1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 -80 0 1 {name=l155 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 2100 -20 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 -50 0 0 {name=CWTAIL
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 -80 0 1 {name=l157 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 2200 -20 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 -50 0 0 {name=CWOUT
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 2300 -80 0 1 {name=l159 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2300 -20 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 -50 0 0 {name=CWVBN
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 -80 0 1 {name=l161 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2400 -20 0 1 {name=l162 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 -50 0 0 {name=CWINP
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 2500 -80 0 1 {name=l163 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 2500 -20 0 1 {name=l164 sig_type=std_logic lab=VSS}

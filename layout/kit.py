@@ -17,6 +17,7 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "pSD": (14, 0), "nSD": (7, 0), "NWell": (31, 0), "nBuLay": (32, 0),
     "ThickGateOx": (44, 0), "Substrate": (40, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 
 

@@ -214,10 +214,14 @@ def inside(shapes, enclosures):
 
 
 def unguarded_um2(layout, top, nets):
+    """Pad-connected active outside its double ring, in um2; None for a cell that labels no pad net."""
+    names = nets.names(PAD_NETS)
+    if not names:
+        return None
     psd = region(layout, top, PSD)
     well = region(layout, top, NWELL).merged()
     pads = db.Region()
-    for name in nets.names(PAD_NETS):
+    for name in names:
         pads += nets.shapes(name, nets.diffusion)
     nplus = pads - psd - well
     pplus = pads & psd & well
@@ -474,15 +478,19 @@ def main(paths):
         print(f"rules: {error}", file=sys.stderr)
         return 1
 
+    # a clamp is on PAD, so some cell has a guard figure
+    guarded = [cell["unguarded_um2"] for cell in cells if cell["unguarded_um2"] is not None]
+
     for cell in cells:
         print(f"{cell['cell']}_lu_b_um = {cell['lu_b_um']:.3f}")
         print(f"{cell['cell']}_wide_space_margin_um = {cell['wide_space_margin_um']:.3f}")
-        print(f"{cell['cell']}_unguarded_um2 = {cell['unguarded_um2']:.3f}")
+        if cell["unguarded_um2"] is not None:
+            print(f"{cell['cell']}_unguarded_um2 = {cell['unguarded_um2']:.3f}")
         if cell["strap_um2_per_um"] is not None:
             print(f"{cell['cell']}_strap_um2_per_um = {cell['strap_um2_per_um']:.5f}")
     print(f"lu_b_um = {max(cell['lu_b_um'] for cell in cells):.3f}")
     print(f"wide_space_margin_um = {min(cell['wide_space_margin_um'] for cell in cells):.3f}")
-    print(f"unguarded_um2 = {sum(cell['unguarded_um2'] for cell in cells):.3f}")
+    print(f"unguarded_um2 = {sum(guarded):.3f}")
     print(f"strap_um2_per_um = {min(strapped):.5f}")
     return 0
 

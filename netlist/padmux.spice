@@ -26,5 +26,6 @@ xroute0 PROT0 VSS cparasitic C=5f
 xroute1 PROT1 VSS cparasitic C=5f
 xroute2 PROT2 VSS cparasitic C=5f
 xroute3 PROT3 VSS cparasitic C=5f
+xroute_vbn VBN VSS cparasitic C=20f
 
 .ends
