@@ -677,7 +677,7 @@ def noise_figures(corner, values, closed, cards, roles, switch, cells):
     return found
 
 
-def kick_figures(corner, values, cards, cells):
+def kick_figures(corner, values, cards, cells, roles):
     low, high = STEP_V
     step = high - low
     nmos, pmos, on_mux = netlist.switch_devices(cells)
@@ -708,7 +708,9 @@ def kick_figures(corner, values, cards, cells):
     cgs = mean("cgs", "cgsol")
     cgd = mean("cgd", "cgdol")
     cgb = mean("cgb")
-    wire_f = netlist.wire_capacitance(cells, "buffer_opamp", "INP")
+    # INN and OUT follow INP in unity gain, and the tail node follows it a VGS below
+    tail = roles["pair_input"].node("source")
+    wire_f = netlist.wire_capacitance(cells, "buffer_opamp", "INP", moving=("INN", "OUT", tail))
     vgs_rise = values["input_high_vgs"] - values["input_low_vgs"]
     vgd_rise = values["input_high_vgd"] - values["input_low_vgd"]
     buffer_q = charge.buffer_charge(cgb, cgd, cgs, wire_f, step, vgs_rise, vgd_rise)
@@ -757,7 +759,7 @@ def figures(corner):
     found.update(settling_figures(values, shapes, corner.vdd))
     found.update(noise_figures(corner, values, closed, cards, roles, switch, cells))
 
-    kick, edges = kick_figures(corner, values, cards, cells)
+    kick, edges = kick_figures(corner, values, cards, cells, roles)
     found.update(kick)
     found.update({f"transistor_{name}": value for name, value in edges.items()})
 

@@ -1,3 +1,4 @@
+import copy
 from pathlib import Path
 
 from .spice import SimulationError, scaled
@@ -54,6 +55,12 @@ class Device:
 
     def size(self):
         return f"w={self.width:.6g} l={self.length:.6g}"
+
+    def swapped(self):
+        """The same device with drain and source exchanged, as an extraction may write it."""
+        other = copy.copy(self)
+        other.drain, other.source = self.source, self.drain
+        return other
 
     def point(self, prefix, quantity):
         return f"@n.{prefix}.{self.name}.n{'sg13_hv_nmos' if self.kind == 'nmos' else 'sg13_hv_pmos'}[{quantity}]"
@@ -148,9 +155,13 @@ def buffer_roles(text):
     left = [device for device in devices(subcircuit(text, "buffer_opamp")) if not off(device)]
 
     def take(role, test):
-        found = [device for device in left if test(device)]
-        for device in found:
-            left.remove(device)
+        found = []
+        for device in list(left):
+            for oriented in (device, device.swapped()):
+                if test(oriented):
+                    found.append(oriented)
+                    left.remove(device)
+                    break
         return Group(role, found)
 
     def nmos(device):
@@ -201,12 +212,23 @@ def buffer_roles(text):
     roles["compensation"] = Compensation(text)
     return roles
 
-def wire_capacitance(text, cell, node):
-    """Sum of the cparasitic loads on one node of a cell."""
+def wire_capacitance(text, cell, node, moving=()):
+    """Wire capacitance on one node of a cell: its cparasitic loads, and in an extraction its capacitors
+    to every node but those that move with it."""
+    node, moving = node.upper(), {name.upper() for name in moving}
+    body = subcircuit(text, cell)
     total = 0.0
-    for name, nodes, parameters in instances(subcircuit(text, cell), "cparasitic"):
-        if node.upper() in (word.upper() for word in nodes):
+    for name, nodes, parameters in instances(body, "cparasitic"):
+        if node in (word.upper() for word in nodes):
             total += scaled(parameters.get("C", parameters.get("c", "0")), name)
+    for words in body:
+        if not words[0].lower().startswith("c") or len(words) < 4:
+            continue
+        ends = [word.upper() for word in words[1:3]]
+        if node in ends and ends[0] != ends[1]:
+            other = ends[1] if ends[0] == node else ends[0]
+            if other not in moving:
+                total += scaled(words[3], words[0])
     return total
 
 

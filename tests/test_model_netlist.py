@@ -171,3 +171,19 @@ def test_mixed_pre_layout_fails():
     with pytest.raises(SimulationError, match="mixes"):
         netlist.pre_layout(MUX, "tg_mux4")
     assert netlist.pre_layout(MUX.replace("X4 MUX EN1 IN1 VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1\n", ""), "tg_mux4") == 0
+
+
+def test_drain_and_source_written_either_way():
+    swapped = BUFFER.replace("XM6 OUT X VDD VDD", "XM6 VDD X OUT VDD").replace("XMC2a X VCN C2 VSS", "XMC2a C2 VCN X VSS")
+    roles = netlist.buffer_roles(swapped)
+    assert names(roles["second"]) == ["xm6"]
+    assert roles["second"].node("drain") == "OUT"
+    assert names(roles["cascode_input"]) == ["xmc2a", "xmc2b"]
+    assert roles["cascode_input"].node("source") == "C2"
+
+
+def test_extracted_capacitors_count_except_to_nodes_that_move():
+    extracted = OPAMP.replace(".ends", "Cw0 INN INP 2f\nCw1 INP VSS 8f\nCw2 c2 INP 1.5f\nCw3 INP INP 5f\n.ends", 1)
+    assert netlist.wire_capacitance(extracted, "buffer_opamp", "INP") == pytest.approx(21.5e-15)
+    assert netlist.wire_capacitance(extracted, "buffer_opamp", "inp", moving=("INN",)) == pytest.approx(19.5e-15)
+    assert netlist.wire_capacitance(extracted, "buffer_opamp", "INP", moving=("INN", "C2")) == pytest.approx(18e-15)
