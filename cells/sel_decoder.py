@@ -28,8 +28,6 @@ GATE_N = (0.6, 0.45)
 GATE_P = (2.0, 0.4)
 DRIVE_N = (1.5, 0.45)
 DRIVE_P = (4.0, 0.4)
-WIRE_EN = "20f"
-WIRE_ENB = "20f"
 
 REASONS = {
     "input": "Schmitt trigger at L = 6u: a select pin held at VDD/2 draws 2 to 3 uA,\n"
@@ -42,7 +40,6 @@ REASONS = {
             "sits near VDD - |VTP|, so a PMOS switch is off before the next channel starts",
     "gate": "2 series P at 2u: EN rises in about a ns into the NMOS switch",
     "drive": "4u P: ENB passes VDD - |VTP| within a ns of the lock threshold\nwith a PMOS switch of up to 30u",
-    "wire": "estimated route from the decoder to the mux",
 }
 
 
@@ -124,14 +121,6 @@ def schematic():
             pin_label(x + 20, y, body, flip=True)
         column += 1
 
-    x0 = column * 360
-    lines.append(f"T {{{REASONS['wire']}}} {x0 - 60} -260 0 0 0.25 0.25 {{}}")
-    for index, net in enumerate([f"EN{k}" for k in range(4)] + [f"ENB{k}" for k in range(4)]):
-        x, y = x0, index * 160
-        value = WIRE_EN if net.startswith("EN") and not net.startswith("ENB") else WIRE_ENB
-        lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name=C{net} model=cparasitic C={value} spiceprefix=X}}")
-        pin_label(x, y - 30, net)
-        pin_label(x, y + 30, "VSS")
     return "\n".join(lines) + "\n"
 
 

@@ -1037,28 +1037,3 @@ C {lab_pin.sym} 1820 1090 0 1 {name=l333 sig_type=std_logic lab=ENB3}
 C {lab_pin.sym} 1780 1120 0 0 {name=l334 sig_type=std_logic lab=EN3}
 C {lab_pin.sym} 1820 1150 0 1 {name=l335 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1120 0 1 {name=l336 sig_type=std_logic lab=VSS}
-T {estimated route from the decoder to the mux} 2100 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 0 0 0 {name=CEN0 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 -30 0 0 {name=l337 sig_type=std_logic lab=EN0}
-C {lab_pin.sym} 2160 30 0 0 {name=l338 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 160 0 0 {name=CEN1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 130 0 0 {name=l339 sig_type=std_logic lab=EN1}
-C {lab_pin.sym} 2160 190 0 0 {name=l340 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 320 0 0 {name=CEN2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 290 0 0 {name=l341 sig_type=std_logic lab=EN2}
-C {lab_pin.sym} 2160 350 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 480 0 0 {name=CEN3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 450 0 0 {name=l343 sig_type=std_logic lab=EN3}
-C {lab_pin.sym} 2160 510 0 0 {name=l344 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 640 0 0 {name=CENB0 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 610 0 0 {name=l345 sig_type=std_logic lab=ENB0}
-C {lab_pin.sym} 2160 670 0 0 {name=l346 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 800 0 0 {name=CENB1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 770 0 0 {name=l347 sig_type=std_logic lab=ENB1}
-C {lab_pin.sym} 2160 830 0 0 {name=l348 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 960 0 0 {name=CENB2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 930 0 0 {name=l349 sig_type=std_logic lab=ENB2}
-C {lab_pin.sym} 2160 990 0 0 {name=l350 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2160 1120 0 0 {name=CENB3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 1090 0 0 {name=l351 sig_type=std_logic lab=ENB3}
-C {lab_pin.sym} 2160 1150 0 0 {name=l352 sig_type=std_logic lab=VSS}

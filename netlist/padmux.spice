@@ -26,5 +26,13 @@ xroute0 PROT0 VSS cparasitic C=5f
 xroute1 PROT1 VSS cparasitic C=5f
 xroute2 PROT2 VSS cparasitic C=5f
 xroute3 PROT3 VSS cparasitic C=5f
+xroute_en0 EN0 VSS cparasitic C=20f
+xroute_en1 EN1 VSS cparasitic C=20f
+xroute_en2 EN2 VSS cparasitic C=20f
+xroute_en3 EN3 VSS cparasitic C=20f
+xroute_enb0 ENB0 VSS cparasitic C=20f
+xroute_enb1 ENB1 VSS cparasitic C=20f
+xroute_enb2 ENB2 VSS cparasitic C=20f
+xroute_enb3 ENB3 VSS cparasitic C=20f
 
 .ends
