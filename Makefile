@@ -5,7 +5,7 @@ CELLS := pad_clamp pad_series tg_mux4 sel_decoder buffer_opamp bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := pad_clamp pad_series tg_mux4
+DRAWN := pad_clamp pad_series tg_mux4 sel_decoder
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
@@ -36,6 +36,9 @@ build/xschem/%.spice: cells/%.sch | tools
 # kit PCells need the klayout module of PYTHON_EXE
 build/gds/%.gds: layout/%.py layout/kit.py | tools
 	$(PYTHON_EXE) layout/$*.py $@
+
+# the decoder's drawing reads the schematic's device table
+build/gds/sel_decoder.gds: cells/sel_decoder.py
 
 # the clamp_strap row's limit: the kit's analog pad measured by the rule script, from the kit's own GDS
 kit-strap:

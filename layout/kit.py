@@ -14,7 +14,8 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Via4": (66, 0),
+    "Metal5": (67, 0),
     "pSD": (14, 0), "nSD": (7, 0), "NWell": (31, 0), "nBuLay": (32, 0),
     "ThickGateOx": (44, 0), "Substrate": (40, 0),
 }

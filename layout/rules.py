@@ -214,6 +214,7 @@ def inside(shapes, enclosures):
 
 
 def unguarded_um2(layout, top, nets):
+    """None for a cell with no diffusion on a pad net."""
     psd = region(layout, top, PSD)
     well = region(layout, top, NWELL).merged()
     pads = db.Region()
@@ -222,7 +223,7 @@ def unguarded_um2(layout, top, nets):
     nplus = pads - psd - well
     pplus = pads & psd & well
     if nplus.is_empty() and pplus.is_empty():
-        raise RuleError(f"{top.name}: no diffusion on a pad net")
+        return None
     ptap_rings = rings((nets.shapes("VSS", nets.diffusion) & psd) - well)
     ntap_rings = rings((nets.shapes("VDD", nets.diffusion) & well) - psd)
 
@@ -477,12 +478,13 @@ def main(paths):
     for cell in cells:
         print(f"{cell['cell']}_lu_b_um = {cell['lu_b_um']:.3f}")
         print(f"{cell['cell']}_wide_space_margin_um = {cell['wide_space_margin_um']:.3f}")
-        print(f"{cell['cell']}_unguarded_um2 = {cell['unguarded_um2']:.3f}")
+        if cell["unguarded_um2"] is not None:
+            print(f"{cell['cell']}_unguarded_um2 = {cell['unguarded_um2']:.3f}")
         if cell["strap_um2_per_um"] is not None:
             print(f"{cell['cell']}_strap_um2_per_um = {cell['strap_um2_per_um']:.5f}")
     print(f"lu_b_um = {max(cell['lu_b_um'] for cell in cells):.3f}")
     print(f"wide_space_margin_um = {min(cell['wide_space_margin_um'] for cell in cells):.3f}")
-    print(f"unguarded_um2 = {sum(cell['unguarded_um2'] for cell in cells):.3f}")
+    print(f"unguarded_um2 = {sum(cell['unguarded_um2'] or 0.0 for cell in cells):.3f}")
     print(f"strap_um2_per_um = {min(strapped):.5f}")
     return 0
 

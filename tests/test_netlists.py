@@ -10,7 +10,7 @@ from spice_numbers import number
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", "bias_mirror"]
-DRAWN = ["pad_clamp", "pad_series", "tg_mux4"]
+DRAWN = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder"]
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
 FOLD_E = 0.38e-6
 
@@ -76,7 +76,8 @@ def test_switches_are_folded():
 def test_top_level_uses_only_the_cells():
     text = (ROOT / "netlist" / "padmux.spice").read_text()
     routes = [device for device in devices(text) if device[2] == "cparasitic"]
-    assert {tuple(nodes) for _, nodes, _, _ in routes} >= {("MUX", "VSS")} | {(f"PROT{k}", "VSS") for k in range(4)}
+    expected = {("MUX", "VSS")} | {(f"{net}{k}", "VSS") for net in ("PROT", "EN", "ENB") for k in range(4)}
+    assert {tuple(nodes) for _, nodes, _, _ in routes} >= expected
     instances = [device for device in devices(text) if device[2] != "cparasitic"]
     assert {model for _, _, model, _ in instances} == set(CELLS)
     assert not any("m" in parameters for _, _, _, parameters in instances)

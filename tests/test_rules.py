@@ -267,8 +267,7 @@ def test_pad_nets():
     guarded = nmos_device("IN2") + ptap_ring(-2, -6, 6, 16) + ntap_ring(-4, -8, 8, 18)
     assert unguarded(guarded + moved(nmos_device("MUX") + ptap_ring(-2, -6, 6, 16), 30, 0)) == 0
     for net in ("MUX", "INPUT", "VSS"):
-        with pytest.raises(rules.RuleError, match="no diffusion on a pad net"):
-            unguarded(nmos_device(net) + ptap_ring(-2, -6, 6, 16))
+        assert unguarded(nmos_device(net) + ptap_ring(-2, -6, 6, 16)) is None
 
 
 # clamp strapping
@@ -427,8 +426,13 @@ def test_cell_without_tie(tmp_path, capsys):
 
 
 def test_cell_without_pad_net(tmp_path, capsys):
-    shapes = [(ACTIV, (0, 0, 30, 0.5))] + tie(-2, -0.5, -1, 1) + pair(METAL1, 1.0, 0.16, 0.3)
-    assert run(tmp_path, capsys, good_cell(), shapes) == (1, "")
+    logic = [(ACTIV, (0, 0, 30, 0.5))] + tie(-2, -0.5, -1, 1) + pair(METAL1, 1.0, 0.16, 0.3)
+    unguarded_pad = moved(nmos_device("PROT") + ptap_ring(-2, -6, 6, 16), 0, 600)
+    status, out = run(tmp_path, capsys, good_cell() + unguarded_pad, logic)
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert status == 0
+    assert "case1_unguarded_um2" not in figures and "case1_lu_b_um" in figures
+    assert float(figures["unguarded_um2"]) == pytest.approx(10.0)
     renamed = [(layer, area[:2] + ("OUT",)) if len(area) == 3 and area[2] == "PAD" else (layer, area)
                for layer, area in good_cell()]
     assert run(tmp_path, capsys, renamed) == (1, "")
