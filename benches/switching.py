@@ -97,12 +97,17 @@ def integral(time, values, start, end):
     return np.trapezoid(np.interp(grid, time, values), grid)
 
 
+def drive(enable, inverse, end, mux):
+    """Gate drive of the better device of a switch past the lower or upper of its two ends."""
+    nmos = enable - np.minimum(end, mux)
+    pmos = np.maximum(end, mux) - inverse
+    return np.maximum(nmos, pmos)
+
+
 def conducting(data, code):
     """True where either device of channel code has DRIVE_V of gate drive past the lower or upper of its two ends."""
-    pad, mux = data[f"v(pad{code}src)"], data["v(xdut.mux)"]
-    nmos = data[f"v(xdut.en{code})"] - np.minimum(pad, mux)
-    pmos = np.maximum(pad, mux) - data[f"v(xdut.enb{code})"]
-    return np.maximum(nmos, pmos) > DRIVE_V
+    return drive(data[f"v(xdut.en{code})"], data[f"v(xdut.enb{code})"], data[f"v(pad{code}src)"],
+                 data["v(xdut.mux)"]) > DRIVE_V
 
 
 def selected(data, time, code):

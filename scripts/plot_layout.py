@@ -19,9 +19,12 @@ def main(arguments):
     view.load_layout(gds, True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+
+    # the viewport starts square, so the image takes the cell's own proportions
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = max(160, int(PIXELS * box.height() / box.width())) if box.width() else PIXELS
+    view.resize(PIXELS, height)
+    view.zoom_fit()
     view.save_image(png, PIXELS, height)
     return 0
 

@@ -1,0 +1,168 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench_scripts import CASES, write_table
+from bench_scripts import run as run_script
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = [3, 0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3]
+VDD = 3.3
+SLOT = 200e-9
+STEP = 0.05e-9
+# a 1 ns enable ramp at 3.3 V leaves a switch between 0.3 and 3.0 V 0.818 ns after it starts,
+# and brings the next one into conduction 0.182 ns after its own starts
+OFF_DELAY = 1 - 0.6 / 3.3
+ON_DELAY = 0.6 / 3.3
+
+
+def ramp(time, start, before, after, length=1e-9):
+    return before + (after - before) * np.clip((time - start) / length, 0, 1)
+
+
+class Bench:
+    """A break table of the bench's 24 events: the old channel's enables start to fall 15 ns after the
+    select edge and the new channel's start to rise 2 ns later."""
+
+    def __init__(self):
+        self.events = [(old, new, low_first) for low_first in (True, False) for old, new in zip(CODES, CODES[1:])]
+        self.time = np.arange(0, (len(self.events) + 1) * SLOT, STEP)
+        self.off = [15e-9] * len(self.events)
+        self.on = [17e-9] * len(self.events)
+        self.silent = set()
+
+    def edge(self, index):
+        return (index + 1) * SLOT
+
+    def find(self, old, new, low_first):
+        return self.events.index((old, new, low_first))
+
+    def columns(self):
+        time = self.time
+        columns = {"time": time}
+        first = CODES[0]
+        for bit in range(2):
+            columns[f"v(s{bit}src)"] = np.full_like(time, VDD * (first >> bit & 1))
+        for k in range(4):
+            columns[f"v(in{k}src)"] = np.zeros_like(time)
+            columns[f"v(en{k})"] = np.full_like(time, VDD if k == first else 0.0)
+            columns[f"v(enb{k})"] = np.full_like(time, 0.0 if k == first else VDD)
+        columns["v(mux)"] = np.zeros_like(time)
+
+        for index, (old, new, low_first) in enumerate(self.events):
+            start, edge = self.edge(index) - SLOT / 2, self.edge(index)
+            selected, other = (0.3, 3.0) if low_first else (3.0, 0.3)
+            for k in range(4):
+                column = columns[f"v(in{k}src)"]
+                column[:] = np.where(time >= start, ramp(time, start, column, selected if k == old else other, 10e-9),
+                                     column)
+            for bit in range(2):
+                column = columns[f"v(s{bit}src)"]
+                column[:] = np.where(time >= edge, ramp(time, edge, column, VDD * (new >> bit & 1), 10e-9), column)
+            mux = columns["v(mux)"]
+            mux[:] = np.where(time >= start, ramp(time, start, mux, selected, 10e-9), mux)
+            switches = [(old, False, edge + self.off[index])]
+            if index not in self.silent:
+                switches.append((new, True, edge + self.on[index]))
+                mux[:] = np.where(time >= edge + self.on[index] + 1e-9,
+                                  ramp(time, edge + self.on[index] + 1e-9, mux, other), mux)
+            for k, on, switch in switches:
+                for net, level in ((f"v(en{k})", VDD if on else 0.0), (f"v(enb{k})", 0.0 if on else VDD)):
+                    columns[net][:] = np.where(time >= switch, ramp(time, switch, columns[net], level), columns[net])
+        return columns
+
+    def write(self, folder, events=None):
+        columns = self.columns()
+        keep = np.full(self.time.shape, True) if events is None else self.time < self.edge(events) - SLOT / 4
+        write_table(folder / "sel_decoder_break.txt", {name: values[keep] for name, values in columns.items()})
+        return folder
+
+
+def run(folder):
+    return run_script("sel_decoder_break.py", folder)
+
+
+def test_clean_table(tmp_path):
+    code, figures, _ = run(Bench().write(tmp_path))
+    assert code == 0
+    assert figures["events"] == 24
+    assert figures["break_ns"] == pytest.approx(2 - OFF_DELAY + ON_DELAY, abs=1e-3)
+    assert figures["break_max_ns"] == pytest.approx(figures["break_ns"], abs=1e-3)
+
+
+def test_interval_scales_with_the_lag(tmp_path):
+    bench = Bench()
+    bench.on = [19e-9] * len(bench.events)
+    code, figures, _ = run(bench.write(tmp_path))
+    assert figures["break_ns"] == pytest.approx(4 - OFF_DELAY + ON_DELAY, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(16e-9, 18e-9), (18e-9, 16e-9)])
+def test_least_break_in_either_order(tmp_path, first, second):
+    bench = Bench()
+    bench.on[bench.find(1, 3, True)] = first
+    bench.on[bench.find(2, 0, False)] = second
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["break_ns"] == pytest.approx(1 - OFF_DELAY + ON_DELAY, abs=1e-3)
+    assert figures["break_max_ns"] == pytest.approx(3 - OFF_DELAY + ON_DELAY, abs=1e-3)
+    worst = "code 1 to 3, inputs 0.3 to 3.0 V" if first < second else "code 2 to 0, inputs 3.0 to 0.3 V"
+    assert f"least break {figures['break_ns']:.3f} ns: {worst}" in output
+
+
+def test_overlap_is_negative(tmp_path):
+    bench = Bench()
+    bench.on[bench.find(0, 3, False)] = 13e-9
+    code, figures, _ = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["break_ns"] == pytest.approx(-2 - OFF_DELAY + ON_DELAY, abs=1e-3)
+
+
+def test_old_channel_that_stays_on(tmp_path):
+    bench = Bench()
+    bench.off[bench.find(1, 2, True)] = 250e-9
+    code, figures, output = run(bench.write(tmp_path))
+    assert code != 0
+    assert not figures
+    assert "still conducts" in output
+
+
+def test_new_channel_that_never_conducts(tmp_path):
+    bench = Bench()
+    bench.silent.add(bench.find(0, 2, False))
+    code, figures, output = run(bench.write(tmp_path))
+    assert code != 0
+    assert not figures
+
+
+def test_missing_event(tmp_path):
+    code, figures, output = run(Bench().write(tmp_path, events=20))
+    assert code != 0
+    assert not figures
+    assert "missing" in output
+
+
+def test_missing_or_garbled_table(tmp_path):
+    code, figures, _ = run(tmp_path)
+    assert code != 0 and not figures
+    shutil.copy(CASES / "sel_decoder_break_garbled.txt", tmp_path / "sel_decoder_break.txt")
+    code, figures, _ = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_deck_matches_its_generator():
+    spec = importlib.util.spec_from_file_location("deck", ROOT / "benches" / "sel_decoder_break_deck.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "sel_decoder_break.sp").read_text() == module.deck()
+
+
+def test_mux_ports_follow_its_schematic():
+    deck = (ROOT / "benches" / "sel_decoder_break.sp").read_text()
+    wrapper = next(line for line in deck.splitlines() if line.startswith(".subckt tg_mux4 "))
+    netlist = (ROOT / "build" / "xschem" / "tg_mux4.spice").read_text()
+    schematic = next(line for line in netlist.splitlines() if line.startswith("**.subckt tg_mux4 "))
+    assert wrapper.split() == schematic[2:].split()
