@@ -7,12 +7,15 @@ from kit import box, pin, ring, write
 
 SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "sel_decoder.py"
 
-# (pmos, nmos) sharing each column, left to right: Schmitt inputs, buffers, then decode, lock and gate of
-# each channel side by side, so the weakly driven DN and FN stay short, and the drive inverters last
+# (pmos, nmos) sharing each column, left to right: each bit's Schmitt input with its own buffers, then
+# decode, lock and gate of each channel side by side, and the drive inverters last.
+# the Schmitt outputs are weakly driven, so the two bits are drawn alike and their nets kept off each
+# other's tracks: a longer or coupled S0T made one bit lag the other by 2.5 ns at slow, and the
+# intermediate code of a two-bit change then outlasted the lock and lifted a third channel's EN
 COLUMNS = []
 for bit in (0, 1):
     COLUMNS += [(f"MPI{bit}A", f"MNH{bit}"), (f"MPH{bit}", f"MNI{bit}A"), (f"MPI{bit}B", f"MNI{bit}B")]
-COLUMNS += [(f"MP{stage}{bit}", f"MN{stage}{bit}") for bit in (0, 1) for stage in "BC"]
+    COLUMNS += [(f"MP{stage}{bit}", f"MN{stage}{bit}") for stage in "BC"]
 for k in range(4):
     COLUMNS += [(f"MPD{k}{half}", f"MND{k}{half}") for half in "AB"]
     COLUMNS += [(f"MPF{k}{link}", f"MNF{k}{link}") for link in "ABC"]
@@ -35,6 +38,7 @@ EAR = 0.48          # drain strip to the gate contact of a short device
 COLUMN_GAP = 0.4
 EDGE = 1.0          # pin length at the cell's edges
 LANDING = 0.74
+OUTPUT_APART = 2    # tracks between EN or ENB lines of two channels: 12 fF beside a held EN lifted it 0.15 V
 INPUTS = ("S0", "S1")
 OUTPUTS = tuple(f"EN{k}" for k in range(4)) + tuple(f"ENB{k}" for k in range(4))
 
@@ -130,15 +134,37 @@ def order_tracks(terminals, left, right):
                     raise ValueError(f"a rail stub of {upper.net} or {lower.net} meets another at x = {upper.x:.2f}")
                 above[lower.net].add(upper.net)
 
+    def family(net):
+        """Nets kept apart from their kind of another channel or bit: the outputs on Metal4, the select bits."""
+        if net in OUTPUTS:
+            return "output", net[-1], OUTPUT_APART
+        if net[0] == "S" and net[1] in "01":
+            return "select", net[1], 1
+        return None
+
+    def crowded(net, tracks):
+        kind, member, apart = family(net)
+        low, high = spans[net]
+        for track in tracks[-apart:]:
+            for other in track:
+                near = family(other)
+                if near and near[:2] != (kind, member) and near[0] == kind and spans[other][0] < high + 1 \
+                        and spans[other][1] > low - 1:
+                    return True
+        return False
+
     tracks, placed = [], set()
     while len(placed) < len(spans):
         ready = sorted((net for net in spans if net not in placed and above[net] <= placed), key=lambda n: spans[n])
-        track, end = [], -float("inf")
+        track, end, waiting = [], -float("inf"), False
         for net in ready:
+            if family(net) and crowded(net, tracks):
+                waiting = True
+                continue
             if spans[net][0] - 0.145 >= end + 0.21:
                 track.append(net)
                 end = max(spans[net][1], spans[net][0] + 0.5) + 0.145
-        if not track:
+        if not track and not waiting:
             raise ValueError(f"cyclic stub constraints among {sorted(set(spans) - placed)}")
         tracks.append(track)
         placed.update(track)
