@@ -5,7 +5,7 @@ CELLS := pad_clamp pad_series tg_mux4 sel_decoder buffer_opamp bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := pad_clamp pad_series tg_mux4 buffer_opamp bias_mirror
+DRAWN := pad_clamp pad_series tg_mux4 sel_decoder buffer_opamp bias_mirror
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
@@ -44,6 +44,9 @@ build/gds/%.gds: layout/%.py layout/kit.py | tools
 	$(PYTHON_EXE) layout/$*.py $@
 
 build/gds/buffer_opamp.gds build/gds/bias_mirror.gds: layout/units.py
+
+# the decoder's drawing reads the schematic's device table
+build/gds/sel_decoder.gds: cells/sel_decoder.py
 
 # the clamp_strap row's limit: the kit's analog pad measured by the rule script, from the kit's own GDS
 kit-strap:
