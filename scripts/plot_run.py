@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import wrdata  # noqa: E402
 
 BadData = wrdata.BadData
-DRAWN = ("pad_clamp", "pad_series", "tg_mux4")
+DRAWN = ("pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", "bias_mirror")
 
 
 def conditions(case):
@@ -34,7 +34,7 @@ def describe(case):
 
 
 def netlist(case):
-    """'schematic', 'extracted core', or the cells extracted when only some of the drawn ones are."""
+    """'schematic', 'every cell extracted', or the cells extracted when only some of the drawn ones are."""
     cells = Path(case) / "cells.spice"
     if not cells.is_file():
         raise BadData(f"{cells}: no such file")
@@ -59,7 +59,7 @@ def netlist(case):
     if not extracted:
         return "schematic"
     if set(extracted) == set(DRAWN):
-        return "extracted core"
+        return "every cell extracted"
     return "extracted " + ", ".join(extracted) + ", other cells schematic"
 
 

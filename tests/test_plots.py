@@ -56,7 +56,8 @@ def test_missing_deck_fails(tmp_path):
 @pytest.mark.parametrize(
     "case, label",
     [
-        ("plot_cells_extracted.spice", "extracted core"),
+        ("plot_cells_every_extracted.spice", "every cell extracted"),
+        ("plot_cells_extracted.spice", "extracted pad_clamp, pad_series, tg_mux4, other cells schematic"),
         ("plot_cells_schematic.spice", "schematic"),
         ("plot_cells_partly_extracted.spice", "extracted tg_mux4, other cells schematic"),
     ],
