@@ -13,8 +13,9 @@ rsource source inp 1k
 .control
 dc vsource 0 3.0 5m
 let error_mv = 1e3 * abs(v(out) - v(inp))
-meas dc range_low_v when error_mv=1 fall=1
-meas dc range_high_v when error_mv=1 rise=last
+* the ends nearest mid-range, because OUT's floor near 0 V crosses the window as well
+meas dc range_low_v when error_mv=1 fall=last from=0 to=1.65
+meas dc range_high_v when error_mv=1 rise=1 from=1.65 to=3.0
 meas dc error_mid_mv find error_mv at=1.65
 .endc
 .end

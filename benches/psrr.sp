@@ -28,11 +28,11 @@ rselect1 select1 s1 1k
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 10 10meg
+ac dec 20 10 100meg
 let rejection_db = -db(v(out))
 wrdata rejection.txt rejection_db
 meas ac psrr_1k_db find rejection_db at=1k
 meas ac psrr_20k_db find rejection_db at=20k
-meas ac psrr_min_db min rejection_db from=10 to=10meg
+meas ac psrr_min_db min rejection_db from=10 to=100meg
 .endc
 .end

@@ -390,9 +390,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 -80 0 1 {name=l127 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 1000 -20 0 1 {name=l128 sig_type=std_logic lab=OUT}
-T {cascode gate: 0.5 uA from VDD into a long diode to VSS, so that ripple on VDD
-does not reach it. 0.3/120 in strong inversion holds the pair's drain 0.4 V
-and the cascode's 0.5 V above saturation at the top of the range at slow} 1300 -420 0 0 0.2 0.2 {}
+T {cascode gate: 0.5 uA from VDD into a diode stack to VSS. The strong 0.3/40 over a weak 2/2
+keeps VCN within 2.54 to 2.82 V at the three corners and at ss 3.0 V 85 C and ff -20 C, so the pair keeps
+its drain above saturation at 2.3 V in and MPB, weakly inverted, stays saturated at 3.0 V and 85 C} 1300 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 200 0 0 {name=MS3
 l=4u
 w=2u
@@ -406,8 +406,8 @@ C {lab_pin.sym} 1680 200 0 0 {name=l130 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1720 230 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 200 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -300 0 0 {name=MPD
-l=4u
-w=4u
+l=1u
+w=12u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -418,8 +418,8 @@ C {lab_pin.sym} 1320 -300 0 0 {name=l134 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1360 -270 0 1 {name=l135 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1360 -300 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -300 0 0 {name=MPB
-l=4u
-w=2u
+l=1u
+w=6u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -430,7 +430,7 @@ C {lab_pin.sym} 1520 -300 0 0 {name=l138 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1560 -270 0 1 {name=l139 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1560 -300 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -100 0 0 {name=MDA
-l=60u
+l=40u
 w=0.3u
 ng=1
 m=1
@@ -442,14 +442,14 @@ C {lab_pin.sym} 1520 -100 0 0 {name=l142 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1560 -70 0 1 {name=l143 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 1560 -100 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 20 0 0 {name=MDB
-l=60u
-w=0.3u
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1560 -10 0 1 {name=l145 sig_type=std_logic lab=VD}
-C {lab_pin.sym} 1520 20 0 0 {name=l146 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1520 20 0 0 {name=l146 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 1560 50 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 20 0 1 {name=l148 sig_type=std_logic lab=VSS}

@@ -4,13 +4,14 @@ from collections import defaultdict
 import kit
 import units
 from kit import box, pin, ring, write
-from units import LANE, PITCH, RING, gate_contact, lane, stack, via
+from units import HEAD, LANE, PITCH, RING, gate_contact, lane, stack, via
 
 PAIR = {"w": "12u", "l": "1.5u", "ng": 1}
 CASCODE = {"w": "12u", "l": "1u", "ng": 1}
 LOAD = {"w": "15u", "l": "1.5u", "ng": 1}
 SECOND = {"w": "30u", "l": "1.5u", "ng": 2}
-DIODE = {"w": "0.3u", "l": "60u", "ng": 1}
+DIODE = {"w": "0.3u", "l": "40u", "ng": 1}
+WEAK_DIODE = {"w": "2u", "l": "2u", "ng": 1}
 
 # columns of the pair, cascode and load rows, dummies at both ends
 LOWER_PAIR = [None, "B", "A", "A", "B", None]
@@ -51,9 +52,9 @@ BAR_Y = UNIT_Y + units.ALONG + units.DRAIN_BAR
 PB_JOG_Y = -1.0
 
 # long diode ring
-DIODE_RING = (-8.3, -18.08, 55.98, -12.48)
-DIODE_X = -6.5
-UPPER_DIODE_Y, LOWER_DIODE_Y = -14.98, -16.28
+DIODE_RING = (-8.3, -19.5, 43.0, -12.48)
+DIODE_X, WEAK_X = -6.5, 37.0
+UPPER_DIODE_Y, WEAK_Y = -14.98, -17.5
 
 # Miller capacitor: C2 on the top plate, OUT on the bottom plate
 CAP_X, CAP_Y = 23.3, 1.0
@@ -202,8 +203,8 @@ def well_ring(layout, top, buses):
     box(layout, top, "Metal5", drain_x - 0.4, CAP_Y + CAP_LENGTH, drain_x + 0.4, BELOW_LOAD["N1"] + 0.25)
 
     # cascode bias: a diode-connected source and its half-width mirror
-    for x, parameters, drain_net in ((SOURCE_X, {"w": "4u", "l": "4u", "ng": 1}, "PB"),
-                                     (MIRROR_X, {"w": "2u", "l": "4u", "ng": 1}, "VCN")):
+    for x, parameters, drain_net in ((SOURCE_X, {"w": "12u", "l": "1u", "ng": 1}, "PB"),
+                                     (MIRROR_X, {"w": "6u", "l": "1u", "ng": 1}, "VCN")):
         placed, active = finger(layout, top, "pmosHV", parameters, x, LOAD_Y)
         gate = placed["gates"][0]
         centre = head(layout, top, gate, active, -1, gate.center().x)
@@ -268,25 +269,34 @@ def unit_row(layout, top):
 
 
 def diodes(layout, top):
-    """Cascode gate's long diode: two long devices in series, gates joined by poly at the left end."""
+    """Cascode gate's diode stack: the long strong device over a short weak one, each with its own gate."""
     ring(layout, top, "ptap1", *DIODE_RING, width=RING)
     upper = units.device(layout, top, "nmosHV", DIODE_X, UPPER_DIODE_Y, **DIODE)
-    lower = units.device(layout, top, "nmosHV", DIODE_X, LOWER_DIODE_Y, **DIODE)
-    gate_left = upper["gates"][0].left
-    box(layout, top, "GatPoly", gate_left, lower["gates"][0].top, gate_left + 1.0, upper["gates"][0].bottom)
-    contact_y = (lower["active"].top + upper["active"].bottom) / 2
-    gate_contact(layout, top, gate_left + 0.5, contact_y)
+    lower = units.device(layout, top, "nmosHV", WEAK_X, WEAK_Y, **WEAK_DIODE)
 
-    # VCN: upper drain and both gates; VD: the joint at the right end; VSS: lower source
+    # VCN: the long device's left strip and its gate, contacted below its left end
+    gate_left = upper["gates"][0].left
+    contact_y = upper["active"].bottom - 0.5
+    box(layout, top, "GatPoly", gate_left, contact_y - 0.15, gate_left + 1.0, upper["gates"][0].bottom)
+    gate_contact(layout, top, gate_left + 0.5, contact_y)
     upper_drain = upper["strips"][0]
     box(layout, top, "Metal1", upper_drain.left - 0.02, contact_y - LANE / 2, gate_left + 0.5 + LANE / 2,
         upper["active"].top + 0.75)
     stack(layout, top, VCN_X, upper["active"].top + 0.5, "Metal1", "Metal3")
-    joint = upper["strips"][1]
-    box(layout, top, "Metal1", joint.left, lower["active"].bottom, joint.right + 0.04, upper["active"].top)
-    lower_source = lower["strips"][0]
-    box(layout, top, "Metal1", DIODE_RING[0] + 0.5, lower["active"].bottom, lower_source.right,
-        lower["active"].top)
+
+    # VD: the long device's right strip, the weak device's left strip and its gate, contacted above
+    joint, weak_drain, weak_source = upper["strips"][1], lower["strips"][0], lower["strips"][1]
+    box(layout, top, "Metal1", joint.left, upper["active"].bottom, weak_drain.right, upper["active"].top)
+    box(layout, top, "Metal1", weak_drain.left, weak_drain.bottom, weak_drain.right, upper["active"].top)
+    gate = lower["gates"][0]
+    weak_contact_y = lower["active"].top + HEAD
+    box(layout, top, "GatPoly", gate.left, gate.top - 0.1, gate.right, weak_contact_y + 0.15)
+    gate_contact(layout, top, gate.center().x, weak_contact_y)
+    box(layout, top, "Metal1", weak_drain.left, weak_contact_y - LANE / 2, gate.center().x + LANE / 2,
+        weak_contact_y + LANE / 2)
+
+    # VSS: the weak device's right strip out to the ring
+    box(layout, top, "Metal1", weak_source.left, weak_source.bottom, DIODE_RING[2] - 0.5, weak_source.top)
 
 
 def main(path):
