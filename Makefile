@@ -64,8 +64,8 @@ kickback-fold: netlists
 	signoff sim $(CONFIG) settling --schematic --corner tt,slow,fast -D netlists=build/unfolded --out build/kickback/unfolded
 
 # each block's benches once at the crossings of the ranges, outside CI
-CROSSINGS := hot_low,slow_bcs,fast_wcs,fast_cold_low,slow_hot_high
-CROSSING_BENCHES := channel supply settling stability psrr ron leakage noise switching clamp select_input
+CROSSINGS := hot_low,slow_bcs,fast_wcs,fast_cold_low,slow_hot_high,slow_hot_low,fast_cold_high
+CROSSING_BENCHES := channel supply settling stability psrr input_range ron leakage noise switching clamp select_input
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
