@@ -360,8 +360,11 @@ planted faults, the select flow's final netlist and the model's code, with short
      - Supply ripple reaches OUT at -60 dB at 1 kHz and -34 dB at 20 kHz at every corner, because Cc ties
        the second stage's gate to OUT above the dominant pole.
      - medium
-     - Open. The buffer's indirect compensation and a psrr bench with own rows are not built yet.
-     - none yet
+     - Cc runs from OUT to the source of an NMOS cascode over the pair's output side, whose gate is biased
+       from VSS. The psrr bench read 60.1 and 34.1 dB at tt on the landed buffer (34.2 and 33.9 dB at
+       slow and fast at 20 kHz), and reads 94.5 to 99.9 dB and 68.5 to 73.8 dB with every cell extracted
+       (signoff sim of the psrr bench, tt, slow and fast).
+     - rows psrr_1k and psrr_20k (psrr bench); finding 39 for the lowest supply
    * - 26
      - The model's THD was the buffer's DC transfer alone (-124.3 dB at tt), while a transistor transient
        of the channel gives about -98 dB, the buffer's second harmonic from a lag that follows the
@@ -389,22 +392,26 @@ Review of the plan beyond the specification
      - A split-length PMOS load can't meet supply-rejection rows, because its middle node is held to VDD
        and Cc still sees VDD - OUT.
      - high
-     - Open. Cc is to return to the source of an NMOS cascode over the pair, which is not built yet.
-     - none yet
+     - Cc returns to the source of the NMOS cascode over the pair. The split-length load was not built.
+     - rows psrr_1k, psrr_20k, psrr_1k_low_supply and psrr_20k_low_supply
    * - 28
      - A cascode at the pair's own 2 uA leaves the loop near 0 dB at 5 to 9 MHz at fast while the first
        unity crossing reads over 100 degrees, so pm_deg alone would pass.
      - high
-     - Open. The cascode is to run at a current of its own, with gain-margin rows in the stability bench;
-       not built yet.
-     - none yet
+     - Each cascode runs at 4 uA, 2 uA of it from two bias units at its source, and the stability bench
+       prints the phase margin at every unity crossing and the gain margin at every phase crossing up to
+       1 GHz (benches/loop.py). Extracted: 8.1 to 8.4 dB and 71.8 to 81.8 deg. A scratch copy without the
+       cascode sinks read 3.4 dB and 30.4 deg at fast (schematic).
+     - rows stability_gain_margin and stability_every_crossing; tests/test_loop.py
    * - 29
      - The one-cell rows of bias_mirror and buffer_opamp can't be measured on either cell alone without an
        ideal source or load.
      - medium
-     - Open. Neither cell is drawn yet; their benches are to take the stage before and after as
-       schematics.
-     - none yet
+     - buffer_opamp's configuration takes bias_mirror's schematic, netlisted as a subcircuit
+       (build/subckt) and included, fed by the bench's 1 uA. bias_mirror's bench loads VBN with a copy of
+       the buffer's fourteen VBN units at the drain levels that they see in the buffer at mid-range.
+     - signoff/buffer_opamp.toml (phase margin at fast), signoff/bias_mirror.toml (tail ratio at slow,
+       fault short_diode)
    * - 30
      - A strap figure compared per finger with the kit's clamp passes straps that carry 2.5 to 2.85 times
        the kit's current, because the kit's fingers are 4.4 and 6.66 um and these are 11 and 19 um.
@@ -423,3 +430,133 @@ Review of the plan beyond the specification
        16.72 um2.
      - row pad_guard_rings; fault outer_ring_left_out; tests/test_rules.py (single ring, double ring open
        on one side, closed double ring)
+
+Review of the cascoded buffer and the drawn buffer, bias mirror and decoder
+---------------------------------------------------------------------------
+
+The changed buffer (cascodes over the pair, Cc into the cascode's source, the cascode gate's bias), the
+drawn buffer_opamp, bias_mirror and sel_decoder, their configurations and the model were read again by one
+reviewer who had no part in them, with short runs of the benches at the three corners and at three more
+points of the ranges (ss at 3.0 V and 85 C, ff at 3.0 V and 3.6 V at -20 C), on scratch copies where a
+claim needed a number. Findings 32 to 38 of the plan's later review are listed after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39
+     - Supply rejection missed 50 dB at 20 kHz at 3.0 V and 85 C: 47.5 dB at ss and 49.6 dB at tt
+       (extracted). The cascode gate's diode of 0.3/120 um in strong inversion set VCN between 2.46 V (ff,
+       -20 C) and 2.85 V (ss, 3.0 V, 85 C), where its PMOS source (2/4 um) left saturation and VCN followed
+       VDD at -2 dB. No corner combined the lowest supply with heat.
+     - high
+     - VCN comes from 0.5 uA into a strongly inverted 0.3/40 um diode over a weakly inverted 2/2 um one,
+       whose temperature slopes partly cancel, and the PMOS source is 6/1 um (its mirror 12/1 um), weakly
+       inverted. VCN now lies within 2.54 to 2.82 V at those points, and ss at 3.0 V and 85 C reads 87.1
+       and 61.1 dB (extracted). The first cut stays in the design failures.
+     - rows psrr_1k_low_supply and psrr_20k_low_supply (3.0 V at -20 and 85 C at each corner); make
+       crossings (slow_hot_low)
+   * - 40
+     - At ff and -20 C the pair's drain sat 0.016 V above saturation at a 2.3 V input (VCN 2.46 V), so
+       the top of the input range, whose budget is 2.3 V, was worst at fast and cold, not at slow and cold.
+     - medium
+     - The new VCN stack keeps at least 0.05 V at 2.3 V at every point run (0.14 V more at 2.15 V). The
+       input range rows read 2.58 V at fast and 2.83 V at slow.
+     - rows input_range_low and input_range_high; make crossings (fast_cold_low, fast_cold_high)
+   * - 41
+     - The input range measures took the first and last crossings of the 1 mV window over the sweep, and
+       OUT's floor of about 40 mV near 0 V crosses it too: ff at 3.0 V and -20 C read 0.039 V for the low
+       end, and ss at 3.6 V and 85 C read 0.050 V for the high end.
+     - medium
+     - The low end is the last crossing below 1.65 V and the high end the first above it, and a missing
+       crossing voids the run. The 1 mV criterion stays; it asks about 67 dB of loop gain, so a pair just
+       out of saturation can still pass it, which the headroom of finding 40 covers by runs, not by a row.
+     - rows input_range_low and input_range_high; a scratch copy with the cascode gate's long diode at
+       0.3/4 um read 1.93 V at the high end (schematic, slow)
+   * - 42
+     - Offset split at tt (30 samples, schematic, one group mismatched at a time): pair 1.11, load 0.81,
+       cascode sinks 0.68, cascodes 0.008 mV. gm3/gm1 is 1.03, not the plan's 0.7, and the sinks of the two
+       sides sit 9 um apart in the unit row, so a gradient is not cancelled.
+     - low
+     - No change. The offset rows hold at 1.4 to 1.5 mV extracted against 3 mV. The unit row's order is
+       kept until the macro places the cells.
+     - rows offset_sigma, offset_sigma_slow and offset_sigma_fast
+   * - 43
+     - The bias diode is drawn in bias_mirror's own ring, about 12 um from the first tail unit, and the
+       tail-ratio bench holds the units' drains at typed levels, so no row sees a mirror error of the
+       placement. Random error alone gives a sigma of 0.099 (2.5 %) on the ratio at slow.
+     - low
+     - Open until the macro places bias_mirror beside the unit row.
+     - the macro's extraction (not built)
+   * - 44
+     - Rejection falls about 40 dB a decade above 20 kHz (56 dB at 100 kHz, 26.5 dB at 1 MHz at tt), and
+       the bench's minimum was the value at its 10 MHz end.
+     - low
+     - The bench sweeps to 100 MHz and the datasheet plots the curve at the three corners.
+     - psrr bench; the datasheet's supply-rejection plot
+   * - 45
+     - The gain margin was 6.98 dB at ff, 3.6 V, -20 C and 7.04 dB at ff, 3.0 V, -20 C with the first
+       cascode gate bias, about 1.1 dB under the schematic, before any route of the macro.
+     - low
+     - The crossings run holds both points. With the new bias the corners read 8.1 to 8.4 dB.
+     - row stability_gain_margin; make crossings (fast_cold_low, fast_cold_high)
+   * - 46
+     - The documents described the Miller buffer.
+     - low
+     - README, datasheet and this table describe the cascoded buffer.
+     - none needed
+
+Findings of the plan's later review, and of a run made at the same review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - A dummy that acts after the old switch can't lower MUX's peak during the break.
+     - high
+     - Open. The charge-injection cancellation is not built.
+     - none yet
+   * - 33
+     - Leaving power-down could bypass the lock.
+     - medium
+     - Open. Power-down is not built.
+     - none yet
+   * - 34
+     - A 20 nA power-down row can't hold for eight inputs.
+     - medium
+     - Open. Power-down and the eight-input version are not built.
+     - none yet
+   * - 35
+     - A Metal5 supply grid in the macro would short the cells.
+     - medium
+     - Open. The macro is not built.
+     - none yet
+   * - 36
+     - OUT's leakage in power-down fails at 0.3 V on the schematic.
+     - low
+     - Open. Power-down is not built.
+     - none yet
+   * - 37
+     - The Miller compensation spent its bandwidth on 89.8 to 110 deg of phase margin.
+     - medium
+     - The cascoded buffer's Cc of about 1.9 pF gives 71.8 to 81.8 deg and a GBW of 4.9 to 5.3 MHz
+       (extracted). The falling step is now limited by the 5 uA sink, 0.71 to 0.76 V/us, and settles in
+       under 2 us.
+     - rows phase_margin, stability_every_crossing, stability_gain_margin, settling, psrr_20k; the
+       model's THD sweep
+   * - 38
+     - The offset bench converges only on the draws that CI takes; 200 samples give a wider sigma.
+     - medium
+     - Open. The 200-sample make target is not built.
+     - none yet
