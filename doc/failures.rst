@@ -6,9 +6,10 @@ up to entry 11 are schematic simulations in ngspice with the kit's models. Entri
 while the core was drawn, in the kit's DRC deck, in signoff's LVS or in benches on the extracted core.
 Entries 18 to 21 were met in the model's decks, and 22 to 25 in the select register's testbenches and
 its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells were redrawn with double
-rings and strapped clamps. Entries 29 to 31 were met in schematic runs of the buffer while its compensation
+rings and strapped clamps. Entries 29 to 32 were met in runs of the buffer while its compensation
 was moved to the cascode's source (scratch decks of the stability, supply-rejection and operating-point
-benches at tt, slow and fast).
+benches), 33 to 35 in the model bench, 36 and 37 while the buffer was drawn, and 38 to 40 while the
+decoder was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +205,55 @@ benches at tt, slow and fast).
      - One strongly inverted diode of 0.3/120 um (two 60 um devices in series) at 0.5 uA holds VCN at
        2.70, 2.73 and 2.80 V at slow, tt and fast, so the pair keeps 0.43 V and the cascode 0.53 V across
        them at the top of the range at slow.
+   * - 32
+     - Supply rejection fell to 47.5 dB at 20 kHz at ss, 3.0 V and 85 C (extracted), under the 50 dB row,
+       with the cascode gate's diode of entry 31.
+     - A strongly inverted diode's VGS rises with temperature, so VCN reached 2.85 V there, and its 2/4 um
+       PMOS source left saturation with 0.15 V across it. VCN then followed VDD at -2 dB.
+     - VCN comes from a strong 0.3/40 um diode over a weak 2/2 um one, whose slopes partly cancel, and
+       the source is a weakly inverted 6/1 um PMOS mirrored from 12/1 um. VCN stays within 2.54 to 2.82 V
+       at the corners and at the crossings run, and the point reads 61.1 dB.
+   * - 33
+     - The model's settling read 13 % short on the rising and 27 % short on the falling step at tt.
+     - Its loop fit had two poles and a zero, which can't follow the complex pole pair near 12 MHz (Q
+       about 1) of the new compensation, and pushed the zero to 1.6e15 Hz.
+     - The fit takes a pole pair, a third pole and a zero.
+   * - 34
+     - The falling step settled about 0.3 us later than the model's slew and linear settling gave.
+     - X returns from VDD after the sink-limited slew and kicks the cascode gate through the cascodes'
+       gate-drain capacitance. VCN recovers in about 0.3 us, and Cc carries its slope to OUT.
+     - The model carries the cascode gate's kick and recovery as a term of the falling step.
+   * - 35
+     - The model refused a buffer whose output sink had been lengthened, and later the extracted buffer
+       ("no role for x19").
+     - Its role finder required every unit of a group to have one length, and read drain and source as
+       written, while the extraction swaps them on some devices.
+     - Lengths must agree only where a flicker term needs them, and each device is tried in both
+       orientations.
+   * - 36
+     - The noise bench stopped on the extracted buffer ("RHS ... invalid").
+     - It summed each device's contributions by its schematic name, which the extraction renumbers.
+     - The deck writes every contribution to a table, and benches/noise_groups.py groups the buffer's
+       devices by their terminals.
+   * - 37
+     - The miller_tenth fault would no longer have been caught once the buffer was drawn.
+     - The patch changed only the schematic, while the benches simulate the extraction.
+     - The patch changes the schematic and the drawing alike, and its build remakes the GDS.
+   * - 38
+     - With the decoder drawn, a third channel's enable moved 0.142 V at slow, and 0.372 V in one
+       mismatch sample, against the 0.3 V row.
+     - EN and ENB lines of different channels ran 0.3 um apart for tens of um, with up to 12.5 fF between
+       them.
+     - The decoder's router keeps lines of different channels at least two tracks apart.
+   * - 39
+     - One select bit lagged the other by 2.5 ns at slow (0.75 ns on the schematic), and a third
+       channel's enable lifted during two-bit changes.
+     - The weakly driven Schmitt output of one bit had more wire and 2.8 fF of coupling to the other
+       bit's pin track, so the intermediate code outlasted the lock.
+     - Both bits' Schmitt triggers and buffers are drawn alike, and nets of the two bits never take
+       adjacent tracks.
+   * - 40
+     - The drawn decoder's break before make reached 2.94 ns at slow (5.7 ns longest).
+     - With all decoders, then all locks, then all gates grouped, the FN and DN tracks ran the length of
+       each group.
+     - Decode, lock and gate of each channel sit side by side.
