@@ -99,10 +99,21 @@ build/flow/done: $(FLOW_INPUTS)
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the channel's configuration runs beside the cells' own, which spend most of their time in one-process
+# DRC, LVS and fault runs; each log is printed whole once both are done
 signoff: netlists layout
-	@for config in signoff/*.toml; do \
+	@rm -rf build/logs && mkdir -p build/logs
+	@{ signoff run $(CONFIG) >build/logs/padmux.log 2>&1; echo $$? >build/logs/padmux.rc; } & \
+	( status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j 2 $$config >build/logs/$$name.log 2>&1 || status=1; \
+	  done; echo $$status >build/logs/cells.rc ); \
+	wait; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; done
+	  cat build/logs/$$(basename $$config .toml).log; done; \
+	test "$$(cat build/logs/padmux.rc)" = 0 && test "$$(cat build/logs/cells.rc)" = 0
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
