@@ -65,6 +65,8 @@ def group(cell, name, model, drain, gate, source):
         return "vcn"
     if nmos and gate == "VCN":
         return "mc" if channel & {"N1", "X"} else "vcn"
+    if nmos and gate == "VD" and "VD" in channel:
+        return "vcn"
     if nmos and gate == "VBN":
         for net, found in (("TAIL", "m5"), ("OUT", "m7"), ("C1", "ms"), ("C2", "ms"), ("PB", "vcn")):
             if net in channel:

@@ -11,7 +11,7 @@ BUFFER = [
     ("xm3a", "N1", "N1", "VDD", "pmos"), ("xm4a", "X", "N1", "VDD", "pmos"), ("xmc1a", "N1", "VCN", "C1", "nmos"),
     ("xms1a", "C1", "VBN", "VSS", "nmos"), ("xm6", "OUT", "X", "VDD", "pmos"), ("xm5a", "TAIL", "VBN", "VSS", "nmos"),
     ("xm7a", "OUT", "VBN", "VSS", "nmos"), ("xms3", "PB", "VBN", "VSS", "nmos"), ("xmpd", "PB", "PB", "VDD", "pmos"),
-    ("xmda", "VCN", "VCN", "VD", "nmos"),
+    ("xmda", "VCN", "VCN", "VD", "nmos"), ("xmdb", "VD", "VD", "VSS", "nmos"),
 ]
 BIAS = [("xmb", "IBIAS", "IBIAS", "VSS", "nmos"), ("xmg", "IBIAS", "VDD", "VBN", "nmos")]
 
@@ -71,11 +71,11 @@ def test_known_groups(tmp_path):
     assert figures["noise_m2_uvrms"] == pytest.approx(math.sqrt(2))
     for group in ("m3", "m4", "mc", "ms", "m6", "m5", "m7"):
         assert figures[f"noise_{group}_uvrms"] == pytest.approx(1.0)
-    assert figures["noise_vcn_uvrms"] == pytest.approx(math.sqrt(3))
+    assert figures["noise_vcn_uvrms"] == pytest.approx(2.0)
     assert figures["noise_bias_uvrms"] == pytest.approx(math.sqrt(2))
     assert figures["opamp_flicker_uvrms"] == pytest.approx(4.0)
-    assert figures["opamp_thermal_uvrms"] == pytest.approx(math.sqrt(9 + 14))
-    assert figures["opamp_uvrms"] == pytest.approx(math.sqrt(25 + 14))
+    assert figures["opamp_thermal_uvrms"] == pytest.approx(math.sqrt(9 + 15))
+    assert figures["opamp_uvrms"] == pytest.approx(math.sqrt(25 + 15))
     assert figures["source_uvrms"] == pytest.approx(2.0)
     assert figures["channel_rest_uvrms"] == pytest.approx(1.0)
 
