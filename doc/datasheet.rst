@@ -3,15 +3,17 @@ fullswing-padmux datasheet
 
 fullswing-padmux is a four-to-one analog input channel for a battery-powered audio codec on IHP SG13G2.
 Each pad has a primary clamp, an rppd series resistor and a secondary clamp. A transmission-gate
-multiplexer of folded switches selects one of the four protected pads, and a two-stage Miller op-amp in
-unity gain buffers it into the codec's 5 pF sampling capacitor. Every device is the kit's sg13_hv MOS,
-rppd or cap_cmim.
+multiplexer of folded switches selects one of the four protected pads, and a two-stage op-amp in unity
+gain buffers it into the codec's 5 pF sampling capacitor. The op-amp's compensation capacitor returns to
+the source of a cascode over its input pair rather than to its second stage's gate, so that ripple on the
+supply does not reach OUT. Every device is the kit's sg13_hv MOS, rppd or cap_cmim.
 
 Every figure in this datasheet is from a simulation in ngspice with the kit's models, and each says
-whether it is extracted or schematic. An extracted figure comes from a run of the whole channel in which
-the drawn core (pad_clamp, pad_series and tg_mux4) is its Magic extraction and the other cells are their
-schematics with estimated wire loads. A schematic figure comes from a run with every cell as its
-schematic. A model figure comes from the Python model of errors and noise, whose parameters are taken
+whether it is extracted or schematic. Every leaf cell is drawn. An extracted figure comes from a run in
+which every cell is its Magic extraction, and only the routes between cells are estimated loads of the
+level above. A schematic figure comes from a run with every cell as its schematic. Some figures below are
+marked as taken on the drawn core (pad_clamp, pad_series and tg_mux4) with the other cells as schematics;
+they are from runs made before the buffer, the bias mirror and the decoder were drawn. A model figure comes from the Python model of errors and noise, whose parameters are taken
 from block simulations at the same corner.
 
 Operating conditions
@@ -204,6 +206,150 @@ is the worst of the three input levels, at 1.15 V.
 Output noise density at tt and 85 C (noise bench, extracted core). The buffer's flicker noise
 dominates the band, and the integrated noise from 20 Hz to 20 kHz is 12.1 uVrms.
 
+Supply rejection
+----------------
+
+The codec's supply carries ripple from its own switching and from the battery. The buffer's compensation
+capacitor Cc (one cap_cmim of 36 by 36 um, about 1.9 pF) runs from OUT to C2, the source of the NMOS
+cascode over the input pair's output side. C2 is a low-impedance node whose level is set from VSS, so Cc
+no longer ties the second stage's gate X to OUT. X follows VDD through the PMOS mirror, VSG of the second
+stage holds, and ripple reaches OUT only through the mirror's and the cascodes' output conductance.
+
+The cascode gate VCN is biased from VSS: 0.5 uA from a weakly inverted PMOS source (MPB, 6/1 um,
+mirrored from MPD, 12/1 um, which one VBN unit feeds) into a strongly inverted 0.3/40 um diode over a
+weakly inverted 2/2 um one. The two diodes' temperature slopes partly cancel, and VCN lies within 2.54 to
+2.82 V over the corners and crossings, which keeps the pair's drain above saturation at a 2.3 V input and
+leaves MPB saturated at 3.0 V and 85 C. The supply rejection follows that headroom: with one strongly
+inverted diode, VCN reached 2.85 V at ss, 3.0 V and 85 C, MPB left saturation, and the rejection at
+20 kHz fell to 47.5 dB there (design review, finding 39).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD to OUT (dB)
+     - tt
+     - slow
+     - fast
+     - 3.0 V, worst of -20 and 85 C at the three processes
+     - Limit
+   * - 1 kHz, Miller buffer as landed (schematic buffer, extracted core)
+     - 60.1
+     - 60.2
+     - 59.9
+     -
+     - 70 at least
+   * - 1 kHz, cascoded buffer (every cell extracted)
+     - 99.9
+     - 94.5
+     - 98.7
+     - 87.1 (ss, 85 C)
+     - 70 at least
+   * - 20 kHz, Miller buffer as landed
+     - 34.1
+     - 34.2
+     - 33.9
+     -
+     - 50 at least
+   * - 20 kHz, cascoded buffer
+     - 73.8
+     - 68.5
+     - 72.6
+     - 61.1 (ss, 85 C)
+     - 50 at least
+
+The Miller buffer's lines are from `signoff sim signoff/padmux.toml psrr --corner tt,slow,fast` on the
+buffer as landed, with the drawn core extracted and the buffer from its schematic, before any change to
+the buffer. The cascoded buffer's lines are from the sign-off run with every cell extracted (rows psrr_1k,
+psrr_20k, psrr_1k_low_supply and psrr_20k_low_supply).
+
+.. image:: psrr_corners.png
+   :width: 80 %
+
+Supply rejection against frequency at tt, slow and fast (psrr bench, every cell extracted). It falls
+about 20 dB a decade to the loop's corner near 100 kHz and about 40 dB a decade above, to about 26 dB at
+1 MHz and 15 dB at 10 MHz. Ripple at the codec's sampling clock reaches OUT at those levels and aliases
+into the band, so the codec's supply must be clean there.
+
+The loop now has a second path, from OUT through Cc and the cascode into X. Above the left-half-plane zero
+near the cascode's gm over Cc the loop gain flattens toward gm1 over the cascode's gm, so the cascode runs
+at 4 uA a side, 2 uA of it from two VBN units at its source. The stability bench prints the phase margin
+at every unity crossing and the gain margin at every crossing of the phase through -180 degrees up to
+1 GHz, at inputs of 1.15, 1.65 and 2.15 V. The loop crosses unity once at every corner and crossing run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop in unity gain with 5 pF (every cell extracted)
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Phase margin, least over every unity crossing (degrees)
+     - 77.2
+     - 81.8
+     - 71.8
+     - 55 at least
+   * - Gain margin (dB)
+     - 8.33
+     - 8.14
+     - 8.43
+     - 6 at least
+   * - Unity-gain frequency at 1.65 V (MHz)
+     - 5.08
+     - 5.26
+     - 4.86
+     -
+
+A scratch copy of the schematic without the cascode sinks, so that the cascode ran at the pair's own
+2 uA, gave 3.4 dB and 30.4 degrees at fast. The Miller buffer as landed had 89.8 to 110.3 degrees at a
+unity-gain frequency near 1.1 to 1.3 MHz.
+
+The current budget was split again for the cascodes. At tt the channel draws TBD_IDD uA: reference 1,
+tail 4, cascode sinks 4, the cascode gate's branch 1.5 (one VBN unit and MPB's 0.5 uA), second stage 5 uA,
+and the decoder and clamps a few nA. The second stage's 5 uA sink limits the falling step to 0.71 to
+0.76 V/us, below Itail (1 + CL/Cc) of about 14 uA, and the step still settles within 2 us.
+
+The buffer also sets the channel's distortion. The pair's gm follows the common-mode level, because the
+tail node climbs with the input and the pair's bulk is at VSS, so the follower's lag changes with the
+level and gives a second harmonic that grows with frequency. The tail current moves from 3.95 to
+4.05 uA over 1.15 to 2.15 V at tt (an operating-point run of the buffer's schematic), which costs little.
+A scratch copy with every bias unit lengthened to 2/8 um held it within 1.2 % but took the pair out of
+saturation at a 2.15 V input, so the units stay at 2/4 um. The wider bandwidth lowers the lag instead: the
+model's THD against frequency for a 1 Vpp tone on 1.65 V from 10 kOhm (`make model-thd-sweep`, model of the
+schematic buffer) is
+
+.. list-table::
+   :header-rows: 1
+
+   * - THD (dB, model)
+     - 100 Hz
+     - 1 kHz
+     - 5 kHz
+     - 10 kHz
+     - 20 kHz
+   * - tt
+     - -130.1
+     - -111.8
+     - -97.9
+     - -91.9
+     - -85.8
+   * - slow
+     - -130.4
+     - -113.0
+     - -99.0
+     - -93.0
+     - -87.0
+   * - fast
+     - -129.4
+     - -110.8
+     - -96.9
+     - -90.9
+     - -84.8
+
+so a 1 Vpp tone no longer reaches -80 dB anywhere in the band, where the Miller buffer crossed it between
+5 and 10 kHz. `make thd-transient` (the whole channel's transient at tt, schematic buffer) gives H2
+-111.94 dB, H3 -127.29 dB and THD -111.81 dB at reltol 1e-6 and 1e-7 alike, beside the model's -111.84 dB.
+
 Mismatch
 --------
 
@@ -221,11 +367,13 @@ Crossings of the ranges
 -----------------------
 
 Besides the three corners, every bench but offset was run once at the crossings that the specification's
-ranges allow, by `make crossings` (configuration sweeps/crossings.toml, which CI does not run), with the
-drawn core extracted, last with the double-ringed and strapped pad cells. No bench stopped and no row
-was missed but the stretch row of pad leakage at 85 C. Against the run on the cells as first drawn, only
-the two charges moved, by less than 1 fC. The noise bench runs at 85 C at every
-crossing, and the other benches at the crossing's own temperature.
+ranges allow, by `make crossings` (configuration sweeps/crossings.toml, which CI does not run), with
+every cell extracted and the cascoded buffer. The two crossings of the lowest supply with heat and of
+the highest supply with cold were added after the buffer's review (design review, finding 39). No bench
+stopped and no row was missed but the stretch row of pad leakage at 85 C. The noise bench runs at 85 C at
+every crossing, and the other benches at the crossing's own temperature. The noise figures come from a
+second run of the noise bench alone at the same crossings, because in the first run benches/noise_groups.py
+did not yet place the cascode gate's new diode in a group and stopped. The stability figures are the least over the input levels 1.15, 1.65 and 2.15 V.
 
 .. list-table::
    :header-rows: 1
@@ -236,62 +384,125 @@ crossing, and the other benches at the crossing's own temperature.
      - ff, 3.6 V, 85 C, wcs
      - ff, 3.0 V, -20 C, bcs
      - ss, 3.6 V, 85 C, wcs
+     - ss, 3.0 V, 85 C, wcs
+     - ff, 3.6 V, -20 C, bcs
      - Limit
    * - Worst abs(OUT - selected pad) (mV)
-     - 0.0036
-     - 0.0056
-     - 0.0018
-     - 0.0047
-     - 0.0029
+     - 0.0224
+     - 0.0127
+     - 0.0218
+     - 0.0132
+     - 0.0204
+     - 0.0210
+     - 0.0127
      - 5
    * - Supply current (uA)
-     - 15.12
-     - 15.02
-     - 15.12
-     - 15.09
-     - 15.06
+     - 15.70
+     - 15.60
+     - 15.72
+     - 15.67
+     - 15.65
+     - 15.62
+     - 15.70
      - 20
    * - Settling to 1 mV (us)
-     - 2.42
-     - 2.37
-     - 3.14
-     - 2.34
-     - 3.17
+     - 1.76
+     - 1.72
+     - 1.83
+     - 1.69
+     - 1.90
+     - 1.89
+     - 1.68
      - 10
-   * - Phase margin (degrees, schematic)
-     - 89.8
-     - 97.6
-     - 100.5
-     - 98.9
-     - 99.2
+   * - Phase margin, least over every crossing (degrees)
+     - 71.2
+     - 69.1
+     - 82.8
+     - 68.6
+     - 82.9
+     - 82.5
+     - 69.2
      - 55 at least
+   * - Gain margin (dB)
+     - 8.54
+     - 7.88
+     - 8.67
+     - 7.71
+     - 8.87
+     - 8.97
+     - 7.62
+     - 6 at least
+   * - Supply rejection at 1 kHz (dB)
+     - 99.3
+     - 96.0
+     - 97.3
+     - 101.6
+     - 97.0
+     - 87.1
+     - 101.5
+     - 70 at least
+   * - Supply rejection at 20 kHz (dB)
+     - 73.2
+     - 70.0
+     - 71.2
+     - 75.6
+     - 70.8
+     - 61.1
+     - 75.4
+     - 50 at least
+   * - Input range, low end (V)
+     - 0.31
+     - 0.53
+     - 0.31
+     - 0.44
+     - 0.39
+     - 0.40
+     - 0.44
+     - 1.05
+   * - Input range, high end (V)
+     - 2.55
+     - 2.83
+     - 2.58
+     - 2.57
+     - 2.86
+     - 2.82
+     - 2.59
+     - 2.3 at least
    * - On-resistance, 0.3 to 3.0 V (Ohm)
      - 1720
      - 2201
-     - 1519
+     - 1514
      - 1545
      - 2054
+     - 2489
+     - 1270
      - 3000
    * - Pad leakage (nA)
      - 2.12
-     - 0.0001
+     - 9.58e-05
      - 2.33
-     - 0.032
-     - 0.30
+     - 0.0318
+     - 0.3
+     - 0.3
+     - 0.136
      - 5
    * - Output noise at 85 C (uVrms)
-     - 11.7
-     - 12.6
-     - 11.7
-     - 11.7
-     - 12.5
+     - 16.7
+     - 17.8
+     - 16.7
+     - 16.7
+     - 17.8
+     - 17.8
+     - 16.7
      - 60
    * - Charge from the old pad (fC)
-     - 7.3
-     - 5.7
-     - 8.1
-     - 6.7
-     - 7.2
+     - 22.6
+     - 20.8
+     - 25.4
+     - 28.3
+     - 25.2
+     - 24.9
+     - 29.0
      - 100
    * - Charge while two channels conduct (fC)
      - 0
@@ -299,38 +510,50 @@ crossing, and the other benches at the crossing's own temperature.
      - 0
      - 0
      - 0
+     - 0
+     - 0
      - 1
    * - Largest move of a third channel's enable (V)
-     - 0.035
-     - 0.040
-     - 0.039
-     - 0.037
      - 0.044
+     - 0.043
+     - 0.049
+     - 0.045
+     - 0.047
+     - 0.043
+     - 0.050
      - 0.3
    * - Kick-back charge into the new source (fC)
-     - 127.7
-     - 124.7
-     - 129.9
-     - 126.7
-     - 128.7
+     - 119.3
+     - 116.2
+     - 120.0
+     - 118.3
+     - 118.6
+     - 121.3
+     - 115.0
      -
    * - Rising select pin read as 1 (share of VDD)
      - 0.617
      - 0.630
      - 0.611
-     - 0.623
+     - 0.624
      - 0.616
+     - 0.623
+     - 0.615
      - 0.7
    * - Falling select pin read as 0 (share of VDD)
-     - 0.414
+     - 0.413
      - 0.403
      - 0.414
      - 0.406
-     - 0.414
+     - 0.413
+     - 0.411
+     - 0.406
      - 0.3 at least
 
 Two of the benches needed a change to complete at every corner and crossing, both in the step control of
-ngspice (Design failures, entries 12 and 17). No circuit was changed for the crossings.
+ngspice (Design failures, entries 12 and 17). No circuit was changed for the five crossings run before
+the buffer's review. The cascode gate's bias was changed for the two added ones (design review, finding
+39).
 
 Model of errors and noise
 -------------------------
@@ -784,10 +1007,13 @@ Blocks
    * - sel_decoder
      - Schmitt inputs, NAND2 decode, a NAND3 lock on the other three ENB outputs, EN and ENB drivers
    * - buffer_opamp
-     - NMOS input pair 48/1.5 um, PMOS load 30/1.5 um, PMOS second stage with a 10 uA sink, Cc of
-       about 8 pF (cap_cmim) and an rppd nulling resistor of about 15.5 kOhm
+     - NMOS input pair of four 12/1.5 um units a side at 2 uA a side, NMOS cascodes of two 12/1 um units a
+       side at 4 uA (2 uA from two bias units at each cascode's source), PMOS mirror load of two 15/1.5 um
+       units a side, PMOS second stage 30/1.5 um (two fingers) with a 5 uA sink, Cc of about 1.9 pF
+       (cap_cmim) from OUT to the cascode's source, and the cascode gate from 0.5 uA into a 0.3/40 um diode
+       over a 2/2 um one. Every bias device is the 2/4 um unit at 1 uA
    * - bias_mirror
-     - NMOS diode of unit devices taking the 1 uA reference, with an always-on gate-line device
+     - NMOS diode (one 2/4 um unit) taking the 1 uA reference, with an always-on gate-line device
 
 Changes from the usual 3.3 V channel
 ------------------------------------
@@ -809,16 +1035,18 @@ devices, and these changes follow from them and from the codec:
   inputs with a delay-based break before make. A 1.2 V level leaves the hv NMOS about 0.45 V of
   overdrive, and a delay does not keep an NMOS at 0.3 V and a PMOS at 3.0 V from conducting together.
 * The buffer's input pair runs in weak to moderate inversion to keep 1.15 V within its range at slow
-  and cold. Its high gm/ID needs a Miller capacitor of about 8 pF to keep the unity-gain frequency near
-  1 MHz.
+  and cold. The compensation capacitor returns to the source of a cascode over the pair, which is held
+  from VSS, so that a battery supply's ripple does not reach OUT. The cascode costs about 0.2 V at the top
+  of the buffer's input range, and it needs its own 2 uA a side so that the loop through Cc keeps 6 dB of
+  gain margin.
 * The PMOS clamp's GIDL, not its subthreshold current, is the largest pad leakage at fast, so the clamp
   width stays at the kit pad's and is not raised for forward current.
 * The bias cell has no resistor, because an rppd gate-line resistor lost the operating point in
   mismatch runs.
 
-The MUX capacitance and the input range below come from runs outside CI: an AC run of tg_mux4 alone at
-tt, and a DC sweep of buffer_opamp alone in unity gain, whose input range is 0.37 to 2.99 V at slow and
-0.30 to 3.58 V at fast.
+The MUX capacitance comes from an AC run of tg_mux4 alone at tt, outside CI. The buffer's input range,
+where OUT follows within 1 mV in unity gain, is held by the input_range rows: 0.53 to 2.83 V at slow and
+0.31 to 2.58 V at fast (every cell extracted), against 0.37 to 2.99 V at slow for the Miller buffer.
 
 Kick-back charge and the fold
 -----------------------------

@@ -20,12 +20,16 @@ def main(arguments):
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
 
-    # the viewport starts square, so the image takes the cell's own proportions
+    # the viewport starts square, so the image takes the cell's own proportions, its longer side PIXELS
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = max(160, int(PIXELS * box.height() / box.width())) if box.width() else PIXELS
-    view.resize(PIXELS, height)
+    if not box.width() or not box.height():
+        print(f"plot_layout.py: {gds} has an empty top cell", file=sys.stderr)
+        return 1
+    scale = PIXELS / max(box.width(), box.height())
+    width, height = max(160, int(scale * box.width())), max(160, int(scale * box.height()))
+    view.resize(width, height)
     view.zoom_fit()
-    view.save_image(png, PIXELS, height)
+    view.save_image(png, width, height)
     return 0
 
 

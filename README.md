@@ -1,10 +1,11 @@
 # fullswing-padmux
 
 fullswing-padmux is a four-to-one analog input channel for a battery-powered audio codec on IHP SG13G2.
-Four ESD-protected pads pass through a transmission-gate multiplexer of folded switches into a
-Miller-compensated unity-gain buffer, which drives the codec's 5 pF sampling capacitor. The channel runs
-from 3.0 to 3.6 V over -20 to 85 C and draws 15 uA at typical. All of it is the kit's sg13_hv MOS, rppd
-and cap_cmim devices.
+Four ESD-protected pads pass through a transmission-gate multiplexer of folded switches into a two-stage
+unity-gain buffer, which drives the codec's 5 pF sampling capacitor. The buffer's compensation capacitor
+returns to the source of a cascode over its input pair, so that ripple on the battery supply stays off
+OUT. The channel runs from 3.0 to 3.6 V over -20 to 85 C and draws 15.7 uA at typical. All of it is the
+kit's sg13_hv MOS, rppd and cap_cmim devices, and every leaf cell is drawn.
 
 ```
 PAD0 ──┬── rppd ──┬── TG0 (folded) ──┐
@@ -18,38 +19,44 @@ IBIAS (1 uA in) ── bias_mirror ───────────────
 ## Results
 
 Every figure is printed by `signoff run signoff/padmux.toml`, which simulates the whole channel in
-ngspice (each bench can be rerun alone with `make sim-BENCH CORNER=...`). The drawn core (pad_clamp,
-pad_series, tg_mux4) is simulated from its Magic extraction, and the select decoder, the buffer and the
-bias mirror from their schematics. The model, logic and flow rows come from the Python model under
-model/, the Icarus testbenches of the select register and the kit's stock OpenROAD flow, which the same
-command runs. The Netlist column says which netlist each row bears on. The worst corner is named.
+ngspice (each bench can be rerun alone with `make sim-BENCH CORNER=...`). Every leaf cell (pad_clamp,
+pad_series, tg_mux4, sel_decoder, buffer_opamp, bias_mirror) is simulated from its Magic extraction, and
+only the routes between cells are estimated loads in netlist/padmux.spice. The model, logic and flow
+rows come from the Python model under model/, the Icarus testbenches of the select register and the
+kit's stock OpenROAD flow, which the same command runs. The Netlist column says which netlist each row
+bears on. The worst corner is named. The figures are from the last whole run of .ci/run.
 
 | Row | Bench | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical | channel | 5 mV | 0.0038 mV | tt | extracted core | met |
-| function | channel | 5 mV | 0.0056 mV | slow | extracted core | met |
-| supply_current | supply | 20 uA | 15.07 uA | tt | extracted core | met |
-| settling | settling | 10 us | 3.03 us | slow | extracted core | met |
-| phase_margin | stability | 55 deg at least | 89.8 deg | fast | schematic | met |
-| ron | ron | 3000 Ohm | 2286 Ohm | slow | extracted core | met |
-| pad_leakage | leakage | 5 nA | 2.33 nA | fast | extracted core | met |
-| offset_sigma | offset | 3 mV | 1.16 mV | tt, 30 samples | extracted core | met |
-| noise | noise | 60 uVrms | 12.6 uVrms | slow, 85 C | extracted core | met |
-| switching_charge | switching | 100 fC | 8.6 fC | fast | extracted core | met |
-| switching_glitch | switching | 0.3 V | 0.040 V | fast | extracted core | met |
-| switching_overlap | switching | 1 fC | 0 fC | tt, slow and fast alike | extracted core | met |
-| switching_selection | switching | 0 | 0 | tt, slow and fast alike | extracted core | met |
-| switching_overlap_mismatch, switching_selection_mismatch | switching | 1 fC, 0 | 0 fC, 0 | tt, 10 samples | extracted core | met |
-| offset_sigma_slow, offset_sigma_fast | offset | 3 mV | 1.15 mV, 1.16 mV | 30 samples each | extracted core | met |
-| select_high_level | select_input | 0.7 VDD | 0.630 VDD | slow | extracted core | met |
-| select_low_level | select_input | 0.3 VDD at least | 0.403 VDD | slow | extracted core | met |
-| latchup_reach | rules | 20 um | 8.01 um | pad_clamp | drawn GDS | met |
+| function_typical | channel | 5 mV | 0.0158 mV | tt | every cell extracted | met |
+| function | channel | 5 mV | 0.0218 mV | fast | every cell extracted | met |
+| supply_current | supply | 20 uA | 15.66 uA | tt | every cell extracted | met |
+| settling | settling | 10 us | 1.85 us | slow | every cell extracted | met |
+| phase_margin | stability | 55 deg at least | 71.8 deg | fast | extracted buffer and bias mirror | met |
+| stability_every_crossing | stability | 55 deg at least | 71.8 deg | fast | extracted buffer and bias mirror | met |
+| stability_gain_margin | stability | 6 dB at least | 8.14 dB | slow | extracted buffer and bias mirror | met |
+| psrr_1k, psrr_20k | psrr | 70 dB, 50 dB at least | 94.5 dB, 68.5 dB | slow | every cell extracted | met |
+| psrr_1k_low_supply, psrr_20k_low_supply | psrr | 70 dB, 50 dB at least | 87.1 dB, 61.1 dB | slow at 3.0 V and 85 C | every cell extracted | met |
+| input_range_low, input_range_high | input_range | 1.05 V at most, 2.3 V at least | 0.53 V, 2.58 V | slow, fast | extracted buffer and bias mirror | met |
+| ron | ron | 3000 Ohm | 2286 Ohm | slow | every cell extracted | met |
+| pad_leakage | leakage | 5 nA | 2.33 nA | fast | every cell extracted | met |
+| offset_sigma | offset | 3 mV | 2.07 mV | tt, 30 samples | every cell extracted | met |
+| offset_sigma_slow, offset_sigma_fast | offset | 3 mV | 2.02 mV, 2.11 mV | 30 samples each | every cell extracted | met |
+| noise | noise | 60 uVrms | 17.8 uVrms | slow, 85 C | every cell extracted | met |
+| switching_charge | switching | 100 fC | 26.1 fC | fast | every cell extracted | met |
+| switching_glitch | switching | 0.3 V | 0.050 V | fast | every cell extracted | met |
+| switching_overlap | switching | 1 fC | 0 fC | tt, slow and fast alike | every cell extracted | met |
+| switching_selection | switching | 0 | 0 | tt, slow and fast alike | every cell extracted | met |
+| switching_overlap_mismatch, switching_selection_mismatch | switching | 1 fC, 0 | 0 fC, 0 | tt, 10 samples | every cell extracted | met |
+| select_high_level | select_input | 0.7 VDD | 0.630 VDD | slow | every cell extracted | met |
+| select_low_level | select_input | 0.3 VDD at least | 0.403 VDD | slow | every cell extracted | met |
+| latchup_reach | rules | 20 um | 11.2 um | buffer_opamp | drawn GDS | met |
 | wide_line_space | rules | 0 um at least | 0.04 um | pad_clamp | drawn GDS | met |
 | pad_guard_rings | rules | 0 um2 | 0 um2 | every drawn cell | drawn GDS | met |
 | clamp_strap | rules | 0.02244 um2/um at least | 0.0438 um2/um | pad_clamp | drawn GDS | met |
-| pad_leakage_stretch | leakage | 0.5 nA (stretch) | 2.33 nA | fast, 85 C | extracted core | missed, gates nothing |
-| model_noise_agreement | model | 15 % | 1.35 % | fast | model against extracted core | met |
-| thd | model | -80 dB (stretch) | -97.9 dB | fast | model of extracted core | met, gates nothing |
+| pad_leakage_stretch | leakage | 0.5 nA (stretch) | 2.33 nA | fast, 85 C | every cell extracted | missed, gates nothing |
+| model_noise_agreement | model | 15 % | 0.48 % | fast | model against every cell extracted | met |
+| thd | model | -80 dB (stretch) | -111.4 dB | fast | model of every cell extracted | met, gates nothing |
 | clamp_low_total, clamp_high_total | clamp | 1 mA at least (stretch) | 4.37 mA, 9.73 mA | slow | extracted pad_clamp | met, gates nothing |
 | clamp_nmos_channel, clamp_pmos_channel | clamp | 1 mA at least (stretch) | 3.17 mA, 5.38 mA | fast, slow | schematic copies of the clamp devices | met, gates nothing |
 | logic_bench, logic_reset | logic | 0, 0 | 0, 0 | once | RTL in Icarus | met |
@@ -57,25 +64,39 @@ command runs. The Netlist column says which netlist each row bears on. The worst
 | flow_slack_slow, flow_slack_fast | flow | 0 ns at least | 0.39 ns, 0.14 ns (hold) | slow, fast | routed standard cells | met |
 | gate_failures | flow | 0 | 0 | once | final netlist in Icarus | met |
 
-The same run applies five planted faults, each a patch in tests/cases/ whose first lines say that it is
-a deliberate test bug, and each is caught by its row:
+The supply rejection of the buffer as first landed, with its Miller capacitor on the second stage's gate,
+was 60.1 dB at 1 kHz and 34.1 dB at 20 kHz at tt. The datasheet gives both, with the loop's margins and
+the buffer's distortion.
 
-| Fault | Slip | Caught by |
-|---|---|---|
-| lock_lost | the decoder's lock of the other channels left out | switching_overlap (16.0 to 24.2 fC) |
-| miller_tenth | the Miller capacitor typed at a tenth of its width | phase_margin (19.0 to 28.5 deg); the model's settle_us falls from 2.69 to 0.99 us at tt |
-| open_drain | the drain stub of channel 0's NMOS switch left out of the layout | ron (1.79 MOhm), and LVS in tg_mux4's own configuration |
-| outer_ring_left_out | the NMOS clamp's outer NWell ring left out of pad_clamp's layout | pad_guard_rings (16.72 um2) |
-| dropped_reset | the select register's reset branch dropped | logic_reset (26 unknown or wrong outputs) |
+Each configuration applies its planted faults, each a patch in tests/cases/ whose first lines say that it
+is a deliberate test bug, and each is caught:
 
-The drawn cells have configurations of their own, each of kind analog with one row on that cell alone,
-and each prints SIGNOFF PASS (DRC clean, LVS matched, row met on the extraction):
+| Fault | Slip | Configuration | Caught by |
+|---|---|---|---|
+| miller_tenth | the compensation capacitor drawn and typed at a tenth of its width | padmux, buffer_opamp | phase_margin (-5.4 deg at fast) |
+| open_drain | the drain stub of channel 0's NMOS switch left out of the layout | padmux, tg_mux4 | ron (1.79 MOhm), and LVS in tg_mux4's own configuration |
+| outer_ring_left_out | the NMOS clamp's outer NWell ring left out of pad_clamp's layout | padmux | pad_guard_rings (16.72 um2) |
+| dropped_reset | the select register's reset branch dropped | padmux | logic_reset (26 unknown or wrong outputs) |
+| lock_lost | the decoder's lock of the other channels left out | sel_decoder | break_before_make (-1.91 ns) |
+| short_diode | the bias mirror's diode drawn and typed shorter | bias_mirror | tail_ratio (3.59) |
+
+lock_lost sits in the decoder's configuration, whose break bench takes under a minute a corner. In the
+channel's configuration it made the switching bench, with its mismatch samples, run again for about
+23 minutes. The switching_overlap row still sees a lost lock: a patched copy read 268.6 fC at slow.
+
+Every drawn cell has a configuration of its own, of kind analog with one row on that cell alone, and
+each prints SIGNOFF PASS (DRC clean, LVS matched, row met on the extraction). A cell's bench takes the
+cells before and after it as schematics: buffer_opamp's includes bias_mirror's schematic, netlisted as a
+subcircuit into build/subckt, and sel_decoder's deck wraps tg_mux4's schematic netlist in a subcircuit.
 
 | Cell | Row | Limit | Figure | Corner | Area |
 |---|---|---|---|---|---|
 | pad_clamp | clamp_leakage | 5 nA | 1.91 nA | fast | 1418.8 um2 |
 | pad_series | series_resistance | 590 Ohm | 538.9 Ohm | slow | 669.1 um2 |
 | tg_mux4 | switch_ron | 1900 Ohm | 1746.9 Ohm | slow | 496.5 um2 |
+| sel_decoder | break_before_make | 1 ns at least | 2.72 ns | slow | 2997.3 um2 |
+| buffer_opamp | phase_margin | 55 deg at least | 71.8 deg | fast | 6865.3 um2 |
+| bias_mirror | tail_ratio | 3.9 to 4.1 | 3.99 | slow | 159.7 um2 |
 
 The figures at every corner, the crossings of the ranges, the kick-back charge and what the fold saves,
 the select input levels and the clamp currents are in the datasheet under doc/. The channel
@@ -89,20 +110,22 @@ the layout pictures in doc/.
 ## Commands
 
 ```
-make          # netlists the cells, draws the core and runs the channel bench at tt
+make          # netlists the cells, draws every cell and runs the channel bench at tt
 make check    # extraction of tg_mux4, the select register's flow, pytest tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
 Both start from a fresh checkout. `make` stops with a message when a tool, the kit or a netlist is
-missing. CI runs .ci/run, which installs the Python packages and then runs `make check`. The long runs
-are targets of their own, and none of them is run by CI:
+missing. CI runs .ci/run, which installs the Python packages and then runs `make check`; its last whole
+run took 8.5 minutes on 8 cores. `make check` runs the channel's configuration beside the cells' own,
+which spend most of their time in one-process DRC, LVS and fault runs, and prints each log whole. The
+long runs are targets of their own, and none of them is run by CI:
 
 | Target | Run |
 |---|---|
 | `make sim-BENCH CORNER=slow` | one bench at one corner |
-| `make crossings` | every bench but offset at the five crossings of the ranges, configured in sweeps/crossings.toml |
+| `make crossings` | every bench but offset at the seven crossings of the ranges, configured in sweeps/crossings.toml |
 | `make kickback-fold` | the settling bench on the schematic with the switches folded and unfolded |
-| `make plots` | the datasheet's plots: the channel at tt, Ron against pad level, the settling step, the loop gain and phase, the output noise density, and the layout pictures |
+| `make plots` | the datasheet's plots: the channel at tt, Ron against pad level, the settling step, the loop gain and phase, the output noise density, the supply rejection against frequency, and the layout pictures |
 | `make flow` | the stock OpenROAD flow of the select register (`make check` and the flow bench run it too) |
 | `make model-ron-sweep`, `make model-thd-sweep` | the model's Ron against level at each corner, and its THD against level and frequency |
 | `make thd-transient` | the whole channel's THD transient at tt, at reltol 1e-6 and 1e-7, configured in sweeps/thd.toml and sweeps/thd_tight.toml |
@@ -117,7 +140,7 @@ The project needs these tools:
 | Icarus Verilog (iverilog, vvp) | the select register's testbenches |
 | OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD, Yosys and OpenSTA | hardening the select register |
 | xschem | netlists of the leaf cells |
-| KLayout, as the klayout module of PYTHON_EXE (default /opt/eda/bin/python3) | drawing the core with the kit's PCells, and the layout pictures |
+| KLayout, as the klayout module of PYTHON_EXE (default /opt/eda/bin/python3) | drawing the cells with the kit's PCells, and the layout pictures |
 | IHP SG13G2 kit under PDK_ROOT | devices, models, PCells and the xschem symbols |
 | Python 3 with numpy, scipy, pytest and klayout | post scripts of the benches, layout/rules.py and the tests |
 | matplotlib | `make plots` only |
@@ -125,8 +148,9 @@ The project needs these tools:
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every item that failed is listed in signoff/pending, which `make check` prints. That list holds every
 row that is not met yet and every part of the specification that is not built yet. In the last whole
-run every configuration printed SIGNOFF PASS, and the list holds only the stretch row of pad leakage at
-85 C, which is missed with its best figure given.
+run every configuration printed SIGNOFF PASS. The list holds the stretch row of pad leakage at 85 C,
+which is missed with its best figure given, and the two parts that the specification names as later
+work, the charge-injection cancellation and the eight-input version, which are not built yet.
 
 ## Checks of the project's own
 
@@ -140,7 +164,13 @@ and uses no m= on them, and that every bench is a deck with an analysis, except 
 tests/test_extracted_fold.py checks that the extracted tg_mux4 puts exactly the fold's drain area and
 perimeter on MUX. Every figure is printed by a deck or by a script that reads the deck's own output or
 the drawn GDS, and each script (benches/settle.py, benches/leakage.py, benches/switching.py,
-layout/rules.py, benches/thd.py, scripts/unfold.py, the plot scripts) has tests of known answers in tests/. The model
+layout/rules.py, benches/thd.py, benches/loop.py, benches/noise_groups.py, benches/sel_decoder_break.py,
+scripts/unfold.py, the plot scripts) has tests of known answers in tests/. benches/loop.py reads the
+loop gain at each input level and takes the phase margin at every unity crossing and the gain margin at
+every crossing of the phase through an odd multiple of -180 degrees; its tests hold a three-pole loop to
+its exact margins, a loop that a resonance lifts back through unity, a doubled gain, and missing, inverted
+and garbled tables. benches/noise_groups.py groups the buffer's devices by their terminals, so that the
+extracted buffer, whose devices Magic renumbers, is grouped as its schematic is. The model
 bench lists every leaf cell and runs at every corner (tests/test_netlists.py), simulates its blocks
 through the netlists that signoff hands it, and stops on any ngspice error or missing figure. Its
 equations and its fitting and measuring code are tested on known answers (a white density against
@@ -168,8 +198,8 @@ the same figure of the kit's analog pad, which `make kit-strap` measures with th
 |---|---|
 | cells/ | xschem leaf cells; sel_decoder.sch is typed out by sel_decoder.py |
 | netlist/padmux.spice | the channel above the leaf cells, with the route loads between cells |
-| layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py), the rule script (rules.py) and its measure of the kit's analog pad (kit_strap.py) |
-| benches/ | ngspice decks and their post scripts (switching.sp is typed out by switching_deck.py), and the Icarus testbenches of the select logic with their runner |
+| layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py, and units.py for the buffer's and the bias mirror's unit devices), the rule script (rules.py) and its measure of the kit's analog pad (kit_strap.py) |
+| benches/ | ngspice decks and their post scripts (switching.sp and sel_decoder_break.sp are typed out by switching_deck.py and sel_decoder_break_deck.py), and the Icarus testbenches of the select logic with their runner |
 | rtl/ | the select register (sel_register.sv), and the SystemVerilog model of the select decoder that its testbenches use |
 | flow/ | the stock flow's configuration, SDC and script, and the reader of its reports |
 | model/ | the Python model of errors and noise, with its block decks |
