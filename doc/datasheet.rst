@@ -13,8 +13,9 @@ whether it is extracted or schematic. Every leaf cell is drawn. An extracted fig
 which every cell is its Magic extraction, and only the routes between cells are estimated loads of the
 level above. A schematic figure comes from a run with every cell as its schematic. Some figures below are
 marked as taken on the drawn core (pad_clamp, pad_series and tg_mux4) with the other cells as schematics;
-they are from runs made before the buffer, the bias mirror and the decoder were drawn. A model figure comes from the Python model of errors and noise, whose parameters are taken
-from block simulations at the same corner.
+they are from runs made before the buffer, the bias mirror and the decoder were drawn. A model figure
+comes from the Python model of errors and noise, whose parameters are taken from block simulations at
+the same corner.
 
 Operating conditions
 --------------------
@@ -70,9 +71,11 @@ Performance
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, resistors and capacitors wcs) and fast (ff,
 3.6 V, 85 C, resistors and capacitors bcs). Each figure is printed by the named bench under
-`signoff run signoff/padmux.toml`, with the drawn core extracted, and by `make sim-BENCH CORNER=...`. The
-stability bench holds the buffer and the bias mirror alone, so its figures are schematic. The noise bench
-runs each corner at 85 C. The offset figures are the sigma of 30 seeded mismatch samples at each corner.
+`signoff run signoff/padmux.toml` in the last whole run of .ci/run, with every cell extracted, and by
+`make sim-BENCH CORNER=...`. The stability and input_range benches hold the buffer and the bias mirror
+alone, both extracted, fed by the 1 uA reference and a 1 kOhm source. The noise bench runs each corner at
+85 C. The offset figures are the sigma of 30 seeded mismatch samples at each corner. The supply rejection
+at 3.0 V is taken at -20 and 85 C at each corner's process.
 
 .. list-table::
    :header-rows: 1
@@ -85,28 +88,58 @@ runs each corner at 85 C. The offset figures are the sigma of 30 seeded mismatch
      - Limit
    * - Worst abs(OUT - selected pad), four channels (mV)
      - channel
-     - 0.0038
-     - 0.0056
-     - 0.0018
+     - 0.0158
+     - 0.0127
+     - 0.0218
      - 5
    * - Supply current, reference included (uA)
      - supply
-     - 15.07
+     - 15.66
      -
      -
      - 20 at tt
    * - Settling to 1 mV, 1.15 to 2.15 V and back (us)
      - settling
-     - 2.73
-     - 3.03
-     - 2.42
+     - 1.78
+     - 1.85
+     - 1.75
      - 10
-   * - Phase margin in unity gain (degrees, schematic)
+   * - Phase margin in unity gain, least over every unity crossing (degrees)
      - stability
-     - 99.7
-     - 110.3
-     - 89.8
+     - 77.2
+     - 81.8
+     - 71.8
      - 55 at least
+   * - Gain margin in unity gain (dB)
+     - stability
+     - 8.33
+     - 8.14
+     - 8.43
+     - 6 at least
+   * - Supply rejection, VDD to OUT at 1 kHz (dB)
+     - psrr
+     - 99.9
+     - 94.5
+     - 98.7
+     - 70 at least
+   * - Supply rejection, VDD to OUT at 20 kHz (dB)
+     - psrr
+     - 73.8
+     - 68.5
+     - 72.6
+     - 50 at least
+   * - Supply rejection at 3.0 V, worst of -20 and 85 C, 1 kHz and 20 kHz (dB)
+     - psrr
+     - 96.6, 70.5
+     - 87.1, 61.1
+     - 99.3, 73.2
+     - 70 and 50 at least
+   * - Buffer input range, OUT within 1 mV (V)
+     - input_range
+     - 0.43 to 2.71
+     - 0.53 to 2.83
+     - 0.31 to 2.58
+     - 1.05 to 2.3 at least
    * - On-resistance, pad to MUX, 0.3 to 3.0 V (Ohm)
      - ron
      -
@@ -125,23 +158,23 @@ runs each corner at 85 C. The offset figures are the sigma of 30 seeded mismatch
      - 0.30
      - 2.33
      - 0.5 (stretch)
-   * - Buffer offset sigma, untrimmed (mV)
+   * - Buffer offset sigma, untrimmed, 30 samples (mV)
      - offset
-     - 1.16
-     - 1.15
-     - 1.16
+     - 2.07
+     - 2.02
+     - 2.11
      - 3
    * - Output noise, 20 Hz to 20 kHz, at 85 C (uVrms)
      - noise
-     - 12.1
-     - 12.6
-     - 11.7
+     - 17.2
+     - 17.8
+     - 16.7
      - 60
    * - Charge from the old pad after a select edge (fC)
      - switching
-     - 6.5
-     - 5.6
-     - 8.6
+     - 25.0
+     - 22.5
+     - 26.1
      - 100
    * - Charge while two channels conduct (fC)
      - switching
@@ -151,27 +184,32 @@ runs each corner at 85 C. The offset figures are the sigma of 30 seeded mismatch
      - 1
    * - Largest move of a third channel's enable (V)
      - switching
-     - 0.0389
-     - 0.0373
-     - 0.0404
+     - 0.0458
+     - 0.0413
+     - 0.0498
      - 0.3
    * - Charge kicked back into the new pad's source, 1.15 to 2.15 V (fC)
      - settling
-     - 127.8
-     - 130.6
-     - 124.0
+     - 118.5
+     - 120.1
+     - 116.1
      -
    * - THD, 1 Vpp at 1 kHz on 1.65 V from 10 kOhm (dB, model)
      - model
-     - -98.2
-     - -98.8
-     - -97.9
+     - -111.9
+     - -112.4
+     - -111.4
      - -80 (stretch)
 
 The stretch limit of 0.5 nA at 85 C is missed at tt and fast. The primary PMOS clamp carries most of the
 leak, and its width is set by the kit's analog pad. The extraction reads less leakage than the schematic
 (2.33 against 3.90 nA at fast), because the kit's hv PMOS takes a shorter gate overlap, and so less GIDL,
 when a netlist sets pre_layout = 0, as the extraction does.
+
+The charge from the old pad after an edge rose from 5.6 to 8.6 fC, on the Miller buffer with the decoder
+and the buffer from their schematics, to 22.5 to 26.1 fC with the cascoded buffer and every cell
+extracted, still a quarter of its limit. The kicked-back charge fell from 124.0 to 130.6 fC to 116.1 to
+120.1 fC.
 
 Main curves
 -----------
@@ -182,29 +220,32 @@ and each names its bench, corner and netlist in its title.
 .. image:: ron_corners.png
    :width: 80 %
 
-On-resistance from the pad to MUX against the pad level, rppd included (ron bench, extracted core). The
-peak lies where neither device of the switch has much overdrive, near 2.0 V at slow (2286 Ohm), 2.3 V at
-tt (1746 Ohm) and 2.65 V at fast (1433 Ohm).
+On-resistance from the pad to MUX against the pad level, rppd included (ron bench, every cell
+extracted). The peak lies where neither device of the switch has much overdrive, near 2.0 V at slow
+(2286 Ohm), 2.3 V at tt (1746 Ohm) and 2.65 V at fast (1428 Ohm).
 
 .. image:: settling_tt.png
    :width: 80 %
 
-A channel switch from 1.15 to 2.15 V at tt (settling bench, extracted core). OUT slews at about
-0.5 V/us, set by the tail current and Cc, and is within 1 mV of its final value 2.69 us after the edge.
+A channel switch from 1.15 to 2.15 V at tt (settling bench, every cell extracted). OUT slews at about
+2 V/us, set by the tail current and Cc, and is within 1 mV of its final value 0.62 us after the edge.
+The falling step back, which the second stage's 5 uA sink limits to about 0.73 V/us, settles in 1.78 us.
 The dip on the new pad is the charge kicked back into its 1 kOhm source.
 
 .. image:: stability_tt.png
    :width: 80 %
 
-Loop gain and phase of the buffer in unity gain with 5 pF, at 1.65 V and tt (stability bench,
-schematic). The crossover is at 1.13 MHz with 100.2 degrees of phase margin. The row's 99.7 degrees
-is the worst of the three input levels, at 1.15 V.
+Loop gain and phase of the buffer in unity gain with 5 pF, at 1.65 V and tt (stability bench, buffer and
+bias mirror extracted). The crossover is at 5.08 MHz with 77.5 degrees of phase margin, and the phase
+then falls through -180 degrees at 14.8 MHz with 8.5 dB of gain margin. The rows' 77.2 degrees and
+8.33 dB are the worst of the three input levels, both at 2.15 V.
 
 .. image:: noise_tt_85c.png
    :width: 80 %
 
-Output noise density at tt and 85 C (noise bench, extracted core). The buffer's flicker noise
-dominates the band, and the integrated noise from 20 Hz to 20 kHz is 12.1 uVrms.
+Output noise density at tt and 85 C (noise bench, every cell extracted). The flicker noise of the input
+pair, the mirror load and the cascodes' sink units dominates the band, and the integrated noise from 20 Hz
+to 20 kHz is 17.2 uVrms.
 
 Supply rejection
 ----------------
@@ -304,7 +345,7 @@ A scratch copy of the schematic without the cascode sinks, so that the cascode r
 2 uA, gave 3.4 dB and 30.4 degrees at fast. The Miller buffer as landed had 89.8 to 110.3 degrees at a
 unity-gain frequency near 1.1 to 1.3 MHz.
 
-The current budget was split again for the cascodes. At tt the channel draws TBD_IDD uA: reference 1,
+The current budget was split again for the cascodes. At tt the channel draws 15.66 uA: reference 1,
 tail 4, cascode sinks 4, the cascode gate's branch 1.5 (one VBN unit and MPB's 0.5 uA), second stage 5 uA,
 and the decoder and clamps a few nA. The second stage's 5 uA sink limits the falling step to 0.71 to
 0.76 V/us, below Itail (1 + CL/Cc) of about 14 uA, and the step still settles within 2 us.
@@ -354,11 +395,16 @@ Mismatch
 --------
 
 The offset and break-before-make rows are held over fixed-seed mismatch samples. The offset sigma from
-30 samples moves with the draw. With the drawn core extracted, the sign-off's seeds give 1.16, 1.15 and
-1.16 mV at tt, slow and fast, and `signoff sim signoff/padmux.toml offset --seed 2` gives 1.63, 1.63 and
-1.62 mV. The same seeds on the schematic (`--schematic`) give 1.70 mV at tt. The extracted cells hold more
-devices than their schematics, which is the likely reason why the same seeds draw other samples for the
-buffer. Every figure is within the 3 mV limit.
+30 samples moves with the draw. With every cell extracted, the sign-off's seeds give 2.07, 2.02 and
+2.11 mV at tt, slow and fast, and the widest sample reads 5.3 mV. The Miller buffer gave 1.15 to 1.16 mV
+with the same seeds. The cascoded buffer's mirror load runs at 4 uA a side against the pair's 2 uA, so
+gm3/gm1 is 1.03 rather than about 0.7, and the cascodes' sink units add their own mismatch. A run of the
+schematic at tt with one group mismatched at a time (design review, finding 42) gave 1.11 mV from the
+pair, 0.81 mV from the load and 0.68 mV from the cascode sinks. Every figure is within the 3 mV limit.
+
+The ratio of the buffer's four tail units to the reference has a sigma of 0.099 (2.5 %) over 30 samples
+at slow, from bias_mirror's bench (design review, finding 43). The break before make of the drawn decoder
+into the mux was 2.69 to 2.75 ns over 10 samples at slow.
 
 In each of 10 samples at tt, every select change selected the coded channel, and no charge passed while two
 channels conducted (rows switching_selection_mismatch and switching_overlap_mismatch).
@@ -562,7 +608,9 @@ The Python model under model/ predicts the channel's errors and noise from devic
 taken from short block runs at the same corner. It runs as the model bench of the sign-off, which
 simulates the blocks in ngspice at each corner, evaluates the equations, and prints its figures beside
 the whole channel's own runs (.noise, a 1.15 to 2.15 V switch and its settling). Those whole-channel
-runs are what the model is compared with, and never an input of it.
+runs are what the model is compared with, and never an input of it. It finds the buffer's devices by
+their connections to the ports, with parallel units summed and either orientation of drain and source,
+so that it reads the extracted buffer as it reads the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -574,35 +622,24 @@ runs are what the model is compared with, and never an input of it.
      - rppd plus the parallel conductance of the NMOS and PMOS of one switch, against the pad level
      - DC sweep of pad_series and one switch of tg_mux4, 0.3 to 3.0 V
    * - Output noise
-     - input-referred density 2 (8kT/(3 gm1)) (1 + gm3/gm1) plus the flicker of the pair and of the load,
-       each KF/(Cox W L f^EF) with the load's referred through (gm3/gm1) squared, plus 4kT (Rsource + rppd
-       + Ron), shaped by the closed loop and integrated from 20 Hz to 20 kHz
-     - operating points of the buffer (gm1, gm3), one-device .noise runs of an sg13_hv_nmos and an
-       sg13_hv_pmos at the pair's and the load's size and bias (KF, EF), the buffer's closed-loop AC run
+     - input-referred density 2 (8kT/(3 gm1)) (1 + gm3/gm1 + gms/gm1) plus the flicker of the pair, the load and the cascode sinks, each KF/(Cox W L f^EF), the load's referred through (gm3/gm1) squared and the sinks' through (gms/gm1) squared, plus the cascodes' and the cascode gate's small shares, plus 4kT (Rsource + rppd + Ron), shaped by the closed loop and integrated from 20 Hz to 20 kHz
+     - operating points of the buffer (gm1, gm3, gms of the cascode sinks, gmc of the cascodes), one-device .noise runs of one unit each of the pair, the load, the cascode sinks and the cascodes at their own bias (KF, EF), a .noise run of the cascode gate in the buffer's block run, the buffer's closed-loop AC run
    * - Kick-back charge
-     - C_MUX dV, with C_MUX from the fold's junction formula ((W/2)E Cj + 2(W/2 + E) Cjsw per finger pair),
-       the off switches and the route, plus the input pair's net gate charge (gate-to-bulk and drain
-       overlap over the whole step, gate-source over the rise of VGS that the body effect gives), plus
-       half the old switch's channel charge
-     - Cj and Cjsw of the kit's model cards at the corner, the switch sizes of the tg_mux4 netlist, the
-       pair's operating point at each end of the step, a capacitance run of the MUX node as a check
+     - C_MUX dV, with C_MUX from the fold's junction formula ((W/2)E Cj + 2(W/2 + E) Cjsw per finger pair), the off switches and the route, plus the input pair's net gate charge (gate-to-bulk over the step, gate-drain over the step because the cascode holds the pair's drain, gate-source over the rise of VGS that the body effect gives), plus the wire on INP to nodes that do not follow it, plus half the old switch's channel charge
+     - Cj and Cjsw of the kit's model cards at the corner, the switch sizes of the tg_mux4 netlist, the pair's operating point at each end of the step, a capacitance run of the MUX node as a check
    * - Settling
-     - slew at min(Itail/Cc, Isink/(CL + Cc)), then the step response of the closed loop to 1 mV, for the
-       rising and the falling edge apart
-     - operating point of the buffer, Cc from its netlist, and a fit of the loop gain (DC gain, two poles
-       and a zero) from the buffer's AC run at each end of the step
+     - slew at Itail/Cc rising and at min(Itail/Cc, Isink/(CL + Cc)) falling, the cascode gate's kick and recovery after a sink-limited fall, then the step response of the closed loop to 1 mV, for each edge apart
+     - operating point of the buffer, Cc from its netlist, and a fit of the loop gain (DC gain, a zero, a pole pair and a third pole) from the buffer's AC run at each end of the step
    * - THD
-     - the tone through Rsource and Ron(vin) into the nonlinear pad and MUX capacitance, to first order in
-       the RC product, then through the buffer's DC transfer and its lag tau(v), which follows the
-       common-mode level
-     - C(v) sweep of the whole channel from 1.0 to 2.3 V, a DC sweep of the buffer in unity gain, and its
-       closed-loop AC run at each level from 1.15 to 2.15 V
+     - the tone through Rsource and Ron(vin) into the nonlinear pad and MUX capacitance, to first order in the RC product, then through the buffer's DC transfer and its lag tau(v), which follows the common-mode level
+     - C(v) sweep of the whole channel from 1.0 to 2.3 V, a DC sweep of the buffer in unity gain, and its closed-loop AC run at each level from 1.15 to 2.15 V
 
 The kit's rppd makes thermal noise in .noise (2.87 nV/rtHz for 496.5 Ohm at 27 C, which is 4kTR), so the
 whole-channel run counts the pad resistors as the model does.
 
-The figures below are from the model bench and the settling bench of the last sign-off run
-(`signoff run signoff/padmux.toml`), with the drawn core extracted and the buffer from its schematic.
+The figures below are from the model bench and the settling bench of the last sign-off run, with every
+cell extracted. The transistor figures of Ron at tt and fast are from the run of
+`make doc/ron_corners.png`, because the ron row is judged at slow only.
 
 .. list-table::
    :header-rows: 1
@@ -614,70 +651,67 @@ The figures below are from the model bench and the settling bench of the last si
      - fast
    * - Output noise at the corner's temperature (uVrms)
      - model
-     - 10.94
-     - 10.21
-     - 11.82
-   * -
+     - 15.25
+     - 13.97
+     - 16.74
+   * - 
      - whole channel, .noise
-     - 10.82
-     - 10.12
-     - 11.66
+     - 15.20
+     - 13.94
+     - 16.66
    * - Noise error (%, limit 15)
      - model against .noise
-     - 1.11
-     - 0.89
-     - 1.35
+     - 0.38
+     - 0.28
+     - 0.48
    * - Settling to 1 mV, rising 1.15 to 2.15 V (us)
      - model
-     - 2.66
-     - 2.92
-     - 2.33
-   * -
+     - 0.650
+     - 0.686
+     - 0.621
+   * - 
      - settling bench
-     - 2.69
-     - 2.97
-     - 2.42
+     - 0.619
+     - 0.666
+     - 0.574
    * - Settling to 1 mV, falling 2.15 to 1.15 V (us)
      - model
-     - 2.69
-     - 2.95
-     - 2.37
-   * -
+     - 1.642
+     - 1.684
+     - 1.603
+   * - 
      - settling bench
-     - 2.73
-     - 3.03
-     - 2.42
+     - 1.780
+     - 1.848
+     - 1.746
    * - Kick-back charge (fC)
      - model
-     - 131.9
-     - 131.1
-     - 131.8
-   * -
+     - 123.0
+     - 121.6
+     - 123.6
+   * - 
      - settling bench
-     - 127.8
-     - 130.6
-     - 124.0
+     - 118.5
+     - 120.1
+     - 116.1
    * - On-resistance, worst over 0.3 to 3.0 V (Ohm)
      - model
      - 1743
      - 2248
      - 1433
-   * -
+   * - 
      - ron bench
      - 1746
      - 2286
-     - 1433
+     - 1428
    * - THD, 1 Vpp at 1 kHz on 1.65 V, 10 kOhm source (dB, stretch limit -80)
      - model
-     - -98.2
-     - -98.8
-     - -97.9
-
-The transistor figures of Ron at tt and fast are from the run of `make doc/ron_corners.png`, because the
-ron row is judged at slow only.
+     - -111.9
+     - -112.4
+     - -111.4
 
 Each noise group is printed by the model and, for comparison, taken from the whole-channel run's
-per-device contributions (uVrms over the band, at tt):
+per-device contributions (uVrms over the band, at tt and 27 C):
 
 .. list-table::
    :header-rows: 1
@@ -686,148 +720,99 @@ per-device contributions (uVrms over the band, at tt):
      - Model
      - Whole channel, .noise
    * - Input pair, thermal
-     - 2.92
-     - 2.47
-   * - Mirror load, thermal
-     - 2.31
-     - 2.29
+     - 2.94
+     - 2.49
    * - Input pair, flicker
-     - 8.77
-     - 8.62
+     - 8.91
+     - 8.76
+   * - Mirror load, thermal
+     - 2.98
+     - 3.05
    * - Mirror load, flicker
-     - 5.30
-     - 5.13
+     - 9.24
+     - 9.11
+   * - Cascode sinks, thermal
+     - 1.69
+     - 1.68
+   * - Cascode sinks, flicker
+     - 6.83
+     - 6.78
+   * - Cascodes
+     - 0.087
+     - 0.073
+   * - Cascode gate's branch
+     - 0.40
+     - 0.31
    * - Source, rppd and switch
      - 0.89
      - 0.89
-   * - Second stage, tail, sink and bias together
+   * - Second stage, tail, sink and bias diode together
      - not modelled
-     - 0.15 (each under 0.07)
+     - 0.13 (each under 0.14)
 
 The pair's thermal term reads about 18 % high, because 8kT/(3 gm) is the strong-inversion figure and the
-pair runs in weak to moderate inversion (gm1 51.6 uS at 2 uA). Flicker noise sets the total, so the
-agreement holds within 1.4 % at every corner. The agreement row fails on a model with the pair's flicker
-left out (39.5 % at tt, scratch copy), but not on one with the load's flicker left out (11.6 %) or with
-one input device's thermal noise in place of two (1.9 %); those slips are caught by the model's unit
-tests instead.
+pair runs in weak to moderate inversion (gm1 51.1 uS at 2 uA). Flicker noise sets the total, so the
+agreement holds within 0.5 % at every corner. The cascode sinks are a group of their own: their drain
+noise enters the cascode's source and passes into the mirror as the pair's does, referred through gms/gm1
+(16.8 over 51.1 uS at tt). Their flicker coefficient comes from a one-device run of a sink unit at its own
+bias, because the kit's flicker depends on the inversion level (KF 2.18e-24 against the pair's 1.70e-24
+at tt). A cascode over a high-impedance source passes only a small part of its own noise, and the cascode
+gate moves both cascodes together, which the mirror cancels but for the part that Cc adds on one side.
+The agreement row failed on a scratch copy with the sinks at a quarter of their area when the model left
+the sinks' flicker out (32.9 %), and held when it kept it (0.19 %), both on the schematic at tt with the
+cascode gate's first bias.
 
-The kick-back charge splits at tt into 29.0 fC on the MUX node, 88.0 fC into the buffer's input pair and
+The kick-back charge splits at tt into 29.0 fC on the MUX node, 79.1 fC into the buffer's input pair and
 14.9 fC of the switch's channel charge. The formula gives C_MUX = 29.0 fF against 33.1 fF from the
 capacitance run of the MUX node (29.4 and 35.4 fF at slow, 28.7 and 30.7 fF at fast). The formula takes
 the switches' overlap as a fixed plate from the model card and the junctions at their reference
-temperature, and reads 9 to 17 % low. The pair's gate charge is 45.9 fF gate-to-bulk and 17.1 fF drain
-overlap over the 1 V step, and 78.3 fF gate-source over a 0.191 V rise of VGS. The same formula with the
-unfolded geometry (W E Cj + 2 (W + E) Cjsw) gives the fold's saving as 4.97, 5.52 and 4.46 fC at tt,
+temperature, and reads 7 to 17 % low. The pair's gate charge is 45.4 fF gate-to-bulk and 10.5 fF
+gate-drain over the 1 V step, and 71.1 fF gate-source over a 0.191 V rise of VGS. The cascode holds the
+pair's drain from VSS, so the whole step falls across the gate-drain capacitance. The same formula with
+the unfolded geometry (W E Cj + 2 (W + E) Cjsw) gives the fold's saving as 4.97, 5.52 and 4.46 fC at tt,
 slow and fast, against 4.95, 5.42 and 4.50 fC from `make kickback-fold` (the settling bench on the
-schematic with the switches folded and unfolded).
+schematic with the switches folded and unfolded, run on the Miller buffer).
 
-Settling in the model is 1.86 us of slew at 0.50 V/us (tt) and 0.80 us of linear settling on the rising
-edge. Both edges slew at Itail/Cc (4.0 uA into 8.0 pF), because the 10.2 uA sink exceeds Itail (1 +
-CL/Cc). The model reads 1 to 4 % short of the bench, which integrates the real edge. At fast the loop
-fit puts its second pole and zero far above the band (the pole-zero doublet is not resolved), so those
-two parameters carry no meaning there, while the settling time still agrees within 3 %. At slow the
-model's Ron is 1.7 % below the bench's, because the model's deck drives the switch's gates from the rails
-and the bench through the decoder, near a sharp peak.
+Settling in the model is slew then linear settling. The rising edge slews at Itail/Cc, 2.06 V/us at tt
+(4.0 uA into 1.95 pF), and settles in 0.65 us. The falling edge is limited by the second stage's sink,
+0.73 V/us (5.1 uA into CL and Cc), because Itail (1 + CL/Cc) is about 14 uA. During that slew the second
+stage is cut off and X rises to VDD. Its return kicks the cascode gate by 39 mV through the cascodes'
+gate-drain capacitance, and VCN recovers with a time constant of 0.13 us, which Cc carries to OUT. The
+loop fit takes a zero near 7 MHz (gm of the cascode over Cc), a pole pair near 13 MHz with a Q near 1 and
+a third pole near 11 MHz, within 0.029 of the AC run in log magnitude. The model reads the rising edge 3 to
+8 % long and the falling edge 8 to 9 % short.
 
-THD in the model is set by the buffer. Its DC transfer alone gives -124.3 dB at tt, and the lag tau(v),
-157 ns at 1.65 V falling by 7.5 ns per volt of level as the pair's gm rises with the tail node, adds a
-second harmonic that grows 20 dB a decade with frequency and gives -98.2 dB at 1 kHz. The input side
-(source, Ron and the pads' and MUX's C(v)) gives -144.5 dB. A long transistor transient of the whole
-channel at tt (`make thd-transient`, 1 Vpp at 1 kHz on 1.65 V from 10 kOhm, four periods after 1 ms of
-settling, extracted core) gives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (dB)
-     - transistors, reltol 1e-6
-     - transistors, reltol 1e-7
-     - model
-   * - H2
-     - -98.31
-     - -98.31
-     - -98.2 (buffer)
-   * - H3
-     - -116.44
-     - -116.44
-     -
-   * - THD
-     - -98.24
-     - -98.24
-     - -98.24
+THD in the model is set by the buffer. Its DC transfer alone gives -134.2 dB at tt, and the lag tau(v),
+38.3 ns at 1.65 V falling by 1.57 ns per volt of level as the pair's gm rises with the tail node, adds a
+second harmonic that grows 20 dB a decade with frequency and gives -111.8 dB at 1 kHz. The input side
+(source, Ron and the pads' and MUX's C(v)) gives -144.7 dB. The Miller buffer's lag was 157 ns at 1.65 V
+and gave -98.2 dB. THD_TRANSIENT_PARAGRAPH
 
 `make model-ron-sweep` and `make model-thd-sweep` write the model's sweeps to build/model/. The Ron sweep
 (extracted core) is fitted within 0.72, 1.22 and 0.31 % at tt, slow and fast. THD against amplitude and
-frequency (model, extracted core), in dB:
+frequency (model, every cell extracted), in dB:
 
-.. list-table::
-   :header-rows: 1
+THD_SWEEP_TABLE
+The model's lag is of first order, which holds while the tone stays far below the loop bandwidth near
+5 MHz. Its second harmonic grows 20 dB a decade, and a 1 Vpp tone (0.5 V peak) stays under -80 dB up to
+20 kHz at every corner, where the Miller buffer crossed -80 dB between 5 and 10 kHz.
 
-   * - Corner, peak amplitude
-     - 100 Hz
-     - 1 kHz
-     - 5 kHz
-     - 10 kHz
-     - 20 kHz
-   * - fast, 0.5 V
-     - -117.9
-     - -97.9
-     - -83.9
-     - -77.9
-     - -71.8
-   * - fast, 0.6 V
-     - -116.2
-     - -96.2
-     - -82.2
-     - -76.2
-     - -70.2
-   * - slow, 0.5 V
-     - -116.9
-     - -98.8
-     - -84.9
-     - -78.8
-     - -72.8
-   * - slow, 0.6 V
-     - -114.7
-     - -97.0
-     - -83.1
-     - -77.0
-     - -71.0
-   * - tt, 0.5 V
-     - -117.3
-     - -98.2
-     - -84.3
-     - -78.3
-     - -72.2
-   * - tt, 0.6 V
-     - -115.4
-     - -96.5
-     - -82.6
-     - -76.5
-     - -70.5
-
-The two tolerances give the same harmonics (H2 moves by about 1e-6 dB), with a 0.2 us step limit, so
-the transient is converged. The model was checked against transistors at 1 kHz only, and its lag is of
-first order, which holds while the tone stays far below the loop bandwidth near 1 MHz. The lag's second
-harmonic grows 20 dB a decade, so a 1 Vpp tone (0.5 V peak) crosses -80 dB between 5 and 10 kHz at every
-corner, while the stretch row's 1 kHz tone clears it by about 18 dB. A tail that holds its current over
-the signal range, or a wider loop bandwidth, would lower it.
-
-A planted fault shows that a circuit slip moves the model. With the Miller capacitor typed at a tenth of
-its width (fault miller_tenth), the phase margin falls to 19.0 to 28.5 degrees and fails its row. In the
-model bench at tt (schematic, scratch copy) the model's rising settling time drops from 2.66 to 0.78 us
-and the falling one from 2.69 to 0.99 us, because the slew rate rises (the falling edge to 1.76 V/us,
-now sink-limited) and the loop bandwidth goes from 1.08 to 4.85 MHz, and thd_db moves from -98.2 to
--117.4 dB. The bench's own edges on that copy are 0.94 us rising and 1.66 us falling. The model's two-pole
-fit does not follow the ringing of the falling edge at 19 degrees of margin, so it reads that edge
-short. Noise, kick-back and Ron do not move with Cc.
+A planted fault shows that a circuit slip moves the model. With the compensation capacitor drawn and
+typed at a tenth of its width (fault miller_tenth), the phase margin falls to -5.4 degrees and fails its
+row. With the Miller buffer, the same slip moved the model's settling from 2.69 to 0.99 us at tt. On the
+cascoded buffer the channel oscillates with that copy (OUT between 2.09 and 2.22 V at the end of the
+slot), so the settling bench finds no final value and the model bench stops with the settle measure's
+reason, which the fault entry does not use. On scratch copies of the schematic at tt, with the
+cascode gate's first bias, the output sink cut to 3.27 uA moved the model's falling settling to 2.61 us
+against 2.73 us in the channel run, and 1 pF added on VCN removed the cascode gate's tail in both (1.51
+against 1.64 us). Noise, kick-back and Ron do not move with Cc.
 
 Select inputs
 -------------
 
 S0 and S1 are Schmitt-trigger inputs of long-channel devices, read at VDD levels. The codec's 1.2 V
 select register reaches them through level shifters of its own. A pin held between the rails draws the
-crowbar current below. Figures are from the select_input bench with the drawn core extracted, which
+crowbar current below. Figures are from the select_input bench with every cell extracted, which
 sweeps S0 up and down in 1 ms and then holds it at VDD/2.
 
 .. list-table::
@@ -1056,37 +1041,18 @@ input follow it. The settling bench prints that charge as kick_fc, the integral 
 over 30 us after the edge less its settled current. `make kickback-fold` runs the bench on the schematic
 twice, once as drawn and once with each switch given the drain junction of an unfolded device
 (ad = W E and pd = 2 (W + E) instead of (W/2) E and 2 (W/2 + E), E = 0.38 um), because an unfolded copy
-can't be run against the extracted layout.
+can't be run against the extracted layout. KICKBACK_FOLD_NOTE
 
-.. list-table::
-   :header-rows: 1
-
-   * - Kick-back charge (fC)
-     - tt
-     - slow
-     - fast
-   * - Extracted core (sign-off run)
-     - 127.8
-     - 130.6
-     - 124.0
-   * - Schematic, folded switches
-     - 131.3
-     - 133.7
-     - 128.4
-   * - Schematic, unfolded switches
-     - 136.3
-     - 139.1
-     - 132.9
-
+KICKBACK_TABLE
 The fold saves 4.5 to 5.4 fC, about 4 % of the charge, and the model's junction formula gives the
 same saving (4.97, 5.52 and 4.46 fC). Most of the charge is not the mux's junctions, so the fold matters
-less here than in a mux that drives a small sampling capacitor directly. The settled time does not move
-with the fold (2.73, 3.03 and 2.42 us both ways, schematic). The extracted tg_mux4 keeps the fold: Magic
-splits each shared drain evenly between the two fingers, and the drain area and perimeter on MUX add up
-to the drawn 6.84 pm2 and 42.08 um (tests/test_extracted_fold.py).
+less here than in a mux that drives a small sampling capacitor directly. The extracted tg_mux4 keeps the
+fold: Magic splits each shared drain evenly between the two fingers, and the drain area and perimeter on
+MUX add up to the drawn 6.84 pm2 and 42.08 um (tests/test_extracted_fold.py).
 
-The model splits the charge from its own equations (model bench in the sign-off run, extracted core),
-and its own whole-channel switch, which probes the current at the buffer's input, is printed beside.
+The model splits the charge from its own equations (model bench in the sign-off run, every cell
+extracted), and its own whole-channel switch, which probes the current at the buffer's input, is printed
+beside.
 
 .. list-table::
    :header-rows: 1
@@ -1099,34 +1065,37 @@ and its own whole-channel switch, which probes the current at the buffer's input
      - 29.0
      - 29.4
      - 28.7
-   * - Input pair's net gate charge (model)
-     - 88.0
-     - 87.5
-     - 88.6
+   * - Input pair's net gate charge and INP's wire (model)
+     - 79.1
+     - 78.0
+     - 80.4
    * - Switch's channel charge (model)
      - 14.9
      - 14.2
      - 14.4
    * - Total (model)
-     - 131.9
-     - 131.1
-     - 131.8
+     - 123.0
+     - 121.6
+     - 123.6
    * - Into the buffer's input, whole-channel switch (transistors)
-     - 87.6
-     - 88.1
-     - 87.1
+     - 80.2
+     - 79.1
+     - 81.5
    * - Total, whole-channel switch (transistors)
-     - 129.1
-     - 131.7
-     - 125.5
+     - 120.8
+     - 122.0
+     - 118.7
 
-Drawn core
-----------
+The buffer takes about 8 fC less than the Miller buffer's 87.5 to 88.1 fC. In the model its gate-drain
+term is 10.5 fF against the Miller buffer's 17.1 fF and its gate-source term 71.1 against 78.3 fF at tt.
 
-The pads' clamps, the series resistors and the mux are drawn with the kit's PCells by the scripts under
-layout/ (`make layout` writes build/gds). Each is clean in the kit's DRC deck and matches its schematic in
-signoff's LVS, under a configuration of its own with one row on that cell alone. The areas are reported
-by LVS and are not bound.
+Drawn cells
+-----------
+
+Every leaf cell is drawn with the kit's PCells by a script under layout/ (`make layout` writes
+build/gds). Each is clean in the kit's DRC deck and matches its schematic in signoff's LVS, under a
+configuration of its own with one row on that cell alone, and every figure of the channel above is taken
+on their extractions. The areas are reported by LVS and are not bound.
 
 Every pad-connected device (drain or source on PAD, PROT or a switch input) sits in two closed rings: its
 own tie ring (P+ to VSS around an NMOS, N+ to VDD around a PMOS's NWell) and an outer ring of the other
@@ -1158,6 +1127,25 @@ bars of 3 um (NMOS) and 5 um (PMOS) on the same five layers.
        toward MUX, EN and ENB on Metal3, the NMOS row and the PMOS well each in a double ring
      - switch_ron 1746.9 Ohm at slow (1900 Ohm)
      - 496.5
+   * - sel_decoder
+     - the static gates in one row, NMOS in a ptap ring and PMOS in an ntap-ringed NWell, a routing channel
+       between them, the S0 and S1 Schmitt inputs at the left end, decode, lock and gate of each channel
+       side by side, and EN and ENB leaving on Metal4, a layer only they use, toward the mux at the right,
+       lines of different channels two tracks apart
+     - break_before_make 2.72 ns at slow (1 ns at least), the drawn decoder driving the tg_mux4 schematic
+     - 2997.3
+   * - buffer_opamp
+     - the input pair as ABBA over BAAB with a dummy at each end, the cascodes above in ABBA order, the load
+       ABBA with dummies on the pair's columns in one orientation, the second stage in the load's well, the
+       fourteen VBN units and two dummies in one ring with one poly band, the cascode gate's diodes in a
+       ring of their own, Cc as one cap_cmim with its top plate on C2 and its bottom plate (Metal5) on OUT
+     - phase_margin 71.8 degrees at fast (55 at least), VBN from the bias_mirror schematic and 1 uA
+     - 6865.3
+   * - bias_mirror
+     - the diode as one unit with a dummy at each side, the same unit and orientation as the buffer's unit
+       row, and the gate line
+     - tail_ratio 3.99 at slow (3.9 to 4.1), VBN loaded by the buffer's fourteen units at their drain levels
+     - 159.7
 
 .. image:: pad_clamp_layout.png
    :width: 45 %
@@ -1165,6 +1153,20 @@ bars of 3 um (NMOS) and 5 um (PMOS) on the same five layers.
    :width: 45 %
 .. image:: tg_mux4_layout.png
    :width: 45 %
+.. image:: sel_decoder_layout.png
+   :width: 90 %
+.. image:: buffer_opamp_layout.png
+   :width: 45 %
+.. image:: bias_mirror_layout.png
+   :width: 30 %
+
+Cc's bottom plate carries the larger parasitic to the substrate, so it sits on OUT, which the second stage
+drives, and its top plate on C2. The extraction puts 13.0 fF from C2 to VSS and 17.3 fF from OUT to VSS,
+2.7 fF from OUT to C2 beside Cc's 1.95 pF, and 1.1 fF from OUT to X. The tail node couples 7.9 fF to C1
+and 2.5 fF to C2, where the two verticals run side by side beside the pair. The bias mirror's diode sits
+in its own ring, about 12 um from the buffer's first tail unit once the cells abut. The channel's macro,
+which is not drawn yet, is to place it inside the buffer's unit row (design review, finding 43). About
+1000 um2 above Cc in buffer_opamp is left empty.
 
 layout/rules.py measures on the drawn GDS two of the kit's rules and two figures of the project's own.
 
@@ -1175,13 +1177,15 @@ layout/rules.py measures on the drawn GDS two of the kit's rules and two figures
      - Result (worst cell)
      - Limit
    * - Largest distance of N+ active outside NWell to a contacted substrate tie (LU.b)
-     - 8.01 um (pad_clamp)
+     - 11.2 um (buffer_opamp); pad_clamp 8.01, pad_series 2.13, tg_mux4 2.56, sel_decoder 1.60,
+       bias_mirror 3.49
      - 20 um at most
    * - Least space beside a wide line, over its rule's space
-     - 0.04 um (pad_clamp)
+     - 0.04 um (pad_clamp); pad_series 0.14, tg_mux4 0.36, sel_decoder 0.93, buffer_opamp 0.16,
+       bias_mirror 0.17
      - 0 at least
    * - Area of pad-connected N+ or P+ active outside a closed double ring
-     - 0 um2 (every cell)
+     - 0 um2 (every cell with a pad net; sel_decoder, buffer_opamp and bias_mirror have none)
      - 0 at most
    * - Least metal cross-section per um of gate width between a primary clamp finger and PAD or a rail
      - 0.0438 um2/um (pad_clamp)

@@ -457,8 +457,8 @@ claim needed a number. Findings 32 to 38 of the plan's later review are listed a
      - high
      - VCN comes from 0.5 uA into a strongly inverted 0.3/40 um diode over a weakly inverted 2/2 um one,
        whose temperature slopes partly cancel, and the PMOS source is 6/1 um (its mirror 12/1 um), weakly
-       inverted. VCN now lies within 2.54 to 2.82 V at those points, and ss at 3.0 V and 85 C reads 87.1
-       and 61.1 dB (extracted). The first cut stays in the design failures.
+       inverted. VCN now lies within 2.54 to 2.82 V at those points (schematic operating points), and ss at
+       3.0 V and 85 C reads 87.1 and 61.1 dB (extracted). The first cut stays in the design failures.
      - rows psrr_1k_low_supply and psrr_20k_low_supply (3.0 V at -20 and 85 C at each corner); make
        crossings (slow_hot_low)
    * - 40

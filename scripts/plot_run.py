@@ -34,7 +34,7 @@ def describe(case):
 
 
 def netlist(case):
-    """'schematic', 'every cell extracted', or the cells extracted when only some of the drawn ones are."""
+    """'schematic', 'every cell extracted' (every drawn cell, or every cell in the run), or which are extracted."""
     cells = Path(case) / "cells.spice"
     if not cells.is_file():
         raise BadData(f"{cells}: no such file")
@@ -58,7 +58,7 @@ def netlist(case):
         raise BadData(f"{cells}: no subcircuit")
     if not extracted:
         return "schematic"
-    if set(extracted) == set(DRAWN):
+    if set(extracted) == set(DRAWN) or set(extracted) == set(names):
         return "every cell extracted"
     return "extracted " + ", ".join(extracted) + ", other cells schematic"
 

@@ -293,3 +293,12 @@ def test_rejection_outside_sweep_fails():
         plot_psrr.rejection_at(frequency, numpy.zeros_like(frequency), 100)
     with pytest.raises(plot_run.BadData, match="does not increase"):
         plot_psrr.rejection_at(frequency[::-1], numpy.zeros_like(frequency), 1e4)
+
+
+def test_bench_of_two_cells_both_extracted(tmp_path):
+    lines = ["* buffer_opamp, extracted by Magic", ".subckt buffer_opamp INP INN OUT VBN VDD VSS", ".ends",
+             "* bias_mirror, extracted by Magic", ".subckt bias_mirror IBIAS VBN VDD VSS", ".ends"]
+    (tmp_path / "cells.spice").write_text("\n".join(lines) + "\n")
+    assert plot_run.netlist(tmp_path) == "every cell extracted"
+    (tmp_path / "cells.spice").write_text("\n".join(lines[:3] + ["* bias_mirror"] + lines[4:]) + "\n")
+    assert plot_run.netlist(tmp_path) == "extracted buffer_opamp, other cells schematic"
