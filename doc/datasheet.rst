@@ -347,49 +347,21 @@ unity-gain frequency near 1.1 to 1.3 MHz.
 
 The current budget was split again for the cascodes. At tt the channel draws 15.66 uA: reference 1,
 tail 4, cascode sinks 4, the cascode gate's branch 1.5 (one VBN unit and MPB's 0.5 uA), second stage 5 uA,
-and the decoder and clamps a few nA. The second stage's 5 uA sink limits the falling step to 0.71 to
-0.76 V/us, below Itail (1 + CL/Cc) of about 14 uA, and the step still settles within 2 us.
+and the decoder and clamps a few nA. The falling step is limited by the second stage's 5 uA sink, which
+is below Itail (1 + CL/Cc) of about 14 uA, to 0.71 to 0.76 V/us, and it still settles within 2 us.
 
 The buffer also sets the channel's distortion. The pair's gm follows the common-mode level, because the
 tail node climbs with the input and the pair's bulk is at VSS, so the follower's lag changes with the
 level and gives a second harmonic that grows with frequency. The tail current moves from 3.95 to
-4.05 uA over 1.15 to 2.15 V at tt (an operating-point run of the buffer's schematic), which costs little.
+4.05 uA over 1.15 to 2.15 V at tt (an operating-point run of the buffer's schematic with the cascode
+gate's first bias), which costs little.
 A scratch copy with every bias unit lengthened to 2/8 um held it within 1.2 % but took the pair out of
-saturation at a 2.15 V input, so the units stay at 2/4 um. The wider bandwidth lowers the lag instead: the
-model's THD against frequency for a 1 Vpp tone on 1.65 V from 10 kOhm (`make model-thd-sweep`, model of the
-schematic buffer) is
-
-.. list-table::
-   :header-rows: 1
-
-   * - THD (dB, model)
-     - 100 Hz
-     - 1 kHz
-     - 5 kHz
-     - 10 kHz
-     - 20 kHz
-   * - tt
-     - -130.1
-     - -111.8
-     - -97.9
-     - -91.9
-     - -85.8
-   * - slow
-     - -130.4
-     - -113.0
-     - -99.0
-     - -93.0
-     - -87.0
-   * - fast
-     - -129.4
-     - -110.8
-     - -96.9
-     - -90.9
-     - -84.8
-
-so a 1 Vpp tone no longer reaches -80 dB anywhere in the band, where the Miller buffer crossed it between
-5 and 10 kHz. `make thd-transient` (the whole channel's transient at tt, schematic buffer) gives H2
--111.94 dB, H3 -127.29 dB and THD -111.81 dB at reltol 1e-6 and 1e-7 alike, beside the model's -111.84 dB.
+saturation at a 2.15 V input, so the units stay at 2/4 um. The wider bandwidth lowers the lag instead,
+from 157 ns to 38 ns at 1.65 V at tt. The model's THD for a 1 Vpp tone on 1.65 V from 10 kOhm
+(`make model-thd-sweep`, every cell extracted, table in the model's section) is -111.4 to -112.4 dB at
+1 kHz and -85.4 to -86.4 dB at 20 kHz, so it stays under -80 dB over the whole band, where the Miller
+buffer crossed -80 dB between 5 and 10 kHz. The whole channel's transient at tt (`make thd-transient`)
+agrees with the model at 1 kHz within 0.1 dB.
 
 Mismatch
 --------
@@ -770,8 +742,8 @@ temperature, and reads 7 to 17 % low. The pair's gate charge is 45.4 fF gate-to-
 gate-drain over the 1 V step, and 71.1 fF gate-source over a 0.191 V rise of VGS. The cascode holds the
 pair's drain from VSS, so the whole step falls across the gate-drain capacitance. The same formula with
 the unfolded geometry (W E Cj + 2 (W + E) Cjsw) gives the fold's saving as 4.97, 5.52 and 4.46 fC at tt,
-slow and fast, against 4.95, 5.42 and 4.50 fC from `make kickback-fold` (the settling bench on the
-schematic with the switches folded and unfolded, run on the Miller buffer).
+slow and fast, against 4.89, 5.46 and 4.45 fC from `make kickback-fold` (the settling bench on the
+schematic with the switches folded and unfolded).
 
 Settling in the model is slew then linear settling. The rising edge slews at Itail/Cc, 2.06 V/us at tt
 (4.0 uA into 1.95 pF), and settles in 0.65 us. The falling edge is limited by the second stage's sink,
@@ -786,13 +758,80 @@ THD in the model is set by the buffer. Its DC transfer alone gives -134.2 dB at 
 38.3 ns at 1.65 V falling by 1.57 ns per volt of level as the pair's gm rises with the tail node, adds a
 second harmonic that grows 20 dB a decade with frequency and gives -111.8 dB at 1 kHz. The input side
 (source, Ron and the pads' and MUX's C(v)) gives -144.7 dB. The Miller buffer's lag was 157 ns at 1.65 V
-and gave -98.2 dB. THD_TRANSIENT_PARAGRAPH
+and gave -98.2 dB. A long transistor transient of the whole channel at tt (`make thd-transient`, 1 Vpp at
+1 kHz on 1.65 V from 10 kOhm, four periods after 1 ms of settling, every cell extracted) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dB)
+     - transistors, reltol 1e-6
+     - transistors, reltol 1e-7
+     - model
+   * - H2
+     - -112.00
+     - -112.00
+     - -111.8 (buffer)
+   * - H3
+     - -127.19
+     - -127.19
+     -
+   * - THD
+     - -111.87
+     - -111.87
+     - -111.90
+
+The two tolerances give the same harmonics, with a 0.2 us step limit, so the transient is converged.
 
 `make model-ron-sweep` and `make model-thd-sweep` write the model's sweeps to build/model/. The Ron sweep
 (extracted core) is fitted within 0.72, 1.22 and 0.31 % at tt, slow and fast. THD against amplitude and
 frequency (model, every cell extracted), in dB:
 
-THD_SWEEP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, peak amplitude
+     - 100 Hz
+     - 1 kHz
+     - 5 kHz
+     - 10 kHz
+     - 20 kHz
+   * - fast, 0.5 V
+     - -130.4
+     - -111.4
+     - -97.4
+     - -91.4
+     - -85.4
+   * - fast, 0.6 V
+     - -127.7
+     - -109.8
+     - -95.8
+     - -89.8
+     - -83.8
+   * - slow, 0.5 V
+     - -130.5
+     - -112.4
+     - -98.5
+     - -92.4
+     - -86.4
+   * - slow, 0.6 V
+     - -128.4
+     - -110.6
+     - -96.6
+     - -90.6
+     - -84.6
+   * - tt, 0.5 V
+     - -130.1
+     - -111.9
+     - -97.9
+     - -91.9
+     - -85.9
+   * - tt, 0.6 V
+     - -128.0
+     - -110.2
+     - -96.3
+     - -90.3
+     - -84.2
 The model's lag is of first order, which holds while the tone stays far below the loop bandwidth near
 5 MHz. Its second harmonic grows 20 dB a decade, and a 1 Vpp tone (0.5 V peak) stays under -80 dB up to
 20 kHz at every corner, where the Miller buffer crossed -80 dB between 5 and 10 kHz.
@@ -1041,10 +1080,28 @@ input follow it. The settling bench prints that charge as kick_fc, the integral 
 over 30 us after the edge less its settled current. `make kickback-fold` runs the bench on the schematic
 twice, once as drawn and once with each switch given the drain junction of an unfolded device
 (ad = W E and pd = 2 (W + E) instead of (W/2) E and 2 (W/2 + E), E = 0.38 um), because an unfolded copy
-can't be run against the extracted layout. KICKBACK_FOLD_NOTE
+can't be run against the extracted layout.
 
-KICKBACK_TABLE
-The fold saves 4.5 to 5.4 fC, about 4 % of the charge, and the model's junction formula gives the
+.. list-table::
+   :header-rows: 1
+
+   * - Kick-back charge (fC)
+     - tt
+     - slow
+     - fast
+   * - Every cell extracted (sign-off run)
+     - 118.5
+     - 120.1
+     - 116.1
+   * - Schematic, folded switches
+     - 122.6
+     - 122.9
+     - 121.4
+   * - Schematic, unfolded switches
+     - 127.5
+     - 128.4
+     - 125.8
+The fold saves 4.4 to 5.5 fC, about 4 % of the charge, and the model's junction formula gives the
 same saving (4.97, 5.52 and 4.46 fC). Most of the charge is not the mux's junctions, so the fold matters
 less here than in a mux that drives a small sampling capacitor directly. The extracted tg_mux4 keeps the
 fold: Magic splits each shared drain evenly between the two fingers, and the drain area and perimeter on
