@@ -39,7 +39,8 @@ Operating conditions
      - 5 pF
 
 The signal range is the channel's range. Outside it the pads still pass the switches, but the buffer's
-input pair runs out of headroom at slow and cold.
+input pair runs out of headroom, at slow and cold at the bottom and at fast and cold at the top, where the
+cascode over the pair takes its share.
 
 Ports
 -----
@@ -1269,4 +1270,5 @@ one finger's 0.16 um of Metal1.
 
 The extra metal and the rings add wiring capacitance to each pad, about 236 fF to VDD and 89 fF to VSS
 in the extraction, against 32 fF before. No row of the channel moved with it (ron 2286 Ohm at slow,
-pad_na 2.33 nA at fast, settle_us 3.03 us at slow, from single bench runs on the new extraction).
+pad_na 2.33 nA at fast, settle_us 3.03 us at slow, from single bench runs on the new extraction with
+the Miller buffer).
