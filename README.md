@@ -116,7 +116,7 @@ make check    # extraction of tg_mux4, the select register's flow, pytest tests,
 
 Both start from a fresh checkout. `make` stops with a message when a tool, the kit or a netlist is
 missing. CI runs .ci/run, which installs the Python packages and then runs `make check`; its last whole
-run took 8.5 minutes on 8 cores. `make check` runs the channel's configuration beside the cells' own,
+run took 9.3 minutes on 8 cores. `make check` runs the channel's configuration beside the cells' own,
 which spend most of their time in one-process DRC, LVS and fault runs, and prints each log whole. The
 long runs are targets of their own, and none of them is run by CI:
 
