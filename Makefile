@@ -69,6 +69,12 @@ CROSSING_BENCHES := channel supply settling stability psrr input_range ron leaka
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
+# the mismatch benches with 200 fixed-seed samples, outside CI, whose 30 and 10 samples are a short draw
+MISMATCH_CORNERS ?= tt,slow,fast
+.PHONY: mismatch-200
+mismatch-200: netlists layout
+	signoff sim $(CONFIG) offset switching --corner $(MISMATCH_CORNERS) --samples 200 --out build/mc200
+
 .PHONY: model-ron-sweep model-thd-sweep thd-transient
 
 # the model's long sweeps, from fresh block runs of the model bench

@@ -476,8 +476,9 @@ claim needed a number. Findings 32 to 38 of the plan's later review are listed a
      - The low end is the last crossing below 1.65 V and the high end the first above it, and a missing
        crossing voids the run. The 1 mV criterion stays; it asks about 67 dB of loop gain, so a pair just
        out of saturation can still pass it, which the headroom of finding 40 covers by runs, not by a row.
-     - rows input_range_low and input_range_high; a scratch copy with the cascode gate's long diode at
-       0.3/4 um read 1.93 V at the high end (schematic, slow)
+     - rows input_range_low and input_range_high; scratch copies (schematic, slow) with the cascode gate's
+       long diode at 0.3/4 um read 1.93 V at the high end, and with the pair's units at 0.3/30 um 1.07 V at
+       the low end
    * - 42
      - Offset split at tt (30 samples, schematic, one group mismatched at a time): pair 1.11, load 0.81,
        cascode sinks 0.68, cascodes 0.008 mV. gm3/gm1 is 1.03, not the plan's 0.7, and the sinks of the two
@@ -558,5 +559,7 @@ Findings of the plan's later review, and of a run made at the same review:
    * - 38
      - The offset bench converges only on the draws that CI takes; 200 samples give a wider sigma.
      - medium
-     - Open. The 200-sample make target is not built.
-     - none yet
+     - `make mismatch-200` runs the offset and switching benches with 200 fixed-seed samples at each
+       corner, outside CI. On the cascoded buffer with every cell extracted, all 200 offset samples at tt
+       converged, with a sigma of 1.80 mV against CI's 2.07 mV. The target's other corners were not run.
+     - make mismatch-200 (offset and switching at tt run; slow and fast not run)

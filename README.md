@@ -130,6 +130,7 @@ long runs are targets of their own, and none of them is run by CI:
 | `make model-ron-sweep`, `make model-thd-sweep` | the model's Ron against level at each corner, and its THD against level and frequency |
 | `make thd-transient` | the whole channel's THD transient at tt, at reltol 1e-6 and 1e-7, configured in sweeps/thd.toml and sweeps/thd_tight.toml |
 | `make kit-strap` | the strap figure of the kit's analog pad, which is the clamp_strap row's limit |
+| `make mismatch-200` | the offset and switching benches with 200 fixed-seed samples at each corner (MISMATCH_CORNERS=tt for one) |
 
 The project needs these tools:
 
