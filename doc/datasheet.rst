@@ -376,7 +376,10 @@ schematic at tt with one group mismatched at a time (design review, finding 42) 
 pair, 0.81 mV from the load and 0.68 mV from the cascode sinks. Every figure is within the 3 mV limit.
 With 200 samples at tt (`signoff sim signoff/padmux.toml offset --corner tt --samples 200`, every cell
 extracted, the draw that `make mismatch-200` makes) every sample converged, the sigma is 1.80 mV, the mean
--0.17 mV and the widest sample 7.2 mV, so CI's 30 samples read about 15 % high at tt.
+-0.17 mV and the widest sample 7.2 mV, so CI's 30 samples read about 15 % high at tt. The switching
+bench with 200 samples at tt (`signoff sim signoff/padmux.toml switching --corner tt --samples 200`)
+converged in every sample: no wrong selection, no charge while two channels conducted, 21.1 to 27.7 fC
+from the old pad and 0.045 to 0.048 V of glitch.
 
 The ratio of the buffer's four tail units to the reference has a sigma of 0.099 (2.5 %) over 30 samples
 at slow, from bias_mirror's bench (design review, finding 43). The break before make of the drawn decoder

@@ -561,5 +561,6 @@ Findings of the plan's later review, and of a run made at the same review:
      - medium
      - `make mismatch-200` runs the offset and switching benches with 200 fixed-seed samples at each
        corner, outside CI. On the cascoded buffer with every cell extracted, all 200 offset samples at tt
-       converged, with a sigma of 1.80 mV against CI's 2.07 mV. The target's other corners were not run.
+       converged, with a sigma of 1.80 mV against CI's 2.07 mV, and all 200 switching samples at tt
+       converged with no wrong selection and no overlap. The target's other corners were not run.
      - make mismatch-200 (offset and switching at tt run; slow and fast not run)
