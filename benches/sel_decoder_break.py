@@ -7,12 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wrdata  # noqa: E402
+import switching  # noqa: E402
 from switching import DRIVE_V, drive  # noqa: E402
 
 TABLE = "sel_decoder_break.txt"
 GROUP_S = 20e-9
 INPUT_MOVE_V = 1e-3
-CHANGES = [(old, new) for old in range(4) for new in range(4) if old != new]
 
 
 class Event:
@@ -111,16 +111,7 @@ def measure(data, event, following):
 
 
 def evaluate(path):
-    data = load(path)
-    events = find_events(data)
-    missing = {(old, new, rising) for old, new in CHANGES for rising in (False, True)}
-    missing -= {(event.old, event.new, event.rising) for event in events}
-    if missing:
-        listed = ", ".join(f"{old} to {new}" for old, new, _ in sorted(missing))
-        raise wrdata.BadData(f"{path}: changes missing from the run: {listed}")
-    for event, following in zip(events, events[1:] + [None]):
-        measure(data, event, following)
-    return events
+    return switching.evaluate(path, (load, find_events, measure))
 
 
 def main(argv):

@@ -152,16 +152,18 @@ def measure(data, event, following):
                 event.glitch, event.glitch_net = move, net
 
 
-def evaluate(path):
-    data = load(path)
-    events = find_events(data)
+def evaluate(path, reader=None):
+    """Every select change of the run, measured; reader is (load, find_events, measure) of another bench's table."""
+    load_table, find, measure_event = reader or (load, find_events, measure)
+    data = load_table(path)
+    events = find(data)
     missing = {(old, new, rising) for old, new in CHANGES for rising in (False, True)}
     missing -= {(event.old, event.new, event.rising) for event in events}
     if missing:
         listed = ", ".join(f"{old} to {new}" for old, new, _ in sorted(missing))
         raise wrdata.BadData(f"{path}: changes missing from the run: {listed}")
     for event, following in zip(events, events[1:] + [None]):
-        measure(data, event, following)
+        measure_event(data, event, following)
     return events
 
 

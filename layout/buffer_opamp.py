@@ -176,15 +176,7 @@ def well_ring(layout, top, buses):
         if kind is None:
             finger_dummy(layout, top, "pmosHV", LOAD, x, LOAD_Y, -1, rail)
             continue
-        drain_net = "N1" if kind == "A" else "X"
-        placed, active = finger(layout, top, "pmosHV", LOAD, x, LOAD_Y)
-        gate = placed["gates"][0]
-        centre = head(layout, top, gate, active, -1, gate.center().x)
-        lane(layout, top, gate.center().x, centre, BELOW_LOAD["N1"])
-        buses.land("N1", BELOW_LOAD["N1"], gate.center().x)
-        source, drain = placed["strips"]
-        lane_to_rail(layout, top, source, active, rail)
-        strap(layout, top, buses, drain, active, -1, drain_net, BELOW_LOAD[drain_net])
+        well_finger(layout, top, buses, LOAD, x, rail, "N1", "N1" if kind == "A" else "X")
 
     # second stage: both gates on one poly bar, contacted on the left finger
     placed, active = finger(layout, top, "pmosHV", SECOND, SECOND_X, LOAD_Y)
@@ -205,14 +197,7 @@ def well_ring(layout, top, buses):
     # cascode bias: a diode-connected source and its half-width mirror
     for x, parameters, drain_net in ((SOURCE_X, {"w": "12u", "l": "1u", "ng": 1}, "PB"),
                                      (MIRROR_X, {"w": "6u", "l": "1u", "ng": 1}, "VCN")):
-        placed, active = finger(layout, top, "pmosHV", parameters, x, LOAD_Y)
-        gate = placed["gates"][0]
-        centre = head(layout, top, gate, active, -1, gate.center().x)
-        lane(layout, top, gate.center().x, centre, BELOW_LOAD["PB"])
-        buses.land("PB", BELOW_LOAD["PB"], gate.center().x)
-        source, drain = placed["strips"]
-        lane_to_rail(layout, top, source, active, rail)
-        strap(layout, top, buses, drain, active, -1, drain_net, BELOW_LOAD[drain_net])
+        well_finger(layout, top, buses, parameters, x, rail, "PB", drain_net)
 
     # first stage's outputs down to the cascodes' drains
     for net, x in (("N1", N1_LINK_X), ("X", X_LINK_X)):
@@ -220,6 +205,18 @@ def well_ring(layout, top, buses):
         for y in (ABOVE_CASCODE[net], BELOW_LOAD[net]):
             via(layout, top, "Via2", x, y)
             buses.land(net, y, x)
+
+
+def well_finger(layout, top, buses, parameters, x, rail, gate_net, drain_net):
+    """One PMOS finger of the well row: gate down to its bus, source up to the rail, drain strapped to its bus."""
+    placed, active = finger(layout, top, "pmosHV", parameters, x, LOAD_Y)
+    gate = placed["gates"][0]
+    centre = head(layout, top, gate, active, -1, gate.center().x)
+    lane(layout, top, gate.center().x, centre, BELOW_LOAD[gate_net])
+    buses.land(gate_net, BELOW_LOAD[gate_net], gate.center().x)
+    source, drain = placed["strips"]
+    lane_to_rail(layout, top, source, active, rail)
+    strap(layout, top, buses, drain, active, -1, drain_net, BELOW_LOAD[drain_net])
 
 
 def lane_to_rail(layout, top, strip, active, rail):
