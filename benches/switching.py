@@ -1,5 +1,6 @@
 """Through charge and enable glitch of every select change in the switching bench's table."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -15,7 +16,6 @@ STEADY_S = 50e-9
 PAD_MOVE_V = 1e-3
 # a switch counts as conducting from this gate drive on, well below the hv thresholds
 DRIVE_V = 0.3
-CHANGES = [(old, new) for old in range(4) for new in range(4) if old != new]
 
 
 class Event:
@@ -34,11 +34,21 @@ class Event:
                 f"at {self.time * 1e6:.3f} us")
 
 
+def channel_count(columns, source="pad"):
+    """The number of channels whose source columns the table holds, a power of two from 4."""
+    count = sum(1 for name in columns if re.fullmatch(rf"v\({source}\d+src\)", name))
+    if count not in (4, 8) or any(f"v({source}{k}src)" not in columns for k in range(count)):
+        raise wrdata.BadData(f"the table's {source} sources are not channels 0 to 3 or 0 to 7")
+    return count
+
+
 def load(path):
     columns = wrdata.read(path)
-    names = ["time", "v(s0src)", "v(s1src)"]
-    names += [f"v(pad{k}src)" for k in range(4)] + [f"i(vpad{k})" for k in range(4)]
-    names += [f"v(xdut.en{k})" for k in range(4)] + [f"v(xdut.enb{k})" for k in range(4)] + ["v(xdut.mux)"]
+    count = channel_count(columns)
+    names = ["time"] + [f"v(s{bit}src)" for bit in range(count.bit_length() - 1)]
+    names += [f"v(pad{k}src)" for k in range(count)] + [f"i(vpad{k})" for k in range(count)]
+    names += [f"v(xdut.en{k})" for k in range(count)] + [f"v(xdut.enb{k})" for k in range(count)]
+    names += ["v(xdut.mux)"]
     data = {name: np.array(wrdata.column(columns, name)) for name in names}
     step = np.diff(data["time"])
     if np.any(step < 0):
@@ -47,8 +57,17 @@ def load(path):
     return {name: values[keep] for name, values in data.items()}
 
 
+def channels(data):
+    """Channels of a loaded table, whose sources are padKsrc here and inKsrc in the decoder's bench."""
+    return sum(1 for name in data if re.fullmatch(r"v\((pad|in)\d+src\)", name))
+
+
+def select_bits(data):
+    return [data[f"v(s{bit}src)"] for bit in range(channels(data).bit_length() - 1)]
+
+
 def supply(data):
-    level = max(data["v(s0src)"].max(), data["v(s1src)"].max())
+    level = max(pin.max() for pin in select_bits(data))
     if level <= 0:
         raise wrdata.BadData("select sources never rise")
     return level
@@ -56,7 +75,7 @@ def supply(data):
 
 def codes(data):
     half = 0.5 * supply(data)
-    return 2 * (data["v(s1src)"] > half).astype(int) + (data["v(s0src)"] > half).astype(int)
+    return sum((pin > half).astype(int) << bit for bit, pin in enumerate(select_bits(data)))
 
 
 def find_events(data):
@@ -83,7 +102,7 @@ def window_end(data, event, following):
     time = data["time"]
     end = time[-1] if following is None else following.time - LEAD_S
     after = time > event.time
-    for k in range(4):
+    for k in range(channels(data)):
         pad = data[f"v(pad{k}src)"]
         level = np.interp(event.time, time, pad)
         moved = np.flatnonzero(after & (np.abs(pad - level) > PAD_MOVE_V))
@@ -113,7 +132,7 @@ def conducting(data, code):
 def selected(data, time, code):
     """True where channel code alone is on at that time."""
     level = supply(data)
-    for k in range(4):
+    for k in range(channels(data)):
         enable = np.interp(time, data["time"], data[f"v(xdut.en{k})"])
         inverse = np.interp(time, data["time"], data[f"v(xdut.enb{k})"])
         on, off = (enable, inverse) if k == code else (inverse, enable)
@@ -140,7 +159,7 @@ def measure(data, event, following):
     event.wrong = int(not selected(data, start, event.old)) + int(not selected(data, end, event.new))
 
     inside = (time >= start) & (time <= end)
-    for k in range(4):
+    for k in range(channels(data)):
         if k in (event.old, event.new):
             continue
         enable = data[f"v(xdut.en{k})"]
@@ -157,7 +176,9 @@ def evaluate(path, reader=None):
     load_table, find, measure_event = reader or (load, find_events, measure)
     data = load_table(path)
     events = find(data)
-    missing = {(old, new, rising) for old, new in CHANGES for rising in (False, True)}
+    count = channels(data)
+    changes = [(old, new) for old in range(count) for new in range(count) if old != new]
+    missing = {(old, new, rising) for old, new in changes for rising in (False, True)}
     missing -= {(event.old, event.new, event.rising) for event in events}
     if missing:
         listed = ", ".join(f"{old} to {new}" for old, new, _ in sorted(missing))

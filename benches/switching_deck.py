@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Types out benches/switching.sp."""
+"""Types out benches/switching.sp, and benches/padmux8/switching.sp with the argument 8."""
 
+import sys
 from pathlib import Path
 
 # every directed change between two of the four codes, once each, from code 3 back to code 3
@@ -15,13 +16,14 @@ GRID_POINTS = 50
 # (selected pad, every other pad) in the two rounds
 LEVELS = [(0.3, 3.0), (3.0, 0.3)]
 
-PROBES = (["v(s0src)", "v(s1src)"] + [f"v(pad{k}src)" for k in range(4)] + [f"i(vpad{k})" for k in range(4)]
-          + [f"v(xdut.en{k})" for k in range(4)] + [f"v(xdut.enb{k})" for k in range(4)] + ["v(xdut.mux)"])
+# the channel of each pad count: its netlist, as the deck includes it, and its subcircuit
+CHANNELS = {4: ("switching.sp", "../netlist/padmux.spice", "padmux"),
+            8: ("padmux8/switching.sp", "../../netlist/padmux8.spice", "padmux8")}
 
 HEAD = """\
 fullswing-padmux switching: break before make over every select change
 * typed out by switching_deck.py: change that script, not this deck
-.include ../netlist/padmux.spice
+.include {include}
 .options reltol=1e-4 vntol=1e-7 method=gear
 
 * supply ramp and reference
@@ -29,14 +31,9 @@ vdd vdd 0 pwl(0 0 {ramp}n {{vdd}})
 iref vdd ibias dc 1u
 
 * channel
-xdut pad0 pad1 pad2 pad3 s0 s1 out ibias vdd 0 padmux
+xdut {pins} out ibias vdd 0 {cell}
 cload out 0 5p
-rpad0 pad0src pad0 1k
-rpad1 pad1src pad1 1k
-rpad2 pad2src pad2 1k
-rpad3 pad3src pad3 1k
-rs0 s0src s0 1k
-rs1 s1src s1 1k
+{sources}
 
 * pads: each slot sets the selected pad and the others, then changes the code half a slot later
 * slots of {slot} ns from {start} ns, code sequence {codes}, first round selected pad at {low} V
@@ -59,37 +56,72 @@ wrdata switching.txt {probes}
 """
 
 
+def bits(channels):
+    if channels < 2 or channels & (channels - 1):
+        raise ValueError(f"not a power of two: {channels} channels")
+    return channels.bit_length() - 1
+
+
+def sequence(channels):
+    """Codes that make every directed change between two channels once, from the last code back to it."""
+    if channels == 4:
+        return CODES
+
+    # Hierholzer's walk over the complete directed graph, lowest unused change first
+    unused = {code: [other for other in range(channels) if other != code] for code in range(channels)}
+    stack, walk = [channels - 1], []
+    while stack:
+        code = stack[-1]
+        if unused[code]:
+            stack.append(unused[code].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def probes(channels):
+    return ([f"v(s{bit}src)" for bit in range(bits(channels))] + [f"v(pad{k}src)" for k in range(channels)]
+            + [f"i(vpad{k})" for k in range(channels)] + [f"v(xdut.en{k})" for k in range(channels)]
+            + [f"v(xdut.enb{k})" for k in range(channels)] + ["v(xdut.mux)"])
+
+
 def points(pairs):
     words = " ".join(f"{time}n {value}" for time, value in pairs).split()
     return "\n".join("+ " + " ".join(words[i:i + 12]) for i in range(0, len(words), 12))
 
 
-def deck():
-    pads = [[(0, 0), (PADS_NS, 0)] for _ in range(4)]
-    selects = [[(0, 0), (RAMP_NS, "{vdd}")] for _ in range(2)]
+def deck(channels=4):
+    codes = sequence(channels)
+    width = bits(channels)
+    pads = [[(0, 0), (PADS_NS, 0)] for _ in range(channels)]
+    selects = [[(0, 0), (RAMP_NS, "{vdd}")] for _ in range(width)]
     edges = []
     for selected_level, other_level in LEVELS:
-        for old, new in zip(CODES, CODES[1:]):
+        for old, new in zip(codes, codes[1:]):
             slot = len(edges)
             start = START_NS + slot * SLOT_NS if slot else PADS_NS
-            for pad in range(4):
+            for pad in range(channels):
                 level = selected_level if pad == old else other_level
                 if slot:
                     pads[pad].append((start, pads[pad][-1][1]))
                 pads[pad].append((start + EDGE_NS, level))
             edge = START_NS + slot * SLOT_NS + SLOT_NS // 2
-            for bit in range(2):
+            for bit in range(width):
                 before = "{vdd}" if old >> bit & 1 else 0
                 after = "{vdd}" if new >> bit & 1 else 0
                 selects[bit] += [(edge, before), (edge + EDGE_NS, after)]
             edges.append(edge)
 
-    text = HEAD.format(ramp=RAMP_NS, slot=SLOT_NS, start=START_NS, codes=" ".join(map(str, CODES)),
-                       low=LEVELS[0][0])
-    for pad in range(4):
+    _, include, cell = CHANNELS[channels]
+    pins = " ".join([f"pad{k}" for k in range(channels)] + [f"s{bit}" for bit in range(width)])
+    sources = "\n".join([f"rpad{k} pad{k}src pad{k} 1k" for k in range(channels)]
+                        + [f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)])
+    text = HEAD.format(include=include, pins=pins, cell=cell, sources=sources, ramp=RAMP_NS, slot=SLOT_NS,
+                       start=START_NS, codes=" ".join(map(str, codes)), low=LEVELS[0][0])
+    for pad in range(channels):
         text += f"vpad{pad} pad{pad}src 0 pwl(\n{points(pads[pad])} )\n"
     text += "\n* select pins\n"
-    for bit in range(2):
+    for bit in range(width):
         text += f"vs{bit} s{bit}src 0 pwl(\n{points(selects[bit])} )\n"
 
     text += GRID.format(grid=GRID_NS, span=GRID_NS * 4 * GRID_POINTS)
@@ -99,9 +131,12 @@ def deck():
                  f"{4 * GRID_NS:g}n {GRID_POINTS})\n")
     text += f"rgrid grid{len(edges) - 1} 0 1meg\n"
 
-    probes = " ".join(PROBES)
-    return text + TAIL.format(probes=probes, stop=START_NS + len(edges) * SLOT_NS, first=START_NS - 100)
+    return text + TAIL.format(probes=" ".join(probes(channels)), stop=START_NS + len(edges) * SLOT_NS,
+                              first=START_NS - 100)
 
 
 if __name__ == "__main__":
-    Path(__file__).with_name("switching.sp").write_text(deck())
+    channels = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    path = Path(__file__).parent / CHANNELS[channels][0]
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(deck(channels))

@@ -9,6 +9,10 @@ from bench_scripts import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = [3, 0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3]
+# the eight-input bench's walk over every directed change, as switching_deck.py types it
+spec = importlib.util.spec_from_file_location("switching_deck", ROOT / "benches" / "switching_deck.py")
+switching_deck = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(switching_deck)
 VDD = 3.3
 SLOT = 300e-9
 STEP = 0.5e-9
@@ -25,26 +29,30 @@ def ramp(time, start, before, after, length=10e-9):
 
 
 class Bench:
-    """A switching table of the bench's 24 events with clean edges and a steady pad current."""
+    """A switching table of the bench's events (24 of four channels, 112 of eight) with clean edges and a
+    steady pad current."""
 
-    def __init__(self):
+    def __init__(self, channels=4):
+        codes = CODES if channels == 4 else switching_deck.sequence(channels)
+        bits = channels.bit_length() - 1
+        self.channels = channels
         self.events = []
         for low_first in (True, False):
-            for old, new in zip(CODES, CODES[1:]):
+            for old, new in zip(codes, codes[1:]):
                 self.events.append((old, new, low_first))
         self.time = np.arange(0, (len(self.events) + 1) * SLOT, STEP)
         self.columns = {"time": self.time}
-        self.columns["v(s0src)"] = np.zeros_like(self.time)
-        self.columns["v(s1src)"] = np.zeros_like(self.time)
-        for k in range(4):
+        for bit in range(bits):
+            self.columns[f"v(s{bit}src)"] = np.zeros_like(self.time)
+        for k in range(channels):
             self.columns[f"v(pad{k}src)"] = np.zeros_like(self.time)
             self.columns[f"i(vpad{k})"] = np.full_like(self.time, -STEADY)
             self.columns[f"v(xdut.en{k})"] = np.zeros_like(self.time)
             self.columns[f"v(xdut.enb{k})"] = np.full_like(self.time, VDD)
         self.columns["v(xdut.mux)"] = np.zeros_like(self.time)
 
-        first = CODES[0]
-        for bit in range(2):
+        first = codes[0]
+        for bit in range(bits):
             self.columns[f"v(s{bit}src)"][:] = VDD * (first >> bit & 1)
         self.columns[f"v(xdut.en{first})"][:] = VDD
         self.columns[f"v(xdut.enb{first})"][:] = 0
@@ -52,13 +60,13 @@ class Bench:
             start = (index + 0.5) * SLOT
             edge = self.edge(index)
             selected, other = (0.3, 3.0) if low_first else (3.0, 0.3)
-            for k in range(4):
+            for k in range(channels):
                 level = selected if k == old else other
                 column = self.columns[f"v(pad{k}src)"]
                 column[:] = np.where(self.time >= start, ramp(self.time, start, column, level), column)
                 # the pad moves a large charge through every source at the slot start
                 self.columns[f"i(vpad{k})"] -= pulse(self.time, start + 12e-9, 2e-12, 2e-9)
-            for bit in range(2):
+            for bit in range(bits):
                 column = self.columns[f"v(s{bit}src)"]
                 column[:] = np.where(self.time >= edge, ramp(self.time, edge, column, VDD * (new >> bit & 1)), column)
             # break before make: the old channel is off 1 ns before the new one starts
@@ -246,3 +254,51 @@ def test_deck_matches_its_generator():
 def test_schematic_matches_its_generator():
     cell = generator(ROOT / "cells" / "sel_decoder.py")
     assert (ROOT / "cells" / "sel_decoder.sch").read_text() == cell.schematic()
+
+
+def test_eight_channels_clean(tmp_path):
+    code, figures, _ = run(Bench(8).write(tmp_path))
+    assert code == 0
+    assert figures["events"] == 112
+    assert figures["wrong_selections"] == 0
+    assert figures["overlap_fc"] < 0.01
+
+
+def test_eight_channels_three_bit_overlap(tmp_path):
+    bench = Bench(8)
+    bench.made_early(bench.find(7, 0, False), 5e-9, 20e-6)
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["overlap_fc"] == pytest.approx(80, abs=4)
+    assert "code 7 to 0, pads 3.0 to 0.3 V" in output
+
+
+def test_eight_channels_glitch_on_a_high_channel(tmp_path):
+    bench = Bench(8)
+    bench.bump(bench.find(5, 2, True), "en6", 0.15)
+    code, figures, output = run(bench.write(tmp_path))
+    assert figures["glitch_v"] == pytest.approx(0.15, abs=0.005)
+    assert "EN6" in output
+
+
+def test_eight_channels_missing_change_fails(tmp_path):
+    bench = Bench(8)
+    code, _, output = run(bench.write(tmp_path, events=100))
+    assert code != 0
+    assert "changes missing" in output
+
+
+def test_odd_channel_count_fails(tmp_path):
+    bench = Bench()
+    bench.columns["v(pad4src)"] = bench.columns["v(pad3src)"]
+    code, _, output = run(bench.write(tmp_path))
+    assert code != 0
+    assert "not channels" in output
+
+
+def test_deck_walk_makes_every_change_once():
+    for channels in (4, 8):
+        codes = switching_deck.sequence(channels)
+        changes = list(zip(codes, codes[1:]))
+        assert sorted(changes) == [(old, new) for old in range(channels) for new in range(channels) if old != new]
+        assert codes[0] == codes[-1] == channels - 1
