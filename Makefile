@@ -91,15 +91,21 @@ thd-transient: netlists layout
 	signoff sim sweeps/thd.toml thd_transient --corner tt -j 1 --out build/thd/reltol_1e-6
 	signoff sim sweeps/thd_tight.toml thd_transient --corner tt -j 1 --out build/thd/reltol_1e-7
 
-.PHONY: flow
+.PHONY: flow flow8
 
-# the select register through the kit's stock OpenROAD flow
-FLOW_INPUTS := $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl) rtl/sel_register.sv
+# the select registers of four and eight inputs through the kit's stock OpenROAD flow
+FLOW_INPUTS := flow/harden.sh flow/common.mk flow/sel_register.sdc $(wildcard flow/*.tcl)
 
 flow: build/flow/done
 
-build/flow/done: $(FLOW_INPUTS)
-	bash flow/harden.sh
+flow8: build/flow8/done
+
+build/flow/done: $(FLOW_INPUTS) flow/config.mk rtl/sel_register.sv
+	bash flow/harden.sh sel_register
+	touch $@
+
+build/flow8/done: $(FLOW_INPUTS) flow/config8.mk rtl/sel_register8.sv
+	bash flow/harden.sh sel_register8
 	touch $@
 
 test:
@@ -124,7 +130,7 @@ signoff: netlists layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlists layout extracted flow test signoff pending
+check: netlists layout extracted flow flow8 test signoff pending
 
 clean:
 	rm -rf build

@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/sel_decoder.sv", "rtl/sel_register.sv"]
 BENCHES = {
     "failures": ("benches/sel_logic_tb.sv", "sel_logic_tb"),
     "unknown_outputs": ("benches/sel_reset_tb.sv", "sel_reset_tb"),
@@ -13,8 +12,27 @@ BENCHES = {
 
 # the hardened register with the kit's cell models; the decoder stays the testbenches' model
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-GATE_SOURCES = ["rtl/sel_decoder.sv"]
-PORTS = {"clk": "input", "reset": "input", "write": "input", "select[1:0]": "input", "sel[1:0]": "output"}
+
+
+class Select:
+    """The register and decoder model of a channel count, and the testbenches' BITS."""
+
+    def __init__(self, channels):
+        if channels not in (4, 8):
+            raise ValueError(f"no select logic of {channels} channels")
+        self.bits = channels.bit_length() - 1
+        suffix = "8" if channels == 8 else ""
+        self.register = f"sel_register{suffix}"
+        self.decoder = f"rtl/sel_decoder{suffix}.sv"
+        self.sources = [self.decoder, f"rtl/{self.register}.sv"]
+        msb = self.bits - 1
+        self.ports = {"clk": "input", "reset": "input", "write": "input", f"select[{msb}:0]": "input",
+                      f"sel[{msb}:0]": "output"}
+
+
+FOUR = Select(4)
+SOURCES = FOUR.sources
+PORTS = FOUR.ports
 
 
 class BenchError(Exception):
@@ -51,12 +69,12 @@ def netlist_ports(text, module="sel_register"):
     return dict(declared[name] for name in names)
 
 
-def simulate(root, bench, top, folder, sources=None):
+def simulate(root, bench, top, folder, sources=None, bits=2):
     image = Path(folder) / f"{top}.vvp"
     sources = [str(Path(root) / name) for name in (sources or SOURCES) + [bench]]
 
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(image), *sources],
+        ["iverilog", "-g2012", "-s", top, "-P", f"{top}.BITS={bits}", "-o", str(image), *sources],
         capture_output=True, text=True,
     )
     if compiled.returncode != 0:
@@ -72,44 +90,67 @@ def simulate(root, bench, top, folder, sources=None):
     return run.stdout
 
 
-def main(root=ROOT, folder=None):
+def main(root=ROOT, folder=None, select=FOUR):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or Path(root) / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
 
     figures = {}
     for name, (bench, top) in BENCHES.items():
-        figures[name] = read_count(simulate(root, bench, top, folder), name)
+        figures[name] = read_count(simulate(root, bench, top, folder, select.sources, select.bits), name)
 
     for name, value in figures.items():
         print(f"{name} = {value}")
 
 
-def gates(netlist, root=ROOT, folder=None, models=CELL_MODELS):
+def gates(netlist, root=ROOT, folder=None, models=CELL_MODELS, select=FOUR):
     """Both testbenches on the flow's final netlist; gate_failures counts failed checks and wrong or unknown bits."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"missing netlist: {netlist}")
-    ports = netlist_ports(netlist.read_text())
-    if ports != PORTS:
-        raise BenchError(f"the final netlist has ports {ports}, expected {PORTS}")
+    ports = netlist_ports(netlist.read_text(), select.register)
+    if ports != select.ports:
+        raise BenchError(f"the final netlist has ports {ports}, expected {select.ports}")
 
-    folder = Path(folder or Path(root) / "build" / "logic_gates")
+    folder = Path(folder or Path(root) / "build" / f"logic_gates_{select.register}")
     folder.mkdir(parents=True, exist_ok=True)
     cells = [str(Path(models) / name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
-    sources = [str(netlist.resolve()), *cells] + GATE_SOURCES
+    sources = [str(netlist.resolve()), *cells, select.decoder]
 
     total = 0
     for name, (bench, top) in BENCHES.items():
-        total += read_count(simulate(root, bench, top, folder, sources), name)
+        total += read_count(simulate(root, bench, top, folder, sources, select.bits), name)
     print(f"gate_failures = {total}")
+
+
+def arguments(argv):
+    """([--channels 4|8] [--netlist FILE] | [ROOT]) as (select, netlist, root)."""
+    select, netlist, root = FOUR, None, ROOT
+    words = list(argv)
+    while words:
+        word = words.pop(0)
+        if word in ("--channels", "--netlist") and not words:
+            raise BenchError(f"{word} needs a value")
+        if word == "--channels":
+            try:
+                select = Select(int(words.pop(0)))
+            except ValueError as error:
+                raise BenchError(str(error)) from None
+        elif word == "--netlist":
+            netlist = words.pop(0)
+        elif word.startswith("-") or root != ROOT:
+            raise BenchError(f"unknown argument {word}")
+        else:
+            root = Path(word)
+    return select, netlist, root
 
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) == 3 and sys.argv[1] == "--netlist":
-            gates(sys.argv[2])
+        select, netlist, root = arguments(sys.argv[1:])
+        if netlist:
+            gates(netlist, select=select)
         else:
-            main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT)
+            main(root, select=select)
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

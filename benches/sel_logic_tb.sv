@@ -1,40 +1,60 @@
 `timescale 1ns / 1ps
 
-module sel_logic_tb;
+module sel_logic_tb #(
+    parameter int BITS = 2
+);
 
-  logic       clk = 1'b0;
-  logic       reset;
-  logic       write;
-  logic [1:0] select;
-  logic [1:0] sel;
-  logic [3:0] en;
-  logic [3:0] enb;
+  localparam int CHANNELS = 1 << BITS;
+
+  logic                clk = 1'b0;
+  logic                reset;
+  logic                write;
+  logic [BITS-1:0]     select;
+  logic [BITS-1:0]     sel;
+  logic [CHANNELS-1:0] en;
+  logic [CHANNELS-1:0] enb;
 
   int failures = 0;
   int checks = 0;
-  logic [1:0] current = 2'd0;
+  logic [BITS-1:0] current = '0;
 
-  sel_register dut (
-      .clk   (clk),
-      .reset (reset),
-      .write (write),
-      .select(select),
-      .sel   (sel)
-  );
-
-  // the transistor decoder's settled outputs
-  sel_decoder decoder (
-      .s0 (sel[0]),
-      .s1 (sel[1]),
-      .en (en),
-      .enb(enb)
-  );
+  // the register and the transistor decoder's settled outputs, of four or eight inputs
+  if (BITS == 3) begin : eight
+    sel_register8 dut (
+        .clk   (clk),
+        .reset (reset),
+        .write (write),
+        .select(select),
+        .sel   (sel)
+    );
+    sel_decoder8 decoder (
+        .s0 (sel[0]),
+        .s1 (sel[1]),
+        .s2 (sel[2]),
+        .en (en),
+        .enb(enb)
+    );
+  end else begin : four
+    sel_register dut (
+        .clk   (clk),
+        .reset (reset),
+        .write (write),
+        .select(select),
+        .sel   (sel)
+    );
+    sel_decoder decoder (
+        .s0 (sel[0]),
+        .s1 (sel[1]),
+        .en (en),
+        .enb(enb)
+    );
+  end
 
   always #10 clk = ~clk;
 
-  task automatic check(input logic [1:0] code, input string step);
-    logic [3:0] expected;
-    expected = 4'b0001 << code;
+  task automatic check(input logic [BITS-1:0] code, input string step);
+    logic [CHANNELS-1:0] expected;
+    expected = 1 << code;
     checks++;
     if (en !== expected || enb !== ~expected) begin
       failures++;
@@ -44,7 +64,7 @@ module sel_logic_tb;
   endtask
 
   // inputs move a quarter cycle after the rising edge, and the enables must hold until the next one
-  task automatic load(input logic [1:0] code, input logic [1:0] previous, input string step);
+  task automatic load(input logic [BITS-1:0] code, input logic [BITS-1:0] previous, input string step);
     @(posedge clk);
     #5;
     write  = 1'b1;
@@ -64,24 +84,24 @@ module sel_logic_tb;
   initial begin
     reset  = 1'b1;
     write  = 1'b0;
-    select = 2'd0;
+    select = '0;
     @(posedge clk);
     #5;
     reset = 1'b0;
 
-    for (int from = 0; from < 4; from++) begin
-      for (int to = 0; to < 4; to++) begin
-        load(from[1:0], current, $sformatf("load %0d", from));
-        current = from[1:0];
-        load(to[1:0], current, $sformatf("%0d to %0d", from, to));
-        current = to[1:0];
+    for (int from = 0; from < CHANNELS; from++) begin
+      for (int to = 0; to < CHANNELS; to++) begin
+        load(from[BITS-1:0], current, $sformatf("load %0d", from));
+        current = from[BITS-1:0];
+        load(to[BITS-1:0], current, $sformatf("%0d to %0d", from, to));
+        current = to[BITS-1:0];
       end
     end
 
-    for (int code = 0; code < 4; code++) begin
+    for (int code = 0; code < CHANNELS; code++) begin
       @(posedge clk);
       #5;
-      select = code[1:0];
+      select = code[BITS-1:0];
       @(posedge clk);
       #2;
       check(current, $sformatf("hold with select %0d", code));

@@ -1,57 +1,78 @@
 `timescale 1ns / 1ps
 
-module sel_reset_tb;
+module sel_reset_tb #(
+    parameter int BITS = 2
+);
 
-  logic       clk = 1'b0;
-  logic       reset;
-  logic       write;
-  logic [1:0] select;
-  logic [1:0] sel;
-  logic [3:0] en;
-  logic [3:0] enb;
+  localparam int CHANNELS = 1 << BITS;
+  localparam int WIDTH = BITS + 2 * CHANNELS;
+
+  logic                clk = 1'b0;
+  logic                reset;
+  logic                write;
+  logic [BITS-1:0]     select;
+  logic [BITS-1:0]     sel;
+  logic [CHANNELS-1:0] en;
+  logic [CHANNELS-1:0] enb;
 
   int unknown_outputs = 0;
   int checks = 0;
 
-  sel_register dut (
-      .clk   (clk),
-      .reset (reset),
-      .write (write),
-      .select(select),
-      .sel   (sel)
-  );
-
-  // the transistor decoder's settled outputs
-  sel_decoder decoder (
-      .s0 (sel[0]),
-      .s1 (sel[1]),
-      .en (en),
-      .enb(enb)
-  );
+  // the register and the transistor decoder's settled outputs, of four or eight inputs
+  if (BITS == 3) begin : eight
+    sel_register8 dut (
+        .clk   (clk),
+        .reset (reset),
+        .write (write),
+        .select(select),
+        .sel   (sel)
+    );
+    sel_decoder8 decoder (
+        .s0 (sel[0]),
+        .s1 (sel[1]),
+        .s2 (sel[2]),
+        .en (en),
+        .enb(enb)
+    );
+  end else begin : four
+    sel_register dut (
+        .clk   (clk),
+        .reset (reset),
+        .write (write),
+        .select(select),
+        .sel   (sel)
+    );
+    sel_decoder decoder (
+        .s0 (sel[0]),
+        .s1 (sel[1]),
+        .en (en),
+        .enb(enb)
+    );
+  end
 
   always #10 clk = ~clk;
 
   // an X or a wrong value counts once for each bit of the state, en and enb
   task automatic check(input string step);
-    logic [9:0] seen;
-    logic [9:0] expected;
+    logic [WIDTH-1:0] seen;
+    logic [WIDTH-1:0] expected;
     int bad;
     seen = {sel, en, enb};
-    expected = {2'b00, 4'b0001, 4'b1110};
+    expected = {{BITS{1'b0}}, CHANNELS'(1), ~CHANNELS'(1)};
     bad = 0;
-    for (int i = 0; i < 10; i++) if (seen[i] !== expected[i]) bad++;
+    for (int i = 0; i < WIDTH; i++) if (seen[i] !== expected[i]) bad++;
     checks++;
     unknown_outputs += bad;
     if (bad > 0)
-      $display("FAIL %s: state %b en %b enb %b, expected state 00 en 0001 enb 1110", step, sel,
-               en, enb);
+      $display("FAIL %s: state %b en %b enb %b, expected state 0 en %b enb %b", step, sel, en, enb,
+               CHANNELS'(1), ~CHANNELS'(1));
   endtask
 
-  // from power-up with nothing written, then reset against a write of channel 3
+  // from power-up with nothing written, then reset against a write of the last channel
   initial begin
     reset  = 1'b0;
     write  = 1'b0;
-    select = 2'bxx;
+    select = 'x;
     @(posedge clk);
     #5;
     reset = 1'b1;
@@ -67,13 +88,13 @@ module sel_reset_tb;
 
     #3;
     write  = 1'b1;
-    select = 2'd3;
+    select = '1;
     @(posedge clk);
     #5;
     reset = 1'b1;
     @(posedge clk);
     #2;
-    check("reset while writing channel 3");
+    check("reset while writing the last channel");
 
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);

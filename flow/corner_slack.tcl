@@ -1,6 +1,6 @@
 read_liberty $env(CORNER_LIB)
 read_verilog $env(NETLIST)
-link_design sel_register
+link_design $env(DESIGN)
 read_sdc $env(SDC)
 set_propagated_clock [all_clocks]
 read_spef $env(SPEF)

@@ -103,10 +103,19 @@ def corner_slack(report, corner):
     return min(slacks)
 
 
+def design(work):
+    """The one design whose reports the work folder holds."""
+    found = sorted(path.parent.name for path in (Path(work) / "reports/ihp-sg13g2").glob("*/base"))
+    if len(found) != 1:
+        raise ReportError(f"{work}: expected the reports of one design, found {found or 'none'}")
+    return found[0]
+
+
 def figures(work):
     work = Path(work)
-    reports = work / "reports/ihp-sg13g2/sel_register/base"
-    logs = work / "logs/ihp-sg13g2/sel_register/base"
+    name = design(work)
+    reports = work / "reports/ihp-sg13g2" / name / "base"
+    logs = work / "logs/ihp-sg13g2" / name / "base"
 
     block, chip = klayout_violations(reports / "6_drc.lyrdb")
     result = {

@@ -1,5 +1,3 @@
-current_design sel_register
-
 set clk_period 20.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]

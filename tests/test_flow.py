@@ -93,9 +93,9 @@ def test_klayout_unreadable(case):
 
 
 # the whole work folder
-def work_folder(tmp_path, slow="flow_corner_slow.rpt", fast="flow_corner_negative.rpt"):
-    reports = tmp_path / "reports/ihp-sg13g2/sel_register/base"
-    logs = tmp_path / "logs/ihp-sg13g2/sel_register/base"
+def work_folder(tmp_path, slow="flow_corner_slow.rpt", fast="flow_corner_negative.rpt", design="sel_register"):
+    reports = tmp_path / f"reports/ihp-sg13g2/{design}/base"
+    logs = tmp_path / f"logs/ihp-sg13g2/{design}/base"
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     for case, target in [
@@ -120,6 +120,22 @@ def test_figures(tmp_path):
         "cells": 33,
         "area_um2": 339.293,
     }
+
+
+def test_figures_of_the_eight_input_register(tmp_path):
+    assert report.figures(work_folder(tmp_path, design="sel_register8"))["slack_slow_ns"] == 0.4007
+
+
+def test_figures_of_two_designs_refused(tmp_path):
+    work_folder(tmp_path)
+    (tmp_path / "reports/ihp-sg13g2/sel_register8/base").mkdir(parents=True)
+    with pytest.raises(report.ReportError, match="one design"):
+        report.figures(tmp_path)
+
+
+def test_figures_of_no_design_refused(tmp_path):
+    with pytest.raises(report.ReportError, match="none"):
+        report.figures(tmp_path)
 
 
 def test_figures_corner_reports_swapped(tmp_path):

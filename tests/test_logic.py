@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def copy_project(tmp_path):
-    for name in logic.SOURCES + [bench for bench, _ in logic.BENCHES.values()]:
+    for name in logic.SOURCES + logic.Select(8).sources + [bench for bench, _ in logic.BENCHES.values()]:
         target = tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, target)
@@ -24,8 +24,8 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-def figures(root, capsys):
-    logic.main(root, root / "run")
+def figures(root, capsys, channels=4):
+    logic.main(root, root / "run", logic.Select(channels))
     printed = capsys.readouterr().out.splitlines()
     return dict((name, int(value)) for name, value in (line.split(" = ") for line in printed))
 
@@ -79,6 +79,63 @@ def test_swapped_enables_for_one_code(tmp_path, capsys):
     assert result["unknown_outputs"] == 0
 
 
+def test_clean_rtl_eight(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    assert figures(root, capsys, 8) == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_dropped_reset_eight(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    patch = (CASES / "fault_dropped_reset8.patch").read_text()
+    subprocess.run(["patch", "-p1", "-s"], input=patch, text=True, cwd=root, check=True)
+    result = figures(root, capsys, 8)
+    # nineteen bits (state, en, enb) unknown after each of the first two resets, and the
+    # third reset leaves channel 7 in place of 0, seven bits wrong
+    assert result["unknown_outputs"] == 45
+    assert result["failures"] > 0
+
+
+def test_swapped_enables_for_one_code_eight(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    decoder = root / "rtl/sel_decoder8.sv"
+    decoder.write_text(decoder.read_text().replace("assign en[", "assign decoded["))
+    edit(decoder, ");\n", ");\n  logic [7:0] decoded;\n")
+    edit(decoder, "  assign enb = ~en;\n",
+         "  assign en = decoded[5] ? ~decoded : decoded;\n"
+         "  assign enb = decoded[5] ? decoded : ~decoded;\n")
+    result = figures(root, capsys, 8)
+    # code 5 after each of its sixteen loads, and held before the edge of the sixteen loads after them
+    assert result["failures"] == 32
+    assert result["unknown_outputs"] == 0
+
+
+def test_four_input_decoder_fails_the_eight_input_bench(tmp_path):
+    root = copy_project(tmp_path)
+    select = logic.Select(8)
+    select.sources = ["rtl/sel_decoder.sv", "rtl/sel_register8.sv"]
+    with pytest.raises(logic.BenchError):
+        logic.main(root, root / "run", select)
+
+
+@pytest.mark.parametrize("argv, channels, netlist", [
+    ([], 4, None),
+    (["--channels", "8"], 8, None),
+    (["--channels", "8", "--netlist", "final.v"], 8, "final.v"),
+    (["--netlist", "final.v"], 4, "final.v"),
+])
+def test_arguments(argv, channels, netlist):
+    select, given, _ = logic.arguments(argv)
+    assert select.bits == channels.bit_length() - 1
+    assert given == netlist
+
+
+@pytest.mark.parametrize("argv", [["--channels"], ["--channels", "5"], ["--channels", "eight"], ["--pads", "8"],
+                                  ["--netlist"]])
+def test_arguments_refused(argv):
+    with pytest.raises(logic.BenchError):
+        logic.arguments(argv)
+
+
 def test_register_on_the_wrong_edge(tmp_path, capsys):
     root = copy_project(tmp_path)
     edit(root / "rtl/sel_register.sv", "posedge clk", "negedge clk")
@@ -104,11 +161,13 @@ def test_broken_testbench(tmp_path, bench, top):
 
 # the same testbenches on a gate netlist with the kit's cell models
 GATES = CASES / "logic_gates_register.v"
+GATES8 = CASES / "logic_gates_register8.v"
 FINAL = ROOT / "build/flow/results/ihp-sg13g2/sel_register/base/6_final.v"
+FINAL8 = ROOT / "build/flow8/results/ihp-sg13g2/sel_register8/base/6_final.v"
 
 
-def gate_failures(netlist, root, capsys):
-    logic.gates(netlist, root, root / "gates")
+def gate_failures(netlist, root, capsys, channels=4):
+    logic.gates(netlist, root, root / "gates", select=logic.Select(channels))
     printed = capsys.readouterr().out.splitlines()
     assert len(printed) == 1 and printed[0].startswith("gate_failures = ")
     return int(printed[0].split(" = ")[1])
@@ -146,6 +205,24 @@ def test_gates_dropped_reset(tmp_path, capsys):
     assert gate_failures(netlist, root, capsys) == 27
 
 
+def test_gates_clean_eight(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    assert gate_failures(GATES8, root, capsys, 8) == 0
+
+
+def test_gates_dropped_reset_eight(tmp_path, capsys):
+    root = copy_project(tmp_path)
+    netlist = tmp_path / "dropped_reset.v"
+    netlist.write_text(GATES8.read_text().replace(".A(reset)", ".A(1'b0)"))
+    # the reset test's 45 bits as on the RTL, and the first check of the self-checking bench
+    assert gate_failures(netlist, root, capsys, 8) == 46
+
+
+def test_gates_four_input_register_refused_for_eight(tmp_path, capsys):
+    with pytest.raises(logic.BenchError):
+        logic.gates(GATES, copy_project(tmp_path), tmp_path / "gates", select=logic.Select(8))
+
+
 def test_gates_wrong_ports(tmp_path, capsys):
     root = copy_project(tmp_path)
     netlist = tmp_path / "decoder_inside.v"
@@ -168,3 +245,8 @@ def test_gates_missing_cell_models(tmp_path):
 
 def test_final_netlist_ports():
     assert logic.netlist_ports(FINAL.read_text()) == logic.PORTS
+
+
+def test_final_netlist_ports_eight():
+    select = logic.Select(8)
+    assert logic.netlist_ports(FINAL8.read_text(), select.register) == select.ports
