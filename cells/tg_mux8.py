@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Types out cells/tg_mux8.sch: eight gates of tg_mux4's size and fold about one MUX node."""
+
+from pathlib import Path
+
+CHANNELS = 8
+
+# the fold's junctions, from z1 = 0.34 um and z2 = 0.38 um
+SWITCHES = {
+    "p": {"symbol": "sg13_hv_pmos", "w": "6u", "l": "0.4u",
+          "ad": "1.14p", "as": "2.04p", "pd": "6.76u", "ps": "13.36u", "gate": "ENB", "body": "VDD"},
+    "n": {"symbol": "sg13_hv_nmos", "w": "3u", "l": "0.45u",
+          "ad": "0.57p", "as": "1.02p", "pd": "3.76u", "ps": "7.36u", "gate": "EN", "body": "VSS"},
+}
+
+NOTES = [
+    ("folded switches: two fingers of W/2 share the drain (MUX) and the outer diffusions are the sources (INk).\n"
+     "the kit computes junctions only when as=0, so the fold's own values are given:\n"
+     "ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 um, z2 = 0.38 um", -330),
+    ("each gate is tg_mux4's: NMOS 3 um, PMOS 6 um at minimum L, about 1700 Ohm worst over 0.3 to 3.0 V\n"
+     "at ss, 3.0 V, -20 C. seven off gates hang on MUX here, so the node is kept small", -250),
+]
+
+
+def ports():
+    pins = [("iopin", f"IN{k}") for k in range(CHANNELS)]
+    pins += [("ipin", f"EN{k}") for k in range(CHANNELS)]
+    pins += [("ipin", f"ENB{k}") for k in range(CHANNELS)]
+    return pins + [("iopin", "MUX"), ("iopin", "VDD"), ("iopin", "VSS")]
+
+
+def schematic():
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append("T {typed out by tg_mux8.py: change that script, not this schematic} -60 -410 0 0 0.3 0.3 {}")
+    for text, y in NOTES:
+        lines.append(f"T {{{text}}} -60 {y} 0 0 0.25 0.25 {{}}")
+    for index, (kind, net) in enumerate(ports()):
+        lines.append(f"C {{{kind}.sym}} -200 {-200 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+
+    count = len(ports())
+
+    def label(x, y, net, flip):
+        nonlocal count
+        count += 1
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=p{count} sig_type=std_logic lab={net}}}")
+
+    for k in range(CHANNELS):
+        x = 300 * k
+        for kind, y in (("p", -100), ("n", 100)):
+            switch = SWITCHES[kind]
+            lines.append(
+                f"C {{sg13g2_pr/{switch['symbol']}.sym}} {x} {y} 0 0 {{name=M{kind.upper()}{k}\n"
+                f"l={switch['l']}\nw={switch['w']}\nng=2\nm=1\n"
+                f"ad={switch['ad']}\nas={switch['as']}\npd={switch['pd']}\nps={switch['ps']}\n"
+                f"model={switch['symbol']}\nspiceprefix=X\n"
+                'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"\n}')
+            top, bottom = (f"IN{k}", "MUX") if kind == "p" else ("MUX", f"IN{k}")
+            label(x + 20, y - 30, top, 1)
+            label(x - 20, y, f"{switch['gate']}{k}", 0)
+            label(x + 20, y, switch["body"], 1)
+            label(x + 20, y + 30, bottom, 1)
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    Path(__file__).with_suffix(".sch").write_text(schematic())

@@ -1,0 +1,311 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {typed out by tg_mux8.py: change that script, not this schematic} -60 -410 0 0 0.3 0.3 {}
+T {folded switches: two fingers of W/2 share the drain (MUX) and the outer diffusions are the sources (INk).
+the kit computes junctions only when as=0, so the fold's own values are given:
+ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 um, z2 = 0.38 um} -60 -330 0 0 0.25 0.25 {}
+T {each gate is tg_mux4's: NMOS 3 um, PMOS 6 um at minimum L, about 1700 Ohm worst over 0.3 to 3.0 V
+at ss, 3.0 V, -20 C. seven off gates hang on MUX here, so the node is kept small} -60 -250 0 0 0.25 0.25 {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=IN0}
+C {iopin.sym} -200 -170 0 0 {name=p2 lab=IN1}
+C {iopin.sym} -200 -140 0 0 {name=p3 lab=IN2}
+C {iopin.sym} -200 -110 0 0 {name=p4 lab=IN3}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=IN4}
+C {iopin.sym} -200 -50 0 0 {name=p6 lab=IN5}
+C {iopin.sym} -200 -20 0 0 {name=p7 lab=IN6}
+C {iopin.sym} -200 10 0 0 {name=p8 lab=IN7}
+C {ipin.sym} -200 40 0 0 {name=p9 lab=EN0}
+C {ipin.sym} -200 70 0 0 {name=p10 lab=EN1}
+C {ipin.sym} -200 100 0 0 {name=p11 lab=EN2}
+C {ipin.sym} -200 130 0 0 {name=p12 lab=EN3}
+C {ipin.sym} -200 160 0 0 {name=p13 lab=EN4}
+C {ipin.sym} -200 190 0 0 {name=p14 lab=EN5}
+C {ipin.sym} -200 220 0 0 {name=p15 lab=EN6}
+C {ipin.sym} -200 250 0 0 {name=p16 lab=EN7}
+C {ipin.sym} -200 280 0 0 {name=p17 lab=ENB0}
+C {ipin.sym} -200 310 0 0 {name=p18 lab=ENB1}
+C {ipin.sym} -200 340 0 0 {name=p19 lab=ENB2}
+C {ipin.sym} -200 370 0 0 {name=p20 lab=ENB3}
+C {ipin.sym} -200 400 0 0 {name=p21 lab=ENB4}
+C {ipin.sym} -200 430 0 0 {name=p22 lab=ENB5}
+C {ipin.sym} -200 460 0 0 {name=p23 lab=ENB6}
+C {ipin.sym} -200 490 0 0 {name=p24 lab=ENB7}
+C {iopin.sym} -200 520 0 0 {name=p25 lab=MUX}
+C {iopin.sym} -200 550 0 0 {name=p26 lab=VDD}
+C {iopin.sym} -200 580 0 0 {name=p27 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP0
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 -130 0 1 {name=p28 sig_type=std_logic lab=IN0}
+C {lab_pin.sym} -20 -100 0 0 {name=p29 sig_type=std_logic lab=ENB0}
+C {lab_pin.sym} 20 -100 0 1 {name=p30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -70 0 1 {name=p31 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN0
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 20 70 0 1 {name=p32 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} -20 100 0 0 {name=p33 sig_type=std_logic lab=EN0}
+C {lab_pin.sym} 20 100 0 1 {name=p34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 130 0 1 {name=p35 sig_type=std_logic lab=IN0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP1
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 320 -130 0 1 {name=p36 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 280 -100 0 0 {name=p37 sig_type=std_logic lab=ENB1}
+C {lab_pin.sym} 320 -100 0 1 {name=p38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -70 0 1 {name=p39 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 320 70 0 1 {name=p40 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 280 100 0 0 {name=p41 sig_type=std_logic lab=EN1}
+C {lab_pin.sym} 320 100 0 1 {name=p42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 130 0 1 {name=p43 sig_type=std_logic lab=IN1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP2
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 -130 0 1 {name=p44 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} 580 -100 0 0 {name=p45 sig_type=std_logic lab=ENB2}
+C {lab_pin.sym} 620 -100 0 1 {name=p46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -70 0 1 {name=p47 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN2
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 70 0 1 {name=p48 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 580 100 0 0 {name=p49 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 620 100 0 1 {name=p50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 130 0 1 {name=p51 sig_type=std_logic lab=IN2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MP3
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 920 -130 0 1 {name=p52 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 880 -100 0 0 {name=p53 sig_type=std_logic lab=ENB3}
+C {lab_pin.sym} 920 -100 0 1 {name=p54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -70 0 1 {name=p55 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN3
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 920 70 0 1 {name=p56 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 880 100 0 0 {name=p57 sig_type=std_logic lab=EN3}
+C {lab_pin.sym} 920 100 0 1 {name=p58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 130 0 1 {name=p59 sig_type=std_logic lab=IN3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MP4
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1220 -130 0 1 {name=p60 sig_type=std_logic lab=IN4}
+C {lab_pin.sym} 1180 -100 0 0 {name=p61 sig_type=std_logic lab=ENB4}
+C {lab_pin.sym} 1220 -100 0 1 {name=p62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -70 0 1 {name=p63 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MN4
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1220 70 0 1 {name=p64 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1180 100 0 0 {name=p65 sig_type=std_logic lab=EN4}
+C {lab_pin.sym} 1220 100 0 1 {name=p66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 130 0 1 {name=p67 sig_type=std_logic lab=IN4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -100 0 0 {name=MP5
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1520 -130 0 1 {name=p68 sig_type=std_logic lab=IN5}
+C {lab_pin.sym} 1480 -100 0 0 {name=p69 sig_type=std_logic lab=ENB5}
+C {lab_pin.sym} 1520 -100 0 1 {name=p70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -70 0 1 {name=p71 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MN5
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1520 70 0 1 {name=p72 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1480 100 0 0 {name=p73 sig_type=std_logic lab=EN5}
+C {lab_pin.sym} 1520 100 0 1 {name=p74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 130 0 1 {name=p75 sig_type=std_logic lab=IN5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -100 0 0 {name=MP6
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1820 -130 0 1 {name=p76 sig_type=std_logic lab=IN6}
+C {lab_pin.sym} 1780 -100 0 0 {name=p77 sig_type=std_logic lab=ENB6}
+C {lab_pin.sym} 1820 -100 0 1 {name=p78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -70 0 1 {name=p79 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MN6
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1820 70 0 1 {name=p80 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1780 100 0 0 {name=p81 sig_type=std_logic lab=EN6}
+C {lab_pin.sym} 1820 100 0 1 {name=p82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 130 0 1 {name=p83 sig_type=std_logic lab=IN6}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -100 0 0 {name=MP7
+l=0.4u
+w=6u
+ng=2
+m=1
+ad=1.14p
+as=2.04p
+pd=6.76u
+ps=13.36u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2120 -130 0 1 {name=p84 sig_type=std_logic lab=IN7}
+C {lab_pin.sym} 2080 -100 0 0 {name=p85 sig_type=std_logic lab=ENB7}
+C {lab_pin.sym} 2120 -100 0 1 {name=p86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -70 0 1 {name=p87 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MN7
+l=0.45u
+w=3u
+ng=2
+m=1
+ad=0.57p
+as=1.02p
+pd=3.76u
+ps=7.36u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 2120 70 0 1 {name=p88 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 2080 100 0 0 {name=p89 sig_type=std_logic lab=EN7}
+C {lab_pin.sym} 2120 100 0 1 {name=p90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 130 0 1 {name=p91 sig_type=std_logic lab=IN7}
