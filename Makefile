@@ -5,7 +5,7 @@ CELLS := pad_clamp pad_series tg_mux4 tg_mux8 sel_decoder buffer_opamp bias_mirr
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := pad_clamp pad_series tg_mux4 sel_decoder buffer_opamp bias_mirror
+DRAWN := pad_clamp pad_series tg_mux4 tg_mux8 sel_decoder buffer_opamp bias_mirror
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
@@ -18,9 +18,10 @@ netlists: $(NETLISTS) build/subckt/bias_mirror.spice
 
 layout: $(LAYOUTS)
 
-# the fold test reads the mux as Magic extracts it
+# the fold test reads the muxes as Magic extracts them
 extracted: layout
 	signoff extract signoff/tg_mux4.toml
+	signoff extract signoff/tg_mux8.toml
 
 tools:
 	@for tool in xschem ngspice signoff iverilog vvp yosys openroad sta $(PYTHON) $(PYTHON_EXE); do \
@@ -44,6 +45,9 @@ build/gds/%.gds: layout/%.py layout/kit.py | tools
 	$(PYTHON_EXE) layout/$*.py $@
 
 build/gds/buffer_opamp.gds build/gds/bias_mirror.gds: layout/units.py
+
+# the eight-input mux is drawn by the four-input one's script
+build/gds/tg_mux8.gds: layout/tg_mux4.py
 
 # the decoder's drawing reads the schematic's device table
 build/gds/sel_decoder.gds: cells/sel_decoder.py

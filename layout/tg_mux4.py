@@ -5,14 +5,14 @@ from kit import db, box, pin
 
 SWITCHES = {"nmosHV": {"w": "3u", "l": "0.45u", "ng": 2}, "pmosHV": {"w": "6u", "l": "0.4u", "ng": 2}}
 SPAN = {"nmosHV": 1.96, "pmosHV": 1.86}
-CHANNELS = {-1: (0, 1), 1: (2, 3)}
 
 MUX_HALF = 0.15
 ACTIVE_X = 0.6
 HEAD_GAP = 0.6
-IN_X = (4.9, 5.6)
+IN_X = 4.9
+IN_PITCH = 0.7
 IN_WIDTH = 0.3
-RING_X = 7.4
+IN_CLEARANCE = 1.5  # outer input bar to the inner ring
 RING = 1.0
 ROW_GAP = 0.8
 RING_GAP = 0.6
@@ -81,46 +81,55 @@ def switch(layout, top, device, side, y, in_x, gate_net):
     return drain, source_low, source_high
 
 
-def main(path):
-    layout, top = kit.new_layout("tg_mux4")
+def rows(low, span, count):
+    """Bottom edges of count switch rows stacked upward from low."""
+    levels = [low]
+    for _ in range(count - 1):
+        levels.append(levels[-1] + span + ROW_GAP)
+    return levels
 
-    # nmos row: outer channel low, inner channel high
-    nmos_low = RING + RING_GAP
-    nmos_high = nmos_low + SPAN["nmosHV"] + ROW_GAP
-    nmos_top = nmos_high + SPAN["nmosHV"] + RING_GAP + RING
-    outer = RING_X + 2 * RING
+
+def draw(name, channels, path):
+    """Half the gates on each side of the mux strip. On each side the inner channel lies nearest the other
+    device type, so each input bar nests inside the next one out."""
+    per_side = channels // 2
+    sides = {-1: tuple(range(per_side)), 1: tuple(range(per_side, channels))}
+    in_x = [IN_X + index * IN_PITCH for index in range(per_side)]
+    ring_x = in_x[-1] + IN_WIDTH + IN_CLEARANCE
+    layout, top = kit.new_layout(name)
+
+    # nmos rows: outer channel lowest
+    nmos_rows = rows(RING + RING_GAP, SPAN["nmosHV"], per_side)[::-1]
+    nmos_top = nmos_rows[0] + SPAN["nmosHV"] + RING_GAP + RING
+    outer = ring_x + 2 * RING
     nmos_rings = (kit.double_ring(layout, top, "ptap1", (-outer, -2 * RING, outer, nmos_top + 2 * RING)),
                   (-outer, -2 * RING, outer, nmos_top + 2 * RING))
 
-    # pmos well: inner channel low, outer channel high
+    # pmos rows in one well: inner channel lowest
     well_bottom = nmos_top + 4 * RING + 0.24 + RINGS_APART
-    pmos_low = well_bottom + RING + WELL_GAP
-    pmos_high = pmos_low + SPAN["pmosHV"] + ROW_GAP
-    well_top = pmos_high + SPAN["pmosHV"] + WELL_GAP + RING
+    pmos_rows = rows(well_bottom + RING + WELL_GAP, SPAN["pmosHV"], per_side)
+    well_top = pmos_rows[-1] + SPAN["pmosHV"] + WELL_GAP + RING
     pmos_rings = (kit.double_ring(layout, top, "ntap1", (-outer, well_bottom - 2 * RING, outer, well_top + 2 * RING),
                                   well=WELL_MARGIN),
                   (-outer, well_bottom - 2 * RING, outer, well_top + 2 * RING))
     kit.join_rings(layout, top, nmos_rings, pmos_rings, width=RING)
     for bottom, top_edge in ((0, nmos_top), (well_bottom, well_top)):
-        box(layout, top, "ThickGateOx", -RING_X - 0.5, bottom - 0.5, RING_X + 0.5, top_edge + 0.5)
+        box(layout, top, "ThickGateOx", -ring_x - 0.5, bottom - 0.5, ring_x + 0.5, top_edge + 0.5)
 
     mux = {"nmosHV": [], "pmosHV": []}
-    for side, (inner, outer) in CHANNELS.items():
-        rows = (("nmosHV", nmos_high, inner, "EN"), ("nmosHV", nmos_low, outer, "EN"),
-                ("pmosHV", pmos_low, inner, "ENB"), ("pmosHV", pmos_high, outer, "ENB"))
+    for side, order in sides.items():
         ends = {}
-        for device, y, channel, gate in rows:
-            in_x = IN_X[0] if channel == inner else IN_X[1]
-            drain, low, high = switch(layout, top, device, side, y, in_x, f"{gate}{channel}")
-            mux[device].append(drain)
-            ends.setdefault(channel, []).extend([low.bottom, high.top])
+        for index, channel in enumerate(order):
+            for device, y, gate in (("nmosHV", nmos_rows[index], "EN"), ("pmosHV", pmos_rows[index], "ENB")):
+                drain, low, high = switch(layout, top, device, side, y, in_x[index], f"{gate}{channel}")
+                mux[device].append(drain)
+                ends.setdefault(index, []).extend([low.bottom, high.top])
 
         # input bars over both rings
-        for channel, levels in ends.items():
-            in_x = IN_X[0] if channel == inner else IN_X[1]
-            left, right = mirrored(side, in_x, in_x + IN_WIDTH)
+        for index, levels in ends.items():
+            left, right = mirrored(side, in_x[index], in_x[index] + IN_WIDTH)
             box(layout, top, "Metal2", left, min(levels), right, max(levels))
-            pin(layout, top, "Metal2", left, nmos_top + 0.3, right, well_bottom - 0.3, f"IN{channel}")
+            pin(layout, top, "Metal2", left, nmos_top + 0.3, right, well_bottom - 0.3, f"IN{order[index]}")
 
     # mux strip: metal1 in each row, metal2 across the rings
     for device, drains in mux.items():
@@ -141,4 +150,4 @@ def main(path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    draw("tg_mux4", 4, sys.argv[1])
