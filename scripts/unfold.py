@@ -28,6 +28,15 @@ def unfold(line):
     return re.sub(r"\bpd=\S+", f"pd={2 * (width + DIFFUSION_UM):.4g}u", line)
 
 
+def inputs(lines):
+    """Input ports of the mux subcircuit, whose header xschem writes as **.subckt with *+ continuations."""
+    for index, line in enumerate(lines):
+        if re.match(r"(?i)^\**\.subckt\s", line):
+            header = [line] + [more for more in lines[index + 1:index + 20] if re.match(r"^\**\+", more)]
+            return [word for word in " ".join(header).split() if re.fullmatch(r"IN\d+", word)]
+    return []
+
+
 def main(arguments):
     if len(arguments) != 2:
         print("usage: unfold.py FOLDED.spice UNFOLDED.spice", file=sys.stderr)
@@ -35,8 +44,11 @@ def main(arguments):
     lines = Path(arguments[0]).read_text().splitlines()
     changed = [unfold(line) for line in lines]
     count = sum(old != new for old, new in zip(lines, changed))
-    if count != 8:
-        print(f"unfold.py: {count} switches changed, 8 expected", file=sys.stderr)
+
+    # an NMOS and a PMOS for each input
+    expected = 2 * len(inputs(lines))
+    if not expected or count != expected:
+        print(f"unfold.py: {count} switches changed, {expected} expected", file=sys.stderr)
         return 1
     Path(arguments[1]).write_text("\n".join(changed) + "\n")
     return 0

@@ -1,4 +1,4 @@
-"""The drain junction that the extracted switches of tg_mux4 present on MUX, against the drawn fold."""
+"""The drain junction that the extracted switches of each mux present on MUX, against the drawn fold."""
 
 from pathlib import Path
 
@@ -7,13 +7,14 @@ import pytest
 from spice_numbers import number
 
 ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted" / "tg_mux4.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 Z1, Z2, WMIN = 0.34e-6, 0.38e-6, 0.15e-6
 
-# drawn fold: four gates of NMOS 3u and PMOS 6u, each two fingers around one drain
-DRAWN_AREA = 4 * (0.57e-12 + 1.14e-12)
-DRAWN_PERIMETER = 4 * (3.76e-6 + 6.76e-6)
+# drawn fold: gates of NMOS 3u and PMOS 6u, each two fingers around one drain
+GATES = {"tg_mux4": 4, "tg_mux8": 8}
+GATE_AREA = 0.57e-12 + 1.14e-12
+GATE_PERIMETER = 3.76e-6 + 6.76e-6
 TOLERANCE = 0.03
 
 
@@ -120,15 +121,24 @@ def test_garbled_line_fails(line):
         drain_on(SPLIT + line + "\n")
 
 
-def compare(text):
+def compare(text, gates=4):
     area, perimeter, terminals = drain_on(text)
-    assert terminals >= 8, f"only {terminals} MOS terminals on MUX"
-    assert area == pytest.approx(DRAWN_AREA, rel=TOLERANCE), f"{area * 1e12:.3f} pm2 on MUX"
-    assert perimeter == pytest.approx(DRAWN_PERIMETER, rel=TOLERANCE), f"{perimeter * 1e6:.2f} um on MUX"
+    assert terminals >= 2 * gates, f"only {terminals} MOS terminals on MUX"
+    assert area == pytest.approx(gates * GATE_AREA, rel=TOLERANCE), f"{area * 1e12:.3f} pm2 on MUX"
+    assert perimeter == pytest.approx(gates * GATE_PERIMETER, rel=TOLERANCE), f"{perimeter * 1e6:.2f} um on MUX"
 
 
 def test_four_known_gates_pass():
     compare(SPLIT * 4)
+
+
+def test_eight_known_gates_pass():
+    compare(SPLIT * 8, gates=8)
+
+
+def test_four_gates_fail_as_eight():
+    with pytest.raises(AssertionError):
+        compare(SPLIT * 4, gates=8)
 
 
 def test_no_mos_on_mux_fails():
@@ -141,6 +151,8 @@ def test_doubled_drain_fails():
         compare(SPLIT.replace("ad=0.285p pd=1.88u as=0.51p", "ad=0.57p pd=3.76u as=0.51p") * 4)
 
 
-def test_extracted_fold_matches_drawn():
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run signoff extract signoff/tg_mux4.toml"
-    compare(EXTRACTED.read_text())
+@pytest.mark.parametrize("cell", GATES)
+def test_extracted_fold_matches_drawn(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run signoff extract signoff/{cell}.toml"
+    compare(path.read_text(), gates=GATES[cell])

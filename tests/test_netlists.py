@@ -9,8 +9,10 @@ import pytest
 from spice_numbers import number
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", "bias_mirror"]
-DRAWN = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", "bias_mirror"]
+CHANNEL = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", "bias_mirror"]
+CELLS = CHANNEL + ["tg_mux8"]
+DRAWN = ["pad_clamp", "pad_series", "tg_mux4", "tg_mux8", "sel_decoder", "buffer_opamp", "bias_mirror"]
+SWITCHES = {"tg_mux4": 8, "tg_mux8": 16}
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
 FOLD_E = 0.38e-6
 
@@ -61,9 +63,10 @@ def test_wire_loads_only_where_no_layout(cell):
         assert loads, f"{cell} is not drawn and needs estimated wire loads"
 
 
-def test_switches_are_folded():
-    switches = [device for device in devices(netlist("tg_mux4")) if device[2].startswith("sg13_hv_")]
-    assert len(switches) == 8
+@pytest.mark.parametrize("cell", SWITCHES)
+def test_switches_are_folded(cell):
+    switches = [device for device in devices(netlist(cell)) if device[2].startswith("sg13_hv_")]
+    assert len(switches) == SWITCHES[cell]
     for name, (drain, _, source, _), _, parameters in switches:
         assert drain == "MUX" and source.startswith("IN"), f"{name}: the shared drain must be MUX"
         assert parameters["ng"] == "2", f"{name}: a fold is two fingers"
@@ -79,9 +82,9 @@ def test_top_level_uses_only_the_cells():
     expected = {("MUX", "VSS"), ("VBN", "VSS")} | {(f"{net}{k}", "VSS") for net in ("PROT", "EN", "ENB") for k in range(4)}
     assert {tuple(nodes) for _, nodes, _, _ in routes} >= expected
     instances = [device for device in devices(text) if device[2] != "cparasitic"]
-    assert {model for _, _, model, _ in instances} == set(CELLS)
+    assert {model for _, _, model, _ in instances} == set(CHANNEL)
     assert not any("m" in parameters for _, _, _, parameters in instances)
-    counts = {cell: sum(model == cell for _, _, model, _ in instances) for cell in CELLS}
+    counts = {cell: sum(model == cell for _, _, model, _ in instances) for cell in CHANNEL}
     assert counts == {"pad_clamp": 4, "pad_series": 4, "tg_mux4": 1, "sel_decoder": 1, "buffer_opamp": 1, "bias_mirror": 1}
 
 

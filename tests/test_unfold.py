@@ -33,3 +33,24 @@ def test_wrong_switch_count_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "unfold.py"), str(source), str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
     assert done.returncode != 0 and not (tmp_path / "out.spice").exists()
+
+
+def run(tmp_path, text):
+    source = tmp_path / "mux.spice"
+    source.write_text(text)
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "unfold.py"), str(source), str(tmp_path / "out.spice")],
+                          capture_output=True, text=True)
+
+
+EIGHT = ("**.subckt tg_mux8 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2\n"
+         "*+ ENB3 ENB4 ENB5 ENB6 ENB7 MUX VDD VSS\n")
+
+
+def test_count_follows_the_inputs(tmp_path):
+    assert run(tmp_path, EIGHT + (FOLDED + "\n") * 16).returncode == 0
+    assert (tmp_path / "out.spice").read_text().count("ad=1.14p") == 16
+
+
+def test_eight_inputs_with_four_gates_fail(tmp_path):
+    done = run(tmp_path, EIGHT + (FOLDED + "\n") * 8)
+    assert done.returncode != 0 and "16 expected" in done.stderr
