@@ -115,13 +115,19 @@ build/flow8/done: $(FLOW_INPUTS) flow/config8.mk rtl/sel_register8.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the channel's configuration runs beside the cells' own, which spend most of their time in one-process
-# DRC, LVS and fault runs; each log is printed whole once both are done
+# the four- and eight-input channels' configurations run beside the cells' own, which spend most of their
+# time in one-process DRC, LVS and fault runs; each log is printed whole once all are done
+CHANNEL_CONFIGS := signoff/padmux.toml signoff/padmux8.toml
+CHANNEL_JOBS ?= 4
 signoff: netlists layout
 	@rm -rf build/logs && mkdir -p build/logs
-	@{ signoff run $(CONFIG) >build/logs/padmux.log 2>&1; echo $$? >build/logs/padmux.rc; } & \
+	@for config in $(CHANNEL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run -j $(CHANNEL_JOBS) $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.rc; } & \
+	done; \
 	( status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	    case " $(CHANNEL_CONFIGS) " in *" $$config "*) continue;; esac; \
+	    case $$config in *.limits.toml) continue;; esac; \
 	    name=$$(basename $$config .toml); \
 	    signoff run -j 2 $$config >build/logs/$$name.log 2>&1 || status=1; \
 	  done; echo $$status >build/logs/cells.rc ); \
@@ -129,7 +135,7 @@ signoff: netlists layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  cat build/logs/$$(basename $$config .toml).log; done; \
-	test "$$(cat build/logs/padmux.rc)" = 0 && test "$$(cat build/logs/cells.rc)" = 0
+	for rc in build/logs/*.rc; do test "$$(cat $$rc)" = 0 || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
