@@ -20,7 +20,7 @@ SOURCES = ("flicker", "idid", "ididedge", "igig", "igs", "igd", "ibd", "ibs", "r
 INSTANCES = {"buffer_opamp": "xdut.xbuffer", "bias_mirror": "xdut.xbias"}
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 GROUPS = ("m1", "m2", "m3", "m4", "mc", "ms", "m6", "m5", "m7", "vcn", "bias")
-SOURCE_RESISTORS = ("rsource0", "rsource1", "rsource2", "rsource3")
+SOURCE_RESISTOR = re.compile(r"onoise_total_rsource(\d+)")
 RAILS = ("VDD", "VSS")
 
 
@@ -114,6 +114,15 @@ def read_raw(path):
     return noise
 
 
+def source_resistors(noise):
+    """The pads' source resistors of the run, four or eight."""
+    pads = sorted(int(match[1]) for match in map(SOURCE_RESISTOR.fullmatch, noise) if match)
+    if pads not in (list(range(4)), list(range(8))):
+        listed = ", ".join(map(str, pads)) or "none"
+        raise wrdata.BadData(f"noise_parts.raw: source resistors of pads {listed}, not 0 to 3 or 0 to 7")
+    return [f"onoise_total_rsource{pad}" for pad in pads]
+
+
 def measure(folder, netlist):
     noise = read_raw(Path(folder) / "noise_parts.raw")
 
@@ -145,7 +154,7 @@ def measure(folder, netlist):
         raise wrdata.BadData(f"no device in group {', '.join(missing)}")
 
     opamp = sum(squares.values())
-    sources = sum(part(f"onoise_total_{resistor}") ** 2 for resistor in SOURCE_RESISTORS)
+    sources = sum(noise[name] ** 2 for name in source_resistors(noise))
     rest = part("onoise_total") ** 2 - opamp - sources
     if rest < 0:
         raise wrdata.BadData("the groups and sources add up to more than the total")

@@ -32,15 +32,16 @@ SETTLED_S = 55e-6
 
 
 class Corner:
-    def __init__(self, folder, header, cells, vdd, temp):
+    def __init__(self, folder, header, cells, vdd, temp, channel=None):
         self.folder = Path(folder)
         self.header = str(header)
         self.cells = str(cells)
         self.vdd = vdd
         self.temp = temp
+        self.channel = channel if channel is not None else netlist.Channel()
 
     @classmethod
-    def from_environment(cls, environment):
+    def from_environment(cls, environment, channel=None):
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
         missing = [name for name in names if not environment.get(name)]
         if missing:
@@ -51,6 +52,7 @@ class Corner:
             environment["SIGNOFF_NETLIST"],
             spice.number(environment["SIGNOFF_VDD"], "SIGNOFF_VDD"),
             spice.number(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
+            channel,
         )
 
     @classmethod
@@ -100,9 +102,29 @@ def rows(text, width, name):
 
 
 def probe_channel(corner):
-    probed = corner.folder / "padmux_probed.spice"
-    probed.write_text(netlist.probed_channel(netlist.CHANNEL.read_text()))
+    probed = corner.folder / f"{corner.channel.name}_probed.spice"
+    probed.write_text(netlist.probed_channel(corner.channel.text))
     return probed
+
+
+def pad_lines(channel, first, level, source_ohm):
+    """Pads from first on, each at one level through its source resistor."""
+    lines = []
+    for pad in range(first, channel.pads):
+        lines += [f"vsource{pad} source{pad} 0 dc {level}", f"rsource{pad} source{pad} pad{pad} {source_ohm}"]
+    return "\n".join(lines)
+
+
+def select_lines(channel, first):
+    """Select pins from first on, held low through 1 kOhm."""
+    lines = []
+    for bit in range(first, channel.bits):
+        lines += [f"vselect{bit} select{bit} 0 dc 0", f"rselect{bit} select{bit} s{bit} 1k"]
+    return "\n".join(lines)
+
+
+def channel_values(channel):
+    return {"PINS": channel.pins(), "TOP": channel.name}
 
 
 # block runs
@@ -289,17 +311,37 @@ def run_devices(corner, roles):
     )
 
 
+def mux_pins(channel, inputs, enable, inverse):
+    """The mux's inputs, then channel 0's enables on the given nets and every other channel off."""
+    others = channel.pads - 1
+    return " ".join(inputs + [enable] + ["0"] * others + [inverse] + ["vdd"] * others)
+
+
 def run_blocks(corner):
-    corner.simulate("ron.sp", SOURCE=SOURCE_OHM, LOW=PAD_RANGE_V[0], HIGH=PAD_RANGE_V[1], STEP=0.05)
+    channel = corner.channel
+    corner.simulate(
+        "ron.sp",
+        SOURCE=SOURCE_OHM,
+        LOW=PAD_RANGE_V[0],
+        HIGH=PAD_RANGE_V[1],
+        STEP=0.05,
+        MUX_PINS=mux_pins(channel, ["prot"] + ["middle"] * (channel.pads - 1), "vdd", "0"),
+        MUX=channel.mux,
+    )
     cells = Path(corner.cells).read_text()
     roles = run_buffer(corner, cells)
     run_devices(corner, roles)
     corner.simulate("lag.sp", LOAD=LOAD_F, LEVELS=levels(SWEEP_V[0], SWEEP_V[1], 0.05), FREQUENCY=LAG_FREQUENCY_HZ)
     corner.simulate("transfer.sp", LOAD=LOAD_F, LEVEL=MID_V, LOW=SWEEP_V[0], HIGH=SWEEP_V[1], STEP=0.01)
-    nmos, pmos, _ = netlist.switch_devices(cells)
+    nmos, pmos, _ = netlist.switch_devices(cells, cell=channel.mux)
+    inputs = [f"in{pad}" for pad in range(channel.pads)]
     corner.simulate(
         "mux.sp",
-        ROUTE=netlist.wire_capacitance(netlist.CHANNEL.read_text(), "padmux", "MUX"),
+        MUX_PINS=mux_pins(channel, inputs, "en0", "enb0"),
+        MUX=channel.mux,
+        INPUTS="\n".join(f"vin{pad} in{pad} 0 dc {MID_V}" for pad in range(channel.pads)),
+        INPUT_LEVELS="\n".join(f"  alter vin{pad} dc = $level" for pad in range(channel.pads)),
+        ROUTE=channel.route(),
         LEVELS=levels(STEP_V[0], STEP_V[1], 0.5),
         FREQUENCY=TONE_FREQUENCY_HZ,
         VDD=corner.vdd,
@@ -312,8 +354,10 @@ def run_blocks(corner):
     corner.simulate(
         "capacitance.sp",
         CHANNEL=probed,
+        **channel_values(channel),
         LOAD=LOAD_F,
-        SOURCE=SOURCE_OHM,
+        PADS=pad_lines(channel, 1, MID_V, SOURCE_OHM),
+        SELECTS=select_lines(channel, 0),
         LEVELS=levels(SWEEP_V[0], SWEEP_V[1], 0.05),
         FREQUENCY=TONE_FREQUENCY_HZ,
     )
@@ -321,10 +365,14 @@ def run_blocks(corner):
 
 def run_channel(corner):
     """The whole channel's noise and switch: what the model is compared with, never what it is built from."""
+    channel = corner.channel
     probed = probe_channel(corner)
     corner.simulate(
         "kick.sp",
         CHANNEL=probed,
+        **channel_values(channel),
+        PADS=pad_lines(channel, 2, MID_V, SOURCE_OHM),
+        SELECTS=select_lines(channel, 1),
         LOAD=LOAD_F,
         SOURCE=SOURCE_OHM,
         SWITCH=SWITCH_S,
@@ -335,7 +383,10 @@ def run_channel(corner):
     )
     corner.simulate(
         "noise.sp",
-        CHANNEL=netlist.CHANNEL,
+        CHANNEL=channel.path,
+        **channel_values(channel),
+        PADS=pad_lines(channel, 1, MID_V, SOURCE_OHM),
+        SELECTS=select_lines(channel, 0),
         LOAD=LOAD_F,
         SOURCE=SOURCE_OHM,
         LEVEL=MID_V,
@@ -680,10 +731,10 @@ def noise_figures(corner, values, closed, cards, roles, switch, cells):
 def kick_figures(corner, values, cards, cells, roles):
     low, high = STEP_V
     step = high - low
-    nmos, pmos, on_mux = netlist.switch_devices(cells)
+    nmos, pmos, on_mux = netlist.switch_devices(cells, cell=corner.channel.mux)
     widths = netlist.switch_widths(on_mux)
     table, overdrive = mux_run(corner)
-    route_f = netlist.wire_capacitance(netlist.CHANNEL.read_text(), "padmux", "MUX")
+    route_f = corner.channel.route()
 
     def junctions(level_low, level_high, folded=True):
         total = 0.0
@@ -749,7 +800,7 @@ def figures(corner):
     found = {}
     cells = Path(corner.cells).read_text()
     roles = netlist.buffer_roles(cells)
-    pre_layout = netlist.pre_layout(cells, "tg_mux4")
+    pre_layout = netlist.pre_layout(cells, corner.channel.mux)
     cards = kit.cards(corner.header, pre_layout)
 
     switch, resistance = resistance_figures(corner)

@@ -1,4 +1,5 @@
 import copy
+import re
 from pathlib import Path
 
 from .spice import SimulationError, scaled
@@ -232,14 +233,14 @@ def wire_capacitance(text, cell, node, moving=()):
     return total
 
 
-def switch_devices(text, channel=0):
-    """The NMOS and PMOS of one transmission gate of tg_mux4 (every finger), and every device on MUX."""
-    body = devices(subcircuit(text, "tg_mux4"))
+def switch_devices(text, channel=0, cell="tg_mux4"):
+    """The NMOS and PMOS of one transmission gate of the mux (every finger), and every device on MUX."""
+    body = devices(subcircuit(text, cell))
     on_mux = [device for device in body if "MUX" in (device.drain, device.source)]
     nmos = [device for device in on_mux if device.kind == "nmos" and device.gate == f"EN{channel}"]
     pmos = [device for device in on_mux if device.kind == "pmos" and device.gate == f"ENB{channel}"]
     if not nmos or not pmos:
-        raise SimulationError(f"tg_mux4: channel {channel} has {len(nmos)} NMOS and {len(pmos)} PMOS fingers on MUX")
+        raise SimulationError(f"{cell}: channel {channel} has {len(nmos)} NMOS and {len(pmos)} PMOS fingers on MUX")
     return nmos, pmos, on_mux
 
 
@@ -283,3 +284,38 @@ def probed_channel(text):
     if missing:
         raise SimulationError(f"the channel netlist has no {', '.join(missing)}")
     return "\n".join(lines) + "\n"
+
+
+class Channel:
+    """The channel's top level: its pads and select pins, and the mux it places, read from its own netlist."""
+
+    def __init__(self, path=CHANNEL):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise SimulationError(f"{self.path}: no such file")
+        self.text = self.path.read_text()
+        header = next((line.split() for line in self.text.splitlines() if line.lower().startswith(".subckt ")), None)
+        if header is None or len(header) < 3:
+            raise SimulationError(f"{self.path}: no .subckt line")
+        self.name, ports = header[1], [port.upper() for port in header[2:]]
+        pads = [port for port in ports if re.fullmatch(r"PAD\d+", port)]
+        selects = [port for port in ports if re.fullmatch(r"S\d+", port)]
+        self.pads, self.bits = len(pads), len(selects)
+        if pads != [f"PAD{k}" for k in range(self.pads)] or selects != [f"S{bit}" for bit in range(self.bits)]:
+            raise SimulationError(f"{self.name}: pads or select pins out of order in {' '.join(ports)}")
+        if self.bits < 2 or self.pads != 2**self.bits:
+            raise SimulationError(f"{self.name}: {self.pads} pads for {self.bits} select pins")
+        found = {words[0].lower(): words for words in subcircuit(self.text, self.name)}
+        if "xmux" not in found:
+            raise SimulationError(f"{self.name}: no xmux")
+        self.mux = found["xmux"][-1]
+        if len([word for word in found["xmux"][1:-1] if "=" not in word]) != 3 * self.pads + 3:
+            raise SimulationError(f"{self.name}: {self.mux} is not a mux of {self.pads} channels")
+
+    def pins(self):
+        """The instance's pins as the decks name their nets."""
+        return " ".join([f"pad{k}" for k in range(self.pads)] + [f"s{bit}" for bit in range(self.bits)])
+
+    def route(self):
+        """The MUX route's load, which the level above carries."""
+        return wire_capacitance(self.text, self.name, "MUX")

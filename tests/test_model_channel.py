@@ -144,3 +144,25 @@ def test_channel_that_never_settles_fails(tmp_path):
     corner = channel.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, 27)
     with pytest.raises(SimulationError, match="kick.txt: OUT ends at"):
         channel.kick_run(corner)
+
+
+EIGHT = netlist.Channel(Path(__file__).resolve().parents[1] / "netlist" / "padmux8.spice")
+
+
+def test_eight_input_mux_holds_seven_channels_off():
+    pins = channel.mux_pins(EIGHT, [f"in{pad}" for pad in range(8)], "en0", "enb0").split()
+    assert pins[:9] == [f"in{pad}" for pad in range(8)] + ["en0"]
+    assert pins[9:16] == ["0"] * 7
+    assert pins[16:] == ["enb0"] + ["vdd"] * 7
+    four = channel.mux_pins(netlist.Channel(), ["prot", "middle", "middle", "middle"], "vdd", "0")
+    assert four == "prot middle middle middle vdd 0 0 0 0 vdd vdd vdd"
+
+
+def test_eight_input_pads_and_selects():
+    lines = channel.pad_lines(EIGHT, 2, 1.65, 1e3).splitlines()
+    assert len(lines) == 12
+    assert lines[0] == "vsource2 source2 0 dc 1.65"
+    assert lines[-1] == "rsource7 source7 pad7 1000.0"
+    assert channel.select_lines(EIGHT, 1).splitlines() == [
+        "vselect1 select1 0 dc 0", "rselect1 select1 s1 1k", "vselect2 select2 0 dc 0", "rselect2 select2 s2 1k"]
+    assert channel.select_lines(netlist.Channel(), 2) == ""

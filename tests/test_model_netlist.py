@@ -187,3 +187,46 @@ def test_extracted_capacitors_count_except_to_nodes_that_move():
     assert netlist.wire_capacitance(extracted, "buffer_opamp", "INP") == pytest.approx(21.5e-15)
     assert netlist.wire_capacitance(extracted, "buffer_opamp", "inp", moving=("INN",)) == pytest.approx(19.5e-15)
     assert netlist.wire_capacitance(extracted, "buffer_opamp", "INP", moving=("INN", "C2")) == pytest.approx(18e-15)
+
+
+EIGHT = Path(__file__).resolve().parents[1] / "netlist" / "padmux8.spice"
+
+
+def test_four_input_channel_read_from_its_netlist():
+    four = netlist.Channel()
+    assert (four.name, four.pads, four.bits, four.mux) == ("padmux", 4, 2, "tg_mux4")
+    assert four.pins() == "pad0 pad1 pad2 pad3 s0 s1"
+    assert four.route() == pytest.approx(20e-15)
+
+
+def test_eight_input_channel_read_from_its_netlist():
+    eight = netlist.Channel(EIGHT)
+    assert (eight.name, eight.pads, eight.bits, eight.mux) == ("padmux8", 8, 3, "tg_mux8")
+    assert eight.pins() == "pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 s0 s1 s2"
+
+
+def write_channel(tmp_path, text):
+    path = tmp_path / "channel.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("PAD6 PAD7 S0", "PAD7 PAD6 S0", "out of order"),
+        ("PAD6 PAD7 S0 S1 S2", "PAD6 PAD7 S0 S1", "8 pads for 2 select pins"),
+        ("xmux ", "xswitches ", "no xmux"),
+        ("ENB7 MUX VDD VSS tg_mux8", "MUX VDD VSS tg_mux8", "not a mux of 8 channels"),
+    ],
+)
+def test_garbled_channel_fails(tmp_path, old, new, message):
+    text = EIGHT.read_text()
+    assert old in text
+    with pytest.raises(SimulationError, match=message):
+        netlist.Channel(write_channel(tmp_path, text.replace(old, new, 1)))
+
+
+def test_missing_channel_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no such file"):
+        netlist.Channel(tmp_path / "padmux8.spice")

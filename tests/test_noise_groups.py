@@ -53,13 +53,13 @@ def write_raw(path, entries):
                     f"No. Points: 1\nVariables:\n{names}\nValues:\n{values}\n")
 
 
-def case(tmp_path, text=None, entries=None, total=None, **maps):
-    """Figures of a run whose total leaves 1 uVrms besides the groups and the four 1 uVrms source resistors."""
+def case(tmp_path, text=None, entries=None, total=None, pads=range(4), **maps):
+    """Figures of a run whose total leaves 1 uVrms besides the groups and the pads' 1 uVrms source resistors."""
     entries = entries if entries is not None else contributions({"buffer": BUFFER, "bias": BIAS}, **maps)
     groups = sum(value**2 for name, value in entries if name.rsplit("_", 1)[-1] in noise_groups.SOURCES)
     if total is None:
-        total = math.sqrt(groups + 4e-12 + 1e-12)
-    sources = [(f"onoise_total_rsource{k}", 1e-6) for k in range(4)]
+        total = math.sqrt(groups + len(pads) * 1e-12 + 1e-12)
+    sources = [(f"onoise_total_rsource{k}", 1e-6) for k in pads]
     write_raw(tmp_path / "noise_parts.raw", [("onoise_total", total)] + sources + entries)
     (tmp_path / "cells.spice").write_text(text if text is not None else netlist())
     return noise_groups.measure(tmp_path, tmp_path / "cells.spice")
@@ -78,6 +78,19 @@ def test_known_groups(tmp_path):
     assert figures["opamp_uvrms"] == pytest.approx(math.sqrt(25 + 15))
     assert figures["source_uvrms"] == pytest.approx(2.0)
     assert figures["channel_rest_uvrms"] == pytest.approx(1.0)
+
+
+def test_eight_source_resistors(tmp_path):
+    figures = case(tmp_path, pads=range(8), idid={"xm1a": 3e-6}, flicker={"xm1a": 4e-6})
+    assert figures["source_uvrms"] == pytest.approx(math.sqrt(8))
+    assert figures["channel_rest_uvrms"] == pytest.approx(1.0)
+    assert figures["noise_m1_uvrms"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("pads", [range(7), [0, 1, 2, 3, 4, 5, 6, 8], range(1, 5)])
+def test_missing_source_resistor_fails(tmp_path, pads):
+    with pytest.raises(wrdata.BadData, match="source resistors"):
+        case(tmp_path, pads=pads)
 
 
 def test_factor_of_two_stays_in_its_group(tmp_path):

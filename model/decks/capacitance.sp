@@ -3,23 +3,15 @@ whole channel, pad 0 selected: capacitance and DC current of the pad and of the 
 .include @NETLIST@
 .include @CHANNEL@
 
-xdut pad0 pad1 pad2 pad3 s0 s1 out ibias vdd 0 padmux
+xdut @PINS@ out ibias vdd 0 @TOP@
 vdd vdd 0 {vdd}
 iref vdd ibias dc 1u
 cload out 0 @LOAD@
 
 vsource0 pad0 0 dc 1.65 ac 1
-vsource1 source1 0 dc 1.65
-rsource1 source1 pad1 @SOURCE@
-vsource2 source2 0 dc 1.65
-rsource2 source2 pad2 @SOURCE@
-vsource3 source3 0 dc 1.65
-rsource3 source3 pad3 @SOURCE@
+@PADS@
 
-vselect0 select0 0 dc 0
-rselect0 select0 s0 1k
-vselect1 select1 0 dc 0
-rselect1 select1 s1 1k
+@SELECTS@
 
 .options method=gear reltol=1e-6 vntol=1e-10 abstol=1e-15
 

@@ -3,7 +3,7 @@ whole channel, switch from pad 0 at 1.15 V to pad 1 at 2.15 V and back
 .include @NETLIST@
 .include @CHANNEL@
 
-xdut pad0 pad1 pad2 pad3 s0 s1 out ibias vdd 0 padmux
+xdut @PINS@ out ibias vdd 0 @TOP@
 vdd vdd 0 {vdd}
 iref vdd ibias dc 1u
 cload out 0 @LOAD@
@@ -12,16 +12,12 @@ vsource0 source0 0 dc 1.15
 rsource0 source0 pad0 @SOURCE@
 vsource1 source1 0 dc 2.15
 rsource1 source1 pad1 @SOURCE@
-vsource2 source2 0 dc 1.65
-rsource2 source2 pad2 @SOURCE@
-vsource3 source3 0 dc 1.65
-rsource3 source3 pad3 @SOURCE@
+@PADS@
 
 * code 0, then 1 at the switch time, then 0 again
 vselect0 select0 0 pwl(0 0 @SWITCH@ 0 @SWITCH_END@ {vdd} @BACK@ {vdd} @BACK_END@ 0)
 rselect0 select0 s0 1k
-vselect1 select1 0 dc 0
-rselect1 select1 s1 1k
+@SELECTS@
 
 * trtol=1 keeps the hv devices from stalling on 'timestep too small'
 .options method=gear reltol=1e-4 vntol=1e-7 trtol=1

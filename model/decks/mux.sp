@@ -3,12 +3,9 @@ mux alone with its route: capacitance of the MUX node with every switch off, and
 .include @NETLIST@
 
 vdd vdd 0 {vdd}
-xmux in0 in1 in2 in3 en0 0 0 0 enb0 vdd vdd vdd mux vdd 0 tg_mux4
+xmux @MUX_PINS@ mux vdd 0 @MUX@
 xroute mux 0 cparasitic C=@ROUTE@
-vin0 in0 0 dc 1.65
-vin1 in1 0 dc 1.65
-vin2 in2 0 dc 1.65
-vin3 in3 0 dc 1.65
+@INPUTS@
 ven0 en0 0 dc 0
 venb0 enb0 0 dc {vdd}
 vmux mux 0 dc 1.65 ac 1
@@ -18,10 +15,7 @@ vmux mux 0 dc 1.65 ac 1
 .control
 let mux_f = 0
 foreach level @LEVELS@
-  alter vin0 dc = $level
-  alter vin1 dc = $level
-  alter vin2 dc = $level
-  alter vin3 dc = $level
+@INPUT_LEVELS@
   alter vmux dc = $level
   ac lin 1 @FREQUENCY@ @FREQUENCY@
   let const.mux_f = -imag(i(vmux)) / (2 * pi * @FREQUENCY@)

@@ -7,8 +7,8 @@ vsource source 0 dc 1.65
 rsource source pad @SOURCE@
 xseries pad prot vdd 0 pad_series
 
-* channel 0 on, the three others off at mid-range
-xmux prot middle middle middle vdd 0 0 0 0 vdd vdd vdd mux vdd 0 tg_mux4
+* channel 0 on, every other channel off at mid-range
+xmux @MUX_PINS@ mux vdd 0 @MUX@
 vmiddle middle 0 dc 1.65
 
 * test current at both signs: the difference cancels the clamps' and off switches' leakage

@@ -1,0 +1,59 @@
+* fullswing-padmux eight-input channel
+
+.subckt padmux8 PAD0 PAD1 PAD2 PAD3 PAD4 PAD5 PAD6 PAD7 S0 S1 S2 OUT IBIAS VDD VSS
+
+* pad chains
+xclamp0 PAD0 VDD VSS pad_clamp
+xseries0 PAD0 PROT0 VDD VSS pad_series
+xclamp1 PAD1 VDD VSS pad_clamp
+xseries1 PAD1 PROT1 VDD VSS pad_series
+xclamp2 PAD2 VDD VSS pad_clamp
+xseries2 PAD2 PROT2 VDD VSS pad_series
+xclamp3 PAD3 VDD VSS pad_clamp
+xseries3 PAD3 PROT3 VDD VSS pad_series
+xclamp4 PAD4 VDD VSS pad_clamp
+xseries4 PAD4 PROT4 VDD VSS pad_series
+xclamp5 PAD5 VDD VSS pad_clamp
+xseries5 PAD5 PROT5 VDD VSS pad_series
+xclamp6 PAD6 VDD VSS pad_clamp
+xseries6 PAD6 PROT6 VDD VSS pad_series
+xclamp7 PAD7 VDD VSS pad_clamp
+xseries7 PAD7 PROT7 VDD VSS pad_series
+
+* select and switches
+xdecoder S0 S1 S2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 VDD VSS sel_decoder8
+xmux PROT0 PROT1 PROT2 PROT3 PROT4 PROT5 PROT6 PROT7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 MUX VDD VSS tg_mux8
+
+* buffer
+xbias IBIAS VBN VDD VSS bias_mirror
+xbuffer MUX OUT OUT VBN VDD VSS buffer_opamp
+
+* routes between cells, drawn in none of them
+xroute_mux MUX VSS cparasitic C=20f
+xroute0 PROT0 VSS cparasitic C=5f
+xroute1 PROT1 VSS cparasitic C=5f
+xroute2 PROT2 VSS cparasitic C=5f
+xroute3 PROT3 VSS cparasitic C=5f
+xroute4 PROT4 VSS cparasitic C=5f
+xroute5 PROT5 VSS cparasitic C=5f
+xroute6 PROT6 VSS cparasitic C=5f
+xroute7 PROT7 VSS cparasitic C=5f
+xroute_en0 EN0 VSS cparasitic C=20f
+xroute_en1 EN1 VSS cparasitic C=20f
+xroute_en2 EN2 VSS cparasitic C=20f
+xroute_en3 EN3 VSS cparasitic C=20f
+xroute_en4 EN4 VSS cparasitic C=20f
+xroute_en5 EN5 VSS cparasitic C=20f
+xroute_en6 EN6 VSS cparasitic C=20f
+xroute_en7 EN7 VSS cparasitic C=20f
+xroute_enb0 ENB0 VSS cparasitic C=20f
+xroute_enb1 ENB1 VSS cparasitic C=20f
+xroute_enb2 ENB2 VSS cparasitic C=20f
+xroute_enb3 ENB3 VSS cparasitic C=20f
+xroute_enb4 ENB4 VSS cparasitic C=20f
+xroute_enb5 ENB5 VSS cparasitic C=20f
+xroute_enb6 ENB6 VSS cparasitic C=20f
+xroute_enb7 ENB7 VSS cparasitic C=20f
+xroute_vbn VBN VSS cparasitic C=20f
+
+.ends
