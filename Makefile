@@ -9,7 +9,7 @@ DRAWN := pad_clamp pad_series tg_mux4 tg_mux8 sel_decoder buffer_opamp bias_mirr
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted check test signoff pending tools plots clean kickback-fold crossings kit-strap
+.PHONY: all netlists layout extracted check test signoff pending tools plots clean kickback-fold kickback-fold8 crossings kit-strap
 
 all: netlists layout
 	signoff sim $(CONFIG) channel --corner tt
@@ -67,17 +67,36 @@ kickback-fold: netlists
 	signoff sim $(CONFIG) settling --schematic --corner tt,slow,fast --out build/kickback/folded
 	signoff sim $(CONFIG) settling --schematic --corner tt,slow,fast -D netlists=build/unfolded --out build/kickback/unfolded
 
+# the same on the eight-input channel
+CONFIG8 := signoff/padmux8.toml
+kickback-fold8: netlists
+	@mkdir -p build/unfolded
+	cp build/xschem/*.spice build/unfolded/
+	$(PYTHON) scripts/unfold.py build/xschem/tg_mux8.spice build/unfolded/tg_mux8.spice
+	signoff sim $(CONFIG8) settling --schematic --corner tt,slow,fast --out build/kickback8/folded
+	signoff sim $(CONFIG8) settling --schematic --corner tt,slow,fast -D netlists=build/unfolded --out build/kickback8/unfolded
+
 # each block's benches once at the crossings of the ranges, outside CI
 CROSSINGS := hot_low,slow_bcs,fast_wcs,fast_cold_low,slow_hot_high,slow_hot_low,fast_cold_high
 CROSSING_BENCHES := channel supply settling stability psrr input_range ron leakage noise switching clamp select_input
 crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
+# the eight-input channel's benches at the same crossings; its buffer-alone benches are the four-input ones
+CROSSING_BENCHES8 := channel supply settling psrr ron leakage noise switching select_input
+.PHONY: crossings8
+crossings8: netlists layout
+	signoff sim sweeps/crossings8.toml $(CROSSING_BENCHES8) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings8
+
 # the mismatch benches with 200 fixed-seed samples, outside CI, whose 30 and 10 samples are a short draw
 MISMATCH_CORNERS ?= tt,slow,fast
 .PHONY: mismatch-200
 mismatch-200: netlists layout
 	signoff sim $(CONFIG) offset switching --corner $(MISMATCH_CORNERS) --samples 200 --out build/mc200
+
+.PHONY: mismatch8-200
+mismatch8-200: netlists layout
+	signoff sim $(CONFIG8) offset switching --corner $(MISMATCH_CORNERS) --samples 200 --out build/mc200_8
 
 .PHONY: model-ron-sweep model-thd-sweep thd-transient
 
