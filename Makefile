@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/padmux.toml
-CELLS := pad_clamp pad_series tg_mux4 sel_decoder buffer_opamp bias_mirror
+CELLS := pad_clamp pad_series tg_mux4 sel_decoder sel_decoder8 buffer_opamp bias_mirror
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -43,24 +43,30 @@ REASONS = {
 }
 
 
+def select_input(bit, buffer_p=BUFFER_P, buffer_n=BUFFER_N, inverter=None):
+    """Schmitt trigger of pin S<bit> and its two buffers: S<bit>P follows the pin, S<bit>N is its inverse."""
+    pin, trigger, low, high = f"S{bit}", f"S{bit}T", f"S{bit}N", f"S{bit}P"
+    upper, lower = f"S{bit}U", f"S{bit}L"
+    inverter_p, inverter_n = inverter or (buffer_p, buffer_n)
+    return [
+        (f"MPI{bit}A", "p", upper, pin, "VDD", INPUT_P, "input"),
+        (f"MPI{bit}B", "p", trigger, pin, upper, INPUT_P, "input"),
+        (f"MNI{bit}B", "n", trigger, pin, lower, INPUT_N, "input"),
+        (f"MNI{bit}A", "n", lower, pin, "VSS", INPUT_N, "input"),
+        (f"MPH{bit}", "p", "VSS", trigger, upper, HYSTERESIS_P, "input"),
+        (f"MNH{bit}", "n", "VDD", trigger, lower, HYSTERESIS_N, "input"),
+        (f"MPB{bit}", "p", high, trigger, "VDD", buffer_p, "buffer"),
+        (f"MNB{bit}", "n", high, trigger, "VSS", buffer_n, "buffer"),
+        (f"MPC{bit}", "p", low, high, "VDD", inverter_p, "buffer"),
+        (f"MNC{bit}", "n", low, high, "VSS", inverter_n, "buffer"),
+    ]
+
+
 def devices():
     """(name, kind, drain, gate, source, size, group) for every transistor."""
     rows = []
     for bit in (0, 1):
-        pin, trigger, low, high = f"S{bit}", f"S{bit}T", f"S{bit}N", f"S{bit}P"
-        upper, lower = f"S{bit}U", f"S{bit}L"
-        rows += [
-            (f"MPI{bit}A", "p", upper, pin, "VDD", INPUT_P, "input"),
-            (f"MPI{bit}B", "p", trigger, pin, upper, INPUT_P, "input"),
-            (f"MNI{bit}B", "n", trigger, pin, lower, INPUT_N, "input"),
-            (f"MNI{bit}A", "n", lower, pin, "VSS", INPUT_N, "input"),
-            (f"MPH{bit}", "p", "VSS", trigger, upper, HYSTERESIS_P, "input"),
-            (f"MNH{bit}", "n", "VDD", trigger, lower, HYSTERESIS_N, "input"),
-            (f"MPB{bit}", "p", high, trigger, "VDD", BUFFER_P, "buffer"),
-            (f"MNB{bit}", "n", high, trigger, "VSS", BUFFER_N, "buffer"),
-            (f"MPC{bit}", "p", low, high, "VDD", BUFFER_P, "buffer"),
-            (f"MNC{bit}", "n", low, high, "VSS", BUFFER_N, "buffer"),
-        ]
+        rows += select_input(bit)
     for k in range(4):
         first, second = DECODE[k]
         rows += [
@@ -88,7 +94,9 @@ def devices():
     return rows
 
 
-def schematic():
+def schematic(ports=PORTS, rows=None, reasons=REASONS, script="sel_decoder.py"):
+    """The schematic's text: ports, then one column of devices under its reason for each group."""
+    rows = devices() if rows is None else rows
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     count = [0]
 
@@ -96,17 +104,17 @@ def schematic():
         count[0] += 1
         lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{count[0]} sig_type=std_logic lab={net}}}")
 
-    lines.append("T {typed out by sel_decoder.py: change that script, not this schematic} -400 -260 0 0 0.3 0.3 {}")
-    for index, (kind, net) in enumerate(PORTS):
+    lines.append(f"T {{typed out by {script}: change that script, not this schematic}} -400 -260 0 0 0.3 0.3 {{}}")
+    for index, (kind, net) in enumerate(ports):
         lines.append(f"C {{{kind}.sym}} -400 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}")
 
     groups = {}
-    for row in devices():
+    for row in rows:
         groups.setdefault(row[6], []).append(row)
     column = 0
-    for group in ("input", "buffer", "decode", "lock", "gate", "drive"):
+    for group in reasons:
         x0 = column * 360
-        lines.append(f"T {{{REASONS[group]}}} {x0 - 60} -260 0 0 0.25 0.25 {{}}")
+        lines.append(f"T {{{reasons[group]}}} {x0 - 60} -260 0 0 0.25 0.25 {{}}")
         for index, (name, kind, drain, gate, source, (width, length), _) in enumerate(groups[group]):
             x, y = x0, index * 160
             symbol = "sg13_hv_nmos" if kind == "n" else "sg13_hv_pmos"
