@@ -5,7 +5,7 @@ CELLS := pad_clamp pad_series tg_mux4 tg_mux8 sel_decoder sel_decoder8 buffer_op
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := pad_clamp pad_series tg_mux4 tg_mux8 sel_decoder buffer_opamp bias_mirror
+DRAWN := pad_clamp pad_series tg_mux4 tg_mux8 sel_decoder sel_decoder8 buffer_opamp bias_mirror
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
@@ -51,6 +51,7 @@ build/gds/tg_mux8.gds: layout/tg_mux4.py
 
 # the decoder's drawing reads the schematic's device table
 build/gds/sel_decoder.gds: cells/sel_decoder.py
+build/gds/sel_decoder8.gds: cells/sel_decoder8.py cells/sel_decoder.py layout/sel_decoder.py
 
 # the clamp_strap row's limit: the kit's analog pad measured by the rule script, from the kit's own GDS
 kit-strap:

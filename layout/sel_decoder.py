@@ -43,13 +43,13 @@ INPUTS = ("S0", "S1")
 OUTPUTS = tuple(f"EN{k}" for k in range(4)) + tuple(f"ENB{k}" for k in range(4))
 
 
-def schematic_devices():
-    spec = importlib.util.spec_from_file_location("sel_decoder_cell", SCHEMATIC)
+def schematic_devices(schematic=SCHEMATIC, drain_left=DRAIN_LEFT):
+    spec = importlib.util.spec_from_file_location("sel_decoder_cell", schematic)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     table = {}
     for name, kind, drain, gate, source, (width, length), _ in module.devices():
-        left, right = (drain, source) if name in DRAIN_LEFT else (source, drain)
+        left, right = (drain, source) if name in drain_left else (source, drain)
         table[name] = {"kind": kind, "left": left, "right": right, "gate": gate, "w": width, "l": length}
     return table
 
@@ -113,7 +113,7 @@ def draw_device(layout, top, device, x0, edge, side, rail_edge):
     box(layout, top, "Metal1", x - 0.15, pad_y - 0.16, x + 0.15, pad_y + 0.16)
 
 
-def order_tracks(terminals, left, right):
+def order_tracks(terminals, left, right, inputs=INPUTS, outputs=OUTPUTS):
     """Nets on channel tracks from the top down, by the left-edge rule under the stubs' vertical constraints."""
     spans = {}
     for terminal in terminals:
@@ -121,9 +121,9 @@ def order_tracks(terminals, left, right):
             continue
         low, high = spans.get(terminal.net, (terminal.x, terminal.x))
         spans[terminal.net] = (min(low, terminal.x), max(high, terminal.x))
-    for net in INPUTS:
+    for net in inputs:
         spans[net] = (left, spans[net][1])
-    for net in OUTPUTS:
+    for net in outputs:
         spans[net] = (spans[net][0], right)
 
     above = {net: set() for net in spans}
@@ -136,9 +136,9 @@ def order_tracks(terminals, left, right):
 
     def family(net):
         """Nets kept apart from their kind of another channel or bit: the outputs on Metal4, the select bits."""
-        if net in OUTPUTS:
+        if net in outputs:
             return "output", net[-1], OUTPUT_APART
-        if net[0] == "S" and net[1] in "01":
+        if net[0] == "S" and net[1].isdigit():
             return "select", net[1], 1
         return None
 
@@ -171,19 +171,20 @@ def order_tracks(terminals, left, right):
     return tracks, spans
 
 
-def main(path):
-    devices = schematic_devices()
-    layout, top = kit.new_layout("sel_decoder")
+def main(path, name="sel_decoder", schematic=SCHEMATIC, order=COLUMNS, drain_left=DRAIN_LEFT, inputs=INPUTS,
+         outputs=OUTPUTS):
+    devices = schematic_devices(schematic, drain_left)
+    layout, top = kit.new_layout(name)
 
     # columns and their channel terminals, which alone decide the tracks
     x = TIE + RING_GAP
     columns, found = [], []
-    for pmos, nmos in COLUMNS:
+    for pmos, nmos in order:
         columns.append((x, devices[pmos], devices[nmos]))
         found += terminals(devices[pmos], x, -1) + terminals(devices[nmos], x, 1)
         x += column_width([devices[pmos], devices[nmos]])
     right = x - COLUMN_GAP + RING_GAP + TIE
-    tracks, spans = order_tracks(found, -WELL + 0.145, right + WELL - 0.145)
+    tracks, spans = order_tracks(found, -WELL + 0.145, right + WELL - 0.145, inputs, outputs)
 
     # rows: nmos actives hang from n_edge, pmos actives stand on p_edge, the tracks between
     n_width = max(nmos["w"] for _, _, nmos in columns)
@@ -224,10 +225,10 @@ def main(path):
         if any(net == terminal.net and abs(x - terminal.x) < STUB_APART for net, x in landed):
             continue
         landed.append((terminal.net, terminal.x))
-        cuts = ["Via1"] if terminal.through else ["Via2", "Via3"] if terminal.net in OUTPUTS else ["Via2"]
+        cuts = ["Via1"] if terminal.through else ["Via2", "Via3"] if terminal.net in outputs else ["Via2"]
         for cut in cuts:
             box(layout, top, cut, terminal.x - 0.095, end - 0.095, terminal.x + 0.095, end + 0.095)
-        if terminal.net in OUTPUTS:
+        if terminal.net in outputs:
             low, high = spans[terminal.net]
             left = min(max(terminal.x - LANDING / 2, low - 0.145), max(high, low + 0.5) + 0.145 - LANDING)
             landings.append((terminal.net, end, left))
@@ -246,11 +247,11 @@ def main(path):
     # tracks on Metal3, but EN and ENB on Metal4 of their own, out to Metal3 pins at the edge toward the mux
     for net, (low, high) in spans.items():
         y = level[net]
-        metal = "Metal4" if net in OUTPUTS else "Metal3"
+        metal = "Metal4" if net in outputs else "Metal3"
         box(layout, top, metal, low - 0.145, y - STUB / 2, max(high, low + 0.5) + 0.145, y + STUB / 2)
-    for net in INPUTS:
+    for net in inputs:
         pin(layout, top, "Metal3", -WELL, level[net] - STUB / 2, -WELL + EDGE, level[net] + STUB / 2, net)
-    for net in OUTPUTS:
+    for net in outputs:
         y = level[net]
         pin(layout, top, "Metal3", right + WELL - EDGE, y - STUB / 2, right + WELL, y + STUB / 2, net)
         box(layout, top, "Via3", right + WELL - 0.29, y - 0.095, right + WELL - 0.1, y + 0.095)
