@@ -20,6 +20,8 @@ class Event:
         self.time, self.old, self.new, self.levels = time, old, new, levels
         self.rising = levels[0] < levels[1]
         self.off = self.on = None
+        self.glitch = 0.0
+        self.glitch_net = ""
 
     @property
     def interval(self):
@@ -32,8 +34,10 @@ class Event:
 
 def load(path):
     columns = wrdata.read(path)
-    names = ["time", "v(s0src)", "v(s1src)"] + [f"v(in{k}src)" for k in range(4)]
-    names += [f"v(en{k})" for k in range(4)] + [f"v(enb{k})" for k in range(4)] + ["v(mux)"]
+    count = switching.channel_count(columns, "in")
+    names = ["time"] + [f"v(s{bit}src)" for bit in range(count.bit_length() - 1)]
+    names += [f"v(in{k}src)" for k in range(count)]
+    names += [f"v(en{k})" for k in range(count)] + [f"v(enb{k})" for k in range(count)] + ["v(mux)"]
     data = {name: np.array(wrdata.column(columns, name)) for name in names}
     step = np.diff(data["time"])
     if np.any(step < 0):
@@ -44,10 +48,7 @@ def load(path):
 
 def find_events(data):
     time = data["time"]
-    level = max(data["v(s0src)"].max(), data["v(s1src)"].max())
-    if level <= 0:
-        raise wrdata.BadData("select sources never rise")
-    code = 2 * (data["v(s1src)"] > level / 2).astype(int) + (data["v(s0src)"] > level / 2).astype(int)
+    code = switching.codes(data)
     changes = np.flatnonzero(np.diff(code)) + 1
     events = []
     index = 0
@@ -69,7 +70,7 @@ def window_end(data, event, following):
     time = data["time"]
     end = time[-1] if following is None else following.time
     after = time > event.time
-    for k in range(4):
+    for k in range(switching.channels(data)):
         source = data[f"v(in{k}src)"]
         moved = np.flatnonzero(after & (np.abs(source - np.interp(event.time, time, source)) > INPUT_MOVE_V))
         if len(moved):
@@ -109,6 +110,17 @@ def measure(data, event, following):
     event.off = crossings(time[inside], old[inside], rising=False)[-1]
     event.on = ons[0]
 
+    # enables of a third channel, from their level at the edge
+    for k in range(switching.channels(data)):
+        if k in (event.old, event.new):
+            continue
+        enable, inverse = data[f"v(en{k})"], data[f"v(enb{k})"]
+        rise = enable[inside].max() - enable[start]
+        fall = inverse[start] - inverse[inside].min()
+        for move, net in ((rise, f"EN{k}"), (fall, f"ENB{k}")):
+            if move > event.glitch:
+                event.glitch, event.glitch_net = move, net
+
 
 def evaluate(path):
     return switching.evaluate(path, (load, find_events, measure))
@@ -126,11 +138,14 @@ def main(argv):
 
     least = min(events, key=lambda event: event.interval)
     most = max(events, key=lambda event: event.interval)
+    glitch = max(events, key=lambda event: event.glitch)
     print(f"least break {least.interval * 1e9:.3f} ns: {least}")
     print(f"longest break {most.interval * 1e9:.3f} ns: {most}")
+    print(f"worst glitch on {glitch.glitch_net or 'none'}: {glitch}")
     print(f"events = {len(events)}")
     print(f"break_ns = {least.interval * 1e9:.4f}")
     print(f"break_max_ns = {most.interval * 1e9:.4f}")
+    print(f"glitch_v = {glitch.glitch:.4f}")
     return 0
 
 

@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""Types out benches/sel_decoder_break.sp."""
+"""Types out benches/sel_decoder_break.sp, and benches/sel_decoder8_break.sp with the argument 8."""
 
+import sys
 from pathlib import Path
 
-from switching_deck import CODES, EDGE_NS, LEVELS, points
+from switching_deck import EDGE_NS, LEVELS, bits, points, sequence
 
 START_NS = 200
 SLOT_NS = 200
 STEP_NS = 0.1
 
-PROBES = (["v(s0src)", "v(s1src)"] + [f"v(in{k}src)" for k in range(4)] + [f"v(en{k})" for k in range(4)]
-          + [f"v(enb{k})" for k in range(4)] + ["v(mux)"])
+# the decoder and the mux of each channel count, and the deck
+CELLS = {4: ("sel_decoder", "tg_mux4", "sel_decoder_break.sp"), 8: ("sel_decoder8", "tg_mux8", "sel_decoder8_break.sp")}
 
 HEAD = """\
-sel_decoder break before make: the drawn decoder driving the mux over every select change
+{decoder} break before make: the drawn decoder driving the mux over every select change
 * typed out by sel_decoder_break_deck.py: change that script, not this deck
 .options reltol=1e-4 vntol=1e-7 method=gear
 
@@ -21,12 +22,12 @@ vdd vdd 0 dc {{vdd}}
 
 * the mux from its schematic's netlist, whose own .subckt line xschem leaves as a comment. a cell
 * listed in this configuration would need its layout, and the stage after the decoder is its schematic
-.subckt tg_mux4 IN0 IN1 IN2 IN3 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 MUX VDD VSS
-.include ../build/xschem/tg_mux4.spice
+.subckt {mux} {mux_ports} MUX VDD VSS
+.include ../build/xschem/{mux}.spice
 .ends
 
-xdec s0 s1 en0 en1 en2 en3 enb0 enb1 enb2 enb3 vdd 0 sel_decoder
-xmux in0 in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 mux vdd 0 tg_mux4
+xdec {selects} {enables} vdd 0 {decoder}
+xmux {inputs} {enables} mux vdd 0 {mux}
 
 * routes from the decoder to the mux, as the channel's netlist estimates them
 {routes}
@@ -34,12 +35,7 @@ xmux in0 in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 mux vdd 0 tg_mux4
 cmux mux 0 0.1p
 
 * select pins from the level shifters, and mux inputs through 1 kOhm
-rs0 s0src s0 1k
-rs1 s1src s1 1k
-rin0 in0src in0 1k
-rin1 in1src in1 1k
-rin2 in2src in2 1k
-rin3 in3src in3 1k
+{sources}
 
 * each slot sets the old channel's input and the others, then changes the code half a slot later
 * slots of {slot} ns from {start} ns, code sequence {codes}, first round old input at {low} V
@@ -57,31 +53,47 @@ wrdata sel_decoder_break.txt {probes}
 """
 
 
-def deck():
-    inputs = [[(0, LEVELS[0][0] if k == CODES[0] else LEVELS[0][1])] for k in range(4)]
-    selects = [[(0, "{vdd}" if CODES[0] >> bit & 1 else 0)] for bit in range(2)]
+def probes(channels):
+    return ([f"v(s{bit}src)" for bit in range(bits(channels))] + [f"v(in{k}src)" for k in range(channels)]
+            + [f"v(en{k})" for k in range(channels)] + [f"v(enb{k})" for k in range(channels)] + ["v(mux)"])
+
+
+def deck(channels=4):
+    codes = sequence(channels)
+    width = bits(channels)
+    inputs = [[(0, LEVELS[0][0] if k == codes[0] else LEVELS[0][1])] for k in range(channels)]
+    selects = [[(0, "{vdd}" if codes[0] >> bit & 1 else 0)] for bit in range(width)]
     slot = 0
     for selected_level, other_level in LEVELS:
-        for old, new in zip(CODES, CODES[1:]):
+        for old, new in zip(codes, codes[1:]):
             start = START_NS + slot * SLOT_NS
-            for k in range(4):
+            for k in range(channels):
                 inputs[k] += [(start, inputs[k][-1][1]), (start + EDGE_NS, selected_level if k == old else other_level)]
             edge = start + SLOT_NS // 2
-            for bit in range(2):
+            for bit in range(width):
                 before = "{vdd}" if old >> bit & 1 else 0
                 after = "{vdd}" if new >> bit & 1 else 0
                 selects[bit] += [(edge, before), (edge + EDGE_NS, after)]
             slot += 1
 
-    routes = "\n".join(f"xroute_{net}{k} {net}{k} 0 cparasitic C=20f" for net in ("en", "enb") for k in range(4))
-    text = HEAD.format(routes=routes, slot=SLOT_NS, start=START_NS, codes=" ".join(map(str, CODES)), low=LEVELS[0][0])
-    for k in range(4):
+    decoder, mux, _ = CELLS[channels]
+    enables = [f"{net}{k}" for net in ("en", "enb") for k in range(channels)]
+    routes = "\n".join(f"xroute_{net} {net} 0 cparasitic C=20f" for net in enables)
+    sources = "\n".join([f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)]
+                        + [f"rin{k} in{k}src in{k} 1k" for k in range(channels)])
+    text = HEAD.format(decoder=decoder, mux=mux, mux_ports=" ".join(name.upper() for name in
+                                                                  [f"in{k}" for k in range(channels)] + enables),
+                       selects=" ".join(f"s{bit}" for bit in range(width)), enables=" ".join(enables),
+                       inputs=" ".join(f"in{k}" for k in range(channels)), routes=routes, sources=sources,
+                       slot=SLOT_NS, start=START_NS, codes=" ".join(map(str, codes)), low=LEVELS[0][0])
+    for k in range(channels):
         text += f"vin{k} in{k}src 0 pwl(\n{points(inputs[k])} )\n"
-    for bit in range(2):
+    for bit in range(width):
         text += f"vs{bit} s{bit}src 0 pwl(\n{points(selects[bit])} )\n"
-    probes = " ".join(PROBES)
-    return text + TAIL.format(probes=probes, step=STEP_NS, stop=START_NS + slot * SLOT_NS)
+    return text + TAIL.format(probes=" ".join(probes(channels)), step=STEP_NS,
+                              stop=START_NS + slot * SLOT_NS)
 
 
 if __name__ == "__main__":
-    Path(__file__).with_name("sel_decoder_break.sp").write_text(deck())
+    channels = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    Path(__file__).with_name(CELLS[channels][2]).write_text(deck(channels))

@@ -10,6 +10,10 @@ from bench_scripts import run as run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = [3, 0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3]
+# the eight-input deck's walk over every directed change, as switching_deck.py types it
+spec = importlib.util.spec_from_file_location("switching_deck", ROOT / "benches" / "switching_deck.py")
+switching_deck = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(switching_deck)
 VDD = 3.3
 SLOT = 200e-9
 STEP = 0.05e-9
@@ -24,15 +28,18 @@ def ramp(time, start, before, after, length=1e-9):
 
 
 class Bench:
-    """A break table of the bench's 24 events: the old channel's enables start to fall 15 ns after the
-    select edge and the new channel's start to rise 2 ns later."""
+    """A break table of the bench's events (24 of four channels, 112 of eight): the old channel's enables
+    start to fall 15 ns after the select edge and the new channel's start to rise 2 ns later."""
 
-    def __init__(self):
-        self.events = [(old, new, low_first) for low_first in (True, False) for old, new in zip(CODES, CODES[1:])]
-        self.time = np.arange(0, (len(self.events) + 1) * SLOT, STEP)
+    def __init__(self, channels=4, step=STEP):
+        codes = CODES if channels == 4 else switching_deck.sequence(channels)
+        self.channels, self.codes = channels, codes
+        self.events = [(old, new, low_first) for low_first in (True, False) for old, new in zip(codes, codes[1:])]
+        self.time = np.arange(0, (len(self.events) + 1) * SLOT, step)
         self.off = [15e-9] * len(self.events)
         self.on = [17e-9] * len(self.events)
         self.silent = set()
+        self.bumps = []
 
     def edge(self, index):
         return (index + 1) * SLOT
@@ -40,13 +47,18 @@ class Bench:
     def find(self, old, new, low_first):
         return self.events.index((old, new, low_first))
 
+    def bump(self, index, net, move):
+        """A triangle of move volts on a third channel's enable net, 18 ns after the edge of an event."""
+        self.bumps.append((index, net, move))
+
     def columns(self):
         time = self.time
+        bits = self.channels.bit_length() - 1
         columns = {"time": time}
-        first = CODES[0]
-        for bit in range(2):
+        first = self.codes[0]
+        for bit in range(bits):
             columns[f"v(s{bit}src)"] = np.full_like(time, VDD * (first >> bit & 1))
-        for k in range(4):
+        for k in range(self.channels):
             columns[f"v(in{k}src)"] = np.zeros_like(time)
             columns[f"v(en{k})"] = np.full_like(time, VDD if k == first else 0.0)
             columns[f"v(enb{k})"] = np.full_like(time, 0.0 if k == first else VDD)
@@ -55,11 +67,11 @@ class Bench:
         for index, (old, new, low_first) in enumerate(self.events):
             start, edge = self.edge(index) - SLOT / 2, self.edge(index)
             selected, other = (0.3, 3.0) if low_first else (3.0, 0.3)
-            for k in range(4):
+            for k in range(self.channels):
                 column = columns[f"v(in{k}src)"]
                 column[:] = np.where(time >= start, ramp(time, start, column, selected if k == old else other, 10e-9),
                                      column)
-            for bit in range(2):
+            for bit in range(bits):
                 column = columns[f"v(s{bit}src)"]
                 column[:] = np.where(time >= edge, ramp(time, edge, column, VDD * (new >> bit & 1), 10e-9), column)
             mux = columns["v(mux)"]
@@ -72,6 +84,9 @@ class Bench:
             for k, on, switch in switches:
                 for net, level in ((f"v(en{k})", VDD if on else 0.0), (f"v(enb{k})", 0.0 if on else VDD)):
                     columns[net][:] = np.where(time >= switch, ramp(time, switch, columns[net], level), columns[net])
+        for index, net, move in self.bumps:
+            sign = -1 if net.startswith("enb") else 1
+            columns[f"v({net})"] += sign * move * np.clip(1 - np.abs(time - self.edge(index) - 18e-9) / 1e-9, 0, 1)
         return columns
 
     def write(self, folder, events=None):
@@ -165,4 +180,81 @@ def test_mux_ports_follow_its_schematic():
     wrapper = next(line for line in deck.splitlines() if line.startswith(".subckt tg_mux4 "))
     netlist = (ROOT / "build" / "xschem" / "tg_mux4.spice").read_text()
     schematic = next(line for line in netlist.splitlines() if line.startswith("**.subckt tg_mux4 "))
+    assert wrapper.split() == schematic[2:].split()
+
+
+def test_glitch_of_a_third_channel(tmp_path):
+    bench = Bench()
+    bench.bump(bench.find(0, 3, True), "en1", 0.2)
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["glitch_v"] == pytest.approx(0.2, abs=1e-3)
+    assert "worst glitch on EN1: code 0 to 3, inputs 0.3 to 3.0 V" in output
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.25), (0.25, 0.1)])
+def test_largest_glitch_in_either_order(tmp_path, first, second):
+    bench = Bench()
+    bench.bump(bench.find(1, 2, True), "enb3", first)
+    bench.bump(bench.find(2, 1, False), "en0", second)
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["glitch_v"] == pytest.approx(0.25, abs=1e-3)
+    worst = "ENB3: code 1 to 2, inputs 0.3 to 3.0 V" if first > second else "EN0: code 2 to 1, inputs 3.0 to 0.3 V"
+    assert f"worst glitch on {worst}" in output
+
+
+def test_old_and_new_channels_are_no_glitch(tmp_path):
+    bench = Bench()
+    bench.bump(bench.find(0, 3, True), "en0", 0.4)
+    code, figures, _ = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["glitch_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_eight_channels(tmp_path):
+    bench = Bench(8, step=0.1e-9)
+    bench.on[bench.find(7, 0, False)] = 16e-9
+    bench.on[bench.find(0, 7, True)] = 18e-9
+    bench.bump(bench.find(3, 4, True), "en5", 0.15)
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["events"] == 112
+    assert figures["break_ns"] == pytest.approx(1 - OFF_DELAY + ON_DELAY, abs=1e-3)
+    assert figures["break_max_ns"] == pytest.approx(3 - OFF_DELAY + ON_DELAY, abs=1e-3)
+    assert figures["glitch_v"] == pytest.approx(0.15, abs=1e-3)
+    assert f"least break {figures['break_ns']:.3f} ns: code 7 to 0, inputs 3.0 to 0.3 V" in output
+    assert f"longest break {figures['break_max_ns']:.3f} ns: code 0 to 7, inputs 0.3 to 3.0 V" in output
+    assert "worst glitch on EN5: code 3 to 4, inputs 0.3 to 3.0 V" in output
+
+
+def test_eight_channels_missing_event(tmp_path):
+    code, figures, output = run(Bench(8, step=0.1e-9).write(tmp_path, events=100))
+    assert code != 0
+    assert not figures
+    assert "missing" in output
+
+
+def test_eight_channels_missing_input_column(tmp_path):
+    bench = Bench(8, step=0.1e-9)
+    columns = bench.columns()
+    del columns["v(in6src)"]
+    write_table(tmp_path / "sel_decoder_break.txt", columns)
+    code, figures, _ = run(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_eight_input_deck_matches_its_generator():
+    spec = importlib.util.spec_from_file_location("deck", ROOT / "benches" / "sel_decoder_break_deck.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "sel_decoder8_break.sp").read_text() == module.deck(8)
+
+
+def test_eight_input_mux_ports_follow_its_schematic():
+    deck = (ROOT / "benches" / "sel_decoder8_break.sp").read_text()
+    wrapper = next(line for line in deck.splitlines() if line.startswith(".subckt tg_mux8 "))
+    netlist = (ROOT / "build" / "xschem" / "tg_mux8.spice").read_text()
+    schematic = next(line for line in netlist.splitlines() if line.startswith("**.subckt tg_mux8 "))
     assert wrapper.split() == schematic[2:].split()
