@@ -11,8 +11,9 @@ PADS_NS = 11000
 START_NS = 12000
 SLOT_NS = 300
 EDGE_NS = 10
-GRID_NS = 0.2
-GRID_POINTS = 50
+# breakpoint grid (spacing in ns, pulses) by channel count. Eight channels take 0.5 ns, which reads every
+# event's charge within 0.2 fC and glitch within 1.2 mV of the 0.2 ns grid at tt in half the time points
+GRIDS = {4: (0.2, 50), 8: (0.5, 20)}
 # (selected pad, every other pad) in the two rounds
 LEVELS = [(0.3, 3.0), (3.0, 0.3)]
 
@@ -124,11 +125,12 @@ def deck(channels=4):
     for bit in range(width):
         text += f"vs{bit} s{bit}src 0 pwl(\n{points(selects[bit])} )\n"
 
-    text += GRID.format(grid=GRID_NS, span=GRID_NS * 4 * GRID_POINTS)
+    spacing, pulses = GRIDS[channels]
+    text += GRID.format(grid=spacing, span=spacing * 4 * pulses)
     for index, edge in enumerate(edges):
         lower = f"grid{index - 1}" if index else "0"
-        text += (f"vgrid{index} grid{index} {lower} pulse(0 1 {edge}n {GRID_NS}n {GRID_NS}n {GRID_NS}n "
-                 f"{4 * GRID_NS:g}n {GRID_POINTS})\n")
+        text += (f"vgrid{index} grid{index} {lower} pulse(0 1 {edge}n {spacing}n {spacing}n {spacing}n "
+                 f"{4 * spacing:g}n {pulses})\n")
     text += f"rgrid grid{len(edges) - 1} 0 1meg\n"
 
     return text + TAIL.format(probes=" ".join(probes(channels)), stop=START_NS + len(edges) * SLOT_NS,

@@ -6,13 +6,14 @@ from bench_scripts import run, write_table
 LOW, HIGH = 0.3, 3.0
 
 
-def table(current=lambda code, pad, levels: 1e-9, pads=4):
-    """The bench's states (32 of four pads): pad k at one end, the others at the other end, under every code."""
+def table(current=lambda code, pad, levels: 1e-9, pads=4, every_code=True):
+    """The bench's states: pad k at one end, the others at the other end, under every code (32 of four pads),
+    or with channel k and the next channel on (32 of eight pads)."""
     rows = []
     for own in range(pads):
         for own_level, other_level in ((LOW, HIGH), (HIGH, LOW)):
             levels = [own_level if pad == own else other_level for pad in range(pads)]
-            for code in range(pads):
+            for code in range(pads) if every_code else (own, (own + 1) % pads):
                 rows.append((code, levels, [current(code, pad, levels) for pad in range(pads)]))
     columns = {"state": [], "code": []}
     columns.update({f"vpad{pad}": [] for pad in range(pads)})
@@ -122,3 +123,12 @@ def test_eight_pads_script_prints_figures(tmp_path):
     code, figures, output = run("leakage.py", tmp_path)
     assert code == 0, output
     assert figures == {"pad_na": 2.2, "selected_pad_na": 2.2}
+
+
+def test_eight_pads_own_and_next_code_cover_every_state():
+    columns = table(lambda code, pad, levels: 1.2e-9 if code == pad and levels[pad] > 1 else 0.5e-9, pads=8,
+                    every_code=False)
+    assert len(columns["code"]) == 32
+    pad_na, where = leakage.measure(columns)
+    assert pad_na == pytest.approx(1.2, rel=1e-6)
+    assert "channel on" in where and "3.00 V" in where

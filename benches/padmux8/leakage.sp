@@ -39,25 +39,26 @@ xgidl gidl vdd vdd vdd sg13_hv_pmos w=266u l=0.6u ng=14
 .options method=gear reltol=1e-4
 
 .control
-* pad k at one end and the other seven at the other, under each of the eight codes, so that the
-* selected pad also carries the seven off switches' leakage
-let stored_code = vector(128)
-let stored_level0 = vector(128)
-let stored_level1 = vector(128)
-let stored_level2 = vector(128)
-let stored_level3 = vector(128)
-let stored_level4 = vector(128)
-let stored_level5 = vector(128)
-let stored_level6 = vector(128)
-let stored_level7 = vector(128)
-let stored_current0 = vector(128)
-let stored_current1 = vector(128)
-let stored_current2 = vector(128)
-let stored_current3 = vector(128)
-let stored_current4 = vector(128)
-let stored_current5 = vector(128)
-let stored_current6 = vector(128)
-let stored_current7 = vector(128)
+* pad k at one end and the other seven at the other, with channel k on and with the next channel on.
+* the selected pad carries the seven off switches' leakage, and an off pad leaks alike whichever other
+* channel is on, so these 32 states hold every pad at both ends on and off
+let stored_code = vector(32)
+let stored_level0 = vector(32)
+let stored_level1 = vector(32)
+let stored_level2 = vector(32)
+let stored_level3 = vector(32)
+let stored_level4 = vector(32)
+let stored_level5 = vector(32)
+let stored_level6 = vector(32)
+let stored_level7 = vector(32)
+let stored_current0 = vector(32)
+let stored_current1 = vector(32)
+let stored_current2 = vector(32)
+let stored_current3 = vector(32)
+let stored_current4 = vector(32)
+let stored_current5 = vector(32)
+let stored_current6 = vector(32)
+let stored_current7 = vector(32)
 let stored_gidl = 0
 let stored_clamp = 0
 let index = 0
@@ -76,8 +77,8 @@ repeat 8
     alterparam level6 = $&other_level
     alterparam level7 = $&other_level
     alterparam level$&pad_number = $&own_level
-    let selected = 0
-    repeat 8
+    let selected = pad_number
+    repeat 2
       let bit0 = selected % 2
       let bit1 = floor(selected / 2) % 2
       let bit2 = floor(selected / 4)
@@ -105,7 +106,7 @@ repeat 8
       let const.stored_current7[const.index] = -i(vsource7)
       let const.stored_gidl = @n.xgidl.nsg13_hv_pmos[igidl]
       let const.stored_clamp = i(vgidl)
-      let const.selected = const.selected + 1
+      let const.selected = (const.selected + 1) % 8
       let const.index = const.index + 1
     end
     let const.side = const.side + 1
@@ -115,7 +116,7 @@ end
 
 * one row a state: the code, every pad's level and every pad's current into the pin
 setplot new
-let state = vector(128)
+let state = vector(32)
 let code = stored_code
 let vpad0 = stored_level0
 let vpad1 = stored_level1

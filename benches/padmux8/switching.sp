@@ -456,120 +456,120 @@ vs2 s2src 0 pwl(
 + 44250n {vdd} 44260n {vdd} 44550n {vdd} 44560n {vdd} 44850n {vdd} 44860n {vdd}
 + 45150n {vdd} 45160n {vdd} 45450n {vdd} 45460n {vdd} )
 
-* breakpoint grid: keeps the step at 0.2 ns or less for 40 ns from each select edge,
+* breakpoint grid: keeps the step at 0.5 ns or less for 40 ns from each select edge,
 * while tmax stays at 2 ns elsewhere, so the long supply ramp costs little
-vgrid0 grid0 0 pulse(0 1 12150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid1 grid1 grid0 pulse(0 1 12450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid2 grid2 grid1 pulse(0 1 12750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid3 grid3 grid2 pulse(0 1 13050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid4 grid4 grid3 pulse(0 1 13350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid5 grid5 grid4 pulse(0 1 13650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid6 grid6 grid5 pulse(0 1 13950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid7 grid7 grid6 pulse(0 1 14250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid8 grid8 grid7 pulse(0 1 14550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid9 grid9 grid8 pulse(0 1 14850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid10 grid10 grid9 pulse(0 1 15150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid11 grid11 grid10 pulse(0 1 15450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid12 grid12 grid11 pulse(0 1 15750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid13 grid13 grid12 pulse(0 1 16050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid14 grid14 grid13 pulse(0 1 16350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid15 grid15 grid14 pulse(0 1 16650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid16 grid16 grid15 pulse(0 1 16950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid17 grid17 grid16 pulse(0 1 17250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid18 grid18 grid17 pulse(0 1 17550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid19 grid19 grid18 pulse(0 1 17850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid20 grid20 grid19 pulse(0 1 18150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid21 grid21 grid20 pulse(0 1 18450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid22 grid22 grid21 pulse(0 1 18750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid23 grid23 grid22 pulse(0 1 19050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid24 grid24 grid23 pulse(0 1 19350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid25 grid25 grid24 pulse(0 1 19650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid26 grid26 grid25 pulse(0 1 19950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid27 grid27 grid26 pulse(0 1 20250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid28 grid28 grid27 pulse(0 1 20550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid29 grid29 grid28 pulse(0 1 20850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid30 grid30 grid29 pulse(0 1 21150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid31 grid31 grid30 pulse(0 1 21450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid32 grid32 grid31 pulse(0 1 21750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid33 grid33 grid32 pulse(0 1 22050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid34 grid34 grid33 pulse(0 1 22350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid35 grid35 grid34 pulse(0 1 22650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid36 grid36 grid35 pulse(0 1 22950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid37 grid37 grid36 pulse(0 1 23250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid38 grid38 grid37 pulse(0 1 23550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid39 grid39 grid38 pulse(0 1 23850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid40 grid40 grid39 pulse(0 1 24150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid41 grid41 grid40 pulse(0 1 24450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid42 grid42 grid41 pulse(0 1 24750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid43 grid43 grid42 pulse(0 1 25050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid44 grid44 grid43 pulse(0 1 25350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid45 grid45 grid44 pulse(0 1 25650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid46 grid46 grid45 pulse(0 1 25950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid47 grid47 grid46 pulse(0 1 26250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid48 grid48 grid47 pulse(0 1 26550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid49 grid49 grid48 pulse(0 1 26850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid50 grid50 grid49 pulse(0 1 27150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid51 grid51 grid50 pulse(0 1 27450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid52 grid52 grid51 pulse(0 1 27750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid53 grid53 grid52 pulse(0 1 28050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid54 grid54 grid53 pulse(0 1 28350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid55 grid55 grid54 pulse(0 1 28650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid56 grid56 grid55 pulse(0 1 28950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid57 grid57 grid56 pulse(0 1 29250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid58 grid58 grid57 pulse(0 1 29550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid59 grid59 grid58 pulse(0 1 29850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid60 grid60 grid59 pulse(0 1 30150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid61 grid61 grid60 pulse(0 1 30450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid62 grid62 grid61 pulse(0 1 30750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid63 grid63 grid62 pulse(0 1 31050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid64 grid64 grid63 pulse(0 1 31350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid65 grid65 grid64 pulse(0 1 31650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid66 grid66 grid65 pulse(0 1 31950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid67 grid67 grid66 pulse(0 1 32250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid68 grid68 grid67 pulse(0 1 32550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid69 grid69 grid68 pulse(0 1 32850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid70 grid70 grid69 pulse(0 1 33150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid71 grid71 grid70 pulse(0 1 33450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid72 grid72 grid71 pulse(0 1 33750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid73 grid73 grid72 pulse(0 1 34050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid74 grid74 grid73 pulse(0 1 34350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid75 grid75 grid74 pulse(0 1 34650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid76 grid76 grid75 pulse(0 1 34950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid77 grid77 grid76 pulse(0 1 35250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid78 grid78 grid77 pulse(0 1 35550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid79 grid79 grid78 pulse(0 1 35850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid80 grid80 grid79 pulse(0 1 36150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid81 grid81 grid80 pulse(0 1 36450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid82 grid82 grid81 pulse(0 1 36750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid83 grid83 grid82 pulse(0 1 37050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid84 grid84 grid83 pulse(0 1 37350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid85 grid85 grid84 pulse(0 1 37650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid86 grid86 grid85 pulse(0 1 37950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid87 grid87 grid86 pulse(0 1 38250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid88 grid88 grid87 pulse(0 1 38550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid89 grid89 grid88 pulse(0 1 38850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid90 grid90 grid89 pulse(0 1 39150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid91 grid91 grid90 pulse(0 1 39450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid92 grid92 grid91 pulse(0 1 39750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid93 grid93 grid92 pulse(0 1 40050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid94 grid94 grid93 pulse(0 1 40350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid95 grid95 grid94 pulse(0 1 40650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid96 grid96 grid95 pulse(0 1 40950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid97 grid97 grid96 pulse(0 1 41250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid98 grid98 grid97 pulse(0 1 41550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid99 grid99 grid98 pulse(0 1 41850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid100 grid100 grid99 pulse(0 1 42150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid101 grid101 grid100 pulse(0 1 42450n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid102 grid102 grid101 pulse(0 1 42750n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid103 grid103 grid102 pulse(0 1 43050n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid104 grid104 grid103 pulse(0 1 43350n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid105 grid105 grid104 pulse(0 1 43650n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid106 grid106 grid105 pulse(0 1 43950n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid107 grid107 grid106 pulse(0 1 44250n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid108 grid108 grid107 pulse(0 1 44550n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid109 grid109 grid108 pulse(0 1 44850n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid110 grid110 grid109 pulse(0 1 45150n 0.2n 0.2n 0.2n 0.8n 50)
-vgrid111 grid111 grid110 pulse(0 1 45450n 0.2n 0.2n 0.2n 0.8n 50)
+vgrid0 grid0 0 pulse(0 1 12150n 0.5n 0.5n 0.5n 2n 20)
+vgrid1 grid1 grid0 pulse(0 1 12450n 0.5n 0.5n 0.5n 2n 20)
+vgrid2 grid2 grid1 pulse(0 1 12750n 0.5n 0.5n 0.5n 2n 20)
+vgrid3 grid3 grid2 pulse(0 1 13050n 0.5n 0.5n 0.5n 2n 20)
+vgrid4 grid4 grid3 pulse(0 1 13350n 0.5n 0.5n 0.5n 2n 20)
+vgrid5 grid5 grid4 pulse(0 1 13650n 0.5n 0.5n 0.5n 2n 20)
+vgrid6 grid6 grid5 pulse(0 1 13950n 0.5n 0.5n 0.5n 2n 20)
+vgrid7 grid7 grid6 pulse(0 1 14250n 0.5n 0.5n 0.5n 2n 20)
+vgrid8 grid8 grid7 pulse(0 1 14550n 0.5n 0.5n 0.5n 2n 20)
+vgrid9 grid9 grid8 pulse(0 1 14850n 0.5n 0.5n 0.5n 2n 20)
+vgrid10 grid10 grid9 pulse(0 1 15150n 0.5n 0.5n 0.5n 2n 20)
+vgrid11 grid11 grid10 pulse(0 1 15450n 0.5n 0.5n 0.5n 2n 20)
+vgrid12 grid12 grid11 pulse(0 1 15750n 0.5n 0.5n 0.5n 2n 20)
+vgrid13 grid13 grid12 pulse(0 1 16050n 0.5n 0.5n 0.5n 2n 20)
+vgrid14 grid14 grid13 pulse(0 1 16350n 0.5n 0.5n 0.5n 2n 20)
+vgrid15 grid15 grid14 pulse(0 1 16650n 0.5n 0.5n 0.5n 2n 20)
+vgrid16 grid16 grid15 pulse(0 1 16950n 0.5n 0.5n 0.5n 2n 20)
+vgrid17 grid17 grid16 pulse(0 1 17250n 0.5n 0.5n 0.5n 2n 20)
+vgrid18 grid18 grid17 pulse(0 1 17550n 0.5n 0.5n 0.5n 2n 20)
+vgrid19 grid19 grid18 pulse(0 1 17850n 0.5n 0.5n 0.5n 2n 20)
+vgrid20 grid20 grid19 pulse(0 1 18150n 0.5n 0.5n 0.5n 2n 20)
+vgrid21 grid21 grid20 pulse(0 1 18450n 0.5n 0.5n 0.5n 2n 20)
+vgrid22 grid22 grid21 pulse(0 1 18750n 0.5n 0.5n 0.5n 2n 20)
+vgrid23 grid23 grid22 pulse(0 1 19050n 0.5n 0.5n 0.5n 2n 20)
+vgrid24 grid24 grid23 pulse(0 1 19350n 0.5n 0.5n 0.5n 2n 20)
+vgrid25 grid25 grid24 pulse(0 1 19650n 0.5n 0.5n 0.5n 2n 20)
+vgrid26 grid26 grid25 pulse(0 1 19950n 0.5n 0.5n 0.5n 2n 20)
+vgrid27 grid27 grid26 pulse(0 1 20250n 0.5n 0.5n 0.5n 2n 20)
+vgrid28 grid28 grid27 pulse(0 1 20550n 0.5n 0.5n 0.5n 2n 20)
+vgrid29 grid29 grid28 pulse(0 1 20850n 0.5n 0.5n 0.5n 2n 20)
+vgrid30 grid30 grid29 pulse(0 1 21150n 0.5n 0.5n 0.5n 2n 20)
+vgrid31 grid31 grid30 pulse(0 1 21450n 0.5n 0.5n 0.5n 2n 20)
+vgrid32 grid32 grid31 pulse(0 1 21750n 0.5n 0.5n 0.5n 2n 20)
+vgrid33 grid33 grid32 pulse(0 1 22050n 0.5n 0.5n 0.5n 2n 20)
+vgrid34 grid34 grid33 pulse(0 1 22350n 0.5n 0.5n 0.5n 2n 20)
+vgrid35 grid35 grid34 pulse(0 1 22650n 0.5n 0.5n 0.5n 2n 20)
+vgrid36 grid36 grid35 pulse(0 1 22950n 0.5n 0.5n 0.5n 2n 20)
+vgrid37 grid37 grid36 pulse(0 1 23250n 0.5n 0.5n 0.5n 2n 20)
+vgrid38 grid38 grid37 pulse(0 1 23550n 0.5n 0.5n 0.5n 2n 20)
+vgrid39 grid39 grid38 pulse(0 1 23850n 0.5n 0.5n 0.5n 2n 20)
+vgrid40 grid40 grid39 pulse(0 1 24150n 0.5n 0.5n 0.5n 2n 20)
+vgrid41 grid41 grid40 pulse(0 1 24450n 0.5n 0.5n 0.5n 2n 20)
+vgrid42 grid42 grid41 pulse(0 1 24750n 0.5n 0.5n 0.5n 2n 20)
+vgrid43 grid43 grid42 pulse(0 1 25050n 0.5n 0.5n 0.5n 2n 20)
+vgrid44 grid44 grid43 pulse(0 1 25350n 0.5n 0.5n 0.5n 2n 20)
+vgrid45 grid45 grid44 pulse(0 1 25650n 0.5n 0.5n 0.5n 2n 20)
+vgrid46 grid46 grid45 pulse(0 1 25950n 0.5n 0.5n 0.5n 2n 20)
+vgrid47 grid47 grid46 pulse(0 1 26250n 0.5n 0.5n 0.5n 2n 20)
+vgrid48 grid48 grid47 pulse(0 1 26550n 0.5n 0.5n 0.5n 2n 20)
+vgrid49 grid49 grid48 pulse(0 1 26850n 0.5n 0.5n 0.5n 2n 20)
+vgrid50 grid50 grid49 pulse(0 1 27150n 0.5n 0.5n 0.5n 2n 20)
+vgrid51 grid51 grid50 pulse(0 1 27450n 0.5n 0.5n 0.5n 2n 20)
+vgrid52 grid52 grid51 pulse(0 1 27750n 0.5n 0.5n 0.5n 2n 20)
+vgrid53 grid53 grid52 pulse(0 1 28050n 0.5n 0.5n 0.5n 2n 20)
+vgrid54 grid54 grid53 pulse(0 1 28350n 0.5n 0.5n 0.5n 2n 20)
+vgrid55 grid55 grid54 pulse(0 1 28650n 0.5n 0.5n 0.5n 2n 20)
+vgrid56 grid56 grid55 pulse(0 1 28950n 0.5n 0.5n 0.5n 2n 20)
+vgrid57 grid57 grid56 pulse(0 1 29250n 0.5n 0.5n 0.5n 2n 20)
+vgrid58 grid58 grid57 pulse(0 1 29550n 0.5n 0.5n 0.5n 2n 20)
+vgrid59 grid59 grid58 pulse(0 1 29850n 0.5n 0.5n 0.5n 2n 20)
+vgrid60 grid60 grid59 pulse(0 1 30150n 0.5n 0.5n 0.5n 2n 20)
+vgrid61 grid61 grid60 pulse(0 1 30450n 0.5n 0.5n 0.5n 2n 20)
+vgrid62 grid62 grid61 pulse(0 1 30750n 0.5n 0.5n 0.5n 2n 20)
+vgrid63 grid63 grid62 pulse(0 1 31050n 0.5n 0.5n 0.5n 2n 20)
+vgrid64 grid64 grid63 pulse(0 1 31350n 0.5n 0.5n 0.5n 2n 20)
+vgrid65 grid65 grid64 pulse(0 1 31650n 0.5n 0.5n 0.5n 2n 20)
+vgrid66 grid66 grid65 pulse(0 1 31950n 0.5n 0.5n 0.5n 2n 20)
+vgrid67 grid67 grid66 pulse(0 1 32250n 0.5n 0.5n 0.5n 2n 20)
+vgrid68 grid68 grid67 pulse(0 1 32550n 0.5n 0.5n 0.5n 2n 20)
+vgrid69 grid69 grid68 pulse(0 1 32850n 0.5n 0.5n 0.5n 2n 20)
+vgrid70 grid70 grid69 pulse(0 1 33150n 0.5n 0.5n 0.5n 2n 20)
+vgrid71 grid71 grid70 pulse(0 1 33450n 0.5n 0.5n 0.5n 2n 20)
+vgrid72 grid72 grid71 pulse(0 1 33750n 0.5n 0.5n 0.5n 2n 20)
+vgrid73 grid73 grid72 pulse(0 1 34050n 0.5n 0.5n 0.5n 2n 20)
+vgrid74 grid74 grid73 pulse(0 1 34350n 0.5n 0.5n 0.5n 2n 20)
+vgrid75 grid75 grid74 pulse(0 1 34650n 0.5n 0.5n 0.5n 2n 20)
+vgrid76 grid76 grid75 pulse(0 1 34950n 0.5n 0.5n 0.5n 2n 20)
+vgrid77 grid77 grid76 pulse(0 1 35250n 0.5n 0.5n 0.5n 2n 20)
+vgrid78 grid78 grid77 pulse(0 1 35550n 0.5n 0.5n 0.5n 2n 20)
+vgrid79 grid79 grid78 pulse(0 1 35850n 0.5n 0.5n 0.5n 2n 20)
+vgrid80 grid80 grid79 pulse(0 1 36150n 0.5n 0.5n 0.5n 2n 20)
+vgrid81 grid81 grid80 pulse(0 1 36450n 0.5n 0.5n 0.5n 2n 20)
+vgrid82 grid82 grid81 pulse(0 1 36750n 0.5n 0.5n 0.5n 2n 20)
+vgrid83 grid83 grid82 pulse(0 1 37050n 0.5n 0.5n 0.5n 2n 20)
+vgrid84 grid84 grid83 pulse(0 1 37350n 0.5n 0.5n 0.5n 2n 20)
+vgrid85 grid85 grid84 pulse(0 1 37650n 0.5n 0.5n 0.5n 2n 20)
+vgrid86 grid86 grid85 pulse(0 1 37950n 0.5n 0.5n 0.5n 2n 20)
+vgrid87 grid87 grid86 pulse(0 1 38250n 0.5n 0.5n 0.5n 2n 20)
+vgrid88 grid88 grid87 pulse(0 1 38550n 0.5n 0.5n 0.5n 2n 20)
+vgrid89 grid89 grid88 pulse(0 1 38850n 0.5n 0.5n 0.5n 2n 20)
+vgrid90 grid90 grid89 pulse(0 1 39150n 0.5n 0.5n 0.5n 2n 20)
+vgrid91 grid91 grid90 pulse(0 1 39450n 0.5n 0.5n 0.5n 2n 20)
+vgrid92 grid92 grid91 pulse(0 1 39750n 0.5n 0.5n 0.5n 2n 20)
+vgrid93 grid93 grid92 pulse(0 1 40050n 0.5n 0.5n 0.5n 2n 20)
+vgrid94 grid94 grid93 pulse(0 1 40350n 0.5n 0.5n 0.5n 2n 20)
+vgrid95 grid95 grid94 pulse(0 1 40650n 0.5n 0.5n 0.5n 2n 20)
+vgrid96 grid96 grid95 pulse(0 1 40950n 0.5n 0.5n 0.5n 2n 20)
+vgrid97 grid97 grid96 pulse(0 1 41250n 0.5n 0.5n 0.5n 2n 20)
+vgrid98 grid98 grid97 pulse(0 1 41550n 0.5n 0.5n 0.5n 2n 20)
+vgrid99 grid99 grid98 pulse(0 1 41850n 0.5n 0.5n 0.5n 2n 20)
+vgrid100 grid100 grid99 pulse(0 1 42150n 0.5n 0.5n 0.5n 2n 20)
+vgrid101 grid101 grid100 pulse(0 1 42450n 0.5n 0.5n 0.5n 2n 20)
+vgrid102 grid102 grid101 pulse(0 1 42750n 0.5n 0.5n 0.5n 2n 20)
+vgrid103 grid103 grid102 pulse(0 1 43050n 0.5n 0.5n 0.5n 2n 20)
+vgrid104 grid104 grid103 pulse(0 1 43350n 0.5n 0.5n 0.5n 2n 20)
+vgrid105 grid105 grid104 pulse(0 1 43650n 0.5n 0.5n 0.5n 2n 20)
+vgrid106 grid106 grid105 pulse(0 1 43950n 0.5n 0.5n 0.5n 2n 20)
+vgrid107 grid107 grid106 pulse(0 1 44250n 0.5n 0.5n 0.5n 2n 20)
+vgrid108 grid108 grid107 pulse(0 1 44550n 0.5n 0.5n 0.5n 2n 20)
+vgrid109 grid109 grid108 pulse(0 1 44850n 0.5n 0.5n 0.5n 2n 20)
+vgrid110 grid110 grid109 pulse(0 1 45150n 0.5n 0.5n 0.5n 2n 20)
+vgrid111 grid111 grid110 pulse(0 1 45450n 0.5n 0.5n 0.5n 2n 20)
 rgrid grid111 0 1meg
 
 .control
