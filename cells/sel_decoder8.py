@@ -24,7 +24,7 @@ DECODE_N = (0.6, 0.45)
 DECODE_P = (0.6, 0.4)
 LOCK_N = (0.3, 3.0)
 LOCK_P = (2.0, 0.4)
-HALF_N = (0.3, 3.0)
+HALF_N = (1.2, 3.0)
 HALF_P = (2.0, 0.4)
 GATE_N = (0.6, 0.45)
 GATE_P = (3.0, 0.4)
@@ -38,7 +38,9 @@ REASONS = {
     "lock": "the four-input decoder's lock over the other three ENB of the channel's own half:\n"
             "3 series N at L = 3u against 2u P, so FN falls a few ns after the last of them rises",
     "half": "each half's ENB together, shared by the four channels of the other half:\n"
-            "4 series N at L = 3u, so FQ falls no sooner than FN does",
+            "4 series N at L = 3u, but 1.2u wide for four gates and a run across the row.\n"
+            "at 0.3u the drawn FQ fell so late that a change between the halves\n"
+            "left MUX floating for 16.6 ns at slow, against 6.4 ns now",
     "gate": "3 series P at 3u: EN rises in about a ns into the NMOS switch\nonce DN, FN and the other half's FQ are all low",
     "drive": four.REASONS["drive"],
 }

@@ -10,8 +10,8 @@ from spice_numbers import number
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", "bias_mirror"]
-CELLS = CHANNEL + ["tg_mux8"]
-DRAWN = ["pad_clamp", "pad_series", "tg_mux4", "tg_mux8", "sel_decoder", "buffer_opamp", "bias_mirror"]
+CELLS = CHANNEL + ["tg_mux8", "sel_decoder8"]
+DRAWN = ["pad_clamp", "pad_series", "tg_mux4", "tg_mux8", "sel_decoder", "sel_decoder8", "buffer_opamp", "bias_mirror"]
 SWITCHES = {"tg_mux4": 8, "tg_mux8": 16}
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
 FOLD_E = 0.38e-6
