@@ -2,7 +2,7 @@ sel_decoder8 break before make: the drawn decoder driving the mux over every sel
 * typed out by sel_decoder_break_deck.py: change that script, not this deck
 .options reltol=1e-4 vntol=1e-7 method=gear
 
-vdd vdd 0 dc {vdd}
+vdd vdd 0 pwl(0 0 100n {vdd})
 
 * the mux from its schematic's netlist, whose own .subckt line xschem leaves as a comment. a cell
 * listed in this configuration would need its layout, and the stage after the decoder is its schematic

@@ -13,12 +13,15 @@ STEP_NS = 0.1
 # the decoder and the mux of each channel count, and the deck
 CELLS = {4: ("sel_decoder", "tg_mux4", "sel_decoder_break.sp"), 8: ("sel_decoder8", "tg_mux8", "sel_decoder8_break.sp")}
 
+# the eight-input decoder's operating point failed at tt with the supply at once, so its supply ramps up
+SUPPLY = {4: "vdd vdd 0 dc {vdd}", 8: "vdd vdd 0 pwl(0 0 100n {vdd})"}
+
 HEAD = """\
 {decoder} break before make: the drawn decoder driving the mux over every select change
 * typed out by sel_decoder_break_deck.py: change that script, not this deck
 .options reltol=1e-4 vntol=1e-7 method=gear
 
-vdd vdd 0 dc {{vdd}}
+{supply}
 
 * the mux from its schematic's netlist, whose own .subckt line xschem leaves as a comment. a cell
 * listed in this configuration would need its layout, and the stage after the decoder is its schematic
@@ -81,7 +84,7 @@ def deck(channels=4):
     routes = "\n".join(f"xroute_{net} {net} 0 cparasitic C=20f" for net in enables)
     sources = "\n".join([f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)]
                         + [f"rin{k} in{k}src in{k} 1k" for k in range(channels)])
-    text = HEAD.format(decoder=decoder, mux=mux, mux_ports=" ".join(name.upper() for name in
+    text = HEAD.format(decoder=decoder, supply=SUPPLY[channels], mux=mux, mux_ports=" ".join(name.upper() for name in
                                                                   [f"in{k}" for k in range(channels)] + enables),
                        selects=" ".join(f"s{bit}" for bit in range(width)), enables=" ".join(enables),
                        inputs=" ".join(f"in{k}" for k in range(channels)), routes=routes, sources=sources,

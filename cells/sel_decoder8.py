@@ -41,7 +41,8 @@ REASONS = {
             "4 series N at L = 3u, but 1.2u wide for four gates and a run across the row.\n"
             "at 0.3u the drawn FQ fell so late that a change between the halves\n"
             "left MUX floating for 16.6 ns at slow, against 6.4 ns now",
-    "gate": "3 series P at 3u: EN rises in about a ns into the NMOS switch\nonce DN, FN and the other half's FQ are all low",
+    "gate": "3 series P at 3u, as strong as sel_decoder's two at 2u: EN rises once DN, FN\n"
+            "and the other half's FQ are all low, at the pace of the later lock input",
     "drive": four.REASONS["drive"],
 }
 
