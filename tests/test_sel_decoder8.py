@@ -72,7 +72,8 @@ def test_port_order(cell):
     assert [net for _, net in cell.PORTS] == PORTS
     netlist = ROOT / "build" / "xschem" / "sel_decoder8.spice"
     assert netlist.is_file(), f"{netlist} is missing: run make netlists"
-    line = next(line for line in netlist.read_text().splitlines() if line.startswith("**.subckt sel_decoder8 "))
+    text = netlist.read_text().replace("\n*+", "")
+    line = next(line for line in text.splitlines() if line.startswith("**.subckt sel_decoder8 "))
     assert line.split()[2:] == PORTS
 
 

@@ -255,6 +255,7 @@ def test_eight_input_deck_matches_its_generator():
 def test_eight_input_mux_ports_follow_its_schematic():
     deck = (ROOT / "benches" / "sel_decoder8_break.sp").read_text()
     wrapper = next(line for line in deck.splitlines() if line.startswith(".subckt tg_mux8 "))
-    netlist = (ROOT / "build" / "xschem" / "tg_mux8.spice").read_text()
+    # xschem continues a long .subckt line on lines that start with *+
+    netlist = (ROOT / "build" / "xschem" / "tg_mux8.spice").read_text().replace("\n*+", "")
     schematic = next(line for line in netlist.splitlines() if line.startswith("**.subckt tg_mux8 "))
     assert wrapper.split() == schematic[2:].split()
