@@ -135,20 +135,19 @@ build/flow8/done: $(FLOW_INPUTS) flow/config8.mk rtl/sel_register8.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the four- and eight-input channels' configurations run beside the cells' own, which spend most of their
-# time in one-process DRC, LVS and fault runs; each log is printed whole once all are done
-CHANNEL_CONFIGS := signoff/padmux.toml signoff/padmux8.toml
-CHANNEL_JOBS ?= 4
+# the long configurations (name:cores) run in the background beside the other cells' own, which spend most
+# of their time in one-process DRC, LVS and fault runs; each log is printed whole once all are done
+BACKGROUND := padmux:3 padmux8:4 sel_decoder8:1
 signoff: netlists layout
 	@rm -rf build/logs && mkdir -p build/logs
-	@for config in $(CHANNEL_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  { signoff run -j $(CHANNEL_JOBS) $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.rc; } & \
+	@for item in $(BACKGROUND); do \
+	  name=$${item%%:*}; \
+	  { signoff run -j $${item##*:} signoff/$$name.toml >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.rc; } & \
 	done; \
 	( status=0; for config in signoff/*.toml; do \
-	    case " $(CHANNEL_CONFIGS) " in *" $$config "*) continue;; esac; \
-	    case $$config in *.limits.toml) continue;; esac; \
 	    name=$$(basename $$config .toml); \
+	    case " $(BACKGROUND) " in *" $$name:"*) continue;; esac; \
+	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run -j 2 $$config >build/logs/$$name.log 2>&1 || status=1; \
 	  done; echo $$status >build/logs/cells.rc ); \
 	wait; \

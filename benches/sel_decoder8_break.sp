@@ -47,319 +47,167 @@ rin6 in6src in6 1k
 rin7 in7src in7 1k
 
 * each slot sets the old channel's input and the others, then changes the code half a slot later
-* slots of 200 ns from 200 ns, code sequence 7 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 2 1 3 1 4 1 5 1 6 1 7 2 3 2 4 2 5 2 6 2 7 3 4 3 5 3 6 3 7 4 5 4 6 4 7 5 6 5 7 6 7, first round old input at 0.3 V
+* slots of 200 ns from 200 ns, code sequence 7 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 2 1 3 1 4 1 5 1 6 1 7 2 3 2 4 2 5 2 6 2 7 3 4 3 5 3 6 3 7 4 5 4 6 4 7 5 6 5 7 6 7, the old input low on a change up between codes of unlike parity or down between like ones
 vin0 in0src 0 pwl(
-+ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 0.3 600n 0.3
-+ 610n 3.0 800n 3.0 810n 0.3 1000n 0.3 1010n 3.0 1200n 3.0
-+ 1210n 0.3 1400n 0.3 1410n 3.0 1600n 3.0 1610n 0.3 1800n 0.3
-+ 1810n 3.0 2000n 3.0 2010n 0.3 2200n 0.3 2210n 3.0 2400n 3.0
-+ 2410n 0.3 2600n 0.3 2610n 3.0 2800n 3.0 2810n 0.3 3000n 0.3
-+ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 3.0 3600n 3.0
-+ 3610n 3.0 3800n 3.0 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
-+ 4210n 3.0 4400n 3.0 4410n 3.0 4600n 3.0 4610n 3.0 4800n 3.0
-+ 4810n 3.0 5000n 3.0 5010n 3.0 5200n 3.0 5210n 3.0 5400n 3.0
-+ 5410n 3.0 5600n 3.0 5610n 3.0 5800n 3.0 5810n 3.0 6000n 3.0
-+ 6010n 3.0 6200n 3.0 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
-+ 6610n 3.0 6800n 3.0 6810n 3.0 7000n 3.0 7010n 3.0 7200n 3.0
-+ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
-+ 7810n 3.0 8000n 3.0 8010n 3.0 8200n 3.0 8210n 3.0 8400n 3.0
-+ 8410n 3.0 8600n 3.0 8610n 3.0 8800n 3.0 8810n 3.0 9000n 3.0
-+ 9010n 3.0 9200n 3.0 9210n 3.0 9400n 3.0 9410n 3.0 9600n 3.0
-+ 9610n 3.0 9800n 3.0 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
-+ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 3.0 10800n 3.0
-+ 10810n 3.0 11000n 3.0 11010n 3.0 11200n 3.0 11210n 3.0 11400n 3.0
-+ 11410n 0.3 11600n 0.3 11610n 3.0 11800n 3.0 11810n 0.3 12000n 0.3
-+ 12010n 3.0 12200n 3.0 12210n 0.3 12400n 0.3 12410n 3.0 12600n 3.0
-+ 12610n 0.3 12800n 0.3 12810n 3.0 13000n 3.0 13010n 0.3 13200n 0.3
-+ 13210n 3.0 13400n 3.0 13410n 0.3 13600n 0.3 13610n 3.0 13800n 3.0
-+ 13810n 0.3 14000n 0.3 14010n 3.0 14200n 3.0 14210n 0.3 14400n 0.3
-+ 14410n 0.3 14600n 0.3 14610n 0.3 14800n 0.3 14810n 0.3 15000n 0.3
-+ 15010n 0.3 15200n 0.3 15210n 0.3 15400n 0.3 15410n 0.3 15600n 0.3
-+ 15610n 0.3 15800n 0.3 15810n 0.3 16000n 0.3 16010n 0.3 16200n 0.3
-+ 16210n 0.3 16400n 0.3 16410n 0.3 16600n 0.3 16610n 0.3 16800n 0.3
-+ 16810n 0.3 17000n 0.3 17010n 0.3 17200n 0.3 17210n 0.3 17400n 0.3
-+ 17410n 0.3 17600n 0.3 17610n 0.3 17800n 0.3 17810n 0.3 18000n 0.3
-+ 18010n 0.3 18200n 0.3 18210n 0.3 18400n 0.3 18410n 0.3 18600n 0.3
-+ 18610n 0.3 18800n 0.3 18810n 0.3 19000n 0.3 19010n 0.3 19200n 0.3
-+ 19210n 0.3 19400n 0.3 19410n 0.3 19600n 0.3 19610n 0.3 19800n 0.3
-+ 19810n 0.3 20000n 0.3 20010n 0.3 20200n 0.3 20210n 0.3 20400n 0.3
-+ 20410n 0.3 20600n 0.3 20610n 0.3 20800n 0.3 20810n 0.3 21000n 0.3
-+ 21010n 0.3 21200n 0.3 21210n 0.3 21400n 0.3 21410n 0.3 21600n 0.3
-+ 21610n 0.3 21800n 0.3 21810n 0.3 22000n 0.3 22010n 0.3 22200n 0.3
-+ 22210n 0.3 22400n 0.3 22410n 0.3 )
-vin1 in1src 0 pwl(
-+ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 3.0 600n 3.0
++ 0n 0.3 200n 0.3 210n 0.3 400n 0.3 410n 0.3 600n 0.3
 + 610n 0.3 800n 0.3 810n 3.0 1000n 3.0 1010n 3.0 1200n 3.0
-+ 1210n 3.0 1400n 3.0 1410n 3.0 1600n 3.0 1610n 3.0 1800n 3.0
-+ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 3.0 2400n 3.0
-+ 2410n 3.0 2600n 3.0 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
-+ 3010n 3.0 3200n 3.0 3210n 0.3 3400n 0.3 3410n 3.0 3600n 3.0
-+ 3610n 0.3 3800n 0.3 3810n 3.0 4000n 3.0 4010n 0.3 4200n 0.3
-+ 4210n 3.0 4400n 3.0 4410n 0.3 4600n 0.3 4610n 3.0 4800n 3.0
-+ 4810n 0.3 5000n 0.3 5010n 3.0 5200n 3.0 5210n 0.3 5400n 0.3
-+ 5410n 3.0 5600n 3.0 5610n 3.0 5800n 3.0 5810n 3.0 6000n 3.0
-+ 6010n 3.0 6200n 3.0 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
-+ 6610n 3.0 6800n 3.0 6810n 3.0 7000n 3.0 7010n 3.0 7200n 3.0
-+ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
-+ 7810n 3.0 8000n 3.0 8010n 3.0 8200n 3.0 8210n 3.0 8400n 3.0
-+ 8410n 3.0 8600n 3.0 8610n 3.0 8800n 3.0 8810n 3.0 9000n 3.0
-+ 9010n 3.0 9200n 3.0 9210n 3.0 9400n 3.0 9410n 3.0 9600n 3.0
-+ 9610n 3.0 9800n 3.0 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
-+ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 3.0 10800n 3.0
-+ 10810n 3.0 11000n 3.0 11010n 3.0 11200n 3.0 11210n 3.0 11400n 3.0
-+ 11410n 0.3 11600n 0.3 11610n 0.3 11800n 0.3 11810n 3.0 12000n 3.0
-+ 12010n 0.3 12200n 0.3 12210n 0.3 12400n 0.3 12410n 0.3 12600n 0.3
-+ 12610n 0.3 12800n 0.3 12810n 0.3 13000n 0.3 13010n 0.3 13200n 0.3
-+ 13210n 0.3 13400n 0.3 13410n 0.3 13600n 0.3 13610n 0.3 13800n 0.3
-+ 13810n 0.3 14000n 0.3 14010n 0.3 14200n 0.3 14210n 0.3 14400n 0.3
-+ 14410n 3.0 14600n 3.0 14610n 0.3 14800n 0.3 14810n 3.0 15000n 3.0
-+ 15010n 0.3 15200n 0.3 15210n 3.0 15400n 3.0 15410n 0.3 15600n 0.3
-+ 15610n 3.0 15800n 3.0 15810n 0.3 16000n 0.3 16010n 3.0 16200n 3.0
-+ 16210n 0.3 16400n 0.3 16410n 3.0 16600n 3.0 16610n 0.3 16800n 0.3
-+ 16810n 0.3 17000n 0.3 17010n 0.3 17200n 0.3 17210n 0.3 17400n 0.3
-+ 17410n 0.3 17600n 0.3 17610n 0.3 17800n 0.3 17810n 0.3 18000n 0.3
-+ 18010n 0.3 18200n 0.3 18210n 0.3 18400n 0.3 18410n 0.3 18600n 0.3
-+ 18610n 0.3 18800n 0.3 18810n 0.3 19000n 0.3 19010n 0.3 19200n 0.3
-+ 19210n 0.3 19400n 0.3 19410n 0.3 19600n 0.3 19610n 0.3 19800n 0.3
-+ 19810n 0.3 20000n 0.3 20010n 0.3 20200n 0.3 20210n 0.3 20400n 0.3
-+ 20410n 0.3 20600n 0.3 20610n 0.3 20800n 0.3 20810n 0.3 21000n 0.3
-+ 21010n 0.3 21200n 0.3 21210n 0.3 21400n 0.3 21410n 0.3 21600n 0.3
-+ 21610n 0.3 21800n 0.3 21810n 0.3 22000n 0.3 22010n 0.3 22200n 0.3
-+ 22210n 0.3 22400n 0.3 22410n 0.3 )
-vin2 in2src 0 pwl(
-+ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 3.0 600n 3.0
-+ 610n 3.0 800n 3.0 810n 3.0 1000n 3.0 1010n 0.3 1200n 0.3
-+ 1210n 3.0 1400n 3.0 1410n 3.0 1600n 3.0 1610n 3.0 1800n 3.0
-+ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 3.0 2400n 3.0
-+ 2410n 3.0 2600n 3.0 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
++ 1210n 0.3 1400n 0.3 1410n 0.3 1600n 0.3 1610n 3.0 1800n 3.0
++ 1810n 3.0 2000n 3.0 2010n 0.3 2200n 0.3 2210n 0.3 2400n 0.3
++ 2410n 3.0 2600n 3.0 2610n 3.0 2800n 3.0 2810n 0.3 3000n 0.3
 + 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 0.3 3600n 0.3
-+ 3610n 3.0 3800n 3.0 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
-+ 4210n 3.0 4400n 3.0 4410n 3.0 4600n 3.0 4610n 3.0 4800n 3.0
-+ 4810n 3.0 5000n 3.0 5010n 3.0 5200n 3.0 5210n 3.0 5400n 3.0
-+ 5410n 3.0 5600n 3.0 5610n 0.3 5800n 0.3 5810n 3.0 6000n 3.0
-+ 6010n 0.3 6200n 0.3 6210n 3.0 6400n 3.0 6410n 0.3 6600n 0.3
-+ 6610n 3.0 6800n 3.0 6810n 0.3 7000n 0.3 7010n 3.0 7200n 3.0
-+ 7210n 0.3 7400n 0.3 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
-+ 7810n 3.0 8000n 3.0 8010n 3.0 8200n 3.0 8210n 3.0 8400n 3.0
-+ 8410n 3.0 8600n 3.0 8610n 3.0 8800n 3.0 8810n 3.0 9000n 3.0
-+ 9010n 3.0 9200n 3.0 9210n 3.0 9400n 3.0 9410n 3.0 9600n 3.0
-+ 9610n 3.0 9800n 3.0 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
-+ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 3.0 10800n 3.0
-+ 10810n 3.0 11000n 3.0 11010n 3.0 11200n 3.0 11210n 3.0 11400n 3.0
-+ 11410n 0.3 11600n 0.3 11610n 0.3 11800n 0.3 11810n 0.3 12000n 0.3
-+ 12010n 0.3 12200n 0.3 12210n 3.0 12400n 3.0 12410n 0.3 12600n 0.3
-+ 12610n 0.3 12800n 0.3 12810n 0.3 13000n 0.3 13010n 0.3 13200n 0.3
-+ 13210n 0.3 13400n 0.3 13410n 0.3 13600n 0.3 13610n 0.3 13800n 0.3
-+ 13810n 0.3 14000n 0.3 14010n 0.3 14200n 0.3 14210n 0.3 14400n 0.3
-+ 14410n 0.3 14600n 0.3 14610n 3.0 14800n 3.0 14810n 0.3 15000n 0.3
-+ 15010n 0.3 15200n 0.3 15210n 0.3 15400n 0.3 15410n 0.3 15600n 0.3
-+ 15610n 0.3 15800n 0.3 15810n 0.3 16000n 0.3 16010n 0.3 16200n 0.3
-+ 16210n 0.3 16400n 0.3 16410n 0.3 16600n 0.3 16610n 0.3 16800n 0.3
-+ 16810n 3.0 17000n 3.0 17010n 0.3 17200n 0.3 17210n 3.0 17400n 3.0
-+ 17410n 0.3 17600n 0.3 17610n 3.0 17800n 3.0 17810n 0.3 18000n 0.3
-+ 18010n 3.0 18200n 3.0 18210n 0.3 18400n 0.3 18410n 3.0 18600n 3.0
-+ 18610n 0.3 18800n 0.3 18810n 0.3 19000n 0.3 19010n 0.3 19200n 0.3
-+ 19210n 0.3 19400n 0.3 19410n 0.3 19600n 0.3 19610n 0.3 19800n 0.3
-+ 19810n 0.3 20000n 0.3 20010n 0.3 20200n 0.3 20210n 0.3 20400n 0.3
-+ 20410n 0.3 20600n 0.3 20610n 0.3 20800n 0.3 20810n 0.3 21000n 0.3
-+ 21010n 0.3 21200n 0.3 21210n 0.3 21400n 0.3 21410n 0.3 21600n 0.3
-+ 21610n 0.3 21800n 0.3 21810n 0.3 22000n 0.3 22010n 0.3 22200n 0.3
-+ 22210n 0.3 22400n 0.3 22410n 0.3 )
-vin3 in3src 0 pwl(
-+ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 3.0 600n 3.0
-+ 610n 3.0 800n 3.0 810n 3.0 1000n 3.0 1010n 3.0 1200n 3.0
-+ 1210n 3.0 1400n 3.0 1410n 0.3 1600n 0.3 1610n 3.0 1800n 3.0
-+ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 3.0 2400n 3.0
-+ 2410n 3.0 2600n 3.0 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
-+ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 3.0 3600n 3.0
-+ 3610n 3.0 3800n 3.0 3810n 0.3 4000n 0.3 4010n 3.0 4200n 3.0
-+ 4210n 3.0 4400n 3.0 4410n 3.0 4600n 3.0 4610n 3.0 4800n 3.0
-+ 4810n 3.0 5000n 3.0 5010n 3.0 5200n 3.0 5210n 3.0 5400n 3.0
-+ 5410n 3.0 5600n 3.0 5610n 3.0 5800n 3.0 5810n 0.3 6000n 0.3
-+ 6010n 3.0 6200n 3.0 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
-+ 6610n 3.0 6800n 3.0 6810n 3.0 7000n 3.0 7010n 3.0 7200n 3.0
-+ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 0.3 7800n 0.3
-+ 7810n 3.0 8000n 3.0 8010n 0.3 8200n 0.3 8210n 3.0 8400n 3.0
-+ 8410n 0.3 8600n 0.3 8610n 3.0 8800n 3.0 8810n 0.3 9000n 0.3
-+ 9010n 3.0 9200n 3.0 9210n 3.0 9400n 3.0 9410n 3.0 9600n 3.0
-+ 9610n 3.0 9800n 3.0 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
-+ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 3.0 10800n 3.0
-+ 10810n 3.0 11000n 3.0 11010n 3.0 11200n 3.0 11210n 3.0 11400n 3.0
-+ 11410n 0.3 11600n 0.3 11610n 0.3 11800n 0.3 11810n 0.3 12000n 0.3
-+ 12010n 0.3 12200n 0.3 12210n 0.3 12400n 0.3 12410n 0.3 12600n 0.3
-+ 12610n 3.0 12800n 3.0 12810n 0.3 13000n 0.3 13010n 0.3 13200n 0.3
-+ 13210n 0.3 13400n 0.3 13410n 0.3 13600n 0.3 13610n 0.3 13800n 0.3
-+ 13810n 0.3 14000n 0.3 14010n 0.3 14200n 0.3 14210n 0.3 14400n 0.3
-+ 14410n 0.3 14600n 0.3 14610n 0.3 14800n 0.3 14810n 0.3 15000n 0.3
-+ 15010n 3.0 15200n 3.0 15210n 0.3 15400n 0.3 15410n 0.3 15600n 0.3
-+ 15610n 0.3 15800n 0.3 15810n 0.3 16000n 0.3 16010n 0.3 16200n 0.3
-+ 16210n 0.3 16400n 0.3 16410n 0.3 16600n 0.3 16610n 0.3 16800n 0.3
-+ 16810n 0.3 17000n 0.3 17010n 3.0 17200n 3.0 17210n 0.3 17400n 0.3
-+ 17410n 0.3 17600n 0.3 17610n 0.3 17800n 0.3 17810n 0.3 18000n 0.3
-+ 18010n 0.3 18200n 0.3 18210n 0.3 18400n 0.3 18410n 0.3 18600n 0.3
-+ 18610n 0.3 18800n 0.3 18810n 3.0 19000n 3.0 19010n 0.3 19200n 0.3
-+ 19210n 3.0 19400n 3.0 19410n 0.3 19600n 0.3 19610n 3.0 19800n 3.0
-+ 19810n 0.3 20000n 0.3 20010n 3.0 20200n 3.0 20210n 0.3 20400n 0.3
-+ 20410n 0.3 20600n 0.3 20610n 0.3 20800n 0.3 20810n 0.3 21000n 0.3
-+ 21010n 0.3 21200n 0.3 21210n 0.3 21400n 0.3 21410n 0.3 21600n 0.3
-+ 21610n 0.3 21800n 0.3 21810n 0.3 22000n 0.3 22010n 0.3 22200n 0.3
-+ 22210n 0.3 22400n 0.3 22410n 0.3 )
-vin4 in4src 0 pwl(
-+ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 3.0 600n 3.0
-+ 610n 3.0 800n 3.0 810n 3.0 1000n 3.0 1010n 3.0 1200n 3.0
-+ 1210n 3.0 1400n 3.0 1410n 3.0 1600n 3.0 1610n 3.0 1800n 3.0
-+ 1810n 0.3 2000n 0.3 2010n 3.0 2200n 3.0 2210n 3.0 2400n 3.0
-+ 2410n 3.0 2600n 3.0 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
-+ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 3.0 3600n 3.0
-+ 3610n 3.0 3800n 3.0 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
-+ 4210n 0.3 4400n 0.3 4410n 3.0 4600n 3.0 4610n 3.0 4800n 3.0
-+ 4810n 3.0 5000n 3.0 5010n 3.0 5200n 3.0 5210n 3.0 5400n 3.0
-+ 5410n 3.0 5600n 3.0 5610n 3.0 5800n 3.0 5810n 3.0 6000n 3.0
-+ 6010n 3.0 6200n 3.0 6210n 0.3 6400n 0.3 6410n 3.0 6600n 3.0
-+ 6610n 3.0 6800n 3.0 6810n 3.0 7000n 3.0 7010n 3.0 7200n 3.0
++ 3610n 0.3 3800n 0.3 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
++ 4210n 0.3 4400n 0.3 4410n 0.3 4600n 0.3 4610n 3.0 4800n 3.0
++ 4810n 3.0 5000n 3.0 5010n 0.3 5200n 0.3 5210n 0.3 5400n 0.3
++ 5410n 0.3 5600n 0.3 5610n 3.0 5800n 3.0 5810n 0.3 6000n 0.3
++ 6010n 0.3 6200n 0.3 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
++ 6610n 0.3 6800n 0.3 6810n 0.3 7000n 0.3 7010n 3.0 7200n 3.0
 + 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
-+ 7810n 0.3 8000n 0.3 8010n 3.0 8200n 3.0 8210n 3.0 8400n 3.0
-+ 8410n 3.0 8600n 3.0 8610n 3.0 8800n 3.0 8810n 3.0 9000n 3.0
-+ 9010n 3.0 9200n 3.0 9210n 0.3 9400n 0.3 9410n 3.0 9600n 3.0
-+ 9610n 0.3 9800n 0.3 9810n 3.0 10000n 3.0 10010n 0.3 10200n 0.3
-+ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 3.0 10800n 3.0
-+ 10810n 3.0 11000n 3.0 11010n 3.0 11200n 3.0 11210n 3.0 11400n 3.0
-+ 11410n 0.3 11600n 0.3 11610n 0.3 11800n 0.3 11810n 0.3 12000n 0.3
-+ 12010n 0.3 12200n 0.3 12210n 0.3 12400n 0.3 12410n 0.3 12600n 0.3
-+ 12610n 0.3 12800n 0.3 12810n 0.3 13000n 0.3 13010n 3.0 13200n 3.0
-+ 13210n 0.3 13400n 0.3 13410n 0.3 13600n 0.3 13610n 0.3 13800n 0.3
-+ 13810n 0.3 14000n 0.3 14010n 0.3 14200n 0.3 14210n 0.3 14400n 0.3
-+ 14410n 0.3 14600n 0.3 14610n 0.3 14800n 0.3 14810n 0.3 15000n 0.3
-+ 15010n 0.3 15200n 0.3 15210n 0.3 15400n 0.3 15410n 3.0 15600n 3.0
-+ 15610n 0.3 15800n 0.3 15810n 0.3 16000n 0.3 16010n 0.3 16200n 0.3
-+ 16210n 0.3 16400n 0.3 16410n 0.3 16600n 0.3 16610n 0.3 16800n 0.3
-+ 16810n 0.3 17000n 0.3 17010n 0.3 17200n 0.3 17210n 0.3 17400n 0.3
-+ 17410n 3.0 17600n 3.0 17610n 0.3 17800n 0.3 17810n 0.3 18000n 0.3
-+ 18010n 0.3 18200n 0.3 18210n 0.3 18400n 0.3 18410n 0.3 18600n 0.3
-+ 18610n 0.3 18800n 0.3 18810n 0.3 19000n 0.3 19010n 3.0 19200n 3.0
-+ 19210n 0.3 19400n 0.3 19410n 0.3 19600n 0.3 19610n 0.3 19800n 0.3
-+ 19810n 0.3 20000n 0.3 20010n 0.3 20200n 0.3 20210n 0.3 20400n 0.3
-+ 20410n 3.0 20600n 3.0 20610n 0.3 20800n 0.3 20810n 3.0 21000n 3.0
-+ 21010n 0.3 21200n 0.3 21210n 3.0 21400n 3.0 21410n 0.3 21600n 0.3
-+ 21610n 0.3 21800n 0.3 21810n 0.3 22000n 0.3 22010n 0.3 22200n 0.3
-+ 22210n 0.3 22400n 0.3 22410n 0.3 )
-vin5 in5src 0 pwl(
-+ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 3.0 600n 3.0
-+ 610n 3.0 800n 3.0 810n 3.0 1000n 3.0 1010n 3.0 1200n 3.0
-+ 1210n 3.0 1400n 3.0 1410n 3.0 1600n 3.0 1610n 3.0 1800n 3.0
-+ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 0.3 2400n 0.3
-+ 2410n 3.0 2600n 3.0 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
-+ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 3.0 3600n 3.0
-+ 3610n 3.0 3800n 3.0 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
-+ 4210n 3.0 4400n 3.0 4410n 3.0 4600n 3.0 4610n 0.3 4800n 0.3
-+ 4810n 3.0 5000n 3.0 5010n 3.0 5200n 3.0 5210n 3.0 5400n 3.0
-+ 5410n 3.0 5600n 3.0 5610n 3.0 5800n 3.0 5810n 3.0 6000n 3.0
-+ 6010n 3.0 6200n 3.0 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
-+ 6610n 0.3 6800n 0.3 6810n 3.0 7000n 3.0 7010n 3.0 7200n 3.0
-+ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
-+ 7810n 3.0 8000n 3.0 8010n 3.0 8200n 3.0 8210n 0.3 8400n 0.3
-+ 8410n 3.0 8600n 3.0 8610n 3.0 8800n 3.0 8810n 3.0 9000n 3.0
-+ 9010n 3.0 9200n 3.0 9210n 3.0 9400n 3.0 9410n 0.3 9600n 0.3
-+ 9610n 3.0 9800n 3.0 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
-+ 10210n 3.0 10400n 3.0 10410n 0.3 10600n 0.3 10610n 3.0 10800n 3.0
-+ 10810n 0.3 11000n 0.3 11010n 3.0 11200n 3.0 11210n 3.0 11400n 3.0
-+ 11410n 0.3 11600n 0.3 11610n 0.3 11800n 0.3 11810n 0.3 12000n 0.3
-+ 12010n 0.3 12200n 0.3 12210n 0.3 12400n 0.3 12410n 0.3 12600n 0.3
-+ 12610n 0.3 12800n 0.3 12810n 0.3 13000n 0.3 13010n 0.3 13200n 0.3
-+ 13210n 0.3 13400n 0.3 13410n 3.0 13600n 3.0 13610n 0.3 13800n 0.3
-+ 13810n 0.3 14000n 0.3 14010n 0.3 14200n 0.3 14210n 0.3 14400n 0.3
-+ 14410n 0.3 14600n 0.3 14610n 0.3 14800n 0.3 14810n 0.3 15000n 0.3
-+ 15010n 0.3 15200n 0.3 15210n 0.3 15400n 0.3 15410n 0.3 15600n 0.3
-+ 15610n 0.3 15800n 0.3 15810n 3.0 16000n 3.0 16010n 0.3 16200n 0.3
-+ 16210n 0.3 16400n 0.3 16410n 0.3 16600n 0.3 16610n 0.3 16800n 0.3
-+ 16810n 0.3 17000n 0.3 17010n 0.3 17200n 0.3 17210n 0.3 17400n 0.3
-+ 17410n 0.3 17600n 0.3 17610n 0.3 17800n 0.3 17810n 3.0 18000n 3.0
-+ 18010n 0.3 18200n 0.3 18210n 0.3 18400n 0.3 18410n 0.3 18600n 0.3
-+ 18610n 0.3 18800n 0.3 18810n 0.3 19000n 0.3 19010n 0.3 19200n 0.3
-+ 19210n 0.3 19400n 0.3 19410n 3.0 19600n 3.0 19610n 0.3 19800n 0.3
-+ 19810n 0.3 20000n 0.3 20010n 0.3 20200n 0.3 20210n 0.3 20400n 0.3
-+ 20410n 0.3 20600n 0.3 20610n 3.0 20800n 3.0 20810n 0.3 21000n 0.3
-+ 21010n 0.3 21200n 0.3 21210n 0.3 21400n 0.3 21410n 0.3 21600n 0.3
-+ 21610n 3.0 21800n 3.0 21810n 0.3 22000n 0.3 22010n 3.0 22200n 3.0
-+ 22210n 0.3 22400n 0.3 22410n 0.3 )
-vin6 in6src 0 pwl(
-+ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 3.0 600n 3.0
-+ 610n 3.0 800n 3.0 810n 3.0 1000n 3.0 1010n 3.0 1200n 3.0
-+ 1210n 3.0 1400n 3.0 1410n 3.0 1600n 3.0 1610n 3.0 1800n 3.0
-+ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 3.0 2400n 3.0
-+ 2410n 3.0 2600n 3.0 2610n 0.3 2800n 0.3 2810n 3.0 3000n 3.0
-+ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 3.0 3600n 3.0
-+ 3610n 3.0 3800n 3.0 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
-+ 4210n 3.0 4400n 3.0 4410n 3.0 4600n 3.0 4610n 3.0 4800n 3.0
-+ 4810n 3.0 5000n 3.0 5010n 0.3 5200n 0.3 5210n 3.0 5400n 3.0
-+ 5410n 3.0 5600n 3.0 5610n 3.0 5800n 3.0 5810n 3.0 6000n 3.0
-+ 6010n 3.0 6200n 3.0 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
-+ 6610n 3.0 6800n 3.0 6810n 3.0 7000n 3.0 7010n 0.3 7200n 0.3
-+ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
-+ 7810n 3.0 8000n 3.0 8010n 3.0 8200n 3.0 8210n 3.0 8400n 3.0
-+ 8410n 3.0 8600n 3.0 8610n 0.3 8800n 0.3 8810n 3.0 9000n 3.0
-+ 9010n 3.0 9200n 3.0 9210n 3.0 9400n 3.0 9410n 3.0 9600n 3.0
-+ 9610n 3.0 9800n 3.0 9810n 0.3 10000n 0.3 10010n 3.0 10200n 3.0
++ 7810n 0.3 8000n 0.3 8010n 0.3 8200n 0.3 8210n 3.0 8400n 3.0
++ 8410n 3.0 8600n 3.0 8610n 0.3 8800n 0.3 8810n 0.3 9000n 0.3
++ 9010n 0.3 9200n 0.3 9210n 3.0 9400n 3.0 9410n 0.3 9600n 0.3
++ 9610n 0.3 9800n 0.3 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
 + 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 0.3 10800n 0.3
-+ 10810n 3.0 11000n 3.0 11010n 3.0 11200n 3.0 11210n 0.3 11400n 0.3
-+ 11410n 0.3 11600n 0.3 11610n 0.3 11800n 0.3 11810n 0.3 12000n 0.3
-+ 12010n 0.3 12200n 0.3 12210n 0.3 12400n 0.3 12410n 0.3 12600n 0.3
-+ 12610n 0.3 12800n 0.3 12810n 0.3 13000n 0.3 13010n 0.3 13200n 0.3
-+ 13210n 0.3 13400n 0.3 13410n 0.3 13600n 0.3 13610n 0.3 13800n 0.3
-+ 13810n 3.0 14000n 3.0 14010n 0.3 14200n 0.3 14210n 0.3 14400n 0.3
-+ 14410n 0.3 14600n 0.3 14610n 0.3 14800n 0.3 14810n 0.3 15000n 0.3
-+ 15010n 0.3 15200n 0.3 15210n 0.3 15400n 0.3 15410n 0.3 15600n 0.3
-+ 15610n 0.3 15800n 0.3 15810n 0.3 16000n 0.3 16010n 0.3 16200n 0.3
-+ 16210n 3.0 16400n 3.0 16410n 0.3 16600n 0.3 16610n 0.3 16800n 0.3
-+ 16810n 0.3 17000n 0.3 17010n 0.3 17200n 0.3 17210n 0.3 17400n 0.3
-+ 17410n 0.3 17600n 0.3 17610n 0.3 17800n 0.3 17810n 0.3 18000n 0.3
-+ 18010n 0.3 18200n 0.3 18210n 3.0 18400n 3.0 18410n 0.3 18600n 0.3
-+ 18610n 0.3 18800n 0.3 18810n 0.3 19000n 0.3 19010n 0.3 19200n 0.3
-+ 19210n 0.3 19400n 0.3 19410n 0.3 19600n 0.3 19610n 0.3 19800n 0.3
-+ 19810n 3.0 20000n 3.0 20010n 0.3 20200n 0.3 20210n 0.3 20400n 0.3
-+ 20410n 0.3 20600n 0.3 20610n 0.3 20800n 0.3 20810n 0.3 21000n 0.3
-+ 21010n 3.0 21200n 3.0 21210n 0.3 21400n 0.3 21410n 0.3 21600n 0.3
-+ 21610n 0.3 21800n 0.3 21810n 3.0 22000n 3.0 22010n 0.3 22200n 0.3
-+ 22210n 0.3 22400n 0.3 22410n 3.0 )
-vin7 in7src 0 pwl(
++ 10810n 0.3 11000n 0.3 11010n 0.3 11200n 0.3 11210n 3.0 )
+vin1 in1src 0 pwl(
 + 0n 0.3 200n 0.3 210n 0.3 400n 0.3 410n 3.0 600n 3.0
-+ 610n 3.0 800n 3.0 810n 3.0 1000n 3.0 1010n 3.0 1200n 3.0
-+ 1210n 3.0 1400n 3.0 1410n 3.0 1600n 3.0 1610n 3.0 1800n 3.0
-+ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 3.0 2400n 3.0
-+ 2410n 3.0 2600n 3.0 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
-+ 3010n 0.3 3200n 0.3 3210n 3.0 3400n 3.0 3410n 3.0 3600n 3.0
-+ 3610n 3.0 3800n 3.0 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
-+ 4210n 3.0 4400n 3.0 4410n 3.0 4600n 3.0 4610n 3.0 4800n 3.0
-+ 4810n 3.0 5000n 3.0 5010n 3.0 5200n 3.0 5210n 3.0 5400n 3.0
++ 610n 3.0 800n 3.0 810n 0.3 1000n 0.3 1010n 3.0 1200n 3.0
++ 1210n 3.0 1400n 3.0 1410n 0.3 1600n 0.3 1610n 0.3 1800n 0.3
++ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 0.3 2400n 0.3
++ 2410n 0.3 2600n 0.3 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
++ 3010n 3.0 3200n 3.0 3210n 0.3 3400n 0.3 3410n 0.3 3600n 0.3
++ 3610n 3.0 3800n 3.0 3810n 3.0 4000n 3.0 4010n 0.3 4200n 0.3
++ 4210n 0.3 4400n 0.3 4410n 3.0 4600n 3.0 4610n 3.0 4800n 3.0
++ 4810n 0.3 5000n 0.3 5010n 0.3 5200n 0.3 5210n 3.0 5400n 3.0
++ 5410n 0.3 5600n 0.3 5610n 3.0 5800n 3.0 5810n 0.3 6000n 0.3
++ 6010n 0.3 6200n 0.3 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
++ 6610n 0.3 6800n 0.3 6810n 0.3 7000n 0.3 7010n 3.0 7200n 3.0
++ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
++ 7810n 0.3 8000n 0.3 8010n 0.3 8200n 0.3 8210n 3.0 8400n 3.0
++ 8410n 3.0 8600n 3.0 8610n 0.3 8800n 0.3 8810n 0.3 9000n 0.3
++ 9010n 0.3 9200n 0.3 9210n 3.0 9400n 3.0 9410n 0.3 9600n 0.3
++ 9610n 0.3 9800n 0.3 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
++ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 0.3 10800n 0.3
++ 10810n 0.3 11000n 0.3 11010n 0.3 11200n 0.3 11210n 3.0 )
+vin2 in2src 0 pwl(
++ 0n 0.3 200n 0.3 210n 0.3 400n 0.3 410n 3.0 600n 3.0
++ 610n 0.3 800n 0.3 810n 0.3 1000n 0.3 1010n 0.3 1200n 0.3
++ 1210n 3.0 1400n 3.0 1410n 0.3 1600n 0.3 1610n 0.3 1800n 0.3
++ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 0.3 2400n 0.3
++ 2410n 0.3 2600n 0.3 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
++ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 3.0 3600n 3.0
++ 3610n 0.3 3800n 0.3 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
++ 4210n 0.3 4400n 0.3 4410n 0.3 4600n 0.3 4610n 3.0 4800n 3.0
++ 4810n 3.0 5000n 3.0 5010n 0.3 5200n 0.3 5210n 0.3 5400n 0.3
++ 5410n 0.3 5600n 0.3 5610n 0.3 5800n 0.3 5810n 0.3 6000n 0.3
++ 6010n 3.0 6200n 3.0 6210n 3.0 6400n 3.0 6410n 0.3 6600n 0.3
++ 6610n 0.3 6800n 0.3 6810n 3.0 7000n 3.0 7010n 3.0 7200n 3.0
++ 7210n 0.3 7400n 0.3 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
++ 7810n 0.3 8000n 0.3 8010n 0.3 8200n 0.3 8210n 3.0 8400n 3.0
++ 8410n 3.0 8600n 3.0 8610n 0.3 8800n 0.3 8810n 0.3 9000n 0.3
++ 9010n 0.3 9200n 0.3 9210n 3.0 9400n 3.0 9410n 0.3 9600n 0.3
++ 9610n 0.3 9800n 0.3 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
++ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 0.3 10800n 0.3
++ 10810n 0.3 11000n 0.3 11010n 0.3 11200n 0.3 11210n 3.0 )
+vin3 in3src 0 pwl(
++ 0n 0.3 200n 0.3 210n 0.3 400n 0.3 410n 3.0 600n 3.0
++ 610n 0.3 800n 0.3 810n 0.3 1000n 0.3 1010n 3.0 1200n 3.0
++ 1210n 3.0 1400n 3.0 1410n 3.0 1600n 3.0 1610n 0.3 1800n 0.3
++ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 0.3 2400n 0.3
++ 2410n 0.3 2600n 0.3 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
++ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 0.3 3600n 0.3
++ 3610n 0.3 3800n 0.3 3810n 0.3 4000n 0.3 4010n 3.0 4200n 3.0
++ 4210n 0.3 4400n 0.3 4410n 0.3 4600n 0.3 4610n 3.0 4800n 3.0
++ 4810n 3.0 5000n 3.0 5010n 0.3 5200n 0.3 5210n 0.3 5400n 0.3
 + 5410n 0.3 5600n 0.3 5610n 3.0 5800n 3.0 5810n 3.0 6000n 3.0
-+ 6010n 3.0 6200n 3.0 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
-+ 6610n 3.0 6800n 3.0 6810n 3.0 7000n 3.0 7010n 3.0 7200n 3.0
-+ 7210n 3.0 7400n 3.0 7410n 0.3 7600n 0.3 7610n 3.0 7800n 3.0
-+ 7810n 3.0 8000n 3.0 8010n 3.0 8200n 3.0 8210n 3.0 8400n 3.0
-+ 8410n 3.0 8600n 3.0 8610n 3.0 8800n 3.0 8810n 3.0 9000n 3.0
++ 6010n 0.3 6200n 0.3 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
++ 6610n 0.3 6800n 0.3 6810n 0.3 7000n 0.3 7010n 3.0 7200n 3.0
++ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 0.3 7800n 0.3
++ 7810n 0.3 8000n 0.3 8010n 3.0 8200n 3.0 8210n 3.0 8400n 3.0
++ 8410n 0.3 8600n 0.3 8610n 0.3 8800n 0.3 8810n 3.0 9000n 3.0
++ 9010n 0.3 9200n 0.3 9210n 3.0 9400n 3.0 9410n 0.3 9600n 0.3
++ 9610n 0.3 9800n 0.3 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
++ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 0.3 10800n 0.3
++ 10810n 0.3 11000n 0.3 11010n 0.3 11200n 0.3 11210n 3.0 )
+vin4 in4src 0 pwl(
++ 0n 0.3 200n 0.3 210n 0.3 400n 0.3 410n 3.0 600n 3.0
++ 610n 0.3 800n 0.3 810n 0.3 1000n 0.3 1010n 3.0 1200n 3.0
++ 1210n 3.0 1400n 3.0 1410n 0.3 1600n 0.3 1610n 0.3 1800n 0.3
++ 1810n 0.3 2000n 0.3 2010n 3.0 2200n 3.0 2210n 0.3 2400n 0.3
++ 2410n 0.3 2600n 0.3 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
++ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 0.3 3600n 0.3
++ 3610n 0.3 3800n 0.3 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
++ 4210n 3.0 4400n 3.0 4410n 0.3 4600n 0.3 4610n 3.0 4800n 3.0
++ 4810n 3.0 5000n 3.0 5010n 0.3 5200n 0.3 5210n 0.3 5400n 0.3
++ 5410n 0.3 5600n 0.3 5610n 3.0 5800n 3.0 5810n 0.3 6000n 0.3
++ 6010n 0.3 6200n 0.3 6210n 0.3 6400n 0.3 6410n 3.0 6600n 3.0
++ 6610n 0.3 6800n 0.3 6810n 0.3 7000n 0.3 7010n 3.0 7200n 3.0
++ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
++ 7810n 3.0 8000n 3.0 8010n 0.3 8200n 0.3 8210n 3.0 8400n 3.0
++ 8410n 3.0 8600n 3.0 8610n 0.3 8800n 0.3 8810n 0.3 9000n 0.3
++ 9010n 0.3 9200n 0.3 9210n 0.3 9400n 0.3 9410n 0.3 9600n 0.3
++ 9610n 3.0 9800n 3.0 9810n 3.0 10000n 3.0 10010n 0.3 10200n 0.3
++ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 0.3 10800n 0.3
++ 10810n 0.3 11000n 0.3 11010n 0.3 11200n 0.3 11210n 3.0 )
+vin5 in5src 0 pwl(
++ 0n 0.3 200n 0.3 210n 0.3 400n 0.3 410n 3.0 600n 3.0
++ 610n 0.3 800n 0.3 810n 0.3 1000n 0.3 1010n 3.0 1200n 3.0
++ 1210n 3.0 1400n 3.0 1410n 0.3 1600n 0.3 1610n 0.3 1800n 0.3
++ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 3.0 2400n 3.0
++ 2410n 0.3 2600n 0.3 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
++ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 0.3 3600n 0.3
++ 3610n 0.3 3800n 0.3 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
++ 4210n 0.3 4400n 0.3 4410n 0.3 4600n 0.3 4610n 0.3 4800n 0.3
++ 4810n 3.0 5000n 3.0 5010n 0.3 5200n 0.3 5210n 0.3 5400n 0.3
++ 5410n 0.3 5600n 0.3 5610n 3.0 5800n 3.0 5810n 0.3 6000n 0.3
++ 6010n 0.3 6200n 0.3 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
++ 6610n 3.0 6800n 3.0 6810n 0.3 7000n 0.3 7010n 3.0 7200n 3.0
++ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
++ 7810n 0.3 8000n 0.3 8010n 0.3 8200n 0.3 8210n 0.3 8400n 0.3
++ 8410n 3.0 8600n 3.0 8610n 0.3 8800n 0.3 8810n 0.3 9000n 0.3
 + 9010n 0.3 9200n 0.3 9210n 3.0 9400n 3.0 9410n 3.0 9600n 3.0
-+ 9610n 3.0 9800n 3.0 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
-+ 10210n 0.3 10400n 0.3 10410n 3.0 10600n 3.0 10610n 3.0 10800n 3.0
-+ 10810n 3.0 11000n 3.0 11010n 0.3 11200n 0.3 11210n 3.0 11400n 3.0
-+ 11410n 3.0 11600n 3.0 11610n 0.3 11800n 0.3 11810n 0.3 12000n 0.3
-+ 12010n 0.3 12200n 0.3 12210n 0.3 12400n 0.3 12410n 0.3 12600n 0.3
-+ 12610n 0.3 12800n 0.3 12810n 0.3 13000n 0.3 13010n 0.3 13200n 0.3
-+ 13210n 0.3 13400n 0.3 13410n 0.3 13600n 0.3 13610n 0.3 13800n 0.3
-+ 13810n 0.3 14000n 0.3 14010n 0.3 14200n 0.3 14210n 3.0 14400n 3.0
-+ 14410n 0.3 14600n 0.3 14610n 0.3 14800n 0.3 14810n 0.3 15000n 0.3
-+ 15010n 0.3 15200n 0.3 15210n 0.3 15400n 0.3 15410n 0.3 15600n 0.3
-+ 15610n 0.3 15800n 0.3 15810n 0.3 16000n 0.3 16010n 0.3 16200n 0.3
-+ 16210n 0.3 16400n 0.3 16410n 0.3 16600n 0.3 16610n 3.0 16800n 3.0
-+ 16810n 0.3 17000n 0.3 17010n 0.3 17200n 0.3 17210n 0.3 17400n 0.3
-+ 17410n 0.3 17600n 0.3 17610n 0.3 17800n 0.3 17810n 0.3 18000n 0.3
-+ 18010n 0.3 18200n 0.3 18210n 0.3 18400n 0.3 18410n 0.3 18600n 0.3
-+ 18610n 3.0 18800n 3.0 18810n 0.3 19000n 0.3 19010n 0.3 19200n 0.3
-+ 19210n 0.3 19400n 0.3 19410n 0.3 19600n 0.3 19610n 0.3 19800n 0.3
-+ 19810n 0.3 20000n 0.3 20010n 0.3 20200n 0.3 20210n 3.0 20400n 3.0
-+ 20410n 0.3 20600n 0.3 20610n 0.3 20800n 0.3 20810n 0.3 21000n 0.3
-+ 21010n 0.3 21200n 0.3 21210n 0.3 21400n 0.3 21410n 3.0 21600n 3.0
-+ 21610n 0.3 21800n 0.3 21810n 0.3 22000n 0.3 22010n 0.3 22200n 0.3
-+ 22210n 3.0 22400n 3.0 22410n 0.3 )
++ 9610n 0.3 9800n 0.3 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
++ 10210n 3.0 10400n 3.0 10410n 0.3 10600n 0.3 10610n 0.3 10800n 0.3
++ 10810n 3.0 11000n 3.0 11010n 0.3 11200n 0.3 11210n 3.0 )
+vin6 in6src 0 pwl(
++ 0n 0.3 200n 0.3 210n 0.3 400n 0.3 410n 3.0 600n 3.0
++ 610n 0.3 800n 0.3 810n 0.3 1000n 0.3 1010n 3.0 1200n 3.0
++ 1210n 3.0 1400n 3.0 1410n 0.3 1600n 0.3 1610n 0.3 1800n 0.3
++ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 0.3 2400n 0.3
++ 2410n 0.3 2600n 0.3 2610n 0.3 2800n 0.3 2810n 3.0 3000n 3.0
++ 3010n 3.0 3200n 3.0 3210n 3.0 3400n 3.0 3410n 0.3 3600n 0.3
++ 3610n 0.3 3800n 0.3 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
++ 4210n 0.3 4400n 0.3 4410n 0.3 4600n 0.3 4610n 3.0 4800n 3.0
++ 4810n 3.0 5000n 3.0 5010n 3.0 5200n 3.0 5210n 0.3 5400n 0.3
++ 5410n 0.3 5600n 0.3 5610n 3.0 5800n 3.0 5810n 0.3 6000n 0.3
++ 6010n 0.3 6200n 0.3 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
++ 6610n 0.3 6800n 0.3 6810n 0.3 7000n 0.3 7010n 0.3 7200n 0.3
++ 7210n 3.0 7400n 3.0 7410n 3.0 7600n 3.0 7610n 3.0 7800n 3.0
++ 7810n 0.3 8000n 0.3 8010n 0.3 8200n 0.3 8210n 3.0 8400n 3.0
++ 8410n 3.0 8600n 3.0 8610n 3.0 8800n 3.0 8810n 0.3 9000n 0.3
++ 9010n 0.3 9200n 0.3 9210n 3.0 9400n 3.0 9410n 0.3 9600n 0.3
++ 9610n 0.3 9800n 0.3 9810n 0.3 10000n 0.3 10010n 3.0 10200n 3.0
++ 10210n 3.0 10400n 3.0 10410n 3.0 10600n 3.0 10610n 3.0 10800n 3.0
++ 10810n 0.3 11000n 0.3 11010n 0.3 11200n 0.3 11210n 0.3 )
+vin7 in7src 0 pwl(
++ 0n 3.0 200n 3.0 210n 3.0 400n 3.0 410n 3.0 600n 3.0
++ 610n 0.3 800n 0.3 810n 0.3 1000n 0.3 1010n 3.0 1200n 3.0
++ 1210n 3.0 1400n 3.0 1410n 0.3 1600n 0.3 1610n 0.3 1800n 0.3
++ 1810n 3.0 2000n 3.0 2010n 3.0 2200n 3.0 2210n 0.3 2400n 0.3
++ 2410n 0.3 2600n 0.3 2610n 3.0 2800n 3.0 2810n 3.0 3000n 3.0
++ 3010n 0.3 3200n 0.3 3210n 3.0 3400n 3.0 3410n 0.3 3600n 0.3
++ 3610n 0.3 3800n 0.3 3810n 3.0 4000n 3.0 4010n 3.0 4200n 3.0
++ 4210n 0.3 4400n 0.3 4410n 0.3 4600n 0.3 4610n 3.0 4800n 3.0
++ 4810n 3.0 5000n 3.0 5010n 0.3 5200n 0.3 5210n 0.3 5400n 0.3
++ 5410n 3.0 5600n 3.0 5610n 3.0 5800n 3.0 5810n 0.3 6000n 0.3
++ 6010n 0.3 6200n 0.3 6210n 3.0 6400n 3.0 6410n 3.0 6600n 3.0
++ 6610n 0.3 6800n 0.3 6810n 0.3 7000n 0.3 7010n 3.0 7200n 3.0
++ 7210n 3.0 7400n 3.0 7410n 0.3 7600n 0.3 7610n 3.0 7800n 3.0
++ 7810n 0.3 8000n 0.3 8010n 0.3 8200n 0.3 8210n 3.0 8400n 3.0
++ 8410n 3.0 8600n 3.0 8610n 0.3 8800n 0.3 8810n 0.3 9000n 0.3
++ 9010n 3.0 9200n 3.0 9210n 3.0 9400n 3.0 9410n 0.3 9600n 0.3
++ 9610n 0.3 9800n 0.3 9810n 3.0 10000n 3.0 10010n 3.0 10200n 3.0
++ 10210n 0.3 10400n 0.3 10410n 3.0 10600n 3.0 10610n 0.3 10800n 0.3
++ 10810n 0.3 11000n 0.3 11010n 3.0 11200n 3.0 11210n 3.0 )
 vs0 s0src 0 pwl(
 + 0n {vdd} 300n {vdd} 310n 0 500n 0 510n {vdd} 700n {vdd}
 + 710n 0 900n 0 910n 0 1100n 0 1110n 0 1300n 0
@@ -379,26 +227,7 @@ vs0 s0src 0 pwl(
 + 9110n 0 9300n 0 9310n {vdd} 9500n {vdd} 9510n 0 9700n 0
 + 9710n 0 9900n 0 9910n 0 10100n 0 10110n {vdd} 10300n {vdd}
 + 10310n {vdd} 10500n {vdd} 10510n 0 10700n 0 10710n {vdd} 10900n {vdd}
-+ 10910n {vdd} 11100n {vdd} 11110n 0 11300n 0 11310n {vdd} 11500n {vdd}
-+ 11510n 0 11700n 0 11710n {vdd} 11900n {vdd} 11910n 0 12100n 0
-+ 12110n 0 12300n 0 12310n 0 12500n 0 12510n {vdd} 12700n {vdd}
-+ 12710n 0 12900n 0 12910n 0 13100n 0 13110n 0 13300n 0
-+ 13310n {vdd} 13500n {vdd} 13510n 0 13700n 0 13710n 0 13900n 0
-+ 13910n 0 14100n 0 14110n {vdd} 14300n {vdd} 14310n {vdd} 14500n {vdd}
-+ 14510n 0 14700n 0 14710n {vdd} 14900n {vdd} 14910n {vdd} 15100n {vdd}
-+ 15110n {vdd} 15300n {vdd} 15310n 0 15500n 0 15510n {vdd} 15700n {vdd}
-+ 15710n {vdd} 15900n {vdd} 15910n {vdd} 16100n {vdd} 16110n 0 16300n 0
-+ 16310n {vdd} 16500n {vdd} 16510n {vdd} 16700n {vdd} 16710n 0 16900n 0
-+ 16910n {vdd} 17100n {vdd} 17110n 0 17300n 0 17310n 0 17500n 0
-+ 17510n 0 17700n 0 17710n {vdd} 17900n {vdd} 17910n 0 18100n 0
-+ 18110n 0 18300n 0 18310n 0 18500n 0 18510n {vdd} 18700n {vdd}
-+ 18710n {vdd} 18900n {vdd} 18910n 0 19100n 0 19110n {vdd} 19300n {vdd}
-+ 19310n {vdd} 19500n {vdd} 19510n {vdd} 19700n {vdd} 19710n 0 19900n 0
-+ 19910n {vdd} 20100n {vdd} 20110n {vdd} 20300n {vdd} 20310n 0 20500n 0
-+ 20510n {vdd} 20700n {vdd} 20710n 0 20900n 0 20910n 0 21100n 0
-+ 21110n 0 21300n 0 21310n {vdd} 21500n {vdd} 21510n {vdd} 21700n {vdd}
-+ 21710n 0 21900n 0 21910n {vdd} 22100n {vdd} 22110n {vdd} 22300n {vdd}
-+ 22310n 0 22500n 0 22510n {vdd} )
++ 10910n {vdd} 11100n {vdd} 11110n 0 11300n 0 11310n {vdd} )
 vs1 s1src 0 pwl(
 + 0n {vdd} 300n {vdd} 310n 0 500n 0 510n 0 700n 0
 + 710n 0 900n 0 910n {vdd} 1100n {vdd} 1110n 0 1300n 0
@@ -418,26 +247,7 @@ vs1 s1src 0 pwl(
 + 9110n 0 9300n 0 9310n 0 9500n 0 9510n 0 9700n 0
 + 9710n {vdd} 9900n {vdd} 9910n 0 10100n 0 10110n {vdd} 10300n {vdd}
 + 10310n 0 10500n 0 10510n {vdd} 10700n {vdd} 10710n 0 10900n 0
-+ 10910n {vdd} 11100n {vdd} 11110n {vdd} 11300n {vdd} 11310n {vdd} 11500n {vdd}
-+ 11510n 0 11700n 0 11710n 0 11900n 0 11910n 0 12100n 0
-+ 12110n {vdd} 12300n {vdd} 12310n 0 12500n 0 12510n {vdd} 12700n {vdd}
-+ 12710n 0 12900n 0 12910n 0 13100n 0 13110n 0 13300n 0
-+ 13310n 0 13500n 0 13510n 0 13700n 0 13710n {vdd} 13900n {vdd}
-+ 13910n 0 14100n 0 14110n {vdd} 14300n {vdd} 14310n 0 14500n 0
-+ 14510n {vdd} 14700n {vdd} 14710n 0 14900n 0 14910n {vdd} 15100n {vdd}
-+ 15110n 0 15300n 0 15310n 0 15500n 0 15510n 0 15700n 0
-+ 15710n 0 15900n 0 15910n 0 16100n 0 16110n {vdd} 16300n {vdd}
-+ 16310n 0 16500n 0 16510n {vdd} 16700n {vdd} 16710n {vdd} 16900n {vdd}
-+ 16910n {vdd} 17100n {vdd} 17110n {vdd} 17300n {vdd} 17310n 0 17500n 0
-+ 17510n {vdd} 17700n {vdd} 17710n 0 17900n 0 17910n {vdd} 18100n {vdd}
-+ 18110n {vdd} 18300n {vdd} 18310n {vdd} 18500n {vdd} 18510n {vdd} 18700n {vdd}
-+ 18710n {vdd} 18900n {vdd} 18910n 0 19100n 0 19110n {vdd} 19300n {vdd}
-+ 19310n 0 19500n 0 19510n {vdd} 19700n {vdd} 19710n {vdd} 19900n {vdd}
-+ 19910n {vdd} 20100n {vdd} 20110n {vdd} 20300n {vdd} 20310n 0 20500n 0
-+ 20510n 0 20700n 0 20710n 0 20900n 0 20910n {vdd} 21100n {vdd}
-+ 21110n 0 21300n 0 21310n {vdd} 21500n {vdd} 21510n 0 21700n 0
-+ 21710n {vdd} 21900n {vdd} 21910n 0 22100n 0 22110n {vdd} 22300n {vdd}
-+ 22310n {vdd} 22500n {vdd} 22510n {vdd} )
++ 10910n {vdd} 11100n {vdd} 11110n {vdd} 11300n {vdd} 11310n {vdd} )
 vs2 s2src 0 pwl(
 + 0n {vdd} 300n {vdd} 310n 0 500n 0 510n 0 700n 0
 + 710n 0 900n 0 910n 0 1100n 0 1110n 0 1300n 0
@@ -457,30 +267,71 @@ vs2 s2src 0 pwl(
 + 9110n {vdd} 9300n {vdd} 9310n {vdd} 9500n {vdd} 9510n {vdd} 9700n {vdd}
 + 9710n {vdd} 9900n {vdd} 9910n {vdd} 10100n {vdd} 10110n {vdd} 10300n {vdd}
 + 10310n {vdd} 10500n {vdd} 10510n {vdd} 10700n {vdd} 10710n {vdd} 10900n {vdd}
-+ 10910n {vdd} 11100n {vdd} 11110n {vdd} 11300n {vdd} 11310n {vdd} 11500n {vdd}
-+ 11510n 0 11700n 0 11710n 0 11900n 0 11910n 0 12100n 0
-+ 12110n 0 12300n 0 12310n 0 12500n 0 12510n 0 12700n 0
-+ 12710n 0 12900n 0 12910n {vdd} 13100n {vdd} 13110n 0 13300n 0
-+ 13310n {vdd} 13500n {vdd} 13510n 0 13700n 0 13710n {vdd} 13900n {vdd}
-+ 13910n 0 14100n 0 14110n {vdd} 14300n {vdd} 14310n 0 14500n 0
-+ 14510n 0 14700n 0 14710n 0 14900n 0 14910n 0 15100n 0
-+ 15110n 0 15300n 0 15310n {vdd} 15500n {vdd} 15510n 0 15700n 0
-+ 15710n {vdd} 15900n {vdd} 15910n 0 16100n 0 16110n {vdd} 16300n {vdd}
-+ 16310n 0 16500n 0 16510n {vdd} 16700n {vdd} 16710n 0 16900n 0
-+ 16910n 0 17100n 0 17110n 0 17300n 0 17310n {vdd} 17500n {vdd}
-+ 17510n 0 17700n 0 17710n {vdd} 17900n {vdd} 17910n 0 18100n 0
-+ 18110n {vdd} 18300n {vdd} 18310n 0 18500n 0 18510n {vdd} 18700n {vdd}
-+ 18710n 0 18900n 0 18910n {vdd} 19100n {vdd} 19110n 0 19300n 0
-+ 19310n {vdd} 19500n {vdd} 19510n 0 19700n 0 19710n {vdd} 19900n {vdd}
-+ 19910n 0 20100n 0 20110n {vdd} 20300n {vdd} 20310n {vdd} 20500n {vdd}
-+ 20510n {vdd} 20700n {vdd} 20710n {vdd} 20900n {vdd} 20910n {vdd} 21100n {vdd}
-+ 21110n {vdd} 21300n {vdd} 21310n {vdd} 21500n {vdd} 21510n {vdd} 21700n {vdd}
-+ 21710n {vdd} 21900n {vdd} 21910n {vdd} 22100n {vdd} 22110n {vdd} 22300n {vdd}
-+ 22310n {vdd} 22500n {vdd} 22510n {vdd} )
++ 10910n {vdd} 11100n {vdd} 11110n {vdd} 11300n {vdd} 11310n {vdd} )
+
+* breakpoint grid: keeps the step at 0.1 ns or less for 40 ns from each select edge,
+* while tmax stays at 2 ns elsewhere, so the long supply ramp costs little
+vgrid0 grid0 0 pulse(0 1 300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid1 grid1 grid0 pulse(0 1 500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid2 grid2 grid1 pulse(0 1 700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid3 grid3 grid2 pulse(0 1 900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid4 grid4 grid3 pulse(0 1 1100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid5 grid5 grid4 pulse(0 1 1300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid6 grid6 grid5 pulse(0 1 1500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid7 grid7 grid6 pulse(0 1 1700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid8 grid8 grid7 pulse(0 1 1900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid9 grid9 grid8 pulse(0 1 2100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid10 grid10 grid9 pulse(0 1 2300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid11 grid11 grid10 pulse(0 1 2500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid12 grid12 grid11 pulse(0 1 2700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid13 grid13 grid12 pulse(0 1 2900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid14 grid14 grid13 pulse(0 1 3100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid15 grid15 grid14 pulse(0 1 3300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid16 grid16 grid15 pulse(0 1 3500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid17 grid17 grid16 pulse(0 1 3700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid18 grid18 grid17 pulse(0 1 3900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid19 grid19 grid18 pulse(0 1 4100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid20 grid20 grid19 pulse(0 1 4300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid21 grid21 grid20 pulse(0 1 4500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid22 grid22 grid21 pulse(0 1 4700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid23 grid23 grid22 pulse(0 1 4900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid24 grid24 grid23 pulse(0 1 5100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid25 grid25 grid24 pulse(0 1 5300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid26 grid26 grid25 pulse(0 1 5500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid27 grid27 grid26 pulse(0 1 5700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid28 grid28 grid27 pulse(0 1 5900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid29 grid29 grid28 pulse(0 1 6100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid30 grid30 grid29 pulse(0 1 6300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid31 grid31 grid30 pulse(0 1 6500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid32 grid32 grid31 pulse(0 1 6700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid33 grid33 grid32 pulse(0 1 6900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid34 grid34 grid33 pulse(0 1 7100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid35 grid35 grid34 pulse(0 1 7300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid36 grid36 grid35 pulse(0 1 7500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid37 grid37 grid36 pulse(0 1 7700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid38 grid38 grid37 pulse(0 1 7900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid39 grid39 grid38 pulse(0 1 8100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid40 grid40 grid39 pulse(0 1 8300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid41 grid41 grid40 pulse(0 1 8500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid42 grid42 grid41 pulse(0 1 8700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid43 grid43 grid42 pulse(0 1 8900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid44 grid44 grid43 pulse(0 1 9100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid45 grid45 grid44 pulse(0 1 9300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid46 grid46 grid45 pulse(0 1 9500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid47 grid47 grid46 pulse(0 1 9700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid48 grid48 grid47 pulse(0 1 9900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid49 grid49 grid48 pulse(0 1 10100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid50 grid50 grid49 pulse(0 1 10300n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid51 grid51 grid50 pulse(0 1 10500n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid52 grid52 grid51 pulse(0 1 10700n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid53 grid53 grid52 pulse(0 1 10900n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid54 grid54 grid53 pulse(0 1 11100n 0.1n 0.1n 0.1n 0.4n 100)
+vgrid55 grid55 grid54 pulse(0 1 11300n 0.1n 0.1n 0.1n 0.4n 100)
+rgrid grid55 0 1meg
 
 .control
 save v(s0src) v(s1src) v(s2src) v(in0src) v(in1src) v(in2src) v(in3src) v(in4src) v(in5src) v(in6src) v(in7src) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(enb0) v(enb1) v(enb2) v(enb3) v(enb4) v(enb5) v(enb6) v(enb7) v(mux)
-tran 0.1n 22600n 0 0.1n
+tran 0.1n 11400n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata sel_decoder_break.txt v(s0src) v(s1src) v(s2src) v(in0src) v(in1src) v(in2src) v(in3src) v(in4src) v(in5src) v(in6src) v(in7src) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(enb0) v(enb1) v(enb2) v(enb3) v(enb4) v(enb5) v(enb6) v(enb7) v(mux)

@@ -4,11 +4,15 @@
 import sys
 from pathlib import Path
 
-from switching_deck import EDGE_NS, LEVELS, bits, points, sequence
+from switching_deck import EDGE_NS, LEVEL_WORDS, bits, changes, grid, points, sequence
 
 START_NS = 200
 SLOT_NS = 200
 STEP_NS = 0.1
+# largest step by channel count. The eight-input deck keeps 0.1 ns for 40 ns from each select edge by a
+# breakpoint grid and takes up to 2 ns elsewhere, where a fixed 0.1 ns step cost 20 minutes a run at slow
+TMAX_NS = {4: 0.1, 8: 2}
+BREAK_GRID = (0.1, 100)
 
 # the decoder and the mux of each channel count, and the deck
 CELLS = {4: ("sel_decoder", "tg_mux4", "sel_decoder_break.sp"), 8: ("sel_decoder8", "tg_mux8", "sel_decoder8_break.sp")}
@@ -41,13 +45,13 @@ cmux mux 0 0.1p
 {sources}
 
 * each slot sets the old channel's input and the others, then changes the code half a slot later
-* slots of {slot} ns from {start} ns, code sequence {codes}, first round old input at {low} V
+* slots of {slot} ns from {start} ns, code sequence {codes}, {levels}
 """
 
 TAIL = """
 .control
 save {probes}
-tran {step}n {stop}n 0 {step}n
+tran {step}n {stop}n 0 {tmax}n
 set wr_singlescale
 set wr_vecnames
 wrdata sel_decoder_break.txt {probes}
@@ -64,20 +68,21 @@ def probes(channels):
 def deck(channels=4):
     codes = sequence(channels)
     width = bits(channels)
-    inputs = [[(0, LEVELS[0][0] if k == codes[0] else LEVELS[0][1])] for k in range(channels)]
+    slots = changes(channels)
+    first, _, first_selected, first_other = slots[0]
+    inputs = [[(0, first_selected if k == first else first_other)] for k in range(channels)]
     selects = [[(0, "{vdd}" if codes[0] >> bit & 1 else 0)] for bit in range(width)]
-    slot = 0
-    for selected_level, other_level in LEVELS:
-        for old, new in zip(codes, codes[1:]):
-            start = START_NS + slot * SLOT_NS
-            for k in range(channels):
-                inputs[k] += [(start, inputs[k][-1][1]), (start + EDGE_NS, selected_level if k == old else other_level)]
-            edge = start + SLOT_NS // 2
-            for bit in range(width):
-                before = "{vdd}" if old >> bit & 1 else 0
-                after = "{vdd}" if new >> bit & 1 else 0
-                selects[bit] += [(edge, before), (edge + EDGE_NS, after)]
-            slot += 1
+    edges = []
+    for slot, (old, new, selected_level, other_level) in enumerate(slots):
+        start = START_NS + slot * SLOT_NS
+        for k in range(channels):
+            inputs[k] += [(start, inputs[k][-1][1]), (start + EDGE_NS, selected_level if k == old else other_level)]
+        edge = start + SLOT_NS // 2
+        for bit in range(width):
+            before = "{vdd}" if old >> bit & 1 else 0
+            after = "{vdd}" if new >> bit & 1 else 0
+            selects[bit] += [(edge, before), (edge + EDGE_NS, after)]
+        edges.append(edge)
 
     decoder, mux, _ = CELLS[channels]
     enables = [f"{net}{k}" for net in ("en", "enb") for k in range(channels)]
@@ -88,13 +93,15 @@ def deck(channels=4):
                                                                   [f"in{k}" for k in range(channels)] + enables),
                        selects=" ".join(f"s{bit}" for bit in range(width)), enables=" ".join(enables),
                        inputs=" ".join(f"in{k}" for k in range(channels)), routes=routes, sources=sources,
-                       slot=SLOT_NS, start=START_NS, codes=" ".join(map(str, codes)), low=LEVELS[0][0])
+                       slot=SLOT_NS, start=START_NS, codes=" ".join(map(str, codes)), levels=LEVEL_WORDS[channels].replace("selected pad", "old input").replace("old pad", "old input"))
     for k in range(channels):
         text += f"vin{k} in{k}src 0 pwl(\n{points(inputs[k])} )\n"
     for bit in range(width):
         text += f"vs{bit} s{bit}src 0 pwl(\n{points(selects[bit])} )\n"
-    return text + TAIL.format(probes=" ".join(probes(channels)), step=STEP_NS,
-                              stop=START_NS + slot * SLOT_NS)
+    if TMAX_NS[channels] > STEP_NS:
+        text += grid(edges, *BREAK_GRID)
+    return text + TAIL.format(probes=" ".join(probes(channels)), step=STEP_NS, tmax=TMAX_NS[channels],
+                              stop=START_NS + len(slots) * SLOT_NS)
 
 
 if __name__ == "__main__":

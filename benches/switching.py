@@ -171,18 +171,31 @@ def measure(data, event, following):
                 event.glitch, event.glitch_net = move, net
 
 
+def uncovered(events, count):
+    """What the run leaves out: four channels take every change with the old pad low and with it high; eight
+    take every change once, and every channel turning off and on with its pad low and with it high."""
+    changes = [(old, new) for old in range(count) for new in range(count) if old != new]
+    if count == 4:
+        missing = {(old, new, rising) for old, new in changes for rising in (False, True)}
+        missing -= {(event.old, event.new, event.rising) for event in events}
+        return [f"{old} to {new}" for old, new, _ in sorted(missing)]
+
+    missing = set(changes) - {(event.old, event.new) for event in events}
+    roles = {(k, role, low) for k in range(count) for role in ("off", "on") for low in (False, True)}
+    for event in events:
+        roles -= {(event.old, "off", event.rising), (event.new, "on", not event.rising)}
+    return ([f"{old} to {new}" for old, new in sorted(missing)]
+            + [f"channel {k} {role} with its pad {'low' if low else 'high'}" for k, role, low in sorted(roles)])
+
+
 def evaluate(path, reader=None):
     """Every select change of the run, measured; reader is (load, find_events, measure) of another bench's table."""
     load_table, find, measure_event = reader or (load, find_events, measure)
     data = load_table(path)
     events = find(data)
-    count = channels(data)
-    changes = [(old, new) for old in range(count) for new in range(count) if old != new]
-    missing = {(old, new, rising) for old, new in changes for rising in (False, True)}
-    missing -= {(event.old, event.new, event.rising) for event in events}
+    missing = uncovered(events, channels(data))
     if missing:
-        listed = ", ".join(f"{old} to {new}" for old, new, _ in sorted(missing))
-        raise wrdata.BadData(f"{path}: changes missing from the run: {listed}")
+        raise wrdata.BadData(f"{path}: changes missing from the run: {', '.join(missing)}")
     for event, following in zip(events, events[1:] + [None]):
         measure_event(data, event, following)
     return events

@@ -16,6 +16,7 @@ EDGE_NS = 10
 GRIDS = {4: (0.2, 50), 8: (0.5, 20)}
 # (selected pad, every other pad) in the two rounds
 LEVELS = [(0.3, 3.0), (3.0, 0.3)]
+LOW, HIGH = 0.3, 3.0
 
 # the channel of each pad count: its netlist, as the deck includes it, and its subcircuit
 CHANNELS = {4: ("switching.sp", "../netlist/padmux.spice", "padmux"),
@@ -37,7 +38,7 @@ cload out 0 5p
 {sources}
 
 * pads: each slot sets the selected pad and the others, then changes the code half a slot later
-* slots of {slot} ns from {start} ns, code sequence {codes}, first round selected pad at {low} V
+* slots of {slot} ns from {start} ns, code sequence {codes}, {levels}
 """
 
 GRID = """
@@ -80,6 +81,27 @@ def sequence(channels):
     return walk[::-1]
 
 
+def changes(channels):
+    """(old code, new code, old pad's level, every other pad's level) of each slot.
+
+    Four channels take the walk twice, the old pad low in the first round and high in the second. Eight
+    channels take it once: the old pad is low on a change up between an odd and an even code, or down between
+    two odd or two even codes, so every channel turns on and off at both ends in half the slots.
+    """
+    codes = sequence(channels)
+    if channels == 4:
+        return [(old, new, selected, other) for selected, other in LEVELS for old, new in zip(codes, codes[1:])]
+    slots = []
+    for old, new in zip(codes, codes[1:]):
+        low = ((old + new) % 2 == 1) == (old < new)
+        slots.append((old, new, LOW, HIGH) if low else (old, new, HIGH, LOW))
+    return slots
+
+
+LEVEL_WORDS = {4: f"first round selected pad at {LEVELS[0][0]} V",
+               8: "the old pad low on a change up between codes of unlike parity or down between like ones"}
+
+
 def probes(channels):
     return ([f"v(s{bit}src)" for bit in range(bits(channels))] + [f"v(pad{k}src)" for k in range(channels)]
             + [f"i(vpad{k})" for k in range(channels)] + [f"v(xdut.en{k})" for k in range(channels)]
@@ -91,47 +113,50 @@ def points(pairs):
     return "\n".join("+ " + " ".join(words[i:i + 12]) for i in range(0, len(words), 12))
 
 
+def grid(edges, spacing, pulses):
+    """Pulse sources whose corners keep the step at spacing or less for a while from each select edge."""
+    text = GRID.format(grid=spacing, span=spacing * 4 * pulses)
+    for index, edge in enumerate(edges):
+        lower = f"grid{index - 1}" if index else "0"
+        text += (f"vgrid{index} grid{index} {lower} pulse(0 1 {edge}n {spacing}n {spacing}n {spacing}n "
+                 f"{4 * spacing:g}n {pulses})\n")
+    return text + f"rgrid grid{len(edges) - 1} 0 1meg\n"
+
+
 def deck(channels=4):
     codes = sequence(channels)
     width = bits(channels)
     pads = [[(0, 0), (PADS_NS, 0)] for _ in range(channels)]
     selects = [[(0, 0), (RAMP_NS, "{vdd}")] for _ in range(width)]
     edges = []
-    for selected_level, other_level in LEVELS:
-        for old, new in zip(codes, codes[1:]):
-            slot = len(edges)
-            start = START_NS + slot * SLOT_NS if slot else PADS_NS
-            for pad in range(channels):
-                level = selected_level if pad == old else other_level
-                if slot:
-                    pads[pad].append((start, pads[pad][-1][1]))
-                pads[pad].append((start + EDGE_NS, level))
-            edge = START_NS + slot * SLOT_NS + SLOT_NS // 2
-            for bit in range(width):
-                before = "{vdd}" if old >> bit & 1 else 0
-                after = "{vdd}" if new >> bit & 1 else 0
-                selects[bit] += [(edge, before), (edge + EDGE_NS, after)]
-            edges.append(edge)
+    for old, new, selected_level, other_level in changes(channels):
+        slot = len(edges)
+        start = START_NS + slot * SLOT_NS if slot else PADS_NS
+        for pad in range(channels):
+            level = selected_level if pad == old else other_level
+            if slot:
+                pads[pad].append((start, pads[pad][-1][1]))
+            pads[pad].append((start + EDGE_NS, level))
+        edge = START_NS + slot * SLOT_NS + SLOT_NS // 2
+        for bit in range(width):
+            before = "{vdd}" if old >> bit & 1 else 0
+            after = "{vdd}" if new >> bit & 1 else 0
+            selects[bit] += [(edge, before), (edge + EDGE_NS, after)]
+        edges.append(edge)
 
     _, include, cell = CHANNELS[channels]
     pins = " ".join([f"pad{k}" for k in range(channels)] + [f"s{bit}" for bit in range(width)])
     sources = "\n".join([f"rpad{k} pad{k}src pad{k} 1k" for k in range(channels)]
                         + [f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)])
     text = HEAD.format(include=include, pins=pins, cell=cell, sources=sources, ramp=RAMP_NS, slot=SLOT_NS,
-                       start=START_NS, codes=" ".join(map(str, codes)), low=LEVELS[0][0])
+                       start=START_NS, codes=" ".join(map(str, codes)), levels=LEVEL_WORDS[channels])
     for pad in range(channels):
         text += f"vpad{pad} pad{pad}src 0 pwl(\n{points(pads[pad])} )\n"
     text += "\n* select pins\n"
     for bit in range(width):
         text += f"vs{bit} s{bit}src 0 pwl(\n{points(selects[bit])} )\n"
 
-    spacing, pulses = GRIDS[channels]
-    text += GRID.format(grid=spacing, span=spacing * 4 * pulses)
-    for index, edge in enumerate(edges):
-        lower = f"grid{index - 1}" if index else "0"
-        text += (f"vgrid{index} grid{index} {lower} pulse(0 1 {edge}n {spacing}n {spacing}n {spacing}n "
-                 f"{4 * spacing:g}n {pulses})\n")
-    text += f"rgrid grid{len(edges) - 1} 0 1meg\n"
+    text += grid(edges, *GRIDS[channels])
 
     return text + TAIL.format(probes=" ".join(probes(channels)), stop=START_NS + len(edges) * SLOT_NS,
                               first=START_NS - 100)

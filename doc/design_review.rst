@@ -512,6 +512,61 @@ claim needed a number. Findings 32 to 38 of the plan's later review are listed a
      - README, datasheet and this table describe the cascoded buffer.
      - none needed
 
+Review of the eight-input version
+--------------------------------
+
+The eight-input version (tg_mux8, sel_decoder8 with its seven-input lock, the select register of three
+bits, padmux8's netlist, configuration and decks, and the model's channel count) was read by one reviewer
+who had no part in it, while it was being built, with short schematic runs of the channel, settling,
+leakage, ron and switching benches at tt and slow, and with scratch copies where a claim needed a number.
+No extracted run was made at that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 47
+     - CI could not afford the eight-input runs. One switching run took 511 to 551 s at tt on the
+       schematic (112 select edges, 124,089 time points, against 60 s for four inputs), signoff would
+       have run it 13 times with its mismatch samples, and the decoder's break deck took about 20 minutes
+       a run at slow, again in its lost-lock fault.
+     - high
+     - The eight-input switching deck makes every directed change once (56 edges), with every channel
+       turning on and off with its pad at each end, and the break deck does the same with a fine step
+       only near each edge. The switching mismatch rows of padmux8 run outside CI (make mismatch8-200),
+       and padmux8 runs beside the four-input channel with its own -j.
+     - the time of the last whole run of .ci/run, given in the README
+   * - 48
+     - padmux8's configuration planted no fault in an eight-input part: a dead channel 5 read 365.8 mV
+       on the channel bench, a stuck S2 849.98 mV, and a lost cross-half lock 12.7 fC of overlap, all in
+       scratch copies that no fault repeated.
+     - medium
+     - Faults lock_lost8 (caught by switching_overlap) and dropped_reset8 (caught by logic_reset) in
+       padmux8's configuration, beside miller_tenth on the shared buffer, and lock_lost8 in
+       sel_decoder8's own configuration (caught by break_before_make). No fault stands for a stuck S2.
+     - faults lock_lost8, dropped_reset8 and miller_tenth of padmux8; lock_lost8 of sel_decoder8
+   * - 49
+     - A change between the decoder's halves floats MUX 2.4 times longer than a change within a half:
+       4.01 to 5.47 ns against 1.52 to 2.33 ns in the channel at tt, and 32 to 49 mV ns of MUX's move
+       over the break with the pads at 0.3 V, against 13.5 to 20.
+     - low
+     - The cross-half lock's NAND4 was widened (design failure 41). The longest break is stated, and the
+       charge-injection cancellation must take changes between halves into its bench.
+     - the break bench's break_max_ns; the cancellation's injection bench (not built)
+   * - 50
+     - The select_input bench sweeps S0 alone, and padmux8's configuration said that it read S0, S1
+       and S2.
+     - low
+     - The comment says what the bench sweeps. The three pins' Schmitt inputs are typed out from one
+       device list, and a scratch deck of the drawn decoder gave the same levels on all three (0.62 and
+       0.41 VDD at tt).
+     - rows select_high_level and select_low_level of padmux8
+
 Findings of the plan's later review, and of a run made at the same review:
 
 .. list-table::
@@ -536,7 +591,9 @@ Findings of the plan's later review, and of a run made at the same review:
    * - 34
      - A 20 nA power-down row can't hold for eight inputs.
      - medium
-     - Open. Power-down and the eight-input version are not built.
+     - Open. Power-down is not built. The eight-input version is built, and its drawn decoder draws about
+       2.0 nA at fast and 85 C when static (a scratch deck of the extracted decoder), not the 0.8 nA that
+       the plan estimated, which still fits a 25 nA budget with eight pads at about 2.4 nA.
      - none yet
    * - 35
      - A Metal5 supply grid in the macro would short the cells.

@@ -8,8 +8,8 @@ Entries 18 to 21 were met in the model's decks, and 22 to 25 in the select regis
 its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells were redrawn with double
 rings and strapped clamps. Entries 29 to 32 were met in runs of the buffer while its compensation
 was moved to the cascode's source (scratch decks of the stability, supply-rejection and operating-point
-benches), 33 to 35 in the model bench, 36 and 37 while the buffer was drawn, and 38 to 40 while the
-decoder was drawn.
+benches), 33 to 35 in the model bench, 36 and 37 while the buffer was drawn, 38 to 40 while the
+decoder was drawn, and 41 to 45 while the eight-input version was built.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,36 @@ decoder was drawn.
      - With all decoders, then all locks, then all gates grouped, the FN and DN tracks ran the length of
        each group.
      - Decode, lock and gate of each channel sit side by side.
+   * - 41
+     - In the eight-input decoder, a change between the two halves left MUX floating for up to 16.55 ns
+       at slow, against 3.49 ns within a half.
+     - Each half's shared lock, a NAND4 of 0.3/3 um NMOS over its four ENB, drives four enable gates and
+       a track across the 324 um row (about 50 fF), and fell late.
+     - The NAND4's NMOS are 1.2/3 um. The longest break is 6.33 ns at slow, the least 3.20 ns.
+   * - 42
+     - The eight-input decoder's break deck stopped at tt with "trouble with node en4" before its first
+       change.
+     - The supply was switched on at once, and the operating point of the decoder's locks was not found.
+     - The eight-input deck ramps VDD over 100 ns. The four-input deck is unchanged.
+   * - 43
+     - The eight-input channel found no operating point in the settling, ron and leakage benches at tt
+       (every cell extracted), in the psrr bench at ff, 3.0 V and -20 C (every cell as schematic) and in
+       the model's capacitance run at fast. gmin stepping, source stepping and the transient start all
+       failed with every node at nan, and node sets and looser tolerances did not help.
+     - The four-input channel converges at the same points. The solver's default gmin of 1e-12 S across
+       the eight-input decoder's and mux's junctions did not lead to a solution, while 1e-15 S does.
+     - padmux8's configuration sets gmin to 1e-15 for every simulation. The four-input channel keeps
+       the default.
+   * - 44
+     - One run of the eight-input switching bench took 11 minutes at tt and about 18 at slow, and its
+       lost-lock fault ran it again at each corner, which CI could not afford.
+     - The deck took the four-input bench's scheme: every directed change in two rounds, 112 select
+       edges, each costing about 900 time points.
+     - The eight-input deck takes every directed change once, 56 edges, with the old pad low or high
+       by the codes' parity, so that every channel still turns on and off with its pad at each end, and
+       benches/switching.py holds each run to that coverage.
+   * - 45
+     - The eight-input decoder's break deck took about 20 minutes a run at slow.
+     - Its fixed 0.1 ns step over 22.4 us of 112 slots.
+     - The deck takes the switching deck's 56 slots and keeps the 0.1 ns step only for 40 ns from each
+       select edge, by a breakpoint grid, with up to 2 ns elsewhere.

@@ -28,13 +28,16 @@ def ramp(time, start, before, after, length=1e-9):
 
 
 class Bench:
-    """A break table of the bench's events (24 of four channels, 112 of eight): the old channel's enables
+    """A break table of the bench's events (24 of four channels, 56 of eight): the old channel's enables
     start to fall 15 ns after the select edge and the new channel's start to rise 2 ns later."""
 
     def __init__(self, channels=4, step=STEP):
         codes = CODES if channels == 4 else switching_deck.sequence(channels)
         self.channels, self.codes = channels, codes
-        self.events = [(old, new, low_first) for low_first in (True, False) for old, new in zip(codes, codes[1:])]
+        if channels == 4:
+            self.events = [(old, new, low_first) for low_first in (True, False) for old, new in zip(codes, codes[1:])]
+        else:
+            self.events = [(old, new, selected < other) for old, new, selected, other in switching_deck.changes(channels)]
         self.time = np.arange(0, (len(self.events) + 1) * SLOT, step)
         self.off = [15e-9] * len(self.events)
         self.on = [17e-9] * len(self.events)
@@ -219,7 +222,7 @@ def test_eight_channels(tmp_path):
     bench.bump(bench.find(3, 4, True), "en5", 0.15)
     code, figures, output = run(bench.write(tmp_path))
     assert code == 0
-    assert figures["events"] == 112
+    assert figures["events"] == 56
     assert figures["break_ns"] == pytest.approx(1 - OFF_DELAY + ON_DELAY, abs=1e-3)
     assert figures["break_max_ns"] == pytest.approx(3 - OFF_DELAY + ON_DELAY, abs=1e-3)
     assert figures["glitch_v"] == pytest.approx(0.15, abs=1e-3)
@@ -229,7 +232,7 @@ def test_eight_channels(tmp_path):
 
 
 def test_eight_channels_missing_event(tmp_path):
-    code, figures, output = run(Bench(8, step=0.1e-9).write(tmp_path, events=100))
+    code, figures, output = run(Bench(8, step=0.1e-9).write(tmp_path, events=50))
     assert code != 0
     assert not figures
     assert "missing" in output

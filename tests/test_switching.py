@@ -29,7 +29,7 @@ def ramp(time, start, before, after, length=10e-9):
 
 
 class Bench:
-    """A switching table of the bench's events (24 of four channels, 112 of eight) with clean edges and a
+    """A switching table of the bench's events (24 of four channels, 56 of eight) with clean edges and a
     steady pad current."""
 
     def __init__(self, channels=4):
@@ -37,9 +37,13 @@ class Bench:
         bits = channels.bit_length() - 1
         self.channels = channels
         self.events = []
-        for low_first in (True, False):
-            for old, new in zip(codes, codes[1:]):
-                self.events.append((old, new, low_first))
+        if channels == 4:
+            for low_first in (True, False):
+                for old, new in zip(codes, codes[1:]):
+                    self.events.append((old, new, low_first))
+        else:
+            for old, new, selected, other in switching_deck.changes(channels):
+                self.events.append((old, new, selected < other))
         self.time = np.arange(0, (len(self.events) + 1) * SLOT, STEP)
         self.columns = {"time": self.time}
         for bit in range(bits):
@@ -259,23 +263,25 @@ def test_schematic_matches_its_generator():
 def test_eight_channels_clean(tmp_path):
     code, figures, _ = run(Bench(8).write(tmp_path))
     assert code == 0
-    assert figures["events"] == 112
+    assert figures["events"] == 56
     assert figures["wrong_selections"] == 0
     assert figures["overlap_fc"] < 0.01
 
 
 def test_eight_channels_three_bit_overlap(tmp_path):
     bench = Bench(8)
-    bench.made_early(bench.find(7, 0, False), 5e-9, 20e-6)
+    low_first = next(low for old, new, low in bench.events if (old, new) == (7, 0))
+    bench.made_early(bench.find(7, 0, low_first), 5e-9, 20e-6)
     code, figures, output = run(bench.write(tmp_path))
     assert code == 0
     assert figures["overlap_fc"] == pytest.approx(80, abs=4)
-    assert "code 7 to 0, pads 3.0 to 0.3 V" in output
+    assert "code 7 to 0, pads" in output
 
 
 def test_eight_channels_glitch_on_a_high_channel(tmp_path):
     bench = Bench(8)
-    bench.bump(bench.find(5, 2, True), "en6", 0.15)
+    low_first = next(low for old, new, low in bench.events if (old, new) == (5, 2))
+    bench.bump(bench.find(5, 2, low_first), "en6", 0.15)
     code, figures, output = run(bench.write(tmp_path))
     assert figures["glitch_v"] == pytest.approx(0.15, abs=0.005)
     assert "EN6" in output
@@ -283,7 +289,7 @@ def test_eight_channels_glitch_on_a_high_channel(tmp_path):
 
 def test_eight_channels_missing_change_fails(tmp_path):
     bench = Bench(8)
-    code, _, output = run(bench.write(tmp_path, events=100))
+    code, _, output = run(bench.write(tmp_path, events=50))
     assert code != 0
     assert "changes missing" in output
 
@@ -302,3 +308,25 @@ def test_deck_walk_makes_every_change_once():
         changes = list(zip(codes, codes[1:]))
         assert sorted(changes) == [(old, new) for old in range(channels) for new in range(channels) if old != new]
         assert codes[0] == codes[-1] == channels - 1
+
+
+def test_eight_channel_walk_turns_every_channel_on_and_off_at_both_ends():
+    roles = set()
+    for old, new, selected, other in switching_deck.changes(8):
+        assert {selected, other} == {0.3, 3.0}
+        roles |= {(old, "off", selected), (new, "on", other)}
+    assert len(roles) == 8 * 2 * 2
+
+
+def test_eight_channels_at_one_level_are_not_covered():
+    spec = importlib.util.spec_from_file_location("switching", ROOT / "benches" / "switching.py")
+    switching = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(switching)
+    every = [(old, new) for old in range(8) for new in range(8) if old != new]
+    one_level = [switching.Event(0, old, new, [0.3, 3.0]) for old, new in every]
+    missing = switching.uncovered(one_level, 8)
+    assert len(missing) == 16 and all("with its pad" in item for item in missing)
+    both = [switching.Event(0, old, new, [0.3, 3.0] if (old, new, 0.3, 3.0) in switching_deck.changes(8)
+                            else [3.0, 0.3]) for old, new in every]
+    assert switching.uncovered(both, 8) == []
+    assert switching.uncovered(both[1:], 8)[0] == f"{every[0][0]} to {every[0][1]}"

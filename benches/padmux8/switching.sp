@@ -23,319 +23,167 @@ rs1 s1src s1 1k
 rs2 s2src s2 1k
 
 * pads: each slot sets the selected pad and the others, then changes the code half a slot later
-* slots of 300 ns from 12000 ns, code sequence 7 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 2 1 3 1 4 1 5 1 6 1 7 2 3 2 4 2 5 2 6 2 7 3 4 3 5 3 6 3 7 4 5 4 6 4 7 5 6 5 7 6 7, first round selected pad at 0.3 V
+* slots of 300 ns from 12000 ns, code sequence 7 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 2 1 3 1 4 1 5 1 6 1 7 2 3 2 4 2 5 2 6 2 7 3 4 3 5 3 6 3 7 4 5 4 6 4 7 5 6 5 7 6 7, the old pad low on a change up between codes of unlike parity or down between like ones
 vpad0 pad0src 0 pwl(
-+ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 0.3 12600n 0.3
-+ 12610n 3.0 12900n 3.0 12910n 0.3 13200n 0.3 13210n 3.0 13500n 3.0
-+ 13510n 0.3 13800n 0.3 13810n 3.0 14100n 3.0 14110n 0.3 14400n 0.3
-+ 14410n 3.0 14700n 3.0 14710n 0.3 15000n 0.3 15010n 3.0 15300n 3.0
-+ 15310n 0.3 15600n 0.3 15610n 3.0 15900n 3.0 15910n 0.3 16200n 0.3
-+ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 3.0 17100n 3.0
-+ 17110n 3.0 17400n 3.0 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
-+ 18010n 3.0 18300n 3.0 18310n 3.0 18600n 3.0 18610n 3.0 18900n 3.0
-+ 18910n 3.0 19200n 3.0 19210n 3.0 19500n 3.0 19510n 3.0 19800n 3.0
-+ 19810n 3.0 20100n 3.0 20110n 3.0 20400n 3.0 20410n 3.0 20700n 3.0
-+ 20710n 3.0 21000n 3.0 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
-+ 21610n 3.0 21900n 3.0 21910n 3.0 22200n 3.0 22210n 3.0 22500n 3.0
-+ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
-+ 23410n 3.0 23700n 3.0 23710n 3.0 24000n 3.0 24010n 3.0 24300n 3.0
-+ 24310n 3.0 24600n 3.0 24610n 3.0 24900n 3.0 24910n 3.0 25200n 3.0
-+ 25210n 3.0 25500n 3.0 25510n 3.0 25800n 3.0 25810n 3.0 26100n 3.0
-+ 26110n 3.0 26400n 3.0 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
-+ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 3.0 27900n 3.0
-+ 27910n 3.0 28200n 3.0 28210n 3.0 28500n 3.0 28510n 3.0 28800n 3.0
-+ 28810n 0.3 29100n 0.3 29110n 3.0 29400n 3.0 29410n 0.3 29700n 0.3
-+ 29710n 3.0 30000n 3.0 30010n 0.3 30300n 0.3 30310n 3.0 30600n 3.0
-+ 30610n 0.3 30900n 0.3 30910n 3.0 31200n 3.0 31210n 0.3 31500n 0.3
-+ 31510n 3.0 31800n 3.0 31810n 0.3 32100n 0.3 32110n 3.0 32400n 3.0
-+ 32410n 0.3 32700n 0.3 32710n 3.0 33000n 3.0 33010n 0.3 33300n 0.3
-+ 33310n 0.3 33600n 0.3 33610n 0.3 33900n 0.3 33910n 0.3 34200n 0.3
-+ 34210n 0.3 34500n 0.3 34510n 0.3 34800n 0.3 34810n 0.3 35100n 0.3
-+ 35110n 0.3 35400n 0.3 35410n 0.3 35700n 0.3 35710n 0.3 36000n 0.3
-+ 36010n 0.3 36300n 0.3 36310n 0.3 36600n 0.3 36610n 0.3 36900n 0.3
-+ 36910n 0.3 37200n 0.3 37210n 0.3 37500n 0.3 37510n 0.3 37800n 0.3
-+ 37810n 0.3 38100n 0.3 38110n 0.3 38400n 0.3 38410n 0.3 38700n 0.3
-+ 38710n 0.3 39000n 0.3 39010n 0.3 39300n 0.3 39310n 0.3 39600n 0.3
-+ 39610n 0.3 39900n 0.3 39910n 0.3 40200n 0.3 40210n 0.3 40500n 0.3
-+ 40510n 0.3 40800n 0.3 40810n 0.3 41100n 0.3 41110n 0.3 41400n 0.3
-+ 41410n 0.3 41700n 0.3 41710n 0.3 42000n 0.3 42010n 0.3 42300n 0.3
-+ 42310n 0.3 42600n 0.3 42610n 0.3 42900n 0.3 42910n 0.3 43200n 0.3
-+ 43210n 0.3 43500n 0.3 43510n 0.3 43800n 0.3 43810n 0.3 44100n 0.3
-+ 44110n 0.3 44400n 0.3 44410n 0.3 44700n 0.3 44710n 0.3 45000n 0.3
-+ 45010n 0.3 45300n 0.3 45310n 0.3 )
-vpad1 pad1src 0 pwl(
-+ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 3.0 12600n 3.0
++ 0n 0 11000n 0 11010n 0.3 12300n 0.3 12310n 0.3 12600n 0.3
 + 12610n 0.3 12900n 0.3 12910n 3.0 13200n 3.0 13210n 3.0 13500n 3.0
-+ 13510n 3.0 13800n 3.0 13810n 3.0 14100n 3.0 14110n 3.0 14400n 3.0
-+ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 3.0 15300n 3.0
-+ 15310n 3.0 15600n 3.0 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
-+ 16210n 3.0 16500n 3.0 16510n 0.3 16800n 0.3 16810n 3.0 17100n 3.0
-+ 17110n 0.3 17400n 0.3 17410n 3.0 17700n 3.0 17710n 0.3 18000n 0.3
-+ 18010n 3.0 18300n 3.0 18310n 0.3 18600n 0.3 18610n 3.0 18900n 3.0
-+ 18910n 0.3 19200n 0.3 19210n 3.0 19500n 3.0 19510n 0.3 19800n 0.3
-+ 19810n 3.0 20100n 3.0 20110n 3.0 20400n 3.0 20410n 3.0 20700n 3.0
-+ 20710n 3.0 21000n 3.0 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
-+ 21610n 3.0 21900n 3.0 21910n 3.0 22200n 3.0 22210n 3.0 22500n 3.0
-+ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
-+ 23410n 3.0 23700n 3.0 23710n 3.0 24000n 3.0 24010n 3.0 24300n 3.0
-+ 24310n 3.0 24600n 3.0 24610n 3.0 24900n 3.0 24910n 3.0 25200n 3.0
-+ 25210n 3.0 25500n 3.0 25510n 3.0 25800n 3.0 25810n 3.0 26100n 3.0
-+ 26110n 3.0 26400n 3.0 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
-+ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 3.0 27900n 3.0
-+ 27910n 3.0 28200n 3.0 28210n 3.0 28500n 3.0 28510n 3.0 28800n 3.0
-+ 28810n 0.3 29100n 0.3 29110n 0.3 29400n 0.3 29410n 3.0 29700n 3.0
-+ 29710n 0.3 30000n 0.3 30010n 0.3 30300n 0.3 30310n 0.3 30600n 0.3
-+ 30610n 0.3 30900n 0.3 30910n 0.3 31200n 0.3 31210n 0.3 31500n 0.3
-+ 31510n 0.3 31800n 0.3 31810n 0.3 32100n 0.3 32110n 0.3 32400n 0.3
-+ 32410n 0.3 32700n 0.3 32710n 0.3 33000n 0.3 33010n 0.3 33300n 0.3
-+ 33310n 3.0 33600n 3.0 33610n 0.3 33900n 0.3 33910n 3.0 34200n 3.0
-+ 34210n 0.3 34500n 0.3 34510n 3.0 34800n 3.0 34810n 0.3 35100n 0.3
-+ 35110n 3.0 35400n 3.0 35410n 0.3 35700n 0.3 35710n 3.0 36000n 3.0
-+ 36010n 0.3 36300n 0.3 36310n 3.0 36600n 3.0 36610n 0.3 36900n 0.3
-+ 36910n 0.3 37200n 0.3 37210n 0.3 37500n 0.3 37510n 0.3 37800n 0.3
-+ 37810n 0.3 38100n 0.3 38110n 0.3 38400n 0.3 38410n 0.3 38700n 0.3
-+ 38710n 0.3 39000n 0.3 39010n 0.3 39300n 0.3 39310n 0.3 39600n 0.3
-+ 39610n 0.3 39900n 0.3 39910n 0.3 40200n 0.3 40210n 0.3 40500n 0.3
-+ 40510n 0.3 40800n 0.3 40810n 0.3 41100n 0.3 41110n 0.3 41400n 0.3
-+ 41410n 0.3 41700n 0.3 41710n 0.3 42000n 0.3 42010n 0.3 42300n 0.3
-+ 42310n 0.3 42600n 0.3 42610n 0.3 42900n 0.3 42910n 0.3 43200n 0.3
-+ 43210n 0.3 43500n 0.3 43510n 0.3 43800n 0.3 43810n 0.3 44100n 0.3
-+ 44110n 0.3 44400n 0.3 44410n 0.3 44700n 0.3 44710n 0.3 45000n 0.3
-+ 45010n 0.3 45300n 0.3 45310n 0.3 )
-vpad2 pad2src 0 pwl(
-+ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 3.0 12600n 3.0
-+ 12610n 3.0 12900n 3.0 12910n 3.0 13200n 3.0 13210n 0.3 13500n 0.3
-+ 13510n 3.0 13800n 3.0 13810n 3.0 14100n 3.0 14110n 3.0 14400n 3.0
-+ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 3.0 15300n 3.0
-+ 15310n 3.0 15600n 3.0 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
++ 13510n 0.3 13800n 0.3 13810n 0.3 14100n 0.3 14110n 3.0 14400n 3.0
++ 14410n 3.0 14700n 3.0 14710n 0.3 15000n 0.3 15010n 0.3 15300n 0.3
++ 15310n 3.0 15600n 3.0 15610n 3.0 15900n 3.0 15910n 0.3 16200n 0.3
 + 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 0.3 17100n 0.3
-+ 17110n 3.0 17400n 3.0 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
-+ 18010n 3.0 18300n 3.0 18310n 3.0 18600n 3.0 18610n 3.0 18900n 3.0
-+ 18910n 3.0 19200n 3.0 19210n 3.0 19500n 3.0 19510n 3.0 19800n 3.0
-+ 19810n 3.0 20100n 3.0 20110n 0.3 20400n 0.3 20410n 3.0 20700n 3.0
-+ 20710n 0.3 21000n 0.3 21010n 3.0 21300n 3.0 21310n 0.3 21600n 0.3
-+ 21610n 3.0 21900n 3.0 21910n 0.3 22200n 0.3 22210n 3.0 22500n 3.0
-+ 22510n 0.3 22800n 0.3 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
-+ 23410n 3.0 23700n 3.0 23710n 3.0 24000n 3.0 24010n 3.0 24300n 3.0
-+ 24310n 3.0 24600n 3.0 24610n 3.0 24900n 3.0 24910n 3.0 25200n 3.0
-+ 25210n 3.0 25500n 3.0 25510n 3.0 25800n 3.0 25810n 3.0 26100n 3.0
-+ 26110n 3.0 26400n 3.0 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
-+ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 3.0 27900n 3.0
-+ 27910n 3.0 28200n 3.0 28210n 3.0 28500n 3.0 28510n 3.0 28800n 3.0
-+ 28810n 0.3 29100n 0.3 29110n 0.3 29400n 0.3 29410n 0.3 29700n 0.3
-+ 29710n 0.3 30000n 0.3 30010n 3.0 30300n 3.0 30310n 0.3 30600n 0.3
-+ 30610n 0.3 30900n 0.3 30910n 0.3 31200n 0.3 31210n 0.3 31500n 0.3
-+ 31510n 0.3 31800n 0.3 31810n 0.3 32100n 0.3 32110n 0.3 32400n 0.3
-+ 32410n 0.3 32700n 0.3 32710n 0.3 33000n 0.3 33010n 0.3 33300n 0.3
-+ 33310n 0.3 33600n 0.3 33610n 3.0 33900n 3.0 33910n 0.3 34200n 0.3
-+ 34210n 0.3 34500n 0.3 34510n 0.3 34800n 0.3 34810n 0.3 35100n 0.3
-+ 35110n 0.3 35400n 0.3 35410n 0.3 35700n 0.3 35710n 0.3 36000n 0.3
-+ 36010n 0.3 36300n 0.3 36310n 0.3 36600n 0.3 36610n 0.3 36900n 0.3
-+ 36910n 3.0 37200n 3.0 37210n 0.3 37500n 0.3 37510n 3.0 37800n 3.0
-+ 37810n 0.3 38100n 0.3 38110n 3.0 38400n 3.0 38410n 0.3 38700n 0.3
-+ 38710n 3.0 39000n 3.0 39010n 0.3 39300n 0.3 39310n 3.0 39600n 3.0
-+ 39610n 0.3 39900n 0.3 39910n 0.3 40200n 0.3 40210n 0.3 40500n 0.3
-+ 40510n 0.3 40800n 0.3 40810n 0.3 41100n 0.3 41110n 0.3 41400n 0.3
-+ 41410n 0.3 41700n 0.3 41710n 0.3 42000n 0.3 42010n 0.3 42300n 0.3
-+ 42310n 0.3 42600n 0.3 42610n 0.3 42900n 0.3 42910n 0.3 43200n 0.3
-+ 43210n 0.3 43500n 0.3 43510n 0.3 43800n 0.3 43810n 0.3 44100n 0.3
-+ 44110n 0.3 44400n 0.3 44410n 0.3 44700n 0.3 44710n 0.3 45000n 0.3
-+ 45010n 0.3 45300n 0.3 45310n 0.3 )
-vpad3 pad3src 0 pwl(
-+ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 3.0 12600n 3.0
-+ 12610n 3.0 12900n 3.0 12910n 3.0 13200n 3.0 13210n 3.0 13500n 3.0
-+ 13510n 3.0 13800n 3.0 13810n 0.3 14100n 0.3 14110n 3.0 14400n 3.0
-+ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 3.0 15300n 3.0
-+ 15310n 3.0 15600n 3.0 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
-+ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 3.0 17100n 3.0
-+ 17110n 3.0 17400n 3.0 17410n 0.3 17700n 0.3 17710n 3.0 18000n 3.0
-+ 18010n 3.0 18300n 3.0 18310n 3.0 18600n 3.0 18610n 3.0 18900n 3.0
-+ 18910n 3.0 19200n 3.0 19210n 3.0 19500n 3.0 19510n 3.0 19800n 3.0
-+ 19810n 3.0 20100n 3.0 20110n 3.0 20400n 3.0 20410n 0.3 20700n 0.3
-+ 20710n 3.0 21000n 3.0 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
-+ 21610n 3.0 21900n 3.0 21910n 3.0 22200n 3.0 22210n 3.0 22500n 3.0
-+ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 0.3 23400n 0.3
-+ 23410n 3.0 23700n 3.0 23710n 0.3 24000n 0.3 24010n 3.0 24300n 3.0
-+ 24310n 0.3 24600n 0.3 24610n 3.0 24900n 3.0 24910n 0.3 25200n 0.3
-+ 25210n 3.0 25500n 3.0 25510n 3.0 25800n 3.0 25810n 3.0 26100n 3.0
-+ 26110n 3.0 26400n 3.0 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
-+ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 3.0 27900n 3.0
-+ 27910n 3.0 28200n 3.0 28210n 3.0 28500n 3.0 28510n 3.0 28800n 3.0
-+ 28810n 0.3 29100n 0.3 29110n 0.3 29400n 0.3 29410n 0.3 29700n 0.3
-+ 29710n 0.3 30000n 0.3 30010n 0.3 30300n 0.3 30310n 0.3 30600n 0.3
-+ 30610n 3.0 30900n 3.0 30910n 0.3 31200n 0.3 31210n 0.3 31500n 0.3
-+ 31510n 0.3 31800n 0.3 31810n 0.3 32100n 0.3 32110n 0.3 32400n 0.3
-+ 32410n 0.3 32700n 0.3 32710n 0.3 33000n 0.3 33010n 0.3 33300n 0.3
-+ 33310n 0.3 33600n 0.3 33610n 0.3 33900n 0.3 33910n 0.3 34200n 0.3
-+ 34210n 3.0 34500n 3.0 34510n 0.3 34800n 0.3 34810n 0.3 35100n 0.3
-+ 35110n 0.3 35400n 0.3 35410n 0.3 35700n 0.3 35710n 0.3 36000n 0.3
-+ 36010n 0.3 36300n 0.3 36310n 0.3 36600n 0.3 36610n 0.3 36900n 0.3
-+ 36910n 0.3 37200n 0.3 37210n 3.0 37500n 3.0 37510n 0.3 37800n 0.3
-+ 37810n 0.3 38100n 0.3 38110n 0.3 38400n 0.3 38410n 0.3 38700n 0.3
-+ 38710n 0.3 39000n 0.3 39010n 0.3 39300n 0.3 39310n 0.3 39600n 0.3
-+ 39610n 0.3 39900n 0.3 39910n 3.0 40200n 3.0 40210n 0.3 40500n 0.3
-+ 40510n 3.0 40800n 3.0 40810n 0.3 41100n 0.3 41110n 3.0 41400n 3.0
-+ 41410n 0.3 41700n 0.3 41710n 3.0 42000n 3.0 42010n 0.3 42300n 0.3
-+ 42310n 0.3 42600n 0.3 42610n 0.3 42900n 0.3 42910n 0.3 43200n 0.3
-+ 43210n 0.3 43500n 0.3 43510n 0.3 43800n 0.3 43810n 0.3 44100n 0.3
-+ 44110n 0.3 44400n 0.3 44410n 0.3 44700n 0.3 44710n 0.3 45000n 0.3
-+ 45010n 0.3 45300n 0.3 45310n 0.3 )
-vpad4 pad4src 0 pwl(
-+ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 3.0 12600n 3.0
-+ 12610n 3.0 12900n 3.0 12910n 3.0 13200n 3.0 13210n 3.0 13500n 3.0
-+ 13510n 3.0 13800n 3.0 13810n 3.0 14100n 3.0 14110n 3.0 14400n 3.0
-+ 14410n 0.3 14700n 0.3 14710n 3.0 15000n 3.0 15010n 3.0 15300n 3.0
-+ 15310n 3.0 15600n 3.0 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
-+ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 3.0 17100n 3.0
-+ 17110n 3.0 17400n 3.0 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
-+ 18010n 0.3 18300n 0.3 18310n 3.0 18600n 3.0 18610n 3.0 18900n 3.0
-+ 18910n 3.0 19200n 3.0 19210n 3.0 19500n 3.0 19510n 3.0 19800n 3.0
-+ 19810n 3.0 20100n 3.0 20110n 3.0 20400n 3.0 20410n 3.0 20700n 3.0
-+ 20710n 3.0 21000n 3.0 21010n 0.3 21300n 0.3 21310n 3.0 21600n 3.0
-+ 21610n 3.0 21900n 3.0 21910n 3.0 22200n 3.0 22210n 3.0 22500n 3.0
++ 17110n 0.3 17400n 0.3 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
++ 18010n 0.3 18300n 0.3 18310n 0.3 18600n 0.3 18610n 3.0 18900n 3.0
++ 18910n 3.0 19200n 3.0 19210n 0.3 19500n 0.3 19510n 0.3 19800n 0.3
++ 19810n 0.3 20100n 0.3 20110n 3.0 20400n 3.0 20410n 0.3 20700n 0.3
++ 20710n 0.3 21000n 0.3 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
++ 21610n 0.3 21900n 0.3 21910n 0.3 22200n 0.3 22210n 3.0 22500n 3.0
 + 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
-+ 23410n 0.3 23700n 0.3 23710n 3.0 24000n 3.0 24010n 3.0 24300n 3.0
-+ 24310n 3.0 24600n 3.0 24610n 3.0 24900n 3.0 24910n 3.0 25200n 3.0
-+ 25210n 3.0 25500n 3.0 25510n 0.3 25800n 0.3 25810n 3.0 26100n 3.0
-+ 26110n 0.3 26400n 0.3 26410n 3.0 26700n 3.0 26710n 0.3 27000n 0.3
-+ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 3.0 27900n 3.0
-+ 27910n 3.0 28200n 3.0 28210n 3.0 28500n 3.0 28510n 3.0 28800n 3.0
-+ 28810n 0.3 29100n 0.3 29110n 0.3 29400n 0.3 29410n 0.3 29700n 0.3
-+ 29710n 0.3 30000n 0.3 30010n 0.3 30300n 0.3 30310n 0.3 30600n 0.3
-+ 30610n 0.3 30900n 0.3 30910n 0.3 31200n 0.3 31210n 3.0 31500n 3.0
-+ 31510n 0.3 31800n 0.3 31810n 0.3 32100n 0.3 32110n 0.3 32400n 0.3
-+ 32410n 0.3 32700n 0.3 32710n 0.3 33000n 0.3 33010n 0.3 33300n 0.3
-+ 33310n 0.3 33600n 0.3 33610n 0.3 33900n 0.3 33910n 0.3 34200n 0.3
-+ 34210n 0.3 34500n 0.3 34510n 0.3 34800n 0.3 34810n 3.0 35100n 3.0
-+ 35110n 0.3 35400n 0.3 35410n 0.3 35700n 0.3 35710n 0.3 36000n 0.3
-+ 36010n 0.3 36300n 0.3 36310n 0.3 36600n 0.3 36610n 0.3 36900n 0.3
-+ 36910n 0.3 37200n 0.3 37210n 0.3 37500n 0.3 37510n 0.3 37800n 0.3
-+ 37810n 3.0 38100n 3.0 38110n 0.3 38400n 0.3 38410n 0.3 38700n 0.3
-+ 38710n 0.3 39000n 0.3 39010n 0.3 39300n 0.3 39310n 0.3 39600n 0.3
-+ 39610n 0.3 39900n 0.3 39910n 0.3 40200n 0.3 40210n 3.0 40500n 3.0
-+ 40510n 0.3 40800n 0.3 40810n 0.3 41100n 0.3 41110n 0.3 41400n 0.3
-+ 41410n 0.3 41700n 0.3 41710n 0.3 42000n 0.3 42010n 0.3 42300n 0.3
-+ 42310n 3.0 42600n 3.0 42610n 0.3 42900n 0.3 42910n 3.0 43200n 3.0
-+ 43210n 0.3 43500n 0.3 43510n 3.0 43800n 3.0 43810n 0.3 44100n 0.3
-+ 44110n 0.3 44400n 0.3 44410n 0.3 44700n 0.3 44710n 0.3 45000n 0.3
-+ 45010n 0.3 45300n 0.3 45310n 0.3 )
-vpad5 pad5src 0 pwl(
-+ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 3.0 12600n 3.0
-+ 12610n 3.0 12900n 3.0 12910n 3.0 13200n 3.0 13210n 3.0 13500n 3.0
-+ 13510n 3.0 13800n 3.0 13810n 3.0 14100n 3.0 14110n 3.0 14400n 3.0
-+ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 0.3 15300n 0.3
-+ 15310n 3.0 15600n 3.0 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
-+ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 3.0 17100n 3.0
-+ 17110n 3.0 17400n 3.0 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
-+ 18010n 3.0 18300n 3.0 18310n 3.0 18600n 3.0 18610n 0.3 18900n 0.3
-+ 18910n 3.0 19200n 3.0 19210n 3.0 19500n 3.0 19510n 3.0 19800n 3.0
-+ 19810n 3.0 20100n 3.0 20110n 3.0 20400n 3.0 20410n 3.0 20700n 3.0
-+ 20710n 3.0 21000n 3.0 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
-+ 21610n 0.3 21900n 0.3 21910n 3.0 22200n 3.0 22210n 3.0 22500n 3.0
-+ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
-+ 23410n 3.0 23700n 3.0 23710n 3.0 24000n 3.0 24010n 0.3 24300n 0.3
-+ 24310n 3.0 24600n 3.0 24610n 3.0 24900n 3.0 24910n 3.0 25200n 3.0
-+ 25210n 3.0 25500n 3.0 25510n 3.0 25800n 3.0 25810n 0.3 26100n 0.3
-+ 26110n 3.0 26400n 3.0 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
-+ 27010n 3.0 27300n 3.0 27310n 0.3 27600n 0.3 27610n 3.0 27900n 3.0
-+ 27910n 0.3 28200n 0.3 28210n 3.0 28500n 3.0 28510n 3.0 28800n 3.0
-+ 28810n 0.3 29100n 0.3 29110n 0.3 29400n 0.3 29410n 0.3 29700n 0.3
-+ 29710n 0.3 30000n 0.3 30010n 0.3 30300n 0.3 30310n 0.3 30600n 0.3
-+ 30610n 0.3 30900n 0.3 30910n 0.3 31200n 0.3 31210n 0.3 31500n 0.3
-+ 31510n 0.3 31800n 0.3 31810n 3.0 32100n 3.0 32110n 0.3 32400n 0.3
-+ 32410n 0.3 32700n 0.3 32710n 0.3 33000n 0.3 33010n 0.3 33300n 0.3
-+ 33310n 0.3 33600n 0.3 33610n 0.3 33900n 0.3 33910n 0.3 34200n 0.3
-+ 34210n 0.3 34500n 0.3 34510n 0.3 34800n 0.3 34810n 0.3 35100n 0.3
-+ 35110n 0.3 35400n 0.3 35410n 3.0 35700n 3.0 35710n 0.3 36000n 0.3
-+ 36010n 0.3 36300n 0.3 36310n 0.3 36600n 0.3 36610n 0.3 36900n 0.3
-+ 36910n 0.3 37200n 0.3 37210n 0.3 37500n 0.3 37510n 0.3 37800n 0.3
-+ 37810n 0.3 38100n 0.3 38110n 0.3 38400n 0.3 38410n 3.0 38700n 3.0
-+ 38710n 0.3 39000n 0.3 39010n 0.3 39300n 0.3 39310n 0.3 39600n 0.3
-+ 39610n 0.3 39900n 0.3 39910n 0.3 40200n 0.3 40210n 0.3 40500n 0.3
-+ 40510n 0.3 40800n 0.3 40810n 3.0 41100n 3.0 41110n 0.3 41400n 0.3
-+ 41410n 0.3 41700n 0.3 41710n 0.3 42000n 0.3 42010n 0.3 42300n 0.3
-+ 42310n 0.3 42600n 0.3 42610n 3.0 42900n 3.0 42910n 0.3 43200n 0.3
-+ 43210n 0.3 43500n 0.3 43510n 0.3 43800n 0.3 43810n 0.3 44100n 0.3
-+ 44110n 3.0 44400n 3.0 44410n 0.3 44700n 0.3 44710n 3.0 45000n 3.0
-+ 45010n 0.3 45300n 0.3 45310n 0.3 )
-vpad6 pad6src 0 pwl(
-+ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 3.0 12600n 3.0
-+ 12610n 3.0 12900n 3.0 12910n 3.0 13200n 3.0 13210n 3.0 13500n 3.0
-+ 13510n 3.0 13800n 3.0 13810n 3.0 14100n 3.0 14110n 3.0 14400n 3.0
-+ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 3.0 15300n 3.0
-+ 15310n 3.0 15600n 3.0 15610n 0.3 15900n 0.3 15910n 3.0 16200n 3.0
-+ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 3.0 17100n 3.0
-+ 17110n 3.0 17400n 3.0 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
-+ 18010n 3.0 18300n 3.0 18310n 3.0 18600n 3.0 18610n 3.0 18900n 3.0
-+ 18910n 3.0 19200n 3.0 19210n 0.3 19500n 0.3 19510n 3.0 19800n 3.0
-+ 19810n 3.0 20100n 3.0 20110n 3.0 20400n 3.0 20410n 3.0 20700n 3.0
-+ 20710n 3.0 21000n 3.0 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
-+ 21610n 3.0 21900n 3.0 21910n 3.0 22200n 3.0 22210n 0.3 22500n 0.3
-+ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
-+ 23410n 3.0 23700n 3.0 23710n 3.0 24000n 3.0 24010n 3.0 24300n 3.0
-+ 24310n 3.0 24600n 3.0 24610n 0.3 24900n 0.3 24910n 3.0 25200n 3.0
-+ 25210n 3.0 25500n 3.0 25510n 3.0 25800n 3.0 25810n 3.0 26100n 3.0
-+ 26110n 3.0 26400n 3.0 26410n 0.3 26700n 0.3 26710n 3.0 27000n 3.0
++ 23410n 0.3 23700n 0.3 23710n 0.3 24000n 0.3 24010n 3.0 24300n 3.0
++ 24310n 3.0 24600n 3.0 24610n 0.3 24900n 0.3 24910n 0.3 25200n 0.3
++ 25210n 0.3 25500n 0.3 25510n 3.0 25800n 3.0 25810n 0.3 26100n 0.3
++ 26110n 0.3 26400n 0.3 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
 + 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 0.3 27900n 0.3
-+ 27910n 3.0 28200n 3.0 28210n 3.0 28500n 3.0 28510n 0.3 28800n 0.3
-+ 28810n 0.3 29100n 0.3 29110n 0.3 29400n 0.3 29410n 0.3 29700n 0.3
-+ 29710n 0.3 30000n 0.3 30010n 0.3 30300n 0.3 30310n 0.3 30600n 0.3
-+ 30610n 0.3 30900n 0.3 30910n 0.3 31200n 0.3 31210n 0.3 31500n 0.3
-+ 31510n 0.3 31800n 0.3 31810n 0.3 32100n 0.3 32110n 0.3 32400n 0.3
-+ 32410n 3.0 32700n 3.0 32710n 0.3 33000n 0.3 33010n 0.3 33300n 0.3
-+ 33310n 0.3 33600n 0.3 33610n 0.3 33900n 0.3 33910n 0.3 34200n 0.3
-+ 34210n 0.3 34500n 0.3 34510n 0.3 34800n 0.3 34810n 0.3 35100n 0.3
-+ 35110n 0.3 35400n 0.3 35410n 0.3 35700n 0.3 35710n 0.3 36000n 0.3
-+ 36010n 3.0 36300n 3.0 36310n 0.3 36600n 0.3 36610n 0.3 36900n 0.3
-+ 36910n 0.3 37200n 0.3 37210n 0.3 37500n 0.3 37510n 0.3 37800n 0.3
-+ 37810n 0.3 38100n 0.3 38110n 0.3 38400n 0.3 38410n 0.3 38700n 0.3
-+ 38710n 0.3 39000n 0.3 39010n 3.0 39300n 3.0 39310n 0.3 39600n 0.3
-+ 39610n 0.3 39900n 0.3 39910n 0.3 40200n 0.3 40210n 0.3 40500n 0.3
-+ 40510n 0.3 40800n 0.3 40810n 0.3 41100n 0.3 41110n 0.3 41400n 0.3
-+ 41410n 3.0 41700n 3.0 41710n 0.3 42000n 0.3 42010n 0.3 42300n 0.3
-+ 42310n 0.3 42600n 0.3 42610n 0.3 42900n 0.3 42910n 0.3 43200n 0.3
-+ 43210n 3.0 43500n 3.0 43510n 0.3 43800n 0.3 43810n 0.3 44100n 0.3
-+ 44110n 0.3 44400n 0.3 44410n 3.0 44700n 3.0 44710n 0.3 45000n 0.3
-+ 45010n 0.3 45300n 0.3 45310n 3.0 )
-vpad7 pad7src 0 pwl(
++ 27910n 0.3 28200n 0.3 28210n 0.3 28500n 0.3 28510n 3.0 )
+vpad1 pad1src 0 pwl(
 + 0n 0 11000n 0 11010n 0.3 12300n 0.3 12310n 3.0 12600n 3.0
-+ 12610n 3.0 12900n 3.0 12910n 3.0 13200n 3.0 13210n 3.0 13500n 3.0
-+ 13510n 3.0 13800n 3.0 13810n 3.0 14100n 3.0 14110n 3.0 14400n 3.0
-+ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 3.0 15300n 3.0
-+ 15310n 3.0 15600n 3.0 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
-+ 16210n 0.3 16500n 0.3 16510n 3.0 16800n 3.0 16810n 3.0 17100n 3.0
-+ 17110n 3.0 17400n 3.0 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
-+ 18010n 3.0 18300n 3.0 18310n 3.0 18600n 3.0 18610n 3.0 18900n 3.0
-+ 18910n 3.0 19200n 3.0 19210n 3.0 19500n 3.0 19510n 3.0 19800n 3.0
++ 12610n 3.0 12900n 3.0 12910n 0.3 13200n 0.3 13210n 3.0 13500n 3.0
++ 13510n 3.0 13800n 3.0 13810n 0.3 14100n 0.3 14110n 0.3 14400n 0.3
++ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 0.3 15300n 0.3
++ 15310n 0.3 15600n 0.3 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
++ 16210n 3.0 16500n 3.0 16510n 0.3 16800n 0.3 16810n 0.3 17100n 0.3
++ 17110n 3.0 17400n 3.0 17410n 3.0 17700n 3.0 17710n 0.3 18000n 0.3
++ 18010n 0.3 18300n 0.3 18310n 3.0 18600n 3.0 18610n 3.0 18900n 3.0
++ 18910n 0.3 19200n 0.3 19210n 0.3 19500n 0.3 19510n 3.0 19800n 3.0
++ 19810n 0.3 20100n 0.3 20110n 3.0 20400n 3.0 20410n 0.3 20700n 0.3
++ 20710n 0.3 21000n 0.3 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
++ 21610n 0.3 21900n 0.3 21910n 0.3 22200n 0.3 22210n 3.0 22500n 3.0
++ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
++ 23410n 0.3 23700n 0.3 23710n 0.3 24000n 0.3 24010n 3.0 24300n 3.0
++ 24310n 3.0 24600n 3.0 24610n 0.3 24900n 0.3 24910n 0.3 25200n 0.3
++ 25210n 0.3 25500n 0.3 25510n 3.0 25800n 3.0 25810n 0.3 26100n 0.3
++ 26110n 0.3 26400n 0.3 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
++ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 0.3 27900n 0.3
++ 27910n 0.3 28200n 0.3 28210n 0.3 28500n 0.3 28510n 3.0 )
+vpad2 pad2src 0 pwl(
++ 0n 0 11000n 0 11010n 0.3 12300n 0.3 12310n 3.0 12600n 3.0
++ 12610n 0.3 12900n 0.3 12910n 0.3 13200n 0.3 13210n 0.3 13500n 0.3
++ 13510n 3.0 13800n 3.0 13810n 0.3 14100n 0.3 14110n 0.3 14400n 0.3
++ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 0.3 15300n 0.3
++ 15310n 0.3 15600n 0.3 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
++ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 3.0 17100n 3.0
++ 17110n 0.3 17400n 0.3 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
++ 18010n 0.3 18300n 0.3 18310n 0.3 18600n 0.3 18610n 3.0 18900n 3.0
++ 18910n 3.0 19200n 3.0 19210n 0.3 19500n 0.3 19510n 0.3 19800n 0.3
++ 19810n 0.3 20100n 0.3 20110n 0.3 20400n 0.3 20410n 0.3 20700n 0.3
++ 20710n 3.0 21000n 3.0 21010n 3.0 21300n 3.0 21310n 0.3 21600n 0.3
++ 21610n 0.3 21900n 0.3 21910n 3.0 22200n 3.0 22210n 3.0 22500n 3.0
++ 22510n 0.3 22800n 0.3 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
++ 23410n 0.3 23700n 0.3 23710n 0.3 24000n 0.3 24010n 3.0 24300n 3.0
++ 24310n 3.0 24600n 3.0 24610n 0.3 24900n 0.3 24910n 0.3 25200n 0.3
++ 25210n 0.3 25500n 0.3 25510n 3.0 25800n 3.0 25810n 0.3 26100n 0.3
++ 26110n 0.3 26400n 0.3 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
++ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 0.3 27900n 0.3
++ 27910n 0.3 28200n 0.3 28210n 0.3 28500n 0.3 28510n 3.0 )
+vpad3 pad3src 0 pwl(
++ 0n 0 11000n 0 11010n 0.3 12300n 0.3 12310n 3.0 12600n 3.0
++ 12610n 0.3 12900n 0.3 12910n 0.3 13200n 0.3 13210n 3.0 13500n 3.0
++ 13510n 3.0 13800n 3.0 13810n 3.0 14100n 3.0 14110n 0.3 14400n 0.3
++ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 0.3 15300n 0.3
++ 15310n 0.3 15600n 0.3 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
++ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 0.3 17100n 0.3
++ 17110n 0.3 17400n 0.3 17410n 0.3 17700n 0.3 17710n 3.0 18000n 3.0
++ 18010n 0.3 18300n 0.3 18310n 0.3 18600n 0.3 18610n 3.0 18900n 3.0
++ 18910n 3.0 19200n 3.0 19210n 0.3 19500n 0.3 19510n 0.3 19800n 0.3
 + 19810n 0.3 20100n 0.3 20110n 3.0 20400n 3.0 20410n 3.0 20700n 3.0
-+ 20710n 3.0 21000n 3.0 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
-+ 21610n 3.0 21900n 3.0 21910n 3.0 22200n 3.0 22210n 3.0 22500n 3.0
-+ 22510n 3.0 22800n 3.0 22810n 0.3 23100n 0.3 23110n 3.0 23400n 3.0
-+ 23410n 3.0 23700n 3.0 23710n 3.0 24000n 3.0 24010n 3.0 24300n 3.0
-+ 24310n 3.0 24600n 3.0 24610n 3.0 24900n 3.0 24910n 3.0 25200n 3.0
++ 20710n 0.3 21000n 0.3 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
++ 21610n 0.3 21900n 0.3 21910n 0.3 22200n 0.3 22210n 3.0 22500n 3.0
++ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 0.3 23400n 0.3
++ 23410n 0.3 23700n 0.3 23710n 3.0 24000n 3.0 24010n 3.0 24300n 3.0
++ 24310n 0.3 24600n 0.3 24610n 0.3 24900n 0.3 24910n 3.0 25200n 3.0
++ 25210n 0.3 25500n 0.3 25510n 3.0 25800n 3.0 25810n 0.3 26100n 0.3
++ 26110n 0.3 26400n 0.3 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
++ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 0.3 27900n 0.3
++ 27910n 0.3 28200n 0.3 28210n 0.3 28500n 0.3 28510n 3.0 )
+vpad4 pad4src 0 pwl(
++ 0n 0 11000n 0 11010n 0.3 12300n 0.3 12310n 3.0 12600n 3.0
++ 12610n 0.3 12900n 0.3 12910n 0.3 13200n 0.3 13210n 3.0 13500n 3.0
++ 13510n 3.0 13800n 3.0 13810n 0.3 14100n 0.3 14110n 0.3 14400n 0.3
++ 14410n 0.3 14700n 0.3 14710n 3.0 15000n 3.0 15010n 0.3 15300n 0.3
++ 15310n 0.3 15600n 0.3 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
++ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 0.3 17100n 0.3
++ 17110n 0.3 17400n 0.3 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
++ 18010n 3.0 18300n 3.0 18310n 0.3 18600n 0.3 18610n 3.0 18900n 3.0
++ 18910n 3.0 19200n 3.0 19210n 0.3 19500n 0.3 19510n 0.3 19800n 0.3
++ 19810n 0.3 20100n 0.3 20110n 3.0 20400n 3.0 20410n 0.3 20700n 0.3
++ 20710n 0.3 21000n 0.3 21010n 0.3 21300n 0.3 21310n 3.0 21600n 3.0
++ 21610n 0.3 21900n 0.3 21910n 0.3 22200n 0.3 22210n 3.0 22500n 3.0
++ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
++ 23410n 3.0 23700n 3.0 23710n 0.3 24000n 0.3 24010n 3.0 24300n 3.0
++ 24310n 3.0 24600n 3.0 24610n 0.3 24900n 0.3 24910n 0.3 25200n 0.3
++ 25210n 0.3 25500n 0.3 25510n 0.3 25800n 0.3 25810n 0.3 26100n 0.3
++ 26110n 3.0 26400n 3.0 26410n 3.0 26700n 3.0 26710n 0.3 27000n 0.3
++ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 0.3 27900n 0.3
++ 27910n 0.3 28200n 0.3 28210n 0.3 28500n 0.3 28510n 3.0 )
+vpad5 pad5src 0 pwl(
++ 0n 0 11000n 0 11010n 0.3 12300n 0.3 12310n 3.0 12600n 3.0
++ 12610n 0.3 12900n 0.3 12910n 0.3 13200n 0.3 13210n 3.0 13500n 3.0
++ 13510n 3.0 13800n 3.0 13810n 0.3 14100n 0.3 14110n 0.3 14400n 0.3
++ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 3.0 15300n 3.0
++ 15310n 0.3 15600n 0.3 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
++ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 0.3 17100n 0.3
++ 17110n 0.3 17400n 0.3 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
++ 18010n 0.3 18300n 0.3 18310n 0.3 18600n 0.3 18610n 0.3 18900n 0.3
++ 18910n 3.0 19200n 3.0 19210n 0.3 19500n 0.3 19510n 0.3 19800n 0.3
++ 19810n 0.3 20100n 0.3 20110n 3.0 20400n 3.0 20410n 0.3 20700n 0.3
++ 20710n 0.3 21000n 0.3 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
++ 21610n 3.0 21900n 3.0 21910n 0.3 22200n 0.3 22210n 3.0 22500n 3.0
++ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
++ 23410n 0.3 23700n 0.3 23710n 0.3 24000n 0.3 24010n 0.3 24300n 0.3
++ 24310n 3.0 24600n 3.0 24610n 0.3 24900n 0.3 24910n 0.3 25200n 0.3
 + 25210n 0.3 25500n 0.3 25510n 3.0 25800n 3.0 25810n 3.0 26100n 3.0
-+ 26110n 3.0 26400n 3.0 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
-+ 27010n 0.3 27300n 0.3 27310n 3.0 27600n 3.0 27610n 3.0 27900n 3.0
-+ 27910n 3.0 28200n 3.0 28210n 0.3 28500n 0.3 28510n 3.0 28800n 3.0
-+ 28810n 3.0 29100n 3.0 29110n 0.3 29400n 0.3 29410n 0.3 29700n 0.3
-+ 29710n 0.3 30000n 0.3 30010n 0.3 30300n 0.3 30310n 0.3 30600n 0.3
-+ 30610n 0.3 30900n 0.3 30910n 0.3 31200n 0.3 31210n 0.3 31500n 0.3
-+ 31510n 0.3 31800n 0.3 31810n 0.3 32100n 0.3 32110n 0.3 32400n 0.3
-+ 32410n 0.3 32700n 0.3 32710n 0.3 33000n 0.3 33010n 3.0 33300n 3.0
-+ 33310n 0.3 33600n 0.3 33610n 0.3 33900n 0.3 33910n 0.3 34200n 0.3
-+ 34210n 0.3 34500n 0.3 34510n 0.3 34800n 0.3 34810n 0.3 35100n 0.3
-+ 35110n 0.3 35400n 0.3 35410n 0.3 35700n 0.3 35710n 0.3 36000n 0.3
-+ 36010n 0.3 36300n 0.3 36310n 0.3 36600n 0.3 36610n 3.0 36900n 3.0
-+ 36910n 0.3 37200n 0.3 37210n 0.3 37500n 0.3 37510n 0.3 37800n 0.3
-+ 37810n 0.3 38100n 0.3 38110n 0.3 38400n 0.3 38410n 0.3 38700n 0.3
-+ 38710n 0.3 39000n 0.3 39010n 0.3 39300n 0.3 39310n 0.3 39600n 0.3
-+ 39610n 3.0 39900n 3.0 39910n 0.3 40200n 0.3 40210n 0.3 40500n 0.3
-+ 40510n 0.3 40800n 0.3 40810n 0.3 41100n 0.3 41110n 0.3 41400n 0.3
-+ 41410n 0.3 41700n 0.3 41710n 0.3 42000n 0.3 42010n 3.0 42300n 3.0
-+ 42310n 0.3 42600n 0.3 42610n 0.3 42900n 0.3 42910n 0.3 43200n 0.3
-+ 43210n 0.3 43500n 0.3 43510n 0.3 43800n 0.3 43810n 3.0 44100n 3.0
-+ 44110n 0.3 44400n 0.3 44410n 0.3 44700n 0.3 44710n 0.3 45000n 0.3
-+ 45010n 3.0 45300n 3.0 45310n 0.3 )
++ 26110n 0.3 26400n 0.3 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
++ 27010n 3.0 27300n 3.0 27310n 0.3 27600n 0.3 27610n 0.3 27900n 0.3
++ 27910n 3.0 28200n 3.0 28210n 0.3 28500n 0.3 28510n 3.0 )
+vpad6 pad6src 0 pwl(
++ 0n 0 11000n 0 11010n 0.3 12300n 0.3 12310n 3.0 12600n 3.0
++ 12610n 0.3 12900n 0.3 12910n 0.3 13200n 0.3 13210n 3.0 13500n 3.0
++ 13510n 3.0 13800n 3.0 13810n 0.3 14100n 0.3 14110n 0.3 14400n 0.3
++ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 0.3 15300n 0.3
++ 15310n 0.3 15600n 0.3 15610n 0.3 15900n 0.3 15910n 3.0 16200n 3.0
++ 16210n 3.0 16500n 3.0 16510n 3.0 16800n 3.0 16810n 0.3 17100n 0.3
++ 17110n 0.3 17400n 0.3 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
++ 18010n 0.3 18300n 0.3 18310n 0.3 18600n 0.3 18610n 3.0 18900n 3.0
++ 18910n 3.0 19200n 3.0 19210n 3.0 19500n 3.0 19510n 0.3 19800n 0.3
++ 19810n 0.3 20100n 0.3 20110n 3.0 20400n 3.0 20410n 0.3 20700n 0.3
++ 20710n 0.3 21000n 0.3 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
++ 21610n 0.3 21900n 0.3 21910n 0.3 22200n 0.3 22210n 0.3 22500n 0.3
++ 22510n 3.0 22800n 3.0 22810n 3.0 23100n 3.0 23110n 3.0 23400n 3.0
++ 23410n 0.3 23700n 0.3 23710n 0.3 24000n 0.3 24010n 3.0 24300n 3.0
++ 24310n 3.0 24600n 3.0 24610n 3.0 24900n 3.0 24910n 0.3 25200n 0.3
++ 25210n 0.3 25500n 0.3 25510n 3.0 25800n 3.0 25810n 0.3 26100n 0.3
++ 26110n 0.3 26400n 0.3 26410n 0.3 26700n 0.3 26710n 3.0 27000n 3.0
++ 27010n 3.0 27300n 3.0 27310n 3.0 27600n 3.0 27610n 3.0 27900n 3.0
++ 27910n 0.3 28200n 0.3 28210n 0.3 28500n 0.3 28510n 0.3 )
+vpad7 pad7src 0 pwl(
++ 0n 0 11000n 0 11010n 3.0 12300n 3.0 12310n 3.0 12600n 3.0
++ 12610n 0.3 12900n 0.3 12910n 0.3 13200n 0.3 13210n 3.0 13500n 3.0
++ 13510n 3.0 13800n 3.0 13810n 0.3 14100n 0.3 14110n 0.3 14400n 0.3
++ 14410n 3.0 14700n 3.0 14710n 3.0 15000n 3.0 15010n 0.3 15300n 0.3
++ 15310n 0.3 15600n 0.3 15610n 3.0 15900n 3.0 15910n 3.0 16200n 3.0
++ 16210n 0.3 16500n 0.3 16510n 3.0 16800n 3.0 16810n 0.3 17100n 0.3
++ 17110n 0.3 17400n 0.3 17410n 3.0 17700n 3.0 17710n 3.0 18000n 3.0
++ 18010n 0.3 18300n 0.3 18310n 0.3 18600n 0.3 18610n 3.0 18900n 3.0
++ 18910n 3.0 19200n 3.0 19210n 0.3 19500n 0.3 19510n 0.3 19800n 0.3
++ 19810n 3.0 20100n 3.0 20110n 3.0 20400n 3.0 20410n 0.3 20700n 0.3
++ 20710n 0.3 21000n 0.3 21010n 3.0 21300n 3.0 21310n 3.0 21600n 3.0
++ 21610n 0.3 21900n 0.3 21910n 0.3 22200n 0.3 22210n 3.0 22500n 3.0
++ 22510n 3.0 22800n 3.0 22810n 0.3 23100n 0.3 23110n 3.0 23400n 3.0
++ 23410n 0.3 23700n 0.3 23710n 0.3 24000n 0.3 24010n 3.0 24300n 3.0
++ 24310n 3.0 24600n 3.0 24610n 0.3 24900n 0.3 24910n 0.3 25200n 0.3
++ 25210n 3.0 25500n 3.0 25510n 3.0 25800n 3.0 25810n 0.3 26100n 0.3
++ 26110n 0.3 26400n 0.3 26410n 3.0 26700n 3.0 26710n 3.0 27000n 3.0
++ 27010n 0.3 27300n 0.3 27310n 3.0 27600n 3.0 27610n 0.3 27900n 0.3
++ 27910n 0.3 28200n 0.3 28210n 3.0 28500n 3.0 28510n 3.0 )
 
 * select pins
 vs0 s0src 0 pwl(
@@ -357,26 +205,7 @@ vs0 s0src 0 pwl(
 + 25350n {vdd} 25360n 0 25650n 0 25660n {vdd} 25950n {vdd} 25960n 0
 + 26250n 0 26260n 0 26550n 0 26560n 0 26850n 0 26860n {vdd}
 + 27150n {vdd} 27160n {vdd} 27450n {vdd} 27460n 0 27750n 0 27760n {vdd}
-+ 28050n {vdd} 28060n {vdd} 28350n {vdd} 28360n 0 28650n 0 28660n {vdd}
-+ 28950n {vdd} 28960n 0 29250n 0 29260n {vdd} 29550n {vdd} 29560n 0
-+ 29850n 0 29860n 0 30150n 0 30160n 0 30450n 0 30460n {vdd}
-+ 30750n {vdd} 30760n 0 31050n 0 31060n 0 31350n 0 31360n 0
-+ 31650n 0 31660n {vdd} 31950n {vdd} 31960n 0 32250n 0 32260n 0
-+ 32550n 0 32560n 0 32850n 0 32860n {vdd} 33150n {vdd} 33160n {vdd}
-+ 33450n {vdd} 33460n 0 33750n 0 33760n {vdd} 34050n {vdd} 34060n {vdd}
-+ 34350n {vdd} 34360n {vdd} 34650n {vdd} 34660n 0 34950n 0 34960n {vdd}
-+ 35250n {vdd} 35260n {vdd} 35550n {vdd} 35560n {vdd} 35850n {vdd} 35860n 0
-+ 36150n 0 36160n {vdd} 36450n {vdd} 36460n {vdd} 36750n {vdd} 36760n 0
-+ 37050n 0 37060n {vdd} 37350n {vdd} 37360n 0 37650n 0 37660n 0
-+ 37950n 0 37960n 0 38250n 0 38260n {vdd} 38550n {vdd} 38560n 0
-+ 38850n 0 38860n 0 39150n 0 39160n 0 39450n 0 39460n {vdd}
-+ 39750n {vdd} 39760n {vdd} 40050n {vdd} 40060n 0 40350n 0 40360n {vdd}
-+ 40650n {vdd} 40660n {vdd} 40950n {vdd} 40960n {vdd} 41250n {vdd} 41260n 0
-+ 41550n 0 41560n {vdd} 41850n {vdd} 41860n {vdd} 42150n {vdd} 42160n 0
-+ 42450n 0 42460n {vdd} 42750n {vdd} 42760n 0 43050n 0 43060n 0
-+ 43350n 0 43360n 0 43650n 0 43660n {vdd} 43950n {vdd} 43960n {vdd}
-+ 44250n {vdd} 44260n 0 44550n 0 44560n {vdd} 44850n {vdd} 44860n {vdd}
-+ 45150n {vdd} 45160n 0 45450n 0 45460n {vdd} )
++ 28050n {vdd} 28060n {vdd} 28350n {vdd} 28360n 0 28650n 0 28660n {vdd} )
 vs1 s1src 0 pwl(
 + 0n 0 10000n {vdd} 12150n {vdd} 12160n 0 12450n 0 12460n 0
 + 12750n 0 12760n 0 13050n 0 13060n {vdd} 13350n {vdd} 13360n 0
@@ -396,26 +225,7 @@ vs1 s1src 0 pwl(
 + 25350n {vdd} 25360n 0 25650n 0 25660n 0 25950n 0 25960n 0
 + 26250n 0 26260n {vdd} 26550n {vdd} 26560n 0 26850n 0 26860n {vdd}
 + 27150n {vdd} 27160n 0 27450n 0 27460n {vdd} 27750n {vdd} 27760n 0
-+ 28050n 0 28060n {vdd} 28350n {vdd} 28360n {vdd} 28650n {vdd} 28660n {vdd}
-+ 28950n {vdd} 28960n 0 29250n 0 29260n 0 29550n 0 29560n 0
-+ 29850n 0 29860n {vdd} 30150n {vdd} 30160n 0 30450n 0 30460n {vdd}
-+ 30750n {vdd} 30760n 0 31050n 0 31060n 0 31350n 0 31360n 0
-+ 31650n 0 31660n 0 31950n 0 31960n 0 32250n 0 32260n {vdd}
-+ 32550n {vdd} 32560n 0 32850n 0 32860n {vdd} 33150n {vdd} 33160n 0
-+ 33450n 0 33460n {vdd} 33750n {vdd} 33760n 0 34050n 0 34060n {vdd}
-+ 34350n {vdd} 34360n 0 34650n 0 34660n 0 34950n 0 34960n 0
-+ 35250n 0 35260n 0 35550n 0 35560n 0 35850n 0 35860n {vdd}
-+ 36150n {vdd} 36160n 0 36450n 0 36460n {vdd} 36750n {vdd} 36760n {vdd}
-+ 37050n {vdd} 37060n {vdd} 37350n {vdd} 37360n {vdd} 37650n {vdd} 37660n 0
-+ 37950n 0 37960n {vdd} 38250n {vdd} 38260n 0 38550n 0 38560n {vdd}
-+ 38850n {vdd} 38860n {vdd} 39150n {vdd} 39160n {vdd} 39450n {vdd} 39460n {vdd}
-+ 39750n {vdd} 39760n {vdd} 40050n {vdd} 40060n 0 40350n 0 40360n {vdd}
-+ 40650n {vdd} 40660n 0 40950n 0 40960n {vdd} 41250n {vdd} 41260n {vdd}
-+ 41550n {vdd} 41560n {vdd} 41850n {vdd} 41860n {vdd} 42150n {vdd} 42160n 0
-+ 42450n 0 42460n 0 42750n 0 42760n 0 43050n 0 43060n {vdd}
-+ 43350n {vdd} 43360n 0 43650n 0 43660n {vdd} 43950n {vdd} 43960n 0
-+ 44250n 0 44260n {vdd} 44550n {vdd} 44560n 0 44850n 0 44860n {vdd}
-+ 45150n {vdd} 45160n {vdd} 45450n {vdd} 45460n {vdd} )
++ 28050n 0 28060n {vdd} 28350n {vdd} 28360n {vdd} 28650n {vdd} 28660n {vdd} )
 vs2 s2src 0 pwl(
 + 0n 0 10000n {vdd} 12150n {vdd} 12160n 0 12450n 0 12460n 0
 + 12750n 0 12760n 0 13050n 0 13060n 0 13350n 0 13360n 0
@@ -435,26 +245,7 @@ vs2 s2src 0 pwl(
 + 25350n {vdd} 25360n {vdd} 25650n {vdd} 25660n {vdd} 25950n {vdd} 25960n {vdd}
 + 26250n {vdd} 26260n {vdd} 26550n {vdd} 26560n {vdd} 26850n {vdd} 26860n {vdd}
 + 27150n {vdd} 27160n {vdd} 27450n {vdd} 27460n {vdd} 27750n {vdd} 27760n {vdd}
-+ 28050n {vdd} 28060n {vdd} 28350n {vdd} 28360n {vdd} 28650n {vdd} 28660n {vdd}
-+ 28950n {vdd} 28960n 0 29250n 0 29260n 0 29550n 0 29560n 0
-+ 29850n 0 29860n 0 30150n 0 30160n 0 30450n 0 30460n 0
-+ 30750n 0 30760n 0 31050n 0 31060n {vdd} 31350n {vdd} 31360n 0
-+ 31650n 0 31660n {vdd} 31950n {vdd} 31960n 0 32250n 0 32260n {vdd}
-+ 32550n {vdd} 32560n 0 32850n 0 32860n {vdd} 33150n {vdd} 33160n 0
-+ 33450n 0 33460n 0 33750n 0 33760n 0 34050n 0 34060n 0
-+ 34350n 0 34360n 0 34650n 0 34660n {vdd} 34950n {vdd} 34960n 0
-+ 35250n 0 35260n {vdd} 35550n {vdd} 35560n 0 35850n 0 35860n {vdd}
-+ 36150n {vdd} 36160n 0 36450n 0 36460n {vdd} 36750n {vdd} 36760n 0
-+ 37050n 0 37060n 0 37350n 0 37360n 0 37650n 0 37660n {vdd}
-+ 37950n {vdd} 37960n 0 38250n 0 38260n {vdd} 38550n {vdd} 38560n 0
-+ 38850n 0 38860n {vdd} 39150n {vdd} 39160n 0 39450n 0 39460n {vdd}
-+ 39750n {vdd} 39760n 0 40050n 0 40060n {vdd} 40350n {vdd} 40360n 0
-+ 40650n 0 40660n {vdd} 40950n {vdd} 40960n 0 41250n 0 41260n {vdd}
-+ 41550n {vdd} 41560n 0 41850n 0 41860n {vdd} 42150n {vdd} 42160n {vdd}
-+ 42450n {vdd} 42460n {vdd} 42750n {vdd} 42760n {vdd} 43050n {vdd} 43060n {vdd}
-+ 43350n {vdd} 43360n {vdd} 43650n {vdd} 43660n {vdd} 43950n {vdd} 43960n {vdd}
-+ 44250n {vdd} 44260n {vdd} 44550n {vdd} 44560n {vdd} 44850n {vdd} 44860n {vdd}
-+ 45150n {vdd} 45160n {vdd} 45450n {vdd} 45460n {vdd} )
++ 28050n {vdd} 28060n {vdd} 28350n {vdd} 28360n {vdd} 28650n {vdd} 28660n {vdd} )
 
 * breakpoint grid: keeps the step at 0.5 ns or less for 40 ns from each select edge,
 * while tmax stays at 2 ns elsewhere, so the long supply ramp costs little
@@ -514,67 +305,11 @@ vgrid52 grid52 grid51 pulse(0 1 27750n 0.5n 0.5n 0.5n 2n 20)
 vgrid53 grid53 grid52 pulse(0 1 28050n 0.5n 0.5n 0.5n 2n 20)
 vgrid54 grid54 grid53 pulse(0 1 28350n 0.5n 0.5n 0.5n 2n 20)
 vgrid55 grid55 grid54 pulse(0 1 28650n 0.5n 0.5n 0.5n 2n 20)
-vgrid56 grid56 grid55 pulse(0 1 28950n 0.5n 0.5n 0.5n 2n 20)
-vgrid57 grid57 grid56 pulse(0 1 29250n 0.5n 0.5n 0.5n 2n 20)
-vgrid58 grid58 grid57 pulse(0 1 29550n 0.5n 0.5n 0.5n 2n 20)
-vgrid59 grid59 grid58 pulse(0 1 29850n 0.5n 0.5n 0.5n 2n 20)
-vgrid60 grid60 grid59 pulse(0 1 30150n 0.5n 0.5n 0.5n 2n 20)
-vgrid61 grid61 grid60 pulse(0 1 30450n 0.5n 0.5n 0.5n 2n 20)
-vgrid62 grid62 grid61 pulse(0 1 30750n 0.5n 0.5n 0.5n 2n 20)
-vgrid63 grid63 grid62 pulse(0 1 31050n 0.5n 0.5n 0.5n 2n 20)
-vgrid64 grid64 grid63 pulse(0 1 31350n 0.5n 0.5n 0.5n 2n 20)
-vgrid65 grid65 grid64 pulse(0 1 31650n 0.5n 0.5n 0.5n 2n 20)
-vgrid66 grid66 grid65 pulse(0 1 31950n 0.5n 0.5n 0.5n 2n 20)
-vgrid67 grid67 grid66 pulse(0 1 32250n 0.5n 0.5n 0.5n 2n 20)
-vgrid68 grid68 grid67 pulse(0 1 32550n 0.5n 0.5n 0.5n 2n 20)
-vgrid69 grid69 grid68 pulse(0 1 32850n 0.5n 0.5n 0.5n 2n 20)
-vgrid70 grid70 grid69 pulse(0 1 33150n 0.5n 0.5n 0.5n 2n 20)
-vgrid71 grid71 grid70 pulse(0 1 33450n 0.5n 0.5n 0.5n 2n 20)
-vgrid72 grid72 grid71 pulse(0 1 33750n 0.5n 0.5n 0.5n 2n 20)
-vgrid73 grid73 grid72 pulse(0 1 34050n 0.5n 0.5n 0.5n 2n 20)
-vgrid74 grid74 grid73 pulse(0 1 34350n 0.5n 0.5n 0.5n 2n 20)
-vgrid75 grid75 grid74 pulse(0 1 34650n 0.5n 0.5n 0.5n 2n 20)
-vgrid76 grid76 grid75 pulse(0 1 34950n 0.5n 0.5n 0.5n 2n 20)
-vgrid77 grid77 grid76 pulse(0 1 35250n 0.5n 0.5n 0.5n 2n 20)
-vgrid78 grid78 grid77 pulse(0 1 35550n 0.5n 0.5n 0.5n 2n 20)
-vgrid79 grid79 grid78 pulse(0 1 35850n 0.5n 0.5n 0.5n 2n 20)
-vgrid80 grid80 grid79 pulse(0 1 36150n 0.5n 0.5n 0.5n 2n 20)
-vgrid81 grid81 grid80 pulse(0 1 36450n 0.5n 0.5n 0.5n 2n 20)
-vgrid82 grid82 grid81 pulse(0 1 36750n 0.5n 0.5n 0.5n 2n 20)
-vgrid83 grid83 grid82 pulse(0 1 37050n 0.5n 0.5n 0.5n 2n 20)
-vgrid84 grid84 grid83 pulse(0 1 37350n 0.5n 0.5n 0.5n 2n 20)
-vgrid85 grid85 grid84 pulse(0 1 37650n 0.5n 0.5n 0.5n 2n 20)
-vgrid86 grid86 grid85 pulse(0 1 37950n 0.5n 0.5n 0.5n 2n 20)
-vgrid87 grid87 grid86 pulse(0 1 38250n 0.5n 0.5n 0.5n 2n 20)
-vgrid88 grid88 grid87 pulse(0 1 38550n 0.5n 0.5n 0.5n 2n 20)
-vgrid89 grid89 grid88 pulse(0 1 38850n 0.5n 0.5n 0.5n 2n 20)
-vgrid90 grid90 grid89 pulse(0 1 39150n 0.5n 0.5n 0.5n 2n 20)
-vgrid91 grid91 grid90 pulse(0 1 39450n 0.5n 0.5n 0.5n 2n 20)
-vgrid92 grid92 grid91 pulse(0 1 39750n 0.5n 0.5n 0.5n 2n 20)
-vgrid93 grid93 grid92 pulse(0 1 40050n 0.5n 0.5n 0.5n 2n 20)
-vgrid94 grid94 grid93 pulse(0 1 40350n 0.5n 0.5n 0.5n 2n 20)
-vgrid95 grid95 grid94 pulse(0 1 40650n 0.5n 0.5n 0.5n 2n 20)
-vgrid96 grid96 grid95 pulse(0 1 40950n 0.5n 0.5n 0.5n 2n 20)
-vgrid97 grid97 grid96 pulse(0 1 41250n 0.5n 0.5n 0.5n 2n 20)
-vgrid98 grid98 grid97 pulse(0 1 41550n 0.5n 0.5n 0.5n 2n 20)
-vgrid99 grid99 grid98 pulse(0 1 41850n 0.5n 0.5n 0.5n 2n 20)
-vgrid100 grid100 grid99 pulse(0 1 42150n 0.5n 0.5n 0.5n 2n 20)
-vgrid101 grid101 grid100 pulse(0 1 42450n 0.5n 0.5n 0.5n 2n 20)
-vgrid102 grid102 grid101 pulse(0 1 42750n 0.5n 0.5n 0.5n 2n 20)
-vgrid103 grid103 grid102 pulse(0 1 43050n 0.5n 0.5n 0.5n 2n 20)
-vgrid104 grid104 grid103 pulse(0 1 43350n 0.5n 0.5n 0.5n 2n 20)
-vgrid105 grid105 grid104 pulse(0 1 43650n 0.5n 0.5n 0.5n 2n 20)
-vgrid106 grid106 grid105 pulse(0 1 43950n 0.5n 0.5n 0.5n 2n 20)
-vgrid107 grid107 grid106 pulse(0 1 44250n 0.5n 0.5n 0.5n 2n 20)
-vgrid108 grid108 grid107 pulse(0 1 44550n 0.5n 0.5n 0.5n 2n 20)
-vgrid109 grid109 grid108 pulse(0 1 44850n 0.5n 0.5n 0.5n 2n 20)
-vgrid110 grid110 grid109 pulse(0 1 45150n 0.5n 0.5n 0.5n 2n 20)
-vgrid111 grid111 grid110 pulse(0 1 45450n 0.5n 0.5n 0.5n 2n 20)
-rgrid grid111 0 1meg
+rgrid grid55 0 1meg
 
 .control
 save v(s0src) v(s1src) v(s2src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) v(pad4src) v(pad5src) v(pad6src) v(pad7src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) i(vpad4) i(vpad5) i(vpad6) i(vpad7) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.enb4) v(xdut.enb5) v(xdut.enb6) v(xdut.enb7) v(xdut.mux)
-tran 0.2n 45600n 11900n 2n
+tran 0.2n 28800n 11900n 2n
 set wr_singlescale
 set wr_vecnames
 wrdata switching.txt v(s0src) v(s1src) v(s2src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) v(pad4src) v(pad5src) v(pad6src) v(pad7src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) i(vpad4) i(vpad5) i(vpad6) i(vpad7) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.enb4) v(xdut.enb5) v(xdut.enb6) v(xdut.enb7) v(xdut.mux)
