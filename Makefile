@@ -78,16 +78,17 @@ kickback-fold8: netlists
 	signoff sim $(CONFIG8) settling --schematic --corner tt,slow,fast -D netlists=build/unfolded --out build/kickback8/unfolded
 
 # each block's benches once at the crossings of the ranges, outside CI
+CROSSING_JOBS ?= 4
 CROSSINGS := hot_low,slow_bcs,fast_wcs,fast_cold_low,slow_hot_high,slow_hot_low,fast_cold_high
 CROSSING_BENCHES := channel supply settling stability psrr input_range ron leakage noise switching clamp select_input
 crossings: netlists layout
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 
 # the eight-input channel's benches at the same crossings; its buffer-alone benches are the four-input ones
 CROSSING_BENCHES8 := channel supply settling psrr ron leakage noise switching select_input
 .PHONY: crossings8
 crossings8: netlists layout
-	signoff sim sweeps/crossings8.toml $(CROSSING_BENCHES8) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings8
+	signoff sim sweeps/crossings8.toml $(CROSSING_BENCHES8) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings8
 
 # the mismatch benches with 200 fixed-seed samples, outside CI, whose 30 and 10 samples are a short draw
 MISMATCH_CORNERS ?= tt,slow,fast
@@ -137,7 +138,7 @@ test:
 
 # the long configurations (name:cores) run in the background beside the other cells' own, which spend most
 # of their time in one-process DRC, LVS and fault runs; each log is printed whole once all are done
-BACKGROUND := padmux:3 padmux8:4 sel_decoder8:1
+BACKGROUND := padmux:3 padmux8:6 sel_decoder8:1
 signoff: netlists layout
 	@rm -rf build/logs && mkdir -p build/logs
 	@for item in $(BACKGROUND); do \

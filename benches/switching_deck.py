@@ -14,6 +14,9 @@ EDGE_NS = 10
 # breakpoint grid (spacing in ns, pulses) by channel count. Eight channels take 0.5 ns, which reads every
 # event's charge within 0.2 fC and glitch within 1.2 mV of the 0.2 ns grid at tt in half the time points
 GRIDS = {4: (0.2, 50), 8: (0.5, 20)}
+# solver tolerance by channel count. Eight channels at 1e-3 read charge within 0.04 fC and glitch within
+# 2.2 mV of 1e-4 at tt and slow, extracted, in 314 and 463 s against 401 and 598 s in a busier whole run
+RELTOL = {4: "1e-4", 8: "1e-3"}
 # (selected pad, every other pad) in the two rounds
 LEVELS = [(0.3, 3.0), (3.0, 0.3)]
 LOW, HIGH = 0.3, 3.0
@@ -26,7 +29,7 @@ HEAD = """\
 fullswing-padmux switching: break before make over every select change
 * typed out by switching_deck.py: change that script, not this deck
 .include {include}
-.options reltol=1e-4 vntol=1e-7 method=gear
+.options reltol={reltol} vntol=1e-7 method=gear
 
 * supply ramp and reference
 vdd vdd 0 pwl(0 0 {ramp}n {{vdd}})
@@ -148,7 +151,7 @@ def deck(channels=4):
     pins = " ".join([f"pad{k}" for k in range(channels)] + [f"s{bit}" for bit in range(width)])
     sources = "\n".join([f"rpad{k} pad{k}src pad{k} 1k" for k in range(channels)]
                         + [f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)])
-    text = HEAD.format(include=include, pins=pins, cell=cell, sources=sources, ramp=RAMP_NS, slot=SLOT_NS,
+    text = HEAD.format(include=include, reltol=RELTOL[channels], pins=pins, cell=cell, sources=sources, ramp=RAMP_NS, slot=SLOT_NS,
                        start=START_NS, codes=" ".join(map(str, codes)), levels=LEVEL_WORDS[channels])
     for pad in range(channels):
         text += f"vpad{pad} pad{pad}src 0 pwl(\n{points(pads[pad])} )\n"

@@ -1198,6 +1198,16 @@ bars of 3 um (NMOS) and 5 um (PMOS) on the same five layers.
        lines of different channels two tracks apart
      - break_before_make 2.72 ns at slow (1 ns at least), the drawn decoder driving the tg_mux4 schematic
      - 2997.3
+   * - tg_mux8
+     - tg_mux4's drawing with four gates on each side of the MUX strip, the input bars nested
+     - switch_ron 1746.9 Ohm at slow (1900 Ohm)
+     - 807.9
+   * - sel_decoder8
+     - sel_decoder's row with a third Schmitt input, and for each channel a NAND3 decode, a NAND3 lock
+       over the other three ENB of its half and a NOR3 enable gate; each half's ENB meet in one shared
+       NAND4 lock for the other half
+     - break_before_make 3.20 ns at slow (1 ns at least), the drawn decoder driving the tg_mux8 schematic
+     - 9951.8
    * - buffer_opamp
      - the input pair as ABBA over BAAB with a dummy at each end, the cascodes above in ABBA order, the load
        ABBA with dummies on the pair's columns in one orientation, the second stage in the load's well, the
@@ -1218,6 +1228,10 @@ bars of 3 um (NMOS) and 5 um (PMOS) on the same five layers.
 .. image:: tg_mux4_layout.png
    :width: 45 %
 .. image:: sel_decoder_layout.png
+   :width: 90 %
+.. image:: tg_mux8_layout.png
+   :width: 45 %
+.. image:: sel_decoder8_layout.png
    :width: 90 %
 .. image:: buffer_opamp_layout.png
    :width: 45 %
@@ -1241,15 +1255,15 @@ layout/rules.py measures on the drawn GDS two of the kit's rules and two figures
      - Result (worst cell)
      - Limit
    * - Largest distance of N+ active outside NWell to a contacted substrate tie (LU.b)
-     - 11.2 um (buffer_opamp); pad_clamp 8.01, pad_series 2.13, tg_mux4 2.56, sel_decoder 1.60,
-       bias_mirror 3.49
+     - 11.2 um (buffer_opamp); pad_clamp 8.01, pad_series 2.13, tg_mux4 2.56, tg_mux8 5.32,
+       sel_decoder 1.60, sel_decoder8 1.60, bias_mirror 3.49
      - 20 um at most
    * - Least space beside a wide line, over its rule's space
-     - 0.04 um (pad_clamp); pad_series 0.14, tg_mux4 0.36, sel_decoder 0.93, buffer_opamp 0.16,
-       bias_mirror 0.17
+     - 0.04 um (pad_clamp); pad_series 0.14, tg_mux4 0.36, tg_mux8 0.36, sel_decoder 0.93,
+       sel_decoder8 0.93, buffer_opamp 0.16, bias_mirror 0.17
      - 0 at least
    * - Area of pad-connected N+ or P+ active outside a closed double ring
-     - 0 um2 (every cell with a pad net; sel_decoder, buffer_opamp and bias_mirror have none)
+     - 0 um2 (every cell with a pad net; the decoders, buffer_opamp and bias_mirror have none)
      - 0 at most
    * - Least metal cross-section per um of gate width between a primary clamp finger and PAD or a rail
      - 0.0438 um2/um (pad_clamp)
@@ -1278,3 +1292,234 @@ The extra metal and the rings add wiring capacitance to each pad, about 236 fF t
 in the extraction, against 32 fF before. No row of the channel moved with it (ron 2286 Ohm at slow,
 pad_na 2.33 nA at fast, settle_us 3.03 us at slow, from single bench runs on the new extraction with
 the Miller buffer).
+
+Eight-input version
+-------------------
+
+padmux8 is the same channel with eight pads. Eight pad_clamp and pad_series copies feed tg_mux8, eight
+folded gates identical to tg_mux4's about one MUX strip, and sel_decoder8 decodes S0, S1 and S2 (code
+k = 4 S2 + 2 S1 + S0 selects PADk) through the same kind of lock. A channel's enable gate waits for the
+other three ENB of its own half, through a NAND3 of its own, and for the four ENB of the other half,
+through that half's shared NAND4, so that it turns on only once the other seven ENB are high. The bias
+mirror and the buffer are the four-input channel's. netlist/padmux8.spice carries the same route loads
+between cells, and signoff/padmux8.toml includes the same limits file. Its benches under benches/padmux8/
+keep the four-input names and figures, and benches/padmux8_decks.py types out those that differ only in
+the pad count. The select register of three bits, rtl/sel_register8.sv, resets to code 0 and is hardened
+by the same flow (flow/config8.mk).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - PAD0 to PAD7
+     - analog in
+     - Pads, 0.3 to 3.0 V
+   * - S0, S1, S2
+     - digital in
+     - Channel select at VDD levels. Code k (S2 S1 S0) selects PADk
+   * - OUT, IBIAS, VDD, VSS
+     - as in the four-input channel
+     -
+
+Every row of padmux8 beside the four-input channel's, from the same whole run of .ci/run (every cell
+extracted, each channel's own configuration), at tt, slow and fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - padmux
+     - padmux8
+     - Limit
+   * - Worst abs(OUT - selected pad) (mV)
+     - channel
+     - 0.0158, 0.0127, 0.0218
+     - 0.0158, 0.0127, 0.0218
+     - 5
+   * - Supply current at tt (uA)
+     - supply
+     - 15.66
+     - 15.66
+     - 20
+   * - Settling to 1 mV, 1.15 to 2.15 V and back (us)
+     - settling
+     - 1.78, 1.85, 1.75
+     - 1.79, 1.86, 1.75
+     - 10
+   * - Kick-back charge, 1.15 to 2.15 V (fC)
+     - settling
+     - 118.5, 120.1, 116.1
+     - 130.7, 132.3, 128.4
+     -
+   * - Phase margin, least over every unity crossing (degrees)
+     - stability
+     - 77.2, 81.8, 71.8
+     - 77.2, 81.8, 71.8
+     - 55 at least
+   * - Gain margin (dB)
+     - stability
+     - 8.33, 8.14, 8.43
+     - 8.33, 8.14, 8.43
+     - 6 at least
+   * - Supply rejection at 1 kHz and 20 kHz (dB)
+     - psrr
+     - 99.9/73.8, 94.5/68.5, 98.7/72.6
+     - 99.8/73.7, 94.4/68.4, 98.6/72.5
+     - 70 and 50 at least
+   * - Supply rejection at 3.0 V, worst of -20 and 85 C (dB)
+     - psrr
+     - 96.6/70.5, 87.1/61.1, 99.3/73.2
+     - 96.6/70.5, 87.1/61.0, 98.1/73.1
+     - 70 and 50 at least
+   * - On-resistance at slow (Ohm)
+     - ron
+     - 2286
+     - 2286
+     - 3000
+   * - Pad leakage at fast (nA)
+     - leakage
+     - 2.33
+     - 2.39
+     - 5
+   * - Pad leakage at 85 C (nA)
+     - leakage
+     - 0.69, 0.30, 2.33
+     - 0.69, 0.33, 2.39
+     - 0.5 (stretch)
+   * - Offset sigma at tt, 30 samples (mV)
+     - offset
+     - 2.07
+     - 1.89
+     - 3
+   * - Output noise at 85 C (uVrms)
+     - noise
+     - 17.2, 17.8, 16.7
+     - 17.2, 17.8, 16.7
+     - 60
+   * - Model's noise against the transistors (%)
+     - model
+     - 0.38, 0.28, 0.48
+     - 0.38, 0.28, 0.48
+     - 15
+   * - THD, 1 Vpp at 1 kHz (dB, model)
+     - model
+     - -111.9, -112.4, -111.4
+     - -111.9, -112.5, -111.4
+     - -80 (stretch)
+   * - Charge from the old pad after a select edge (fC)
+     - switching
+     - 25.0, 22.5, 26.1
+     - 24.7, 19.6, 17.4
+     - 100
+   * - Largest move of a third channel's enable (V)
+     - switching
+     - 0.046, 0.041, 0.050
+     - 0.068, 0.065, 0.074
+     - 0.3
+   * - Charge while two channels conduct (fC), wrong selections
+     - switching
+     - 0, 0
+     - 0, 0
+     - 1, 0
+   * - Select pin levels, rising and falling (share of VDD)
+     - select_input
+     - 0.620/0.409, 0.630/0.403, 0.611/0.414
+     - 0.620/0.409, 0.630/0.403, 0.611/0.414
+     - 0.7 at most, 0.3 at least
+   * - Select logic and register flow: failures, slack at slow and fast (ns)
+     - logic, flow
+     - 0, 0.39, 0.14
+     - 0, 0.39, 0.14
+     - 0, 0 at least
+
+The buffer-alone benches (stability) are the same decks in both configurations. The noise and THD
+figures are the buffer's, so they hardly move with the mux. The offset figures are two different draws of
+30 seeded samples, because the eight-input netlist draws its mismatch over more devices. padmux8 has no
+rows of the buffer's input range (a bench of the buffer alone, the same as the four-input channel's), of
+offset at slow and fast, or of switching with mismatch samples: one switching run of eight inputs takes
+about 10 minutes at slow, so its mismatch samples are left to `make mismatch8-200`, which was not run.
+
+The eight-input switching bench makes each of the 56 directed code changes once (24 one-bit, 24 two-bit
+and 8 three-bit changes), where the four-input bench makes each of its 12 changes twice, once with the old
+pad low and once with it high. The old pad is low on a change up between codes of unlike parity, or down
+between codes of like parity, so that every channel turns off and on with its pad at each end, and
+benches/switching.py holds each run to that coverage. The worst third-channel enable move, 0.074 V at
+fast, is EN7 on a change from code 1 to 4, across the halves.
+
+The MUX node carries eight switches' junctions and overlaps and a longer strip. The model's kick-back
+split (model bench in the same run) and the fold's saving follow the channel count read from the
+netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, slow, fast)
+     - padmux
+     - padmux8
+   * - C_MUX by the model's formula (fF)
+     - 29.0, 29.4, 28.7
+     - 38.0, 38.7, 37.4
+   * - C_MUX from the model's own run (fF)
+     - 33.1, 35.4, 30.7
+     - 45.5, 48.3, 42.8
+   * - Kick-back into MUX, C_MUX dV (fC, model)
+     - 29.0, 29.4, 28.7
+     - 38.0, 38.8, 37.4
+   * - Kick-back into the buffer's input (fC, model)
+     - 79.1, 78.0, 80.4
+     - 79.1, 78.0, 80.4
+   * - Kick-back of the switch's channel (fC, model)
+     - 14.9, 14.2, 14.4
+     - 14.9, 14.2, 14.4
+   * - Kick-back, total (fC, model)
+     - 123.0, 121.6, 123.6
+     - 132.1, 131.0, 132.3
+   * - Kick-back, total (fC, settling bench)
+     - 118.5, 120.1, 116.1
+     - 130.7, 132.3, 128.4
+   * - The fold's saving (fC, model)
+     - 4.97, 5.52, 4.46
+     - 9.94, 11.04, 8.92
+
+The fold saves twice as much in the eight-input channel. `make kickback-fold8`, run once on the schematic
+while the eight-input version was built (with an earlier decoder, which does not take part in the switch
+from 1.15 to 2.15 V), read 9.81, 10.80 and 8.94 fC against the four-input 4.89, 5.46 and 4.45 fC. The
+extracted tg_mux8 puts on MUX the fold's drain area and perimeter of its eight gates within 3 %
+(tests/test_extracted_fold.py). Scratch AC runs of the cell alone, all switches off, read 25.5 fF on MUX at
+tt and 1.65 V (13.1 fF for tg_mux4): 8.2 fF of drain junctions, 9.1 fF of wiring and about 8.3 fF of gate
+overlap.
+
+The selected pad's leakage with seven off switches on MUX is 2.39 nA at fast (selected_pad_na, the same
+as the worst pad's), against 2.33 nA with three in the four-input channel. The stretch row of 0.5 nA at
+85 C is missed at tt and fast, as in the four-input channel, because the primary PMOS clamp carries most
+of the leak.
+
+The decoder's own configuration drives the tg_mux8 schematic from the drawn decoder over the same 56
+changes: the least break is 3.20 ns at slow, on a change from code 0 to 4, and the longest 6.05 ns, on a
+change from 7 to 3 between the halves, whose shared lock is the later one (design review, finding 49). A
+third channel's enable moves at most 0.064 V there. A scratch deck of the extracted decoder alone, with a
+code held, drew about 2.0 nA at fast and 85 C and 0.03 to 0.05 nA at tt, and read the same Schmitt levels on all
+three pins (0.62 and 0.41 VDD at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Area
+     - padmux
+     - padmux8
+   * - Mux (um2, LVS)
+     - tg_mux4 496.5
+     - tg_mux8 807.9
+   * - Decoder (um2, LVS)
+     - sel_decoder 2997.3
+     - sel_decoder8 9951.8
+   * - Select register (standard cells, flow)
+     - 19 cells, 234.1 um2
+     - 27 cells, 335.7 um2
+
+Planted faults of padmux8: lock_lost8 (the enable gates' lock inputs of sel_decoder8 tied to VSS) is
+caught by switching_overlap, dropped_reset8 (the three-bit register's reset dropped) by logic_reset, and
+miller_tenth, the four-input channel's patch of the shared buffer, by phase_margin.

@@ -1,7 +1,7 @@
 fullswing-padmux switching: break before make over every select change
 * typed out by switching_deck.py: change that script, not this deck
 .include ../../netlist/padmux8.spice
-.options reltol=1e-4 vntol=1e-7 method=gear
+.options reltol=1e-3 vntol=1e-7 method=gear
 
 * supply ramp and reference
 vdd vdd 0 pwl(0 0 10000n {vdd})

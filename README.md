@@ -5,7 +5,9 @@ Four ESD-protected pads pass through a transmission-gate multiplexer of folded s
 unity-gain buffer, which drives the codec's 5 pF sampling capacitor. The buffer's compensation capacitor
 returns to the source of a cascode over its input pair, so that ripple on the battery supply stays off
 OUT. The channel runs from 3.0 to 3.6 V over -20 to 85 C and draws 15.7 uA at typical. All of it is the
-kit's sg13_hv MOS, rppd and cap_cmim devices, and every leaf cell is drawn.
+kit's sg13_hv MOS, rppd and cap_cmim devices, and every leaf cell is drawn. An eight-input version,
+padmux8, is the same channel with eight pads, an eight-input mux (tg_mux8) and a 3-to-8 decoder
+(sel_decoder8) with the same lock, judged by the same limits at the same corners.
 
 ```
 PAD0 ──┬── rppd ──┬── TG0 (folded) ──┐
@@ -64,6 +66,35 @@ bears on. The worst corner is named. The figures are from the last whole run of 
 | flow_slack_slow, flow_slack_fast | flow | 0 ns at least | 0.39 ns, 0.14 ns (hold) | slow, fast | routed standard cells | met |
 | gate_failures | flow | 0 | 0 | once | final netlist in Icarus | met |
 
+The eight-input channel's configuration, signoff/padmux8.toml, holds padmux8 to the same locked rows and
+to the same rows of its own but the buffer's input range, the offset at slow and fast and the switching
+rows with mismatch samples (left to `make mismatch8-200`, not run). Its figures from the same run, every
+cell extracted (the datasheet gives every corner beside the four-input channel's):
+
+| Row | Limit | padmux8 | Worst corner | Status |
+|---|---|---|---|---|
+| function_typical, function | 5 mV | 0.0158 mV, 0.0218 mV | tt, fast | met |
+| supply_current | 20 uA | 15.66 uA | tt | met |
+| settling | 10 us | 1.86 us | slow | met |
+| phase_margin, stability_every_crossing | 55 deg at least | 71.8 deg | fast | met |
+| stability_gain_margin | 6 dB at least | 8.14 dB | slow | met |
+| psrr_1k, psrr_20k | 70 dB, 50 dB at least | 94.4 dB, 68.4 dB | slow | met |
+| psrr_1k_low_supply, psrr_20k_low_supply | 70 dB, 50 dB at least | 87.1 dB, 61.0 dB | slow at 3.0 V and 85 C | met |
+| ron | 3000 Ohm | 2286 Ohm | slow | met |
+| pad_leakage | 5 nA | 2.39 nA | fast | met |
+| offset_sigma | 3 mV | 1.89 mV | tt, 30 samples | met |
+| noise | 60 uVrms | 17.8 uVrms | slow, 85 C | met |
+| switching_charge | 100 fC | 24.7 fC | tt | met |
+| switching_glitch | 0.3 V | 0.074 V | fast | met |
+| switching_overlap, switching_selection | 1 fC, 0 | 0 fC, 0 | tt, slow and fast alike | met |
+| select_high_level, select_low_level | 0.7 VDD, 0.3 VDD at least | 0.630 VDD, 0.403 VDD | slow | met |
+| latchup_reach, wide_line_space, pad_guard_rings, clamp_strap | as above | 11.2 um, 0.04 um, 0 um2, 0.0438 um2/um | buffer_opamp, pad_clamp | met |
+| pad_leakage_stretch | 0.5 nA (stretch) | 2.39 nA | fast, 85 C | missed, gates nothing |
+| model_noise_agreement | 15 % | 0.48 % | fast | met |
+| thd | -80 dB (stretch) | -111.4 dB | fast | met, gates nothing |
+| logic_bench, logic_reset, gate_failures | 0 | 0 | once | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns at least | 0, 0.39 ns, 0.14 ns | slow, fast | met |
+
 The supply rejection of the buffer as first landed, with its Miller capacitor on the second stage's gate,
 was 60.1 dB at 1 kHz and 34.1 dB at 20 kHz at tt. The datasheet gives both, with the loop's margins and
 the buffer's distortion.
@@ -79,6 +110,10 @@ is a deliberate test bug, and each is caught:
 | dropped_reset | the select register's reset branch dropped | padmux | logic_reset (26 unknown or wrong outputs) |
 | lock_lost | the decoder's lock of the other channels left out | sel_decoder | break_before_make (-1.91 ns) |
 | short_diode | the bias mirror's diode drawn and typed shorter | bias_mirror | tail_ratio (3.59) |
+| open_drain | the same stub left out of tg_mux8's layout | tg_mux8 | LVS |
+| lock_lost8 | the eight-input decoder's enable gates with their lock inputs tied to VSS | padmux8 | switching_overlap |
+| dropped_reset8 | the three-bit select register's reset branch dropped | padmux8 | logic_reset (45 unknown or wrong outputs) |
+| miller_tenth | as above | padmux8 | phase_margin (-5.4 deg at fast) |
 
 lock_lost sits in the decoder's configuration, whose break bench takes under a minute a corner. In the
 channel's configuration it made the switching bench, with its mismatch samples, run again for about
@@ -97,6 +132,8 @@ subcircuit into build/subckt, and sel_decoder's deck wraps tg_mux4's schematic n
 | sel_decoder | break_before_make | 1 ns at least | 2.72 ns | slow | 2997.3 um2 |
 | buffer_opamp | phase_margin | 55 deg at least | 71.8 deg | fast | 6865.3 um2 |
 | bias_mirror | tail_ratio | 3.9 to 4.1 | 3.99 | slow | 159.7 um2 |
+| tg_mux8 | switch_ron | 1900 Ohm | 1746.9 Ohm | slow | 807.9 um2 |
+| sel_decoder8 | break_before_make | 1 ns at least | 3.20 ns | slow | 9951.8 um2 |
 
 The figures at every corner, the crossings of the ranges, the kick-back charge and what the fold saves,
 the select input levels and the clamp currents are in the datasheet under doc/. The channel
@@ -111,14 +148,15 @@ the layout pictures in doc/.
 
 ```
 make          # netlists the cells, draws every cell and runs the channel bench at tt
-make check    # extraction of tg_mux4, the select register's flow, pytest tests, signoff run on each configuration in signoff/, then signoff/pending
+make check    # extraction of the muxes, the select registers' flows, pytest tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
 Both start from a fresh checkout. `make` stops with a message when a tool, the kit or a netlist is
 missing. CI runs .ci/run, which installs the Python packages and then runs `make check`; its last whole
-run took 9.3 minutes on 8 cores. `make check` runs the channel's configuration beside the cells' own,
-which spend most of their time in one-process DRC, LVS and fault runs, and prints each log whole. The
-long runs are targets of their own, and none of them is run by CI:
+run took CI_MINUTES minutes on 8 cores. `make check` runs the four- and eight-input channels' and
+sel_decoder8's configurations in the background beside the other cells' own, which spend most of their
+time in one-process DRC, LVS and fault runs, and prints each log whole. The long runs are targets of
+their own, and none of them is run by CI:
 
 | Target | Run |
 |---|---|
@@ -126,11 +164,12 @@ long runs are targets of their own, and none of them is run by CI:
 | `make crossings` | every bench but offset at the seven crossings of the ranges, configured in sweeps/crossings.toml |
 | `make kickback-fold` | the settling bench on the schematic with the switches folded and unfolded |
 | `make plots` | the datasheet's plots: the channel at tt, Ron against pad level, the settling step, the loop gain and phase, the output noise density, the supply rejection against frequency, and the layout pictures |
-| `make flow` | the stock OpenROAD flow of the select register (`make check` and the flow bench run it too) |
+| `make flow`, `make flow8` | the stock OpenROAD flow of the four- and eight-input select registers (`make check` and the flow benches run them too) |
 | `make model-ron-sweep`, `make model-thd-sweep` | the model's Ron against level at each corner, and its THD against level and frequency |
 | `make thd-transient` | the whole channel's THD transient at tt, at reltol 1e-6 and 1e-7, configured in sweeps/thd.toml and sweeps/thd_tight.toml |
 | `make kit-strap` | the strap figure of the kit's analog pad, which is the clamp_strap row's limit |
 | `make mismatch-200` | the offset and switching benches with 200 fixed-seed samples at each corner (MISMATCH_CORNERS=tt for one) |
+| `make crossings8`, `make kickback-fold8`, `make mismatch8-200` | the same runs on the eight-input channel, configured in sweeps/crossings8.toml and signoff/padmux8.toml |
 
 The project needs these tools:
 
@@ -150,8 +189,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 every item that failed is listed in signoff/pending, which `make check` prints. That list holds every
 row that is not met yet and every part of the specification that is not built yet. In the last whole
 run every configuration printed SIGNOFF PASS. The list holds the stretch row of pad leakage at 85 C,
-which is missed with its best figure given, and the two parts that the specification names as later
-work, the charge-injection cancellation and the eight-input version, which are not built yet.
+which is missed in both channels with its best figure given, the charge-injection cancellation, which the
+specification names as later work, and the power-down and the drawn macro of the architecture, which are
+not built yet.
 
 ## Checks of the project's own
 
@@ -197,15 +237,16 @@ the same figure of the kit's analog pad, which `make kit-strap` measures with th
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells; sel_decoder.sch is typed out by sel_decoder.py |
-| netlist/padmux.spice | the channel above the leaf cells, with the route loads between cells |
+| cells/ | xschem leaf cells; sel_decoder.sch, sel_decoder8.sch and tg_mux8.sch are typed out by the scripts of the same names |
+| netlist/padmux.spice, netlist/padmux8.spice | the four- and eight-input channels above the leaf cells, with the route loads between cells |
 | layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py, and units.py for the buffer's and the bias mirror's unit devices), the rule script (rules.py) and its measure of the kit's analog pad (kit_strap.py) |
-| benches/ | ngspice decks and their post scripts (switching.sp and sel_decoder_break.sp are typed out by switching_deck.py and sel_decoder_break_deck.py), and the Icarus testbenches of the select logic with their runner |
-| rtl/ | the select register (sel_register.sv), and the SystemVerilog model of the select decoder that its testbenches use |
-| flow/ | the stock flow's configuration, SDC and script, and the reader of its reports |
+| benches/ | ngspice decks and their post scripts (the switching, break and mux on-resistance decks are typed out by switching_deck.py, sel_decoder_break_deck.py and mux_ron_deck.py), and the Icarus testbenches of the select logic with their runner |
+| benches/padmux8/ | the eight-input channel's decks under the four-input names; padmux8_decks.py types out those that differ only in the pad count |
+| rtl/ | the select registers (sel_register.sv, sel_register8.sv), and the SystemVerilog models of the select decoders that their testbenches use |
+| flow/ | the stock flow's configurations (config.mk, config8.mk over common.mk), SDC and script, and the reader of its reports |
 | model/ | the Python model of errors and noise, with its block decks |
 | signoff/ | the sign-off configurations, the copy of the specification's limits and the pending list |
-| sweeps/ | the configuration of the crossings, which CI does not run |
+| sweeps/ | the configurations of the crossings of both channels and of the THD transient, which CI does not run |
 | scripts/ | plots, and the unfolded copy of the mux netlist for `make kickback-fold` |
 | doc/ | datasheet, design review, design failures and plots |
 | tests/ | pytest tests; tests/cases/ holds the inputs written here, the planted faults among them |
