@@ -9,6 +9,8 @@ BENCHES = {
     "failures": ("benches/sel_logic_tb.sv", "sel_logic_tb"),
     "unknown_outputs": ("benches/sel_reset_tb.sv", "sel_reset_tb"),
 }
+# the register and decoder of either width, as both testbenches instantiate them
+PATH = "benches/sel_path.sv"
 
 # the hardened register with the kit's cell models; the decoder stays the testbenches' model
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
@@ -71,7 +73,7 @@ def netlist_ports(text, module="sel_register"):
 
 def simulate(root, bench, top, folder, sources=None, bits=2):
     image = Path(folder) / f"{top}.vvp"
-    sources = [str(Path(root) / name) for name in (sources or SOURCES) + [bench]]
+    sources = [str(Path(root) / name) for name in (sources or SOURCES) + [PATH, bench]]
 
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-s", top, "-P", f"{top}.BITS={bits}", "-o", str(image), *sources],

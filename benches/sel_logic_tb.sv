@@ -18,37 +18,17 @@ module sel_logic_tb #(
   int checks = 0;
   logic [BITS-1:0] current = '0;
 
-  // the register and the transistor decoder's settled outputs, of four or eight inputs
-  if (BITS == 3) begin : eight
-    sel_register8 dut (
-        .clk   (clk),
-        .reset (reset),
-        .write (write),
-        .select(select),
-        .sel   (sel)
-    );
-    sel_decoder8 decoder (
-        .s0 (sel[0]),
-        .s1 (sel[1]),
-        .s2 (sel[2]),
-        .en (en),
-        .enb(enb)
-    );
-  end else begin : four
-    sel_register dut (
-        .clk   (clk),
-        .reset (reset),
-        .write (write),
-        .select(select),
-        .sel   (sel)
-    );
-    sel_decoder decoder (
-        .s0 (sel[0]),
-        .s1 (sel[1]),
-        .en (en),
-        .enb(enb)
-    );
-  end
+  sel_path #(
+      .BITS(BITS)
+  ) path (
+      .clk   (clk),
+      .reset (reset),
+      .write (write),
+      .select(select),
+      .sel   (sel),
+      .en    (en),
+      .enb   (enb)
+  );
 
   always #10 clk = ~clk;
 

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def copy_project(tmp_path):
-    for name in logic.SOURCES + logic.Select(8).sources + [bench for bench, _ in logic.BENCHES.values()]:
+    for name in logic.SOURCES + logic.Select(8).sources + [logic.PATH] + [bench for bench, _ in logic.BENCHES.values()]:
         target = tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, target)

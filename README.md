@@ -220,8 +220,12 @@ formula against the folded one, a first-order step against its time constants, a
 level-dependent lag against their second harmonics), and so
 are the Icarus runner (benches/logic.py) and the reader of the flow's reports (flow/report.py), on
 garbled and missing inputs as well. The runner also reads the ports of the flow's final netlist, and a
-test holds them to clk, reset, write, select[1:0] and sel[1:0]; its gate-level mode is tested on a
-hand-written gate netlist of the register in tests/cases/, with and without its reset.
+test holds them to clk, reset, write, select[1:0] and sel[1:0] (select[2:0] and sel[2:0] for the
+eight-input register); its gate-level mode is tested on hand-written gate netlists of both registers in
+tests/cases/, with and without their reset. The same two testbenches run either width (benches/sel_path.sv
+holds the register and the decoder model of each). tests/test_padmux8.py checks that padmux8's netlist
+places eight pad chains and the eight-input cells with the four-input route loads, that every eight-input
+deck drives eight pads and three select pins, and that the typed-out decks match their scripts.
 
 layout/rules.py measures two of the kit's rules on every drawn cell: the distance of every point of N+
 active outside NWell to the nearest substrate tie (LU.b asks for 20 um at most), and the margin of the
