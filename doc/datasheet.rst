@@ -1520,6 +1520,62 @@ three pins (0.62 and 0.41 VDD at tt).
      - 19 cells, 234.1 um2
      - 27 cells, 335.7 um2
 
+`make crossings8` ran once outside CI, every cell extracted, at the same seven crossings of the ranges as
+the four-input channel's crossings (sweeps/crossings8.toml), on the channel, supply, settling, psrr, ron,
+leakage, noise, switching and select_input benches. Every row is met but the stretch row of leakage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst over the seven crossings
+     - Point
+     - Limit
+   * - function
+     - 0.0224 mV
+     - hot_low
+     - 5 mV
+   * - supply_current
+     - 15.73 uA
+     - fast_wcs
+     - 20 uA
+   * - settling
+     - 1.91 us
+     - slow_hot_high
+     - 10 us
+   * - ron
+     - 2489 Ohm
+     - slow_hot_low
+     - 3000 Ohm
+   * - pad_leakage
+     - 2.55 nA
+     - hot_low
+     - 5 nA
+   * - noise
+     - 17.8 uVrms
+     - slow_hot_low, 85 C
+     - 60 uVrms
+   * - psrr_1k, psrr_20k
+     - 87.1 dB, 61.0 dB
+     - slow_hot_low
+     - 70 dB, 50 dB at least
+   * - switching_charge, switching_glitch
+     - 28.7 fC, 0.074 V
+     - fast_cold_high
+     - 100 fC, 0.3 V
+   * - switching_overlap, switching_selection
+     - 0 fC, 0
+     - every point
+     - 1 fC, 0
+   * - select_high_level, select_low_level
+     - 0.630, 0.403 VDD
+     - slow_bcs
+     - 0.7 at most, 0.3 at least
+   * - pad_leakage_stretch
+     - 2.55 nA (missed at four of seven points)
+     - hot_low, 85 C
+     - 0.5 nA (stretch)
+
 Planted faults of padmux8: lock_lost8 (the enable gates' lock inputs of sel_decoder8 tied to VSS) is
 caught by switching_overlap, dropped_reset8 (the three-bit register's reset dropped) by logic_reset, and
 miller_tenth, the four-input channel's patch of the shared buffer, by phase_margin.
