@@ -1417,7 +1417,7 @@ extracted, each channel's own configuration), at tt, slow and fast:
    * - Largest move of a third channel's enable (V)
      - switching
      - 0.046, 0.041, 0.050
-     - 0.068, 0.065, 0.074
+     - 0.065, 0.063, 0.067
      - 0.3
    * - Charge while two channels conduct (fC), wrong selections
      - switching
@@ -1446,8 +1446,10 @@ The eight-input switching bench makes each of the 56 directed code changes once 
 and 8 three-bit changes), where the four-input bench makes each of its 12 changes twice, once with the old
 pad low and once with it high. The old pad is low on a change up between codes of unlike parity, or down
 between codes of like parity, so that every channel turns off and on with its pad at each end, and
-benches/switching.py holds each run to that coverage. The worst third-channel enable move, 0.074 V at
-fast, is EN7 on a change from code 1 to 4, across the halves.
+benches/switching.py holds each run to that coverage. The eight-input deck runs at reltol 1e-3, where
+the four-input one runs at 1e-4: at tt and slow the charge read within 0.04 fC and the glitch within
+2.2 mV of 1e-4. The worst third-channel enable move, 0.067 V at fast, is ENB6 on a change from code 7
+to 4, across the halves.
 
 The MUX node carries eight switches' junctions and overlaps and a longer strip. The model's kick-back
 split (model bench in the same run) and the fold's saving follow the channel count read from the
@@ -1501,8 +1503,8 @@ The decoder's own configuration drives the tg_mux8 schematic from the drawn deco
 changes: the least break is 3.20 ns at slow, on a change from code 0 to 4, and the longest 6.05 ns, on a
 change from 7 to 3 between the halves, whose shared lock is the later one (design review, finding 49). A
 third channel's enable moves at most 0.064 V there. A scratch deck of the extracted decoder alone, with a
-code held, drew about 2.0 nA at fast and 85 C and 0.03 to 0.05 nA at tt, and read the same Schmitt levels on all
-three pins (0.62 and 0.41 VDD at tt).
+code held, drew about 2.0 nA at fast and 85 C and 0.03 to 0.05 nA at tt, and read the same Schmitt
+levels on all three pins (0.62 and 0.41 VDD at tt).
 
 .. list-table::
    :header-rows: 1

@@ -85,7 +85,7 @@ cell extracted (the datasheet gives every corner beside the four-input channel's
 | offset_sigma | 3 mV | 1.89 mV | tt, 30 samples | met |
 | noise | 60 uVrms | 17.8 uVrms | slow, 85 C | met |
 | switching_charge | 100 fC | 24.7 fC | tt | met |
-| switching_glitch | 0.3 V | 0.074 V | fast | met |
+| switching_glitch | 0.3 V | 0.067 V | fast | met |
 | switching_overlap, switching_selection | 1 fC, 0 | 0 fC, 0 | tt, slow and fast alike | met |
 | select_high_level, select_low_level | 0.7 VDD, 0.3 VDD at least | 0.630 VDD, 0.403 VDD | slow | met |
 | latchup_reach, wide_line_space, pad_guard_rings, clamp_strap | as above | 11.2 um, 0.04 um, 0 um2, 0.0438 um2/um | buffer_opamp, pad_clamp | met |
@@ -153,10 +153,10 @@ make check    # extraction of the muxes, the select registers' flows, pytest tes
 
 Both start from a fresh checkout. `make` stops with a message when a tool, the kit or a netlist is
 missing. CI runs .ci/run, which installs the Python packages and then runs `make check`; its last whole
-run took CI_MINUTES minutes on 8 cores. `make check` runs the four- and eight-input channels' and
-sel_decoder8's configurations in the background beside the other cells' own, which spend most of their
-time in one-process DRC, LVS and fault runs, and prints each log whole. The long runs are targets of
-their own, and none of them is run by CI:
+run took 29.1 minutes on 8 cores, most of it in padmux8's switching bench and its lost-lock fault.
+`make check` runs the four- and eight-input channels' and sel_decoder8's configurations in the background
+beside the other cells' own, which spend most of their time in one-process DRC, LVS and fault runs, and
+prints each log whole. The long runs are targets of their own, and none of them is run by CI:
 
 | Target | Run |
 |---|---|
