@@ -1440,7 +1440,10 @@ figures are the buffer's, so they hardly move with the mux. The offset figures a
 30 seeded samples, because the eight-input netlist draws its mismatch over more devices. padmux8 has no
 rows of the buffer's input range (a bench of the buffer alone, the same as the four-input channel's), of
 offset at slow and fast, or of switching with mismatch samples: one switching run of eight inputs takes
-about 10 minutes at slow, so its mismatch samples are left to `make mismatch8-200`, which was not run.
+about 10 minutes at slow, so its mismatch samples are left to `make mismatch8-200`, whose switching
+runs were not made. Its offset bench ran once with 200 samples at tt outside CI (`signoff sim
+signoff/padmux8.toml offset --corner tt --samples 200`, every cell extracted): every sample converged,
+with a sigma of 1.73 mV and offsets from -4.84 to 5.73 mV.
 
 The eight-input switching bench makes each of the 56 directed code changes once (24 one-bit, 24 two-bit
 and 8 three-bit changes), where the four-input bench makes each of its 12 changes twice, once with the old
