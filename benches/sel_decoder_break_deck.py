@@ -10,7 +10,7 @@ START_NS = 200
 SLOT_NS = 200
 STEP_NS = 0.1
 # largest step by channel count. The eight-input deck keeps 0.1 ns for 40 ns from each select edge by a
-# breakpoint grid and takes up to 2 ns elsewhere, where a fixed 0.1 ns step cost 20 minutes a run at slow
+# breakpoint grid and takes up to 2 ns elsewhere; with its 56 slots a run still takes about 12 minutes at slow
 TMAX_NS = {4: 0.1, 8: 2}
 BREAK_GRID = (0.1, 100)
 

@@ -289,4 +289,5 @@ decoder was drawn, and 41 to 45 while the eight-input version was built.
      - The eight-input decoder's break deck took about 20 minutes a run at slow.
      - Its fixed 0.1 ns step over 22.4 us of 112 slots.
      - The deck takes the switching deck's 56 slots and keeps the 0.1 ns step only for 40 ns from each
-       select edge, by a breakpoint grid, with up to 2 ns elsewhere.
+       select edge, by a breakpoint grid, with up to 2 ns elsewhere. A run still takes 730 s at slow, so
+       the decoder's lost lock is planted in padmux8's configuration rather than in the decoder's own.
