@@ -9,7 +9,7 @@ DRAWN := pad_clamp pad_series tg_mux4 tg_mux8 sel_decoder sel_decoder8 buffer_op
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted check test signoff pending tools plots clean kickback-fold kickback-fold8 crossings kit-strap
+.PHONY: all netlists layout extracted check test signoff verdicts pending tools plots clean kickback-fold kickback-fold8 crossings kit-strap
 
 all: netlists layout
 	signoff sim $(CONFIG) channel --corner tt
@@ -155,7 +155,17 @@ signoff: netlists layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  cat build/logs/$$(basename $$config .toml).log; done; \
+	$(MAKE) -s verdicts; \
 	for rc in build/logs/*.rc; do test "$$(cat $$rc)" = 0 || exit 1; done
+
+# each configuration's verdict and failed items, from the logs of the last make signoff
+verdicts:
+	@echo "signoff verdicts:"
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  if [ -s $$log ]; then grep -E '^(FAIL|SIGNOFF)|^ +fail ' $$log || echo "$$log: no verdict"; \
+	  else echo "$$log: missing"; fi; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

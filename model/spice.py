@@ -34,17 +34,13 @@ def render(template, values):
     return text
 
 
-def run(deck, folder, timeout=900):
+def run(deck, folder):
     """Runs ngspice in batch on deck (a file in folder) and returns its log, failing on any error."""
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
+    # the bench's time-out bounds the whole model run, so no block run has a clock of its own
     with open(log, "w") as output:
-        try:
-            done = subprocess.run(
-                ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=timeout
-            )
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck}: ngspice ran past {timeout} s") from None
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     check_log(text, log)
     if done.returncode != 0:
