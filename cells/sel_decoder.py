@@ -7,6 +7,7 @@ PORTS = [
     ("ipin", "S0"), ("ipin", "S1"),
     ("opin", "EN0"), ("opin", "EN1"), ("opin", "EN2"), ("opin", "EN3"),
     ("opin", "ENB0"), ("opin", "ENB1"), ("opin", "ENB2"), ("opin", "ENB3"),
+    ("opin", "NONE"), ("opin", "NONEB"),
     ("iopin", "VDD"), ("iopin", "VSS"),
 ]
 
@@ -28,6 +29,10 @@ GATE_N = (0.6, 0.45)
 GATE_P = (2.0, 0.4)
 DRIVE_N = (1.5, 0.45)
 DRIVE_P = (4.0, 0.4)
+NONE_N = (0.45, 0.45)
+NONE_P = (4.0, 0.4)
+NONEB_N = (1.5, 0.45)
+NONEB_P = (2.0, 0.4)
 
 REASONS = {
     "input": "Schmitt trigger at L = 6u: a select pin held at VDD/2 draws 2 to 3 uA,\n"
@@ -40,6 +45,10 @@ REASONS = {
             "sits near VDD - |VTP|, so a PMOS switch is off before the next channel starts",
     "gate": "2 series P at 2u: EN rises in about a ns into the NMOS switch",
     "drive": "4u P: ENB passes VDD - |VTP| within a ns of the lock threshold\nwith a PMOS switch of up to 30u",
+    "none": "NOR4 of every EN, not a NAND4 of ENB: NONE rises as the last EN falls,\n"
+            "ahead of its own ENB, so the break dummy's NMOS is on within about 0.1 ns\n"
+            "of the old switch leaving conduction. 4 series P of 4u into the dummy and its route",
+    "noneb": "NONEB from NONE, 1.5u N for the break dummy's PMOS",
 }
 
 
@@ -60,6 +69,23 @@ def select_input(bit, buffer_p=BUFFER_P, buffer_n=BUFFER_N, inverter=None):
         (f"MPC{bit}", "p", low, high, "VDD", inverter_p, "buffer"),
         (f"MNC{bit}", "n", low, high, "VSS", inverter_n, "buffer"),
     ]
+
+
+def none_gate(enables, output="NONE", inverse="NONEB", prefix="N", sizes=(NONE_P, NONE_N, NONEB_P, NONEB_N)):
+    """NOR of the given EN nets on output, and its inverse: high while no channel is on."""
+    series_p, parallel_n, inverter_p, inverter_n = sizes
+    letters = "ABCDEFGH"
+    chain = ["VDD"] + [f"{prefix}{letter}" for letter in letters[:len(enables) - 1]] + [output]
+    rows = []
+    for index, enable in enumerate(enables):
+        letter = letters[index]
+        rows.append((f"MP{prefix}{letter}", "p", chain[index + 1], enable, chain[index], series_p, "none"))
+        rows.append((f"MN{prefix}{letter}", "n", output, enable, "VSS", parallel_n, "none"))
+    rows += [
+        (f"MPO{prefix}", "p", inverse, output, "VDD", inverter_p, "noneb"),
+        (f"MNO{prefix}", "n", inverse, output, "VSS", inverter_n, "noneb"),
+    ]
+    return rows
 
 
 def devices():
@@ -91,7 +117,7 @@ def devices():
             (f"MPE{k}", "p", f"ENB{k}", f"EN{k}", "VDD", DRIVE_P, "drive"),
             (f"MNE{k}", "n", f"ENB{k}", f"EN{k}", "VSS", DRIVE_N, "drive"),
         ]
-    return rows
+    return rows + none_gate([f"EN{k}" for k in range(4)])
 
 
 def schematic(ports=PORTS, rows=None, reasons=REASONS, script="sel_decoder.py"):

@@ -15,8 +15,10 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=ENB0}
 C {opin.sym} -400 280 0 0 {name=p8 lab=ENB1}
 C {opin.sym} -400 320 0 0 {name=p9 lab=ENB2}
 C {opin.sym} -400 360 0 0 {name=p10 lab=ENB3}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
+C {opin.sym} -400 400 0 0 {name=p11 lab=NONE}
+C {opin.sym} -400 440 0 0 {name=p12 lab=NONEB}
+C {iopin.sym} -400 480 0 0 {name=p13 lab=VDD}
+C {iopin.sym} -400 520 0 0 {name=p14 lab=VSS}
 T {Schmitt trigger at L = 6u: a select pin held at VDD/2 draws 2 to 3 uA,
 and the gates behind it see full levels. The P/N ratio centres the hysteresis
 near VDD/2, so both bits of a two-bit change switch within a fraction of a ns} -60 -260 0 0 0.25 0.25 {}
@@ -1037,3 +1039,127 @@ C {lab_pin.sym} 1820 1090 0 1 {name=l333 sig_type=std_logic lab=ENB3}
 C {lab_pin.sym} 1780 1120 0 0 {name=l334 sig_type=std_logic lab=EN3}
 C {lab_pin.sym} 1820 1150 0 1 {name=l335 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1120 0 1 {name=l336 sig_type=std_logic lab=VSS}
+T {NOR4 of every EN, not a NAND4 of ENB: NONE rises as the last EN falls,
+ahead of its own ENB, so the break dummy's NMOS is on within about 0.1 ns
+of the old switch leaving conduction. 4 series P of 4u into the dummy and its route} 2100 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=MPNA
+l=0.4u
+w=4.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 -30 0 1 {name=l337 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 0 0 0 {name=l338 sig_type=std_logic lab=EN0}
+C {lab_pin.sym} 2180 30 0 1 {name=l339 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2180 0 0 1 {name=l340 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 160 0 0 {name=MNNA
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 130 0 1 {name=l341 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 2140 160 0 0 {name=l342 sig_type=std_logic lab=EN0}
+C {lab_pin.sym} 2180 190 0 1 {name=l343 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 160 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 320 0 0 {name=MPNB
+l=0.4u
+w=4.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 290 0 1 {name=l345 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2140 320 0 0 {name=l346 sig_type=std_logic lab=EN1}
+C {lab_pin.sym} 2180 350 0 1 {name=l347 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2180 320 0 1 {name=l348 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 480 0 0 {name=MNNB
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 450 0 1 {name=l349 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 2140 480 0 0 {name=l350 sig_type=std_logic lab=EN1}
+C {lab_pin.sym} 2180 510 0 1 {name=l351 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 480 0 1 {name=l352 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 640 0 0 {name=MPNC
+l=0.4u
+w=4.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 610 0 1 {name=l353 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2140 640 0 0 {name=l354 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 2180 670 0 1 {name=l355 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 2180 640 0 1 {name=l356 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 800 0 0 {name=MNNC
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 770 0 1 {name=l357 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 2140 800 0 0 {name=l358 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 2180 830 0 1 {name=l359 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 800 0 1 {name=l360 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 960 0 0 {name=MPND
+l=0.4u
+w=4.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 930 0 1 {name=l361 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 2140 960 0 0 {name=l362 sig_type=std_logic lab=EN3}
+C {lab_pin.sym} 2180 990 0 1 {name=l363 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 2180 960 0 1 {name=l364 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1120 0 0 {name=MNND
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 1090 0 1 {name=l365 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 2140 1120 0 0 {name=l366 sig_type=std_logic lab=EN3}
+C {lab_pin.sym} 2180 1150 0 1 {name=l367 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 1120 0 1 {name=l368 sig_type=std_logic lab=VSS}
+T {NONEB from NONE, 1.5u N for the break dummy's PMOS} 2460 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 0 0 0 {name=MPON
+l=0.4u
+w=2.0u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 -30 0 1 {name=l369 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2500 0 0 0 {name=l370 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 2540 30 0 1 {name=l371 sig_type=std_logic lab=NONEB}
+C {lab_pin.sym} 2540 0 0 1 {name=l372 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 160 0 0 {name=MNON
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 130 0 1 {name=l373 sig_type=std_logic lab=NONEB}
+C {lab_pin.sym} 2500 160 0 0 {name=l374 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 2540 190 0 1 {name=l375 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 160 0 1 {name=l376 sig_type=std_logic lab=VSS}
