@@ -9,6 +9,11 @@ the kit computes junctions only when as=0, so the fold's own values are given:
 ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 um, z2 = 0.38 um} -60 -330 0 0 0.25 0.25 {}
 T {NMOS 3 um, PMOS 6 um at minimum L: about 1700 Ohm worst over 0.3 to 3.0 V
 at ss, 3.0 V, -20 C, and 1260 Ohm at ff, 3.0 V, 85 C. the MUX node is kept small} -60 -250 0 0 0.25 0.25 {}
+T {pad-side dummies: one finger of the switch (half its width, same L), source and drain on INk and the gate
+on the opposite enable, so each takes back the charge its switch leaves in INk as it opens.
+first size: half, until the injection bench settles the split} 90 180 0 0 0.25 0.25 {}
+T {break dummy on MUX: on only while NONE is high (every ENB high), it takes back the old switch's
+MUX share for the break. one pair for all channels keeps C_MUX near the uncancelled node} 1140 180 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=IN0}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=IN1}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=IN2}
@@ -21,9 +26,11 @@ C {ipin.sym} -200 40 0 0 {name=p9 lab=ENB0}
 C {ipin.sym} -200 70 0 0 {name=p10 lab=ENB1}
 C {ipin.sym} -200 100 0 0 {name=p11 lab=ENB2}
 C {ipin.sym} -200 130 0 0 {name=p12 lab=ENB3}
-C {iopin.sym} -200 160 0 0 {name=p13 lab=MUX}
-C {iopin.sym} -200 190 0 0 {name=p14 lab=VDD}
-C {iopin.sym} -200 220 0 0 {name=p15 lab=VSS}
+C {ipin.sym} -200 160 0 0 {name=p13 lab=NONE}
+C {ipin.sym} -200 190 0 0 {name=p14 lab=NONEB}
+C {iopin.sym} -200 220 0 0 {name=p15 lab=MUX}
+C {iopin.sym} -200 250 0 0 {name=p16 lab=VDD}
+C {iopin.sym} -200 280 0 0 {name=p17 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP0
 l=0.4u
 w=6u
@@ -37,10 +44,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 -130 0 1 {name=p16 sig_type=std_logic lab=IN0}
-C {lab_pin.sym} -20 -100 0 0 {name=p17 sig_type=std_logic lab=ENB0}
-C {lab_pin.sym} 20 -100 0 1 {name=p18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -70 0 1 {name=p19 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 20 -130 0 1 {name=p18 sig_type=std_logic lab=IN0}
+C {lab_pin.sym} -20 -100 0 0 {name=p19 sig_type=std_logic lab=ENB0}
+C {lab_pin.sym} 20 -100 0 1 {name=p20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -70 0 1 {name=p21 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN0
 l=0.45u
 w=3u
@@ -54,10 +61,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 20 70 0 1 {name=p20 sig_type=std_logic lab=MUX}
-C {lab_pin.sym} -20 100 0 0 {name=p21 sig_type=std_logic lab=EN0}
-C {lab_pin.sym} 20 100 0 1 {name=p22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 130 0 1 {name=p23 sig_type=std_logic lab=IN0}
+C {lab_pin.sym} 20 70 0 1 {name=p22 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} -20 100 0 0 {name=p23 sig_type=std_logic lab=EN0}
+C {lab_pin.sym} 20 100 0 1 {name=p24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 130 0 1 {name=p25 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP1
 l=0.4u
 w=6u
@@ -71,10 +78,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 320 -130 0 1 {name=p24 sig_type=std_logic lab=IN1}
-C {lab_pin.sym} 280 -100 0 0 {name=p25 sig_type=std_logic lab=ENB1}
-C {lab_pin.sym} 320 -100 0 1 {name=p26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 -70 0 1 {name=p27 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 320 -130 0 1 {name=p26 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 280 -100 0 0 {name=p27 sig_type=std_logic lab=ENB1}
+C {lab_pin.sym} 320 -100 0 1 {name=p28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -70 0 1 {name=p29 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1
 l=0.45u
 w=3u
@@ -88,10 +95,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 320 70 0 1 {name=p28 sig_type=std_logic lab=MUX}
-C {lab_pin.sym} 280 100 0 0 {name=p29 sig_type=std_logic lab=EN1}
-C {lab_pin.sym} 320 100 0 1 {name=p30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 130 0 1 {name=p31 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 320 70 0 1 {name=p30 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 280 100 0 0 {name=p31 sig_type=std_logic lab=EN1}
+C {lab_pin.sym} 320 100 0 1 {name=p32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 130 0 1 {name=p33 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MP2
 l=0.4u
 w=6u
@@ -105,10 +112,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 620 -130 0 1 {name=p32 sig_type=std_logic lab=IN2}
-C {lab_pin.sym} 580 -100 0 0 {name=p33 sig_type=std_logic lab=ENB2}
-C {lab_pin.sym} 620 -100 0 1 {name=p34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 -70 0 1 {name=p35 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 620 -130 0 1 {name=p34 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} 580 -100 0 0 {name=p35 sig_type=std_logic lab=ENB2}
+C {lab_pin.sym} 620 -100 0 1 {name=p36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -70 0 1 {name=p37 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MN2
 l=0.45u
 w=3u
@@ -122,10 +129,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 620 70 0 1 {name=p36 sig_type=std_logic lab=MUX}
-C {lab_pin.sym} 580 100 0 0 {name=p37 sig_type=std_logic lab=EN2}
-C {lab_pin.sym} 620 100 0 1 {name=p38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 130 0 1 {name=p39 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} 620 70 0 1 {name=p38 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 580 100 0 0 {name=p39 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 620 100 0 1 {name=p40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 130 0 1 {name=p41 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MP3
 l=0.4u
 w=6u
@@ -139,10 +146,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 920 -130 0 1 {name=p40 sig_type=std_logic lab=IN3}
-C {lab_pin.sym} 880 -100 0 0 {name=p41 sig_type=std_logic lab=ENB3}
-C {lab_pin.sym} 920 -100 0 1 {name=p42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 -70 0 1 {name=p43 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 920 -130 0 1 {name=p42 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 880 -100 0 0 {name=p43 sig_type=std_logic lab=ENB3}
+C {lab_pin.sym} 920 -100 0 1 {name=p44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -70 0 1 {name=p45 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MN3
 l=0.45u
 w=3u
@@ -156,7 +163,127 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 }
-C {lab_pin.sym} 920 70 0 1 {name=p44 sig_type=std_logic lab=MUX}
-C {lab_pin.sym} 880 100 0 0 {name=p45 sig_type=std_logic lab=EN3}
-C {lab_pin.sym} 920 100 0 1 {name=p46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 130 0 1 {name=p47 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 920 70 0 1 {name=p46 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 880 100 0 0 {name=p47 sig_type=std_logic lab=EN3}
+C {lab_pin.sym} 920 100 0 1 {name=p48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 130 0 1 {name=p49 sig_type=std_logic lab=IN3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -100 0 0 {name=MDP0
+l=0.4u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 170 -130 0 1 {name=p50 sig_type=std_logic lab=IN0}
+C {lab_pin.sym} 130 -100 0 0 {name=p51 sig_type=std_logic lab=EN0}
+C {lab_pin.sym} 170 -100 0 1 {name=p52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 170 -70 0 1 {name=p53 sig_type=std_logic lab=IN0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MDN0
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 170 70 0 1 {name=p54 sig_type=std_logic lab=IN0}
+C {lab_pin.sym} 130 100 0 0 {name=p55 sig_type=std_logic lab=ENB0}
+C {lab_pin.sym} 170 100 0 1 {name=p56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 170 130 0 1 {name=p57 sig_type=std_logic lab=IN0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 -100 0 0 {name=MDP1
+l=0.4u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 470 -130 0 1 {name=p58 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 430 -100 0 0 {name=p59 sig_type=std_logic lab=EN1}
+C {lab_pin.sym} 470 -100 0 1 {name=p60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 470 -70 0 1 {name=p61 sig_type=std_logic lab=IN1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MDN1
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 470 70 0 1 {name=p62 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 430 100 0 0 {name=p63 sig_type=std_logic lab=ENB1}
+C {lab_pin.sym} 470 100 0 1 {name=p64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 130 0 1 {name=p65 sig_type=std_logic lab=IN1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 -100 0 0 {name=MDP2
+l=0.4u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 770 -130 0 1 {name=p66 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} 730 -100 0 0 {name=p67 sig_type=std_logic lab=EN2}
+C {lab_pin.sym} 770 -100 0 1 {name=p68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 770 -70 0 1 {name=p69 sig_type=std_logic lab=IN2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MDN2
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 770 70 0 1 {name=p70 sig_type=std_logic lab=IN2}
+C {lab_pin.sym} 730 100 0 0 {name=p71 sig_type=std_logic lab=ENB2}
+C {lab_pin.sym} 770 100 0 1 {name=p72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 130 0 1 {name=p73 sig_type=std_logic lab=IN2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -100 0 0 {name=MDP3
+l=0.4u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1070 -130 0 1 {name=p74 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 1030 -100 0 0 {name=p75 sig_type=std_logic lab=EN3}
+C {lab_pin.sym} 1070 -100 0 1 {name=p76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1070 -70 0 1 {name=p77 sig_type=std_logic lab=IN3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MDN3
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1070 70 0 1 {name=p78 sig_type=std_logic lab=IN3}
+C {lab_pin.sym} 1030 100 0 0 {name=p79 sig_type=std_logic lab=ENB3}
+C {lab_pin.sym} 1070 100 0 1 {name=p80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 130 0 1 {name=p81 sig_type=std_logic lab=IN3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MBP
+l=0.4u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -130 0 1 {name=p82 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1180 -100 0 0 {name=p83 sig_type=std_logic lab=NONEB}
+C {lab_pin.sym} 1220 -100 0 1 {name=p84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -70 0 1 {name=p85 sig_type=std_logic lab=MUX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MBN
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 70 0 1 {name=p86 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1180 100 0 0 {name=p87 sig_type=std_logic lab=NONE}
+C {lab_pin.sym} 1220 100 0 1 {name=p88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 130 0 1 {name=p89 sig_type=std_logic lab=MUX}

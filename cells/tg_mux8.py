@@ -13,6 +13,13 @@ SWITCHES = {
           "ad": "0.57p", "as": "1.02p", "pd": "3.76u", "ps": "7.36u", "gate": "EN", "body": "VSS"},
 }
 
+# one finger of the switch each, the kit's own junctions
+DUMMIES = {
+    "p": {"symbol": "sg13_hv_pmos", "w": "3u", "l": "0.4u", "gate": "EN", "body": "VDD"},
+    "n": {"symbol": "sg13_hv_nmos", "w": "1.5u", "l": "0.45u", "gate": "ENB", "body": "VSS"},
+}
+BREAK_GATES = {"p": "NONEB", "n": "NONE"}
+
 NOTES = [
     ("folded switches: two fingers of W/2 share the drain (MUX) and the outer diffusions are the sources (INk).\n"
      "the kit computes junctions only when as=0, so the fold's own values are given:\n"
@@ -21,11 +28,21 @@ NOTES = [
      "at ss, 3.0 V, -20 C. seven off gates hang on MUX here, so the node is kept small", -250),
 ]
 
+DUMMY_NOTES = [
+    ("pad-side dummies: one finger of the switch (half its width, same L), source and drain on INk and the gate\n"
+     "on the opposite enable, so each takes back the charge its switch leaves in INk as it opens.\n"
+     "first size: half, until the injection bench settles the split", 90),
+    ("break dummy on MUX: on only while NONE is high (every ENB high), it takes back the old switch's\n"
+     "MUX share for the break. one pair for all eight channels keeps C_MUX near the uncancelled node",
+     300 * CHANNELS - 60),
+]
+
 
 def ports():
     pins = [("iopin", f"IN{k}") for k in range(CHANNELS)]
     pins += [("ipin", f"EN{k}") for k in range(CHANNELS)]
     pins += [("ipin", f"ENB{k}") for k in range(CHANNELS)]
+    pins += [("ipin", "NONE"), ("ipin", "NONEB")]
     return pins + [("iopin", "MUX"), ("iopin", "VDD"), ("iopin", "VSS")]
 
 
@@ -34,6 +51,8 @@ def schematic():
     lines.append("T {typed out by tg_mux8.py: change that script, not this schematic} -60 -410 0 0 0.3 0.3 {}")
     for text, y in NOTES:
         lines.append(f"T {{{text}}} -60 {y} 0 0 0.25 0.25 {{}}")
+    for text, x in DUMMY_NOTES:
+        lines.append(f"T {{{text}}} {x} 180 0 0 0.25 0.25 {{}}")
     for index, (kind, net) in enumerate(ports()):
         lines.append(f"C {{{kind}.sym}} -200 {-200 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
@@ -59,6 +78,23 @@ def schematic():
             label(x - 20, y, f"{switch['gate']}{k}", 0)
             label(x + 20, y, switch["body"], 1)
             label(x + 20, y + 30, bottom, 1)
+
+    def dummy(name, kind, x, y, gate, node):
+        device = DUMMIES[kind]
+        lines.append(
+            f"C {{sg13g2_pr/{device['symbol']}.sym}} {x} {y} 0 0 {{name={name}\n"
+            f"l={device['l']}\nw={device['w']}\nng=1\nm=1\nmodel={device['symbol']}\nspiceprefix=X\n}}")
+        label(x + 20, y - 30, node, 1)
+        label(x - 20, y, gate, 0)
+        label(x + 20, y, device["body"], 1)
+        label(x + 20, y + 30, node, 1)
+
+    # pad-side dummies, then the break dummy on MUX
+    for k in range(CHANNELS):
+        for kind, y in (("p", -100), ("n", 100)):
+            dummy(f"MD{kind.upper()}{k}", kind, 300 * k + 150, y, f"{DUMMIES[kind]['gate']}{k}", f"IN{k}")
+    for kind, y in (("p", -100), ("n", 100)):
+        dummy(f"MB{kind.upper()}", kind, 300 * CHANNELS, y, BREAK_GATES[kind], "MUX")
     return "\n".join(lines) + "\n"
 
 
