@@ -71,20 +71,16 @@ def select_input(bit, buffer_p=BUFFER_P, buffer_n=BUFFER_N, inverter=None):
     ]
 
 
-def none_gate(enables, output="NONE", inverse="NONEB", prefix="N", sizes=(NONE_P, NONE_N, NONEB_P, NONEB_N)):
-    """NOR of the given EN nets on output, and its inverse: high while no channel is on."""
-    series_p, parallel_n, inverter_p, inverter_n = sizes
+def nor_gate(name, inputs, output, sizes, group):
+    """NOR of the input nets on output: a series P chain from VDD and parallel N."""
+    series_p, parallel_n = sizes
     letters = "ABCDEFGH"
-    chain = ["VDD"] + [f"{prefix}{letter}" for letter in letters[:len(enables) - 1]] + [output]
+    chain = ["VDD"] + [f"{name}{letter}" for letter in letters[:len(inputs) - 1]] + [output]
     rows = []
-    for index, enable in enumerate(enables):
+    for index, net in enumerate(inputs):
         letter = letters[index]
-        rows.append((f"MP{prefix}{letter}", "p", chain[index + 1], enable, chain[index], series_p, "none"))
-        rows.append((f"MN{prefix}{letter}", "n", output, enable, "VSS", parallel_n, "none"))
-    rows += [
-        (f"MPO{prefix}", "p", inverse, output, "VDD", inverter_p, "noneb"),
-        (f"MNO{prefix}", "n", inverse, output, "VSS", inverter_n, "noneb"),
-    ]
+        rows.append((f"MP{name}{letter}", "p", chain[index + 1], net, chain[index], series_p, group))
+        rows.append((f"MN{name}{letter}", "n", output, net, "VSS", parallel_n, group))
     return rows
 
 
@@ -117,7 +113,14 @@ def devices():
             (f"MPE{k}", "p", f"ENB{k}", f"EN{k}", "VDD", DRIVE_P, "drive"),
             (f"MNE{k}", "n", f"ENB{k}", f"EN{k}", "VSS", DRIVE_N, "drive"),
         ]
-    return rows + none_gate([f"EN{k}" for k in range(4)])
+
+    # none selected: NONE high while every EN is low
+    rows += nor_gate("N", [f"EN{k}" for k in range(4)], "NONE", (NONE_P, NONE_N), "none")
+    rows += [
+        ("MPO", "p", "NONEB", "NONE", "VDD", NONEB_P, "noneb"),
+        ("MNO", "n", "NONEB", "NONE", "VSS", NONEB_N, "noneb"),
+    ]
+    return rows
 
 
 def schematic(ports=PORTS, rows=None, reasons=REASONS, script="sel_decoder.py"):

@@ -1139,7 +1139,7 @@ C {lab_pin.sym} 2140 1120 0 0 {name=l366 sig_type=std_logic lab=EN3}
 C {lab_pin.sym} 2180 1150 0 1 {name=l367 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 1120 0 1 {name=l368 sig_type=std_logic lab=VSS}
 T {NONEB from NONE, 1.5u N for the break dummy's PMOS} 2460 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 0 0 0 {name=MPON
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 0 0 0 {name=MPO
 l=0.4u
 w=2.0u
 ng=1
@@ -1151,7 +1151,7 @@ C {lab_pin.sym} 2540 -30 0 1 {name=l369 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2500 0 0 0 {name=l370 sig_type=std_logic lab=NONE}
 C {lab_pin.sym} 2540 30 0 1 {name=l371 sig_type=std_logic lab=NONEB}
 C {lab_pin.sym} 2540 0 0 1 {name=l372 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 160 0 0 {name=MNON
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 160 0 0 {name=MNO
 l=0.45u
 w=1.5u
 ng=1

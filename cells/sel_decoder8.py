@@ -13,7 +13,8 @@ BITS = 3
 HALVES = ((0, 1, 2, 3), (4, 5, 6, 7))
 
 PORTS = ([("ipin", f"S{bit}") for bit in range(BITS)] + [("opin", f"EN{k}") for k in range(CHANNELS)]
-         + [("opin", f"ENB{k}") for k in range(CHANNELS)] + [("iopin", "VDD"), ("iopin", "VSS")])
+         + [("opin", f"ENB{k}") for k in range(CHANNELS)] + [("opin", "NONE"), ("opin", "NONEB")]
+         + [("iopin", "VDD"), ("iopin", "VSS")])
 
 # sizes in um
 BUFFER_N = (0.45, 0.45)
@@ -30,6 +31,12 @@ GATE_N = (0.6, 0.45)
 GATE_P = (3.0, 0.4)
 DRIVE_N = (1.5, 0.45)
 DRIVE_P = (4.0, 0.4)
+NONE_N = (0.45, 0.45)
+NONE_P = (4.0, 0.4)
+JOIN_N = (1.5, 0.45)
+JOIN_P = (1.0, 0.4)
+NONEB_N = (1.0, 0.45)
+NONEB_P = (3.0, 0.4)
 
 REASONS = {
     "input": four.REASONS["input"] + ",\nas in sel_decoder",
@@ -44,6 +51,11 @@ REASONS = {
     "gate": "3 series P at 3u, as strong as sel_decoder's two at 2u: EN rises once DN, FN\n"
             "and the other half's FQ are all low, at the pace of the later lock input",
     "drive": four.REASONS["drive"],
+    "none": "NOR4 of each half's EN, as in sel_decoder. The halves' FQ would have\n"
+            "given NONE 3.2 to 6.0 ns after the last ENB at tt, after the new channel\n"
+            "conducts on some changes, so the break dummy has gates of its own",
+    "noneb": "NAND2 of the halves for NONEB and an inverter for NONE:\n"
+             "each within 0.35 ns of the last ENB at tt",
 }
 
 
@@ -95,6 +107,18 @@ def devices():
             (f"MPE{k}", "p", f"ENB{k}", f"EN{k}", "VDD", DRIVE_P, "drive"),
             (f"MNE{k}", "n", f"ENB{k}", f"EN{k}", "VSS", DRIVE_N, "drive"),
         ]
+
+    # none selected: NH<h> high while every EN of half h is low, NONE while both are
+    for h, half in enumerate(HALVES):
+        rows += four.nor_gate(f"N{h}", [f"EN{k}" for k in half], f"NH{h}", (NONE_P, NONE_N), "none")
+    rows += [
+        ("MPOA", "p", "NONEB", "NH0", "VDD", JOIN_P, "noneb"),
+        ("MPOB", "p", "NONEB", "NH1", "VDD", JOIN_P, "noneb"),
+        ("MNOA", "n", "NONEB", "NH0", "OS", JOIN_N, "noneb"),
+        ("MNOB", "n", "OS", "NH1", "VSS", JOIN_N, "noneb"),
+        ("MPU", "p", "NONE", "NONEB", "VDD", NONEB_P, "noneb"),
+        ("MNU", "n", "NONE", "NONEB", "VSS", NONEB_N, "noneb"),
+    ]
     return rows
 
 

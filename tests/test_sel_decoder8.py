@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = ("S0 S1 S2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 VDD VSS").split()
+PORTS = ("S0 S1 S2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 NONE NONEB VDD VSS").split()
 
 
 def generator(path):
@@ -51,6 +51,47 @@ def enables(rows, code, inverse):
                 levels[net] = int(up)
                 changed = True
     return [levels.get(f"EN{k}") for k in range(8)]
+
+
+def none_levels(rows, enable):
+    """NONE and NONEB at switch level from the given EN levels, or None where a net is not driven to one rail."""
+    devices = [row for row in rows if row[6] in ("none", "noneb")]
+    levels = {"VDD": 1, "VSS": 0} | {f"EN{k}": value for k, value in enumerate(enable)}
+    nets = sorted(({row[2] for row in devices} | {row[4] for row in devices}) - {"VDD", "VSS"})
+    for _ in range(len(devices)):
+        for net in nets:
+            paths = set()
+            for rail in ("VDD", "VSS"):
+                seen, stack = {net}, [net]
+                while stack:
+                    node = stack.pop()
+                    for _, kind, drain, gate, source, _, _ in devices:
+                        if levels.get(gate) != (kind == "n") or node not in (drain, source):
+                            continue
+                        other = source if node == drain else drain
+                        if other == rail:
+                            paths.add(rail)
+                        elif other not in seen and other not in ("VDD", "VSS"):
+                            seen.add(other)
+                            stack.append(other)
+            if len(paths) == 1:
+                levels[net] = int(paths == {"VDD"})
+    return levels.get("NONE"), levels.get("NONEB")
+
+
+@pytest.mark.parametrize("name, channels", [("sel_decoder.py", 4), ("sel_decoder8.py", 8)])
+def test_none_is_high_only_with_every_enable_low(name, channels):
+    rows = generator(ROOT / "cells" / name).devices()
+    for enable in itertools.product((0, 1), repeat=channels):
+        none = int(not any(enable))
+        assert none_levels(rows, enable) == (none, 1 - none), f"EN {enable}"
+
+
+def test_none_gates_leave_the_lock_alone():
+    for name in ("sel_decoder.py", "sel_decoder8.py"):
+        rows = generator(ROOT / "cells" / name).devices()
+        gates = {row[3] for row in rows if row[6] not in ("none", "noneb")}
+        assert not gates & {"NONE", "NONEB"} and not any(gate.startswith("NH") for gate in gates)
 
 
 @pytest.fixture(scope="module")
