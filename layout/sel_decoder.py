@@ -21,6 +21,7 @@ for k in range(4):
     COLUMNS += [(f"MPF{k}{link}", f"MNF{k}{link}") for link in "ABC"]
     COLUMNS += [(f"MPG{k}{half}", f"MNG{k}{half}") for half in "AB"]
 COLUMNS += [(f"MPE{k}", f"MNE{k}") for k in range(4)]
+COLUMNS += [(f"MPN{letter}", f"MNN{letter}") for letter in "ABCD"] + [("MPO", "MNO")]
 
 # devices whose drain is the left strip; every other one has its source there
 DRAIN_LEFT = {"MNH0", "MNH1", "MPH0", "MPH1"}
@@ -40,7 +41,7 @@ EDGE = 1.0          # pin length at the cell's edges
 LANDING = 0.74
 OUTPUT_APART = 2    # tracks between EN or ENB lines of two channels: 12 fF beside a held EN lifted it 0.15 V
 INPUTS = ("S0", "S1")
-OUTPUTS = tuple(f"EN{k}" for k in range(4)) + tuple(f"ENB{k}" for k in range(4))
+OUTPUTS = tuple(f"EN{k}" for k in range(4)) + tuple(f"ENB{k}" for k in range(4)) + ("NONE", "NONEB")
 
 
 def schematic_devices(schematic=SCHEMATIC, drain_left=DRAIN_LEFT):
@@ -137,7 +138,7 @@ def order_tracks(terminals, left, right, inputs=INPUTS, outputs=OUTPUTS):
     def family(net):
         """Nets kept apart from their kind of another channel or bit: the outputs on Metal4, the select bits."""
         if net in outputs:
-            return "output", net[-1], OUTPUT_APART
+            return "output", net[-1] if net[-1].isdigit() else "none", OUTPUT_APART
         if net[0] == "S" and net[1].isdigit():
             return "select", net[1], 1
         return None

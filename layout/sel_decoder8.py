@@ -18,10 +18,12 @@ for k in range(8):
     COLUMNS += [(f"MPF{k}{link}", f"MNF{k}{link}") for link in "ABC"]
     COLUMNS += [(f"MPG{k}{link}", f"MNG{k}{link}") for link in "ABC"]
 COLUMNS += [(f"MPE{k}", f"MNE{k}") for k in range(8)]
+COLUMNS += [(f"MPN{half}{link}", f"MNN{half}{link}") for half in (0, 1) for link in "ABCD"]
+COLUMNS += [("MPOA", "MNOA"), ("MPOB", "MNOB"), ("MPU", "MNU")]
 
 DRAIN_LEFT = {f"M{kind}H{bit}" for kind in "PN" for bit in range(3)}
 INPUTS = ("S0", "S1", "S2")
-OUTPUTS = tuple(f"EN{k}" for k in range(8)) + tuple(f"ENB{k}" for k in range(8))
+OUTPUTS = tuple(f"EN{k}" for k in range(8)) + tuple(f"ENB{k}" for k in range(8)) + ("NONE", "NONEB")
 
 
 if __name__ == "__main__":
