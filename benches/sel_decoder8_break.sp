@@ -6,12 +6,12 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 
 * the mux from its schematic's netlist, whose own .subckt line xschem leaves as a comment. a cell
 * listed in this configuration would need its layout, and the stage after the decoder is its schematic
-.subckt tg_mux8 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 MUX VDD VSS
+.subckt tg_mux8 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 NONE NONEB MUX VDD VSS
 .include ../build/xschem/tg_mux8.spice
 .ends
 
-xdec s0 s1 s2 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd 0 sel_decoder8
-xmux in0 in1 in2 in3 in4 in5 in6 in7 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 mux vdd 0 tg_mux8
+xdec s0 s1 s2 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 none noneb vdd 0 sel_decoder8
+xmux in0 in1 in2 in3 in4 in5 in6 in7 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 none noneb mux vdd 0 tg_mux8
 
 * routes from the decoder to the mux, as the channel's netlist estimates them
 xroute_en0 en0 0 cparasitic C=20f
@@ -30,6 +30,8 @@ xroute_enb4 enb4 0 cparasitic C=20f
 xroute_enb5 enb5 0 cparasitic C=20f
 xroute_enb6 enb6 0 cparasitic C=20f
 xroute_enb7 enb7 0 cparasitic C=20f
+xroute_none none 0 cparasitic C=20f
+xroute_noneb noneb 0 cparasitic C=20f
 * buffer input and the route to it
 cmux mux 0 0.1p
 
@@ -330,10 +332,10 @@ vgrid55 grid55 grid54 pulse(0 1 11300n 0.1n 0.1n 0.1n 0.4n 100)
 rgrid grid55 0 1meg
 
 .control
-save v(s0src) v(s1src) v(s2src) v(in0src) v(in1src) v(in2src) v(in3src) v(in4src) v(in5src) v(in6src) v(in7src) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(enb0) v(enb1) v(enb2) v(enb3) v(enb4) v(enb5) v(enb6) v(enb7) v(mux)
+save v(s0src) v(s1src) v(s2src) v(in0src) v(in1src) v(in2src) v(in3src) v(in4src) v(in5src) v(in6src) v(in7src) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(enb0) v(enb1) v(enb2) v(enb3) v(enb4) v(enb5) v(enb6) v(enb7) v(none) v(noneb) v(mux)
 tran 0.1n 11400n 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata sel_decoder_break.txt v(s0src) v(s1src) v(s2src) v(in0src) v(in1src) v(in2src) v(in3src) v(in4src) v(in5src) v(in6src) v(in7src) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(enb0) v(enb1) v(enb2) v(enb3) v(enb4) v(enb5) v(enb6) v(enb7) v(mux)
+wrdata sel_decoder_break.txt v(s0src) v(s1src) v(s2src) v(in0src) v(in1src) v(in2src) v(in3src) v(in4src) v(in5src) v(in6src) v(in7src) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(enb0) v(enb1) v(enb2) v(enb3) v(enb4) v(enb5) v(enb6) v(enb7) v(none) v(noneb) v(mux)
 .endc
 .end

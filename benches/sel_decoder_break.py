@@ -20,6 +20,7 @@ class Event:
         self.time, self.old, self.new, self.levels = time, old, new, levels
         self.rising = levels[0] < levels[1]
         self.off = self.on = None
+        self.none = self.noneb = self.hold = None
         self.glitch = 0.0
         self.glitch_net = ""
 
@@ -37,7 +38,8 @@ def load(path):
     count = switching.channel_count(columns, "in")
     names = ["time"] + [f"v(s{bit}src)" for bit in range(count.bit_length() - 1)]
     names += [f"v(in{k}src)" for k in range(count)]
-    names += [f"v(en{k})" for k in range(count)] + [f"v(enb{k})" for k in range(count)] + ["v(mux)"]
+    names += [f"v(en{k})" for k in range(count)] + [f"v(enb{k})" for k in range(count)]
+    names += ["v(none)", "v(noneb)", "v(mux)"]
     data = {name: np.array(wrdata.column(columns, name)) for name in names}
     step = np.diff(data["time"])
     if np.any(step < 0):
@@ -121,6 +123,29 @@ def measure(data, event, following):
             if move > event.glitch:
                 event.glitch, event.glitch_net = move, net
 
+    if event.interval > 0:
+        break_dummy(data, event, inside)
+
+
+def break_dummy(data, event, inside):
+    """NONE and NONEB against the old channel's ENB, all at half the supply.
+
+    Only a change with a break is measured: while two channels overlap no moment has every ENB high.
+    """
+    time = data["time"][inside]
+    half = 0.5 * switching.supply(data)
+    last = crossings(time, data[f"v(enb{event.old})"][inside] - half, rising=True)
+    rises = crossings(time, data["v(none)"][inside] - half, rising=True)
+    falls = crossings(time, data["v(noneb)"][inside] - half, rising=False)
+    if not len(last) or not len(rises) or not len(falls):
+        raise wrdata.BadData(f"ENB{event.old}, NONE or NONEB does not switch after {event}")
+    event.none, event.noneb = rises[0] - last[0], falls[0] - last[0]
+    releases = crossings(time, data["v(none)"][inside] - half, rising=False)
+    releases = releases[releases > rises[0]]
+    if not len(releases):
+        raise wrdata.BadData(f"NONE stays high after {event}")
+    event.hold = releases[0] - event.on
+
 
 def evaluate(path):
     return switching.evaluate(path, (load, find_events, measure))
@@ -139,6 +164,7 @@ def main(argv):
     least = min(events, key=lambda event: event.interval)
     most = max(events, key=lambda event: event.interval)
     glitch = max(events, key=lambda event: event.glitch)
+    broken = [event for event in events if event.none is not None]
     print(f"least break {least.interval * 1e9:.3f} ns: {least}")
     print(f"longest break {most.interval * 1e9:.3f} ns: {most}")
     print(f"worst glitch on {glitch.glitch_net or 'none'}: {glitch}")
@@ -146,6 +172,18 @@ def main(argv):
     print(f"break_ns = {least.interval * 1e9:.4f}")
     print(f"break_max_ns = {most.interval * 1e9:.4f}")
     print(f"glitch_v = {glitch.glitch:.4f}")
+    if not broken:
+        print("no change has a break, so NONE is not measured")
+        return 0
+    late = max(broken, key=lambda event: event.none)
+    late_inverse = max(broken, key=lambda event: event.noneb)
+    short = min(broken, key=lambda event: event.hold)
+    print(f"latest NONE {late.none * 1e9:.3f} ns after the old ENB: {late}")
+    print(f"latest NONEB {late_inverse.noneb * 1e9:.3f} ns after the old ENB: {late_inverse}")
+    print(f"shortest hold of NONE {short.hold * 1e9:.3f} ns past the new channel's turn-on: {short}")
+    print(f"none_delay_ns = {late.none * 1e9:.4f}")
+    print(f"noneb_delay_ns = {late_inverse.noneb * 1e9:.4f}")
+    print(f"none_hold_ns = {short.hold * 1e9:.4f}")
     return 0
 
 

@@ -6,12 +6,12 @@ vdd vdd 0 dc {vdd}
 
 * the mux from its schematic's netlist, whose own .subckt line xschem leaves as a comment. a cell
 * listed in this configuration would need its layout, and the stage after the decoder is its schematic
-.subckt tg_mux4 IN0 IN1 IN2 IN3 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 MUX VDD VSS
+.subckt tg_mux4 IN0 IN1 IN2 IN3 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 NONE NONEB MUX VDD VSS
 .include ../build/xschem/tg_mux4.spice
 .ends
 
-xdec s0 s1 en0 en1 en2 en3 enb0 enb1 enb2 enb3 vdd 0 sel_decoder
-xmux in0 in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 mux vdd 0 tg_mux4
+xdec s0 s1 en0 en1 en2 en3 enb0 enb1 enb2 enb3 none noneb vdd 0 sel_decoder
+xmux in0 in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 none noneb mux vdd 0 tg_mux4
 
 * routes from the decoder to the mux, as the channel's netlist estimates them
 xroute_en0 en0 0 cparasitic C=20f
@@ -22,6 +22,8 @@ xroute_enb0 enb0 0 cparasitic C=20f
 xroute_enb1 enb1 0 cparasitic C=20f
 xroute_enb2 enb2 0 cparasitic C=20f
 xroute_enb3 enb3 0 cparasitic C=20f
+xroute_none none 0 cparasitic C=20f
+xroute_noneb noneb 0 cparasitic C=20f
 * buffer input and the route to it
 cmux mux 0 0.1p
 
@@ -97,10 +99,10 @@ vs1 s1src 0 pwl(
 + 4910n {vdd} )
 
 .control
-save v(s0src) v(s1src) v(in0src) v(in1src) v(in2src) v(in3src) v(en0) v(en1) v(en2) v(en3) v(enb0) v(enb1) v(enb2) v(enb3) v(mux)
+save v(s0src) v(s1src) v(in0src) v(in1src) v(in2src) v(in3src) v(en0) v(en1) v(en2) v(en3) v(enb0) v(enb1) v(enb2) v(enb3) v(none) v(noneb) v(mux)
 tran 0.1n 5000n 0 0.1n
 set wr_singlescale
 set wr_vecnames
-wrdata sel_decoder_break.txt v(s0src) v(s1src) v(in0src) v(in1src) v(in2src) v(in3src) v(en0) v(en1) v(en2) v(en3) v(enb0) v(enb1) v(enb2) v(enb3) v(mux)
+wrdata sel_decoder_break.txt v(s0src) v(s1src) v(in0src) v(in1src) v(in2src) v(in3src) v(en0) v(en1) v(en2) v(en3) v(enb0) v(enb1) v(enb2) v(enb3) v(none) v(noneb) v(mux)
 .endc
 .end

@@ -33,8 +33,8 @@ HEAD = """\
 .include ../build/xschem/{mux}.spice
 .ends
 
-xdec {selects} {enables} vdd 0 {decoder}
-xmux {inputs} {enables} mux vdd 0 {mux}
+xdec {selects} {enables} none noneb vdd 0 {decoder}
+xmux {inputs} {enables} none noneb mux vdd 0 {mux}
 
 * routes from the decoder to the mux, as the channel's netlist estimates them
 {routes}
@@ -62,7 +62,8 @@ wrdata sel_decoder_break.txt {probes}
 
 def probes(channels):
     return ([f"v(s{bit}src)" for bit in range(bits(channels))] + [f"v(in{k}src)" for k in range(channels)]
-            + [f"v(en{k})" for k in range(channels)] + [f"v(enb{k})" for k in range(channels)] + ["v(mux)"])
+            + [f"v(en{k})" for k in range(channels)] + [f"v(enb{k})" for k in range(channels)]
+            + ["v(none)", "v(noneb)", "v(mux)"])
 
 
 def deck(channels=4):
@@ -86,11 +87,12 @@ def deck(channels=4):
 
     decoder, mux, _ = CELLS[channels]
     enables = [f"{net}{k}" for net in ("en", "enb") for k in range(channels)]
-    routes = "\n".join(f"xroute_{net} {net} 0 cparasitic C=20f" for net in enables)
+    routes = "\n".join(f"xroute_{net} {net} 0 cparasitic C=20f" for net in enables + ["none", "noneb"])
     sources = "\n".join([f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)]
                         + [f"rin{k} in{k}src in{k} 1k" for k in range(channels)])
     text = HEAD.format(decoder=decoder, supply=SUPPLY[channels], mux=mux, mux_ports=" ".join(name.upper() for name in
-                                                                  [f"in{k}" for k in range(channels)] + enables),
+                                                                  [f"in{k}" for k in range(channels)] + enables
+                                                                  + ["none", "noneb"]),
                        selects=" ".join(f"s{bit}" for bit in range(width)), enables=" ".join(enables),
                        inputs=" ".join(f"in{k}" for k in range(channels)), routes=routes, sources=sources,
                        slot=SLOT_NS, start=START_NS, codes=" ".join(map(str, codes)), levels=LEVEL_WORDS[channels].replace("selected pad", "old input").replace("old pad", "old input"))

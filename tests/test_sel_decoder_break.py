@@ -41,7 +41,11 @@ class Bench:
         self.time = np.arange(0, (len(self.events) + 1) * SLOT, step)
         self.off = [15e-9] * len(self.events)
         self.on = [17e-9] * len(self.events)
+        self.none = [0.2e-9] * len(self.events)
+        self.noneb = [0.4e-9] * len(self.events)
+        self.hold = [1.5e-9] * len(self.events)
         self.silent = set()
+        self.stuck = set()
         self.bumps = []
 
     def edge(self, index):
@@ -66,6 +70,8 @@ class Bench:
             columns[f"v(en{k})"] = np.full_like(time, VDD if k == first else 0.0)
             columns[f"v(enb{k})"] = np.full_like(time, 0.0 if k == first else VDD)
         columns["v(mux)"] = np.zeros_like(time)
+        columns["v(none)"] = np.zeros_like(time)
+        columns["v(noneb)"] = np.full_like(time, VDD)
 
         for index, (old, new, low_first) in enumerate(self.events):
             start, edge = self.edge(index) - SLOT / 2, self.edge(index)
@@ -87,6 +93,19 @@ class Bench:
             for k, on, switch in switches:
                 for net, level in ((f"v(en{k})", VDD if on else 0.0), (f"v(enb{k})", 0.0 if on else VDD)):
                     columns[net][:] = np.where(time >= switch, ramp(time, switch, columns[net], level), columns[net])
+
+            # the break dummy's gates: each 1 ns ramp passes half the supply at its middle
+            if index in self.stuck:
+                continue
+            last = edge + self.off[index] + 0.5e-9
+            release = edge + self.on[index] + ON_DELAY * 1e-9 + self.hold[index]
+            for net, delay, level in (("v(none)", self.none[index], VDD), ("v(noneb)", self.noneb[index], 0.0)):
+                column = columns[net]
+                rise = last + delay - 0.5e-9
+                column[:] = np.where(time >= rise, ramp(time, rise, column, level), column)
+                if index not in self.silent:
+                    fall = release - 0.5e-9
+                    column[:] = np.where(time >= fall, ramp(time, fall, column, VDD - level), column)
         for index, net, move in self.bumps:
             sign = -1 if net.startswith("enb") else 1
             columns[f"v({net})"] += sign * move * np.clip(1 - np.abs(time - self.edge(index) - 18e-9) / 1e-9, 0, 1)
@@ -109,6 +128,73 @@ def test_clean_table(tmp_path):
     assert figures["events"] == 24
     assert figures["break_ns"] == pytest.approx(2 - OFF_DELAY + ON_DELAY, abs=1e-3)
     assert figures["break_max_ns"] == pytest.approx(figures["break_ns"], abs=1e-3)
+
+
+def test_none_timing_of_a_clean_table(tmp_path):
+    code, figures, _ = run(Bench().write(tmp_path))
+    assert code == 0
+    assert figures["none_delay_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["noneb_delay_ns"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["none_hold_ns"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-9, 0.7e-9), (0.7e-9, 0.3e-9)])
+def test_latest_none_in_either_order(tmp_path, first, second):
+    bench = Bench()
+    bench.none[bench.find(1, 3, True)] = first
+    bench.none[bench.find(2, 0, False)] = second
+    bench.noneb[bench.find(3, 2, True)] = second + 0.5e-9
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["none_delay_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["noneb_delay_ns"] == pytest.approx(second * 1e9 + 0.5, abs=1e-3)
+    worst = "code 1 to 3, inputs 0.3 to 3.0 V" if first > second else "code 2 to 0, inputs 3.0 to 0.3 V"
+    assert f"latest NONE 0.700 ns after the old ENB: {worst}" in output
+
+
+def test_none_ahead_of_the_old_enb_is_negative(tmp_path):
+    bench = Bench()
+    bench.none = [-0.1e-9] * len(bench.events)
+    code, figures, _ = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["none_delay_ns"] == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_none_released_before_the_new_channel(tmp_path):
+    bench = Bench()
+    bench.hold[bench.find(0, 1, False)] = -0.6e-9
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["none_hold_ns"] == pytest.approx(-0.6, abs=1e-3)
+    assert "shortest hold of NONE -0.600 ns past the new channel's turn-on: code 0 to 1" in output
+
+
+def test_none_that_never_rises(tmp_path):
+    bench = Bench()
+    bench.stuck.add(bench.find(3, 1, True))
+    code, figures, output = run(bench.write(tmp_path))
+    assert code != 0
+    assert not figures
+    assert "does not switch" in output
+
+
+def test_none_that_stays_high(tmp_path):
+    bench = Bench()
+    bench.hold[bench.find(2, 3, False)] = 300e-9
+    code, figures, output = run(bench.write(tmp_path))
+    assert code != 0
+    assert not figures
+    assert "stays high" in output
+
+
+def test_missing_none_column(tmp_path):
+    columns = Bench().columns()
+    del columns["v(noneb)"]
+    write_table(tmp_path / "sel_decoder_break.txt", columns)
+    code, figures, output = run(tmp_path)
+    assert code != 0
+    assert not figures
+    assert "no column v(noneb)" in output
 
 
 def test_interval_scales_with_the_lag(tmp_path):
