@@ -16,7 +16,7 @@ NEIGHBOURS = {
 HEAD = """\
 On-resistance of one transmission gate of the {cell} cell
 * typed out by mux_ron_deck.py: change that script, not this deck
-xdut {inputs} {enables} {inverses} mux vdd 0 {cell}
+xdut {inputs} {enables} {inverses} none noneb mux vdd 0 {cell}
 vdd vdd 0 dc {{vdd}}
 
 * the stages before and after the mux from their schematics' netlists, whose own .subckt lines xschem
@@ -25,7 +25,7 @@ vdd vdd 0 dc {{vdd}}
 * pads through 1 kOhm sources and their series stage
 {pads}
 * channel 0 selected by the decoder, with the routes to the mux as the channel's netlist estimates them
-xdecoder {selects} {enables} {inverses} vdd 0 {decoder}
+xdecoder {selects} {enables} {inverses} none noneb vdd 0 {decoder}
 {routes}
 * buffer in unity gain into the sampling capacitor, and the route to it
 iref vdd ibias dc 1u
@@ -60,13 +60,13 @@ def deck(channels):
     names = {kind: " ".join(f"{kind}{k}" for k in range(channels)) for kind in ("in", "en", "enb")}
     neighbours = [(name, ports) for name, ports in NEIGHBOURS.items()]
     neighbours.append((decoder, " ".join([f"S{bit}" for bit in range(bits)] + [f"EN{k}" for k in range(channels)]
-                                          + [f"ENB{k}" for k in range(channels)] + ["VDD", "VSS"])))
+                                          + [f"ENB{k}" for k in range(channels)] + ["NONE", "NONEB", "VDD", "VSS"])))
     wrappers = "".join(f".subckt {name} {ports}\n.include ../build/xschem/{name}.spice\n.ends\n"
                        for name, ports in neighbours)
     pads = "".join(f"vsource{k} source{k} 0 dc 1.65\nrsource{k} source{k} pad{k} 1k\n"
                    f"xseries{k} pad{k} in{k} vdd 0 pad_series\n" for k in range(channels))
-    routes = "\n".join(f"xroute_{kind}{k} {kind}{k} 0 cparasitic C=20f" for kind in ("en", "enb")
-                       for k in range(channels))
+    routes = "\n".join([f"xroute_{kind}{k} {kind}{k} 0 cparasitic C=20f" for kind in ("en", "enb")
+                        for k in range(channels)] + [f"xroute_{net} {net} 0 cparasitic C=20f" for net in ("none", "noneb")])
     return HEAD.format(cell=cell, decoder=decoder, inputs=names["in"], enables=names["en"],
                        inverses=names["enb"], neighbours=wrappers, pads=pads, routes=routes,
                        selects=" ".join("0" for _ in range(bits)))

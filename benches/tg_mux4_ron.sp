@@ -1,6 +1,6 @@
 On-resistance of one transmission gate of the tg_mux4 cell
 * typed out by mux_ron_deck.py: change that script, not this deck
-xdut in0 in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 mux vdd 0 tg_mux4
+xdut in0 in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 none noneb mux vdd 0 tg_mux4
 vdd vdd 0 dc {vdd}
 
 * the stages before and after the mux from their schematics' netlists, whose own .subckt lines xschem
@@ -14,7 +14,7 @@ vdd vdd 0 dc {vdd}
 .subckt bias_mirror IBIAS VBN VDD VSS
 .include ../build/xschem/bias_mirror.spice
 .ends
-.subckt sel_decoder S0 S1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS
+.subckt sel_decoder S0 S1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 NONE NONEB VDD VSS
 .include ../build/xschem/sel_decoder.spice
 .ends
 
@@ -33,7 +33,7 @@ rsource3 source3 pad3 1k
 xseries3 pad3 in3 vdd 0 pad_series
 
 * channel 0 selected by the decoder, with the routes to the mux as the channel's netlist estimates them
-xdecoder 0 0 en0 en1 en2 en3 enb0 enb1 enb2 enb3 vdd 0 sel_decoder
+xdecoder 0 0 en0 en1 en2 en3 enb0 enb1 enb2 enb3 none noneb vdd 0 sel_decoder
 xroute_en0 en0 0 cparasitic C=20f
 xroute_en1 en1 0 cparasitic C=20f
 xroute_en2 en2 0 cparasitic C=20f
@@ -42,6 +42,8 @@ xroute_enb0 enb0 0 cparasitic C=20f
 xroute_enb1 enb1 0 cparasitic C=20f
 xroute_enb2 enb2 0 cparasitic C=20f
 xroute_enb3 enb3 0 cparasitic C=20f
+xroute_none none 0 cparasitic C=20f
+xroute_noneb noneb 0 cparasitic C=20f
 * buffer in unity gain into the sampling capacitor, and the route to it
 iref vdd ibias dc 1u
 xbias ibias vbn vdd 0 bias_mirror

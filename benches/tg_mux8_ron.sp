@@ -1,6 +1,6 @@
 On-resistance of one transmission gate of the tg_mux8 cell
 * typed out by mux_ron_deck.py: change that script, not this deck
-xdut in0 in1 in2 in3 in4 in5 in6 in7 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 mux vdd 0 tg_mux8
+xdut in0 in1 in2 in3 in4 in5 in6 in7 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 none noneb mux vdd 0 tg_mux8
 vdd vdd 0 dc {vdd}
 
 * the stages before and after the mux from their schematics' netlists, whose own .subckt lines xschem
@@ -14,7 +14,7 @@ vdd vdd 0 dc {vdd}
 .subckt bias_mirror IBIAS VBN VDD VSS
 .include ../build/xschem/bias_mirror.spice
 .ends
-.subckt sel_decoder8 S0 S1 S2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 VDD VSS
+.subckt sel_decoder8 S0 S1 S2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 NONE NONEB VDD VSS
 .include ../build/xschem/sel_decoder8.spice
 .ends
 
@@ -45,7 +45,7 @@ rsource7 source7 pad7 1k
 xseries7 pad7 in7 vdd 0 pad_series
 
 * channel 0 selected by the decoder, with the routes to the mux as the channel's netlist estimates them
-xdecoder 0 0 0 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 vdd 0 sel_decoder8
+xdecoder 0 0 0 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 none noneb vdd 0 sel_decoder8
 xroute_en0 en0 0 cparasitic C=20f
 xroute_en1 en1 0 cparasitic C=20f
 xroute_en2 en2 0 cparasitic C=20f
@@ -62,6 +62,8 @@ xroute_enb4 enb4 0 cparasitic C=20f
 xroute_enb5 enb5 0 cparasitic C=20f
 xroute_enb6 enb6 0 cparasitic C=20f
 xroute_enb7 enb7 0 cparasitic C=20f
+xroute_none none 0 cparasitic C=20f
+xroute_noneb noneb 0 cparasitic C=20f
 * buffer in unity gain into the sampling capacitor, and the route to it
 iref vdd ibias dc 1u
 xbias ibias vbn vdd 0 bias_mirror

@@ -309,7 +309,7 @@ class Channel:
         if "xmux" not in found:
             raise SimulationError(f"{self.name}: no xmux")
         self.mux = found["xmux"][-1]
-        if len([word for word in found["xmux"][1:-1] if "=" not in word]) != 3 * self.pads + 3:
+        if len([word for word in found["xmux"][1:-1] if "=" not in word]) != 3 * self.pads + 5:
             raise SimulationError(f"{self.name}: {self.mux} is not a mux of {self.pads} channels")
 
     def pins(self):

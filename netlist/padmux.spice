@@ -13,8 +13,8 @@ xclamp3 PAD3 VDD VSS pad_clamp
 xseries3 PAD3 PROT3 VDD VSS pad_series
 
 * select and switches
-xdecoder S0 S1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS sel_decoder
-xmux PROT0 PROT1 PROT2 PROT3 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 MUX VDD VSS tg_mux4
+xdecoder S0 S1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 NONE NONEB VDD VSS sel_decoder
+xmux PROT0 PROT1 PROT2 PROT3 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 NONE NONEB MUX VDD VSS tg_mux4
 
 * buffer
 xbias IBIAS VBN VDD VSS bias_mirror
@@ -34,6 +34,8 @@ xroute_enb0 ENB0 VSS cparasitic C=20f
 xroute_enb1 ENB1 VSS cparasitic C=20f
 xroute_enb2 ENB2 VSS cparasitic C=20f
 xroute_enb3 ENB3 VSS cparasitic C=20f
+xroute_none NONE VSS cparasitic C=20f
+xroute_noneb NONEB VSS cparasitic C=20f
 xroute_vbn VBN VSS cparasitic C=20f
 
 .ends

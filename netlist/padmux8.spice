@@ -21,8 +21,8 @@ xclamp7 PAD7 VDD VSS pad_clamp
 xseries7 PAD7 PROT7 VDD VSS pad_series
 
 * select and switches
-xdecoder S0 S1 S2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 VDD VSS sel_decoder8
-xmux PROT0 PROT1 PROT2 PROT3 PROT4 PROT5 PROT6 PROT7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 MUX VDD VSS tg_mux8
+xdecoder S0 S1 S2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 NONE NONEB VDD VSS sel_decoder8
+xmux PROT0 PROT1 PROT2 PROT3 PROT4 PROT5 PROT6 PROT7 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 NONE NONEB MUX VDD VSS tg_mux8
 
 * buffer
 xbias IBIAS VBN VDD VSS bias_mirror
@@ -54,6 +54,8 @@ xroute_enb4 ENB4 VSS cparasitic C=20f
 xroute_enb5 ENB5 VSS cparasitic C=20f
 xroute_enb6 ENB6 VSS cparasitic C=20f
 xroute_enb7 ENB7 VSS cparasitic C=20f
+xroute_none NONE VSS cparasitic C=20f
+xroute_noneb NONEB VSS cparasitic C=20f
 xroute_vbn VBN VSS cparasitic C=20f
 
 .ends

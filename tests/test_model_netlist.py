@@ -217,7 +217,7 @@ def write_channel(tmp_path, text):
         ("PAD6 PAD7 S0", "PAD7 PAD6 S0", "out of order"),
         ("PAD6 PAD7 S0 S1 S2", "PAD6 PAD7 S0 S1", "8 pads for 2 select pins"),
         ("xmux ", "xswitches ", "no xmux"),
-        ("ENB7 MUX VDD VSS tg_mux8", "MUX VDD VSS tg_mux8", "not a mux of 8 channels"),
+        ("ENB7 NONE NONEB MUX VDD VSS tg_mux8", "ENB7 MUX VDD VSS tg_mux8", "not a mux of 8 channels"),
     ],
 )
 def test_garbled_channel_fails(tmp_path, old, new, message):

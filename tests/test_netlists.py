@@ -65,7 +65,9 @@ def test_wire_loads_only_where_no_layout(cell):
 
 @pytest.mark.parametrize("cell", SWITCHES)
 def test_switches_are_folded(cell):
-    switches = [device for device in devices(netlist(cell)) if device[2].startswith("sg13_hv_")]
+    # a charge dummy has its drain and source on one net
+    switches = [device for device in devices(netlist(cell))
+                if device[2].startswith("sg13_hv_") and device[1][0] != device[1][2]]
     assert len(switches) == SWITCHES[cell]
     for name, (drain, _, source, _), _, parameters in switches:
         assert drain == "MUX" and source.startswith("IN"), f"{name}: the shared drain must be MUX"
@@ -79,7 +81,8 @@ def test_switches_are_folded(cell):
 def test_top_level_uses_only_the_cells():
     text = (ROOT / "netlist" / "padmux.spice").read_text()
     routes = [device for device in devices(text) if device[2] == "cparasitic"]
-    expected = {("MUX", "VSS"), ("VBN", "VSS")} | {(f"{net}{k}", "VSS") for net in ("PROT", "EN", "ENB") for k in range(4)}
+    expected = {("MUX", "VSS"), ("VBN", "VSS"), ("NONE", "VSS"), ("NONEB", "VSS")}
+    expected |= {(f"{net}{k}", "VSS") for net in ("PROT", "EN", "ENB") for k in range(4)}
     assert {tuple(nodes) for _, nodes, _, _ in routes} >= expected
     instances = [device for device in devices(text) if device[2] != "cparasitic"]
     assert {model for _, _, model, _ in instances} == set(CHANNEL)

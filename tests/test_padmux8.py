@@ -47,8 +47,9 @@ def test_netlist_places_eight_pad_chains_and_the_eight_input_cells():
     assert len(cells) == 20
     nodes = {name: nodes for name, nodes, _ in found}
     assert nodes["xmux"] == ([f"PROT{k}" for k in PADS] + [f"EN{k}" for k in PADS] + [f"ENB{k}" for k in PADS]
-                             + ["MUX", "VDD", "VSS"])
-    assert nodes["xdecoder"] == ["S0", "S1", "S2"] + [f"EN{k}" for k in PADS] + [f"ENB{k}" for k in PADS] + ["VDD", "VSS"]
+                             + ["NONE", "NONEB", "MUX", "VDD", "VSS"])
+    assert nodes["xdecoder"] == (["S0", "S1", "S2"] + [f"EN{k}" for k in PADS] + [f"ENB{k}" for k in PADS]
+                                 + ["NONE", "NONEB", "VDD", "VSS"])
 
 
 def test_netlist_routes_carry_the_four_input_loads():
@@ -56,7 +57,8 @@ def test_netlist_routes_carry_the_four_input_loads():
             if model == "cparasitic"}
     eight = {tuple(nodes) for _, nodes, model in instances((ROOT / "netlist" / "padmux8.spice").read_text())
              if model == "cparasitic"}
-    expected = {("MUX", "VSS"), ("VBN", "VSS")} | {(f"{net}{k}", "VSS") for net in ("PROT", "EN", "ENB") for k in PADS}
+    expected = {("MUX", "VSS"), ("VBN", "VSS"), ("NONE", "VSS"), ("NONEB", "VSS")}
+    expected |= {(f"{net}{k}", "VSS") for net in ("PROT", "EN", "ENB") for k in PADS}
     assert eight == expected
     assert set(four) < eight
 

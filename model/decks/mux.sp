@@ -3,7 +3,8 @@ mux alone with its route: capacitance of the MUX node with every switch off, and
 .include @NETLIST@
 
 vdd vdd 0 {vdd}
-xmux @MUX_PINS@ mux vdd 0 @MUX@
+* the break dummy held off, as while a channel is selected
+xmux @MUX_PINS@ 0 vdd mux vdd 0 @MUX@
 xroute mux 0 cparasitic C=@ROUTE@
 @INPUTS@
 ven0 en0 0 dc 0

@@ -7,8 +7,8 @@ vsource source 0 dc 1.65
 rsource source pad @SOURCE@
 xseries pad prot vdd 0 pad_series
 
-* channel 0 on, every other channel off at mid-range
-xmux @MUX_PINS@ mux vdd 0 @MUX@
+* channel 0 on, every other channel off at mid-range, the break dummy off as while a channel is selected
+xmux @MUX_PINS@ 0 vdd mux vdd 0 @MUX@
 vmiddle middle 0 dc 1.65
 
 * test current at both signs: the difference cancels the clamps' and off switches' leakage
