@@ -45,9 +45,9 @@ REASONS = {
             "sits near VDD - |VTP|, so a PMOS switch is off before the next channel starts",
     "gate": "2 series P at 2u: EN rises in about a ns into the NMOS switch",
     "drive": "4u P: ENB passes VDD - |VTP| within a ns of the lock threshold\nwith a PMOS switch of up to 30u",
-    "none": "NOR4 of every EN, not a NAND4 of ENB: NONE rises as the last EN falls,\n"
-            "ahead of its own ENB, so the break dummy's NMOS is on within about 0.1 ns\n"
-            "of the old switch leaving conduction. 4 series P of 4u into the dummy and its route",
+    "none": "NOR4 of every EN rather than a NAND4 of ENB and an inverter: NONE rises as the\n"
+            "last EN falls, ahead of its own ENB, and passes VDD/2 0.17 ns after that ENB at tt\n"
+            "and 0.25 ns at slow, about 0.3 ns sooner. 4 series P of 4u into the dummy and its route",
     "noneb": "NONEB from NONE, 1.5u N for the break dummy's PMOS",
 }
 

@@ -31,12 +31,12 @@ GATE_N = (0.6, 0.45)
 GATE_P = (3.0, 0.4)
 DRIVE_N = (1.5, 0.45)
 DRIVE_P = (4.0, 0.4)
-NONE_N = (0.45, 0.45)
-NONE_P = (4.0, 0.4)
-JOIN_N = (1.5, 0.45)
-JOIN_P = (1.0, 0.4)
-NONEB_N = (1.0, 0.45)
-NONEB_P = (3.0, 0.4)
+IDLE_N = (0.45, 0.45)
+IDLE_P = (4.0, 0.4)
+NONEB_N = (1.5, 0.45)
+NONEB_P = (1.0, 0.4)
+NONE_N = (1.0, 0.45)
+NONE_P = (3.0, 0.4)
 
 REASONS = {
     "input": four.REASONS["input"] + ",\nas in sel_decoder",
@@ -54,8 +54,9 @@ REASONS = {
     "none": "NOR4 of each half's EN, as in sel_decoder. The halves' FQ would have\n"
             "given NONE 3.2 to 6.0 ns after the last ENB at tt, after the new channel\n"
             "conducts on some changes, so the break dummy has gates of its own",
-    "noneb": "NAND2 of the halves for NONEB and an inverter for NONE:\n"
-             "each within 0.35 ns of the last ENB at tt",
+    "noneb": "NAND2 of the halves for NONEB and an inverter for NONE. NONE passes VDD/2\n"
+             "0.40 ns after the last ENB at tt, NONEB 0.23 ns. An inverter of twice the width\n"
+             "loaded NONEB and gained nothing",
 }
 
 
@@ -110,14 +111,14 @@ def devices():
 
     # none selected: NH<h> high while every EN of half h is low, NONE while both are
     for h, half in enumerate(HALVES):
-        rows += four.nor_gate(f"N{h}", [f"EN{k}" for k in half], f"NH{h}", (NONE_P, NONE_N), "none")
+        rows += four.nor_gate(f"N{h}", [f"EN{k}" for k in half], f"NH{h}", (IDLE_P, IDLE_N), "none")
     rows += [
-        ("MPOA", "p", "NONEB", "NH0", "VDD", JOIN_P, "noneb"),
-        ("MPOB", "p", "NONEB", "NH1", "VDD", JOIN_P, "noneb"),
-        ("MNOA", "n", "NONEB", "NH0", "OS", JOIN_N, "noneb"),
-        ("MNOB", "n", "OS", "NH1", "VSS", JOIN_N, "noneb"),
-        ("MPU", "p", "NONE", "NONEB", "VDD", NONEB_P, "noneb"),
-        ("MNU", "n", "NONE", "NONEB", "VSS", NONEB_N, "noneb"),
+        ("MPOA", "p", "NONEB", "NH0", "VDD", NONEB_P, "noneb"),
+        ("MPOB", "p", "NONEB", "NH1", "VDD", NONEB_P, "noneb"),
+        ("MNOA", "n", "NONEB", "NH0", "OS", NONEB_N, "noneb"),
+        ("MNOB", "n", "OS", "NH1", "VSS", NONEB_N, "noneb"),
+        ("MPU", "p", "NONE", "NONEB", "VDD", NONE_P, "noneb"),
+        ("MNU", "n", "NONE", "NONEB", "VSS", NONE_N, "noneb"),
     ]
     return rows
 
