@@ -9,11 +9,16 @@ the kit computes junctions only when as=0, so the fold's own values are given:
 ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 um, z2 = 0.38 um} -60 -330 0 0 0.25 0.25 {}
 T {NMOS 3 um, PMOS 6 um at minimum L: about 1700 Ohm worst over 0.3 to 3.0 V
 at ss, 3.0 V, -20 C, and 1260 Ohm at ff, 3.0 V, 85 C. the MUX node is kept small} -60 -250 0 0 0.25 0.25 {}
-T {pad-side dummies: one finger of the switch (half its width, same L), source and drain on INk and the gate
-on the opposite enable, so each takes back the charge its switch leaves in INk as it opens.
-first size: half, until the injection bench settles the split} 90 180 0 0 0.25 0.25 {}
-T {break dummy on MUX: on only while NONE is high (every ENB high), it takes back the old switch's
-MUX share for the break. one pair for all channels keeps C_MUX near the uncancelled node} 1140 180 0 0 0.25 0.25 {}
+T {pad-side dummies: source and drain on INk, the gate on the opposite enable, two fingers at the switch's L.
+each takes back the charge that its switch leaves in INk as it opens. the pad's share of the channel charge
+and the enables' feedthrough is a little over half, so NMOS 1.64 um and PMOS 3.6 um (0.55 and 0.6 of the
+switch) give the least source charge over 0.3 to 3.0 V at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
+T {break dummy: on only while NONE is high (every ENB high), it takes back the old switch's MUX share for the
+break. one pair serves every channel. the old switch returns most of its charge to its source before it
+stops conducting, so 0.37 (NMOS) and 0.49 (PMOS) of the switch's W L leave the least residual over
+0.3 to 3.0 V at every corner. the long L carries that charge on less junction and overlap, which keeps
+C_MUX within 10 % of the uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of
+a device whose two ends share that net, so each dummy's second end reaches MUX through one rsil} 1140 180 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=IN0}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=IN1}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=IN2}
@@ -169,8 +174,8 @@ C {lab_pin.sym} 920 100 0 1 {name=p48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 130 0 1 {name=p49 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -100 0 0 {name=MDP0
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -181,8 +186,8 @@ C {lab_pin.sym} 170 -100 0 1 {name=p52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 170 -70 0 1 {name=p53 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MDN0
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -193,8 +198,8 @@ C {lab_pin.sym} 170 100 0 1 {name=p56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 130 0 1 {name=p57 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -100 0 0 {name=MDP1
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -205,8 +210,8 @@ C {lab_pin.sym} 470 -100 0 1 {name=p60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -70 0 1 {name=p61 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MDN1
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -217,8 +222,8 @@ C {lab_pin.sym} 470 100 0 1 {name=p64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 130 0 1 {name=p65 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -100 0 0 {name=MDP2
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -229,8 +234,8 @@ C {lab_pin.sym} 770 -100 0 1 {name=p68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -70 0 1 {name=p69 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MDN2
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -241,8 +246,8 @@ C {lab_pin.sym} 770 100 0 1 {name=p72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 130 0 1 {name=p73 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -100 0 0 {name=MDP3
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -253,8 +258,8 @@ C {lab_pin.sym} 1070 -100 0 1 {name=p76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -70 0 1 {name=p77 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MDN3
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -264,20 +269,20 @@ C {lab_pin.sym} 1030 100 0 0 {name=p79 sig_type=std_logic lab=ENB3}
 C {lab_pin.sym} 1070 100 0 1 {name=p80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 130 0 1 {name=p81 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MBP
-l=0.4u
-w=3u
+l=1.1u
+w=1.07u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -130 0 1 {name=p82 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1220 -130 0 1 {name=p82 sig_type=std_logic lab=MUXB}
 C {lab_pin.sym} 1180 -100 0 0 {name=p83 sig_type=std_logic lab=NONEB}
 C {lab_pin.sym} 1220 -100 0 1 {name=p84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -70 0 1 {name=p85 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MBN
-l=0.45u
-w=1.5u
+l=1.2u
+w=0.42u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -286,4 +291,15 @@ spiceprefix=X
 C {lab_pin.sym} 1220 70 0 1 {name=p86 sig_type=std_logic lab=MUX}
 C {lab_pin.sym} 1180 100 0 0 {name=p87 sig_type=std_logic lab=NONE}
 C {lab_pin.sym} 1220 100 0 1 {name=p88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 130 0 1 {name=p89 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1220 130 0 1 {name=p89 sig_type=std_logic lab=MUXB}
+C {sg13g2_pr/rsil.sym} 1400 0 0 0 {name=RB
+w=0.5e-6
+l=0.5e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 -30 0 0 {name=p90 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 1400 30 0 0 {name=p91 sig_type=std_logic lab=MUXB}

@@ -13,12 +13,16 @@ SWITCHES = {
           "ad": "0.57p", "as": "1.02p", "pd": "3.76u", "ps": "7.36u", "gate": "EN", "body": "VSS"},
 }
 
-# one finger of the switch each, the kit's own junctions
+# the kit's own junctions on every dummy
 DUMMIES = {
-    "p": {"symbol": "sg13_hv_pmos", "w": "3u", "l": "0.4u", "gate": "EN", "body": "VDD"},
-    "n": {"symbol": "sg13_hv_nmos", "w": "1.5u", "l": "0.45u", "gate": "ENB", "body": "VSS"},
+    "p": {"symbol": "sg13_hv_pmos", "w": "3.6u", "l": "0.4u", "ng": 2, "gate": "EN", "body": "VDD"},
+    "n": {"symbol": "sg13_hv_nmos", "w": "1.64u", "l": "0.45u", "ng": 2, "gate": "ENB", "body": "VSS"},
 }
-BREAK_GATES = {"p": "NONEB", "n": "NONE"}
+LINK = {"w": "0.5e-6", "l": "0.5e-6"}
+BREAK = {
+    "p": {"symbol": "sg13_hv_pmos", "w": "1.07u", "l": "1.1u", "ng": 1, "gate": "NONEB", "body": "VDD"},
+    "n": {"symbol": "sg13_hv_nmos", "w": "0.42u", "l": "1.2u", "ng": 1, "gate": "NONE", "body": "VSS"},
+}
 
 NOTES = [
     ("folded switches: two fingers of W/2 share the drain (MUX) and the outer diffusions are the sources (INk).\n"
@@ -29,11 +33,16 @@ NOTES = [
 ]
 
 DUMMY_NOTES = [
-    ("pad-side dummies: one finger of the switch (half its width, same L), source and drain on INk and the gate\n"
-     "on the opposite enable, so each takes back the charge its switch leaves in INk as it opens.\n"
-     "first size: half, until the injection bench settles the split", 90),
-    ("break dummy on MUX: on only while NONE is high (every ENB high), it takes back the old switch's\n"
-     "MUX share for the break. one pair for all eight channels keeps C_MUX near the uncancelled node",
+    ("pad-side dummies: source and drain on INk, the gate on the opposite enable, two fingers at the switch's L.\n"
+     "each takes back the charge that its switch leaves in INk as it opens. the pad's share of the channel charge\n"
+     "and the enables' feedthrough is a little over half, so NMOS 1.64 um and PMOS 3.6 um (0.55 and 0.6 of the\n"
+     "switch) give the least source charge over 0.3 to 3.0 V at tt, slow and fast", 90),
+    ("break dummy: on only while NONE is high (every ENB high), it takes back the old switch's MUX share for the\n"
+     "break. one pair serves every channel. the old switch returns most of its charge to its source before it\n"
+     "stops conducting, so 0.37 (NMOS) and 0.49 (PMOS) of the switch's W L leave the least residual over\n"
+     "0.3 to 3.0 V at every corner. the long L carries that charge on less junction and overlap, which keeps\n"
+     "C_MUX within 10 % of the uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of\n"
+     "a device whose two ends share that net, so each dummy's second end reaches MUX through one rsil",
      300 * CHANNELS - 60),
 ]
 
@@ -79,22 +88,27 @@ def schematic():
             label(x + 20, y, switch["body"], 1)
             label(x + 20, y + 30, bottom, 1)
 
-    def dummy(name, kind, x, y, gate, node):
-        device = DUMMIES[kind]
+    def dummy(name, device, x, y, gate, top, bottom):
         lines.append(
             f"C {{sg13g2_pr/{device['symbol']}.sym}} {x} {y} 0 0 {{name={name}\n"
-            f"l={device['l']}\nw={device['w']}\nng=1\nm=1\nmodel={device['symbol']}\nspiceprefix=X\n}}")
-        label(x + 20, y - 30, node, 1)
+            f"l={device['l']}\nw={device['w']}\nng={device['ng']}\nm=1\nmodel={device['symbol']}\nspiceprefix=X\n}}")
+        label(x + 20, y - 30, top, 1)
         label(x - 20, y, gate, 0)
         label(x + 20, y, device["body"], 1)
-        label(x + 20, y + 30, node, 1)
+        label(x + 20, y + 30, bottom, 1)
 
-    # pad-side dummies, then the break dummy on MUX
+    # pad-side dummies, then the break dummy with its second end on MUXB
     for k in range(CHANNELS):
         for kind, y in (("p", -100), ("n", 100)):
-            dummy(f"MD{kind.upper()}{k}", kind, 300 * k + 150, y, f"{DUMMIES[kind]['gate']}{k}", f"IN{k}")
-    for kind, y in (("p", -100), ("n", 100)):
-        dummy(f"MB{kind.upper()}", kind, 300 * CHANNELS, y, BREAK_GATES[kind], "MUX")
+            dummy(f"MD{kind.upper()}{k}", DUMMIES[kind], 300 * k + 150, y, f"{DUMMIES[kind]['gate']}{k}", f"IN{k}",
+                  f"IN{k}")
+    x = 300 * CHANNELS
+    dummy("MBP", BREAK["p"], x, -100, BREAK["p"]["gate"], "MUXB", "MUX")
+    dummy("MBN", BREAK["n"], x, 100, BREAK["n"]["gate"], "MUX", "MUXB")
+    lines.append(f"C {{sg13g2_pr/rsil.sym}} {x + 200} 0 0 0 {{name=RB\nw={LINK['w']}\nl={LINK['l']}\nmodel=rsil\n"
+                 "body=VSS\nspiceprefix=X\nb=0\nm=1\n}")
+    label(x + 200, -30, "MUX", 0)
+    label(x + 200, 30, "MUXB", 0)
     return "\n".join(lines) + "\n"
 
 

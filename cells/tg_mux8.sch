@@ -10,11 +10,16 @@ the kit computes junctions only when as=0, so the fold's own values are given:
 ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 um, z2 = 0.38 um} -60 -330 0 0 0.25 0.25 {}
 T {each gate is tg_mux4's: NMOS 3 um, PMOS 6 um at minimum L, about 1700 Ohm worst over 0.3 to 3.0 V
 at ss, 3.0 V, -20 C. seven off gates hang on MUX here, so the node is kept small} -60 -250 0 0 0.25 0.25 {}
-T {pad-side dummies: one finger of the switch (half its width, same L), source and drain on INk and the gate
-on the opposite enable, so each takes back the charge its switch leaves in INk as it opens.
-first size: half, until the injection bench settles the split} 90 180 0 0 0.25 0.25 {}
-T {break dummy on MUX: on only while NONE is high (every ENB high), it takes back the old switch's
-MUX share for the break. one pair for all eight channels keeps C_MUX near the uncancelled node} 2340 180 0 0 0.25 0.25 {}
+T {pad-side dummies: source and drain on INk, the gate on the opposite enable, two fingers at the switch's L.
+each takes back the charge that its switch leaves in INk as it opens. the pad's share of the channel charge
+and the enables' feedthrough is a little over half, so NMOS 1.64 um and PMOS 3.6 um (0.55 and 0.6 of the
+switch) give the least source charge over 0.3 to 3.0 V at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
+T {break dummy: on only while NONE is high (every ENB high), it takes back the old switch's MUX share for the
+break. one pair serves every channel. the old switch returns most of its charge to its source before it
+stops conducting, so 0.37 (NMOS) and 0.49 (PMOS) of the switch's W L leave the least residual over
+0.3 to 3.0 V at every corner. the long L carries that charge on less junction and overlap, which keeps
+C_MUX within 10 % of the uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of
+a device whose two ends share that net, so each dummy's second end reaches MUX through one rsil} 2340 180 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=IN0}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=IN1}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=IN2}
@@ -318,8 +323,8 @@ C {lab_pin.sym} 2120 100 0 1 {name=p92 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 130 0 1 {name=p93 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -100 0 0 {name=MDP0
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -330,8 +335,8 @@ C {lab_pin.sym} 170 -100 0 1 {name=p96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 170 -70 0 1 {name=p97 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MDN0
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -342,8 +347,8 @@ C {lab_pin.sym} 170 100 0 1 {name=p100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 130 0 1 {name=p101 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -100 0 0 {name=MDP1
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -354,8 +359,8 @@ C {lab_pin.sym} 470 -100 0 1 {name=p104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -70 0 1 {name=p105 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MDN1
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -366,8 +371,8 @@ C {lab_pin.sym} 470 100 0 1 {name=p108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 130 0 1 {name=p109 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -100 0 0 {name=MDP2
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -378,8 +383,8 @@ C {lab_pin.sym} 770 -100 0 1 {name=p112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -70 0 1 {name=p113 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MDN2
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -390,8 +395,8 @@ C {lab_pin.sym} 770 100 0 1 {name=p116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 130 0 1 {name=p117 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -100 0 0 {name=MDP3
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -402,8 +407,8 @@ C {lab_pin.sym} 1070 -100 0 1 {name=p120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -70 0 1 {name=p121 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MDN3
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -414,8 +419,8 @@ C {lab_pin.sym} 1070 100 0 1 {name=p124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 130 0 1 {name=p125 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -100 0 0 {name=MDP4
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -426,8 +431,8 @@ C {lab_pin.sym} 1370 -100 0 1 {name=p128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1370 -70 0 1 {name=p129 sig_type=std_logic lab=IN4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1350 100 0 0 {name=MDN4
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -438,8 +443,8 @@ C {lab_pin.sym} 1370 100 0 1 {name=p132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1370 130 0 1 {name=p133 sig_type=std_logic lab=IN4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1650 -100 0 0 {name=MDP5
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -450,8 +455,8 @@ C {lab_pin.sym} 1670 -100 0 1 {name=p136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 -70 0 1 {name=p137 sig_type=std_logic lab=IN5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1650 100 0 0 {name=MDN5
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -462,8 +467,8 @@ C {lab_pin.sym} 1670 100 0 1 {name=p140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 130 0 1 {name=p141 sig_type=std_logic lab=IN5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1950 -100 0 0 {name=MDP6
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -474,8 +479,8 @@ C {lab_pin.sym} 1970 -100 0 1 {name=p144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1970 -70 0 1 {name=p145 sig_type=std_logic lab=IN6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 100 0 0 {name=MDN6
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -486,8 +491,8 @@ C {lab_pin.sym} 1970 100 0 1 {name=p148 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1970 130 0 1 {name=p149 sig_type=std_logic lab=IN6}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -100 0 0 {name=MDP7
 l=0.4u
-w=3u
-ng=1
+w=3.6u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -498,8 +503,8 @@ C {lab_pin.sym} 2270 -100 0 1 {name=p152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2270 -70 0 1 {name=p153 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2250 100 0 0 {name=MDN7
 l=0.45u
-w=1.5u
-ng=1
+w=1.64u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -509,20 +514,20 @@ C {lab_pin.sym} 2230 100 0 0 {name=p155 sig_type=std_logic lab=ENB7}
 C {lab_pin.sym} 2270 100 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2270 130 0 1 {name=p157 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=MBP
-l=0.4u
-w=3u
+l=1.1u
+w=1.07u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -130 0 1 {name=p158 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 2420 -130 0 1 {name=p158 sig_type=std_logic lab=MUXB}
 C {lab_pin.sym} 2380 -100 0 0 {name=p159 sig_type=std_logic lab=NONEB}
 C {lab_pin.sym} 2420 -100 0 1 {name=p160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -70 0 1 {name=p161 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MBN
-l=0.45u
-w=1.5u
+l=1.2u
+w=0.42u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -531,4 +536,15 @@ spiceprefix=X
 C {lab_pin.sym} 2420 70 0 1 {name=p162 sig_type=std_logic lab=MUX}
 C {lab_pin.sym} 2380 100 0 0 {name=p163 sig_type=std_logic lab=NONE}
 C {lab_pin.sym} 2420 100 0 1 {name=p164 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 130 0 1 {name=p165 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 2420 130 0 1 {name=p165 sig_type=std_logic lab=MUXB}
+C {sg13g2_pr/rsil.sym} 2600 0 0 0 {name=RB
+w=0.5e-6
+l=0.5e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2600 -30 0 0 {name=p166 sig_type=std_logic lab=MUX}
+C {lab_pin.sym} 2600 30 0 0 {name=p167 sig_type=std_logic lab=MUXB}
