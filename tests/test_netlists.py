@@ -13,7 +13,7 @@ CHANNEL = ["pad_clamp", "pad_series", "tg_mux4", "sel_decoder", "buffer_opamp", 
 CELLS = CHANNEL + ["tg_mux8", "sel_decoder8"]
 DRAWN = ["pad_clamp", "pad_series", "tg_mux4", "tg_mux8", "sel_decoder", "sel_decoder8", "buffer_opamp", "bias_mirror"]
 SWITCHES = {"tg_mux4": 8, "tg_mux8": 16}
-KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "cap_cmim", "cparasitic"}
 FOLD_E = 0.38e-6
 
 
@@ -65,9 +65,9 @@ def test_wire_loads_only_where_no_layout(cell):
 
 @pytest.mark.parametrize("cell", SWITCHES)
 def test_switches_are_folded(cell):
-    # a charge dummy has its drain and source on one net
-    switches = [device for device in devices(netlist(cell))
-                if device[2].startswith("sg13_hv_") and device[1][0] != device[1][2]]
+    # the switches are the devices between MUX and a pad under a channel's enable; the dummies are not
+    switches = [device for device in devices(netlist(cell)) if device[2].startswith("sg13_hv_")
+                and re.fullmatch(r"ENB?\d+", device[1][1]) and "MUX" in (device[1][0], device[1][2])]
     assert len(switches) == SWITCHES[cell]
     for name, (drain, _, source, _), _, parameters in switches:
         assert drain == "MUX" and source.startswith("IN"), f"{name}: the shared drain must be MUX"
