@@ -21,6 +21,7 @@ class Event:
         self.rising = levels[0] < levels[1]
         self.off = self.on = None
         self.none = self.noneb = self.hold = None
+        self.missed = False
         self.glitch = 0.0
         self.glitch_net = ""
 
@@ -130,20 +131,22 @@ def measure(data, event, following):
 def break_dummy(data, event, inside):
     """NONE and NONEB against the old channel's ENB, all at half the supply.
 
-    Only a change with a break is measured: while two channels overlap no moment has every ENB high.
+    Only a change with a break is measured, since while two channels overlap no moment has every ENB high.
+    A break that NONE and NONEB do not span, rising and falling back, is counted as missed, so that it never
+    hides the break itself.
     """
     time = data["time"][inside]
     half = 0.5 * switching.supply(data)
     last = crossings(time, data[f"v(enb{event.old})"][inside] - half, rising=True)
     rises = crossings(time, data["v(none)"][inside] - half, rising=True)
     falls = crossings(time, data["v(noneb)"][inside] - half, rising=False)
-    if not len(last) or not len(rises) or not len(falls):
-        raise wrdata.BadData(f"ENB{event.old}, NONE or NONEB does not switch after {event}")
-    event.none, event.noneb = rises[0] - last[0], falls[0] - last[0]
     releases = crossings(time, data["v(none)"][inside] - half, rising=False)
-    releases = releases[releases > rises[0]]
-    if not len(releases):
-        raise wrdata.BadData(f"NONE stays high after {event}")
+    if len(rises):
+        releases = releases[releases > rises[0]]
+    if not len(last) or not len(rises) or not len(falls) or not len(releases):
+        event.missed = True
+        return
+    event.none, event.noneb = rises[0] - last[0], falls[0] - last[0]
     event.hold = releases[0] - event.on
 
 
@@ -172,8 +175,12 @@ def main(argv):
     print(f"break_ns = {least.interval * 1e9:.4f}")
     print(f"break_max_ns = {most.interval * 1e9:.4f}")
     print(f"glitch_v = {glitch.glitch:.4f}")
+    missed = [event for event in events if event.missed]
+    if missed:
+        print(f"NONE missed {len(missed)} breaks, first {missed[0]}")
+    print(f"none_missed = {len(missed)}")
     if not broken:
-        print("no change has a break, so NONE is not measured")
+        print("NONE spans no break, so its timing is not measured")
         return 0
     late = max(broken, key=lambda event: event.none)
     late_inverse = max(broken, key=lambda event: event.noneb)

@@ -133,6 +133,7 @@ def test_clean_table(tmp_path):
 def test_none_timing_of_a_clean_table(tmp_path):
     code, figures, _ = run(Bench().write(tmp_path))
     assert code == 0
+    assert figures["none_missed"] == 0
     assert figures["none_delay_ns"] == pytest.approx(0.2, abs=1e-3)
     assert figures["noneb_delay_ns"] == pytest.approx(0.4, abs=1e-3)
     assert figures["none_hold_ns"] == pytest.approx(1.5, abs=1e-3)
@@ -173,18 +174,30 @@ def test_none_that_never_rises(tmp_path):
     bench = Bench()
     bench.stuck.add(bench.find(3, 1, True))
     code, figures, output = run(bench.write(tmp_path))
-    assert code != 0
-    assert not figures
-    assert "does not switch" in output
+    assert code == 0
+    assert figures["none_missed"] == 1
+    assert figures["break_ns"] == pytest.approx(2 - OFF_DELAY + ON_DELAY, abs=1e-3)
+    assert "NONE missed 1 breaks, first code 3 to 1, inputs 0.3 to 3.0 V" in output
 
 
 def test_none_that_stays_high(tmp_path):
+    # NONE still high at the next change leaves that change no rise to measure either
     bench = Bench()
-    bench.hold[bench.find(2, 3, False)] = 300e-9
+    bench.hold[bench.find(1, 0, True)] = 300e-9
     code, figures, output = run(bench.write(tmp_path))
-    assert code != 0
-    assert not figures
-    assert "stays high" in output
+    assert code == 0
+    assert figures["none_missed"] == 2
+    assert figures["none_hold_ns"] == pytest.approx(1.5, abs=1e-3)
+    assert "NONE missed 2 breaks, first code 1 to 0, inputs 0.3 to 3.0 V" in output
+
+
+def test_none_missing_from_every_break(tmp_path):
+    bench = Bench()
+    bench.stuck = set(range(len(bench.events)))
+    code, figures, output = run(bench.write(tmp_path))
+    assert code == 0
+    assert figures["none_missed"] == 24
+    assert "none_delay_ns" not in figures
 
 
 def test_missing_none_column(tmp_path):
@@ -220,8 +233,10 @@ def test_least_break_in_either_order(tmp_path, first, second):
 def test_overlap_is_negative(tmp_path):
     bench = Bench()
     bench.on[bench.find(0, 3, False)] = 13e-9
+    bench.stuck.add(bench.find(0, 3, False))
     code, figures, _ = run(bench.write(tmp_path))
     assert code == 0
+    assert figures["none_missed"] == 0
     assert figures["break_ns"] == pytest.approx(-2 - OFF_DELAY + ON_DELAY, abs=1e-3)
 
 
