@@ -47,7 +47,7 @@ REASONS = {
     "drive": "4u P: ENB passes VDD - |VTP| within a ns of the lock threshold\nwith a PMOS switch of up to 30u",
     "none": "NOR4 of every EN rather than a NAND4 of ENB and an inverter: NONE rises as the\n"
             "last EN falls, ahead of its own ENB, and passes VDD/2 0.17 ns after that ENB at tt\n"
-            "and 0.25 ns at slow, about 0.3 ns sooner. 4 series P of 4u into the dummy and its route",
+            "and 0.24 ns at slow, about 0.3 ns sooner. 4 series P of 4u into the dummy and its route",
     "noneb": "NONEB from NONE, 1.5u N for the break dummy's PMOS",
 }
 

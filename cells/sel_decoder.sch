@@ -1041,7 +1041,7 @@ C {lab_pin.sym} 1820 1150 0 1 {name=l335 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1120 0 1 {name=l336 sig_type=std_logic lab=VSS}
 T {NOR4 of every EN rather than a NAND4 of ENB and an inverter: NONE rises as the
 last EN falls, ahead of its own ENB, and passes VDD/2 0.17 ns after that ENB at tt
-and 0.25 ns at slow, about 0.3 ns sooner. 4 series P of 4u into the dummy and its route} 2100 -260 0 0 0.25 0.25 {}
+and 0.24 ns at slow, about 0.3 ns sooner. 4 series P of 4u into the dummy and its route} 2100 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=MPNA
 l=0.4u
 w=4.0u

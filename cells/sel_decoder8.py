@@ -55,8 +55,8 @@ REASONS = {
             "given NONE 3.2 to 6.0 ns after the last ENB at tt, after the new channel\n"
             "conducts on some changes, so the break dummy has gates of its own",
     "noneb": "NAND2 of the halves for NONEB and an inverter for NONE. NONE passes VDD/2\n"
-             "0.40 ns after the last ENB at tt, NONEB 0.23 ns. An inverter of twice the width\n"
-             "loaded NONEB and gained nothing",
+             "0.39 ns after the last ENB at tt and 0.51 ns at slow, NONEB 0.23 and 0.30 ns.\n"
+             "An inverter of twice the width loaded NONEB and gained nothing",
 }
 
 
