@@ -7,6 +7,7 @@ PORTS = [
     ("ipin", "S0"), ("ipin", "S1"),
     ("opin", "EN0"), ("opin", "EN1"), ("opin", "EN2"), ("opin", "EN3"),
     ("opin", "ENB0"), ("opin", "ENB1"), ("opin", "ENB2"), ("opin", "ENB3"),
+    ("opin", "NONE"), ("opin", "NONEB"),
     ("iopin", "VDD"), ("iopin", "VSS"),
 ]
 
@@ -28,6 +29,10 @@ GATE_N = (0.6, 0.45)
 GATE_P = (2.0, 0.4)
 DRIVE_N = (1.5, 0.45)
 DRIVE_P = (4.0, 0.4)
+NONE_N = (0.45, 0.45)
+NONE_P = (4.0, 0.4)
+NONEB_N = (1.5, 0.45)
+NONEB_P = (2.0, 0.4)
 
 REASONS = {
     "input": "Schmitt trigger at L = 6u: a select pin held at VDD/2 draws 2 to 3 uA,\n"
@@ -40,6 +45,10 @@ REASONS = {
             "sits near VDD - |VTP|, so a PMOS switch is off before the next channel starts",
     "gate": "2 series P at 2u: EN rises in about a ns into the NMOS switch",
     "drive": "4u P: ENB passes VDD - |VTP| within a ns of the lock threshold\nwith a PMOS switch of up to 30u",
+    "none": "NOR4 of every EN rather than a NAND4 of ENB and an inverter: NONE rises as the\n"
+            "last EN falls, ahead of its own ENB, and passes VDD/2 0.17 ns after that ENB at tt\n"
+            "and 0.24 ns at slow, about 0.3 ns sooner. 4 series P of 4u into the dummy and its route",
+    "noneb": "NONEB from NONE, 1.5u N for the break dummy's PMOS",
 }
 
 
@@ -60,6 +69,19 @@ def select_input(bit, buffer_p=BUFFER_P, buffer_n=BUFFER_N, inverter=None):
         (f"MPC{bit}", "p", low, high, "VDD", inverter_p, "buffer"),
         (f"MNC{bit}", "n", low, high, "VSS", inverter_n, "buffer"),
     ]
+
+
+def nor_gate(name, inputs, output, sizes, group):
+    """NOR of the input nets on output: a series P chain from VDD and parallel N."""
+    series_p, parallel_n = sizes
+    letters = "ABCDEFGH"
+    chain = ["VDD"] + [f"{name}{letter}" for letter in letters[:len(inputs) - 1]] + [output]
+    rows = []
+    for index, net in enumerate(inputs):
+        letter = letters[index]
+        rows.append((f"MP{name}{letter}", "p", chain[index + 1], net, chain[index], series_p, group))
+        rows.append((f"MN{name}{letter}", "n", output, net, "VSS", parallel_n, group))
+    return rows
 
 
 def devices():
@@ -91,6 +113,13 @@ def devices():
             (f"MPE{k}", "p", f"ENB{k}", f"EN{k}", "VDD", DRIVE_P, "drive"),
             (f"MNE{k}", "n", f"ENB{k}", f"EN{k}", "VSS", DRIVE_N, "drive"),
         ]
+
+    # none selected: NONE high while every EN is low
+    rows += nor_gate("N", [f"EN{k}" for k in range(4)], "NONE", (NONE_P, NONE_N), "none")
+    rows += [
+        ("MPO", "p", "NONEB", "NONE", "VDD", NONEB_P, "noneb"),
+        ("MNO", "n", "NONEB", "NONE", "VSS", NONEB_N, "noneb"),
+    ]
     return rows
 
 
