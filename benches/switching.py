@@ -171,9 +171,18 @@ def measure(data, event, following):
                 event.glitch, event.glitch_net = move, net
 
 
-def uncovered(events, count):
+def uncovered(events, count, halves=False):
     """What the run leaves out: four channels take every change with the old pad low and with it high; eight
-    take every change once, and every channel turning off and on with its pad low and with it high."""
+    take every change once, and every channel turning off and on with its pad low and with it high. The run
+    between the halves of eight takes only changes between the halves, every channel turning off and on."""
+    if halves:
+        if count != 8:
+            return [f"{count} channels have no halves"]
+        within = [f"{event.old} to {event.new} within a half" for event in events if (event.old < 4) == (event.new < 4)]
+        roles = {(k, role) for k in range(count) for role in ("off", "on")}
+        roles -= {(event.old, "off") for event in events} | {(event.new, "on") for event in events}
+        return within + [f"channel {k} {role}" for k, role in sorted(roles)]
+
     changes = [(old, new) for old in range(count) for new in range(count) if old != new]
     if count == 4:
         missing = {(old, new, rising) for old, new in changes for rising in (False, True)}
@@ -188,12 +197,12 @@ def uncovered(events, count):
             + [f"channel {k} {role} with its pad {'low' if low else 'high'}" for k, role, low in sorted(roles)])
 
 
-def evaluate(path, reader=None):
+def evaluate(path, reader=None, halves=False):
     """Every select change of the run, measured; reader is (load, find_events, measure) of another bench's table."""
     load_table, find, measure_event = reader or (load, find_events, measure)
     data = load_table(path)
     events = find(data)
-    missing = uncovered(events, channels(data))
+    missing = uncovered(events, channels(data), halves)
     if missing:
         raise wrdata.BadData(f"{path}: changes missing from the run: {', '.join(missing)}")
     for event, following in zip(events, events[1:] + [None]):
@@ -202,11 +211,11 @@ def evaluate(path, reader=None):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: switching.py RUN_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[2:] not in ([], ["--halves"]):
+        print("usage: switching.py RUN_FOLDER [--halves]", file=sys.stderr)
         return 2
     try:
-        events = evaluate(Path(argv[1]) / TABLE)
+        events = evaluate(Path(argv[1]) / TABLE, halves=argv[2:] == ["--halves"])
     except wrdata.BadData as error:
         print(f"switching: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out benches/switching.sp, and benches/padmux8/switching.sp with the argument 8."""
+"""Types out benches/switching.sp, benches/padmux8/switching.sp with the argument 8, and
+benches/padmux8/switching_halves.sp with the arguments 8 halves."""
 
 import sys
 from pathlib import Path
@@ -17,6 +18,9 @@ GRIDS = {4: (0.2, 50), 8: (0.5, 20)}
 # solver tolerance by channel count. Eight channels at 1e-3 read charge within 0.04 fC and glitch within
 # 2.2 mV of 1e-4 at tt and slow, extracted, in 314 and 463 s against 401 and 598 s in a busier whole run
 RELTOL = {4: "1e-4", 8: "1e-3"}
+# the eight-input changes between the halves, each channel turned off and on once, where the lock runs through
+# the other half's shared gate
+HALVES = [7, 0, 4, 1, 5, 2, 6, 3, 7]
 # (selected pad, every other pad) in the two rounds
 LEVELS = [(0.3, 3.0), (3.0, 0.3)]
 LOW, HIGH = 0.3, 3.0
@@ -24,6 +28,7 @@ LOW, HIGH = 0.3, 3.0
 # the channel of each pad count: its netlist, as the deck includes it, and its subcircuit
 CHANNELS = {4: ("switching.sp", "../netlist/padmux.spice", "padmux"),
             8: ("padmux8/switching.sp", "../../netlist/padmux8.spice", "padmux8")}
+HALVES_DECK = "padmux8/switching_halves.sp"
 
 HEAD = """\
 fullswing-padmux switching: break before make over every select change
@@ -84,13 +89,17 @@ def sequence(channels):
     return walk[::-1]
 
 
-def changes(channels):
+def changes(channels, halves=False):
     """(old code, new code, old pad's level, every other pad's level) of each slot.
 
     Four channels take the walk twice, the old pad low in the first round and high in the second. Eight
     channels take it once: the old pad is low on a change up between an odd and an even code, or down between
-    two odd or two even codes, so every channel turns on and off at both ends in half the slots.
+    two odd or two even codes, so every channel turns on and off at both ends in half the slots. The changes
+    between the halves take the old pad low and high in turn.
     """
+    if halves:
+        return [(old, new, LOW, HIGH) if slot % 2 == 0 else (old, new, HIGH, LOW)
+                for slot, (old, new) in enumerate(zip(HALVES, HALVES[1:]))]
     codes = sequence(channels)
     if channels == 4:
         return [(old, new, selected, other) for selected, other in LEVELS for old, new in zip(codes, codes[1:])]
@@ -102,7 +111,8 @@ def changes(channels):
 
 
 LEVEL_WORDS = {4: f"first round selected pad at {LEVELS[0][0]} V",
-               8: "the old pad low on a change up between codes of unlike parity or down between like ones"}
+               8: "the old pad low on a change up between codes of unlike parity or down between like ones",
+               "halves": "the old pad low and high in turn"}
 
 
 def probes(channels):
@@ -126,13 +136,15 @@ def grid(edges, spacing, pulses):
     return text + f"rgrid grid{len(edges) - 1} 0 1meg\n"
 
 
-def deck(channels=4):
-    codes = sequence(channels)
+def deck(channels=4, halves=False):
+    if halves and channels != 8:
+        raise ValueError("changes between the halves need eight channels")
+    codes = HALVES if halves else sequence(channels)
     width = bits(channels)
     pads = [[(0, 0), (PADS_NS, 0)] for _ in range(channels)]
     selects = [[(0, 0), (RAMP_NS, "{vdd}")] for _ in range(width)]
     edges = []
-    for old, new, selected_level, other_level in changes(channels):
+    for old, new, selected_level, other_level in changes(channels, halves):
         slot = len(edges)
         start = START_NS + slot * SLOT_NS if slot else PADS_NS
         for pad in range(channels):
@@ -152,7 +164,7 @@ def deck(channels=4):
     sources = "\n".join([f"rpad{k} pad{k}src pad{k} 1k" for k in range(channels)]
                         + [f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)])
     text = HEAD.format(include=include, reltol=RELTOL[channels], pins=pins, cell=cell, sources=sources, ramp=RAMP_NS, slot=SLOT_NS,
-                       start=START_NS, codes=" ".join(map(str, codes)), levels=LEVEL_WORDS[channels])
+                       start=START_NS, codes=" ".join(map(str, codes)), levels=LEVEL_WORDS["halves" if halves else channels])
     for pad in range(channels):
         text += f"vpad{pad} pad{pad}src 0 pwl(\n{points(pads[pad])} )\n"
     text += "\n* select pins\n"
@@ -167,6 +179,7 @@ def deck(channels=4):
 
 if __name__ == "__main__":
     channels = int(sys.argv[1]) if len(sys.argv) > 1 else 4
-    path = Path(__file__).parent / CHANNELS[channels][0]
+    halves = sys.argv[2:] == ["halves"]
+    path = Path(__file__).parent / (HALVES_DECK if halves else CHANNELS[channels][0])
     path.parent.mkdir(exist_ok=True)
-    path.write_text(deck(channels))
+    path.write_text(deck(channels, halves))

@@ -16,9 +16,10 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run(script, folder):
+def run(script, folder, *options):
     """Exit code, the 'name = value' figures printed, and all that the script printed."""
-    done = subprocess.run([sys.executable, str(BENCHES / script), str(folder)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(BENCHES / script), str(folder), *options], capture_output=True,
+                          text=True)
     figures = {}
     for line in done.stdout.splitlines():
         name, equals, value = line.partition(" = ")

@@ -103,7 +103,7 @@ def test_configuration_holds_the_eight_input_cells():
     for name, deck in SHARED.items():
         assert benches[name]["deck"] == deck
     four = {bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "padmux.toml").read_text())["bench"]}
-    assert set(benches) <= four
+    assert set(benches) - {"switching_halves"} <= four
     typed = {path.stem for path in (ROOT / "benches" / "padmux8").glob("*.sp")}
     assert typed == {name for name, bench in benches.items() if bench.get("deck", "").startswith("benches/padmux8/")}
 

@@ -32,8 +32,8 @@ class Bench:
     """A switching table of the bench's events (24 of four channels, 56 of eight) with clean edges and a
     steady pad current."""
 
-    def __init__(self, channels=4):
-        codes = CODES if channels == 4 else switching_deck.sequence(channels)
+    def __init__(self, channels=4, halves=False):
+        codes = switching_deck.HALVES if halves else CODES if channels == 4 else switching_deck.sequence(channels)
         bits = channels.bit_length() - 1
         self.channels = channels
         self.events = []
@@ -42,7 +42,7 @@ class Bench:
                 for old, new in zip(codes, codes[1:]):
                     self.events.append((old, new, low_first))
         else:
-            for old, new, selected, other in switching_deck.changes(channels):
+            for old, new, selected, other in switching_deck.changes(channels, halves):
                 self.events.append((old, new, selected < other))
         self.time = np.arange(0, (len(self.events) + 1) * SLOT, STEP)
         self.columns = {"time": self.time}
@@ -118,8 +118,8 @@ class Bench:
         return folder
 
 
-def run(folder):
-    return run_script("switching.py", folder)
+def run(folder, *options):
+    return run_script("switching.py", folder, *options)
 
 
 def test_clean_table(tmp_path):
@@ -330,3 +330,61 @@ def test_eight_channels_at_one_level_are_not_covered():
                             else [3.0, 0.3]) for old, new in every]
     assert switching.uncovered(both, 8) == []
     assert switching.uncovered(both[1:], 8)[0] == f"{every[0][0]} to {every[0][1]}"
+
+
+def test_halves_deck_matches_its_generator():
+    deck = generator(ROOT / "benches" / "switching_deck.py")
+    assert (ROOT / "benches" / "padmux8" / "switching_halves.sp").read_text() == deck.deck(8, halves=True)
+
+
+def test_halves_walk_crosses_the_halves_and_turns_every_channel_off_and_on():
+    slots = switching_deck.changes(8, halves=True)
+    assert all((old < 4) != (new < 4) for old, new, _, _ in slots)
+    assert sorted(old for old, *_ in slots) == sorted(new for _, new, *_ in slots) == list(range(8))
+    assert {selected for _, _, selected, _ in slots} == {0.3, 3.0}
+
+
+def test_halves_clean(tmp_path):
+    code, figures, _ = run(Bench(8, halves=True).write(tmp_path), "--halves")
+    assert code == 0
+    assert figures["events"] == 8
+    assert figures["overlap_fc"] < 0.01
+
+
+def test_halves_overlap(tmp_path):
+    bench = Bench(8, halves=True)
+    bench.made_early(bench.find(0, 4, False), 5e-9, 20e-6)
+    code, figures, output = run(bench.write(tmp_path), "--halves")
+    assert code == 0
+    assert figures["overlap_fc"] == pytest.approx(80, abs=4)
+    assert "code 0 to 4, pads" in output
+
+
+def test_halves_run_is_not_the_whole_walk(tmp_path):
+    code, _, output = run(Bench(8, halves=True).write(tmp_path))
+    assert code != 0
+    assert "changes missing" in output
+
+
+def test_whole_walk_is_not_a_halves_run(tmp_path):
+    code, _, output = run(Bench(8).write(tmp_path), "--halves")
+    assert code != 0
+    assert "within a half" in output
+
+
+def test_halves_cut_short_fails(tmp_path):
+    code, _, output = run(Bench(8, halves=True).write(tmp_path, events=6), "--halves")
+    assert code != 0
+    assert "channel 3 off" in output and "channel 7 on" in output
+
+
+def test_halves_of_four_channels_fail(tmp_path):
+    code, _, output = run(Bench().write(tmp_path), "--halves")
+    assert code != 0
+    assert "no halves" in output
+
+
+def test_unknown_option_fails(tmp_path):
+    code, figures, _ = run(Bench(8, halves=True).write(tmp_path), "--half")
+    assert code == 2
+    assert not figures
