@@ -94,10 +94,10 @@ vgrid39 grid39 grid38 pulse(0 1 1359000n 0.2n 0.2n 0.2n 0.8n 75)
 rgrid grid39 0 1meg
 
 .control
-save v(s0src) v(s1src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.mux) v(out)
+save v(s0src) v(s1src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.mux) v(out) v(xdut.none) v(xdut.noneb)
 tran 0.2n 1390000n 29000n 1000n
 set wr_singlescale
 set wr_vecnames
-wrdata injection.txt v(s0src) v(s1src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.mux) v(out)
+wrdata injection.txt v(s0src) v(s1src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.mux) v(out) v(xdut.none) v(xdut.noneb)
 .endc
 .end

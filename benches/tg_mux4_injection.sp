@@ -5,12 +5,12 @@ vdd vdd 0 dc {vdd}
 
 * the decoder from its schematic's netlist, whose own .subckt line xschem leaves as a comment. a cell
 * listed in this configuration would need its layout, and the stage before the mux is its schematic
-.subckt sel_decoder S0 S1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 VDD VSS
+.subckt sel_decoder S0 S1 EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 NONE NONEB VDD VSS
 .include ../build/xschem/sel_decoder.spice
 .ends
 
-xdecoder s0 s1 en0 en1 en2 en3 enb0 enb1 enb2 enb3 vdd 0 sel_decoder
-xdut hold in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 mux vdd 0 tg_mux4
+xdecoder s0 s1 en0 en1 en2 en3 enb0 enb1 enb2 enb3 none noneb vdd 0 sel_decoder
+xdut hold in1 in2 in3 en0 en1 en2 en3 enb0 enb1 enb2 enb3 none noneb mux vdd 0 tg_mux4
 
 * routes from the decoder to the mux, as the channel's netlist estimates them
 xroute_en0 en0 0 cparasitic C=20f
@@ -21,6 +21,8 @@ xroute_enb0 enb0 0 cparasitic C=20f
 xroute_enb1 enb1 0 cparasitic C=20f
 xroute_enb2 enb2 0 cparasitic C=20f
 xroute_enb3 enb3 0 cparasitic C=20f
+xroute_none none 0 cparasitic C=20f
+xroute_noneb noneb 0 cparasitic C=20f
 
 * the decoder has no state with every channel open, so channel 0 holds the 1 pF on its pad side and the
 * fixed input drives MUX, which the next channel closes onto

@@ -96,10 +96,10 @@ vs2 s2src 0 pwl(
 + 3777010n {vdd} 3839000n {vdd} 3839010n 0 )
 
 .control
-save v(s0src) v(s1src) v(s2src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) v(pad4src) v(pad5src) v(pad6src) v(pad7src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) i(vpad4) i(vpad5) i(vpad6) i(vpad7) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.enb4) v(xdut.enb5) v(xdut.enb6) v(xdut.enb7) v(xdut.mux) v(out)
+save v(s0src) v(s1src) v(s2src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) v(pad4src) v(pad5src) v(pad6src) v(pad7src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) i(vpad4) i(vpad5) i(vpad6) i(vpad7) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.enb4) v(xdut.enb5) v(xdut.enb6) v(xdut.enb7) v(xdut.mux) v(out) v(xdut.none) v(xdut.noneb)
 tran 0.2n 3870000n 29000n 1000n
 set wr_singlescale
 set wr_vecnames
-wrdata injection.txt v(s0src) v(s1src) v(s2src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) v(pad4src) v(pad5src) v(pad6src) v(pad7src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) i(vpad4) i(vpad5) i(vpad6) i(vpad7) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.enb4) v(xdut.enb5) v(xdut.enb6) v(xdut.enb7) v(xdut.mux) v(out)
+wrdata injection.txt v(s0src) v(s1src) v(s2src) v(pad0src) v(pad1src) v(pad2src) v(pad3src) v(pad4src) v(pad5src) v(pad6src) v(pad7src) i(vpad0) i(vpad1) i(vpad2) i(vpad3) i(vpad4) i(vpad5) i(vpad6) i(vpad7) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.enb4) v(xdut.enb5) v(xdut.enb6) v(xdut.enb7) v(xdut.mux) v(out) v(xdut.none) v(xdut.noneb)
 .endc
 .end
