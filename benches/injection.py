@@ -16,6 +16,9 @@ WINDOW_S = 30e-6
 STEADY_S = 5e-6
 BEFORE_S = 100e-9
 LEVELS_V = (0.3, 1.15, 1.65, 2.15, 3.0)
+# the short bench: channel 0 off and on at the ends of the pad range
+ENDS_V = (0.3, 3.0)
+ENDS_CODES = [0, 1, 0]
 OUT_RANGE_V = (1.15, 2.15)
 LEVEL_TOLERANCE_V = 1e-3
 DUMMY = ("v(xdut.none)", "v(xdut.noneb)")
@@ -145,12 +148,16 @@ def measure(data, change, following):
         change.lag = conducts - off
 
 
-def uncovered(changes, count):
+def uncovered(changes, count, ends=False):
     """One-bit changes in either direction at each level that the run leaves out."""
     width = count.bit_length() - 1
-    wanted = {(level, old, old ^ (1 << bit)) for level in LEVELS_V for old in range(count) for bit in range(width)}
+    levels = ENDS_V if ends else LEVELS_V
+    if ends:
+        wanted = {(level, old, new) for level in levels for old, new in zip(ENDS_CODES, ENDS_CODES[1:])}
+    else:
+        wanted = {(level, old, old ^ (1 << bit)) for level in levels for old in range(count) for bit in range(width)}
     for change in changes:
-        for level in LEVELS_V:
+        for level in levels:
             if abs(change.level - level) <= LEVEL_TOLERANCE_V:
                 wanted.discard((level, change.old, change.new))
     return [f"{old} to {new} at {level} V" for level, old, new in sorted(wanted)]
@@ -167,24 +174,25 @@ def measured(path):
     return changes, switching.channels(data)
 
 
-def evaluate(path):
+def evaluate(path, ends=False):
     """Every select change of a whole run, which must hold every one-bit change at every level."""
     changes, count = measured(path)
-    missing = uncovered(changes, count)
+    missing = uncovered(changes, count, ends)
     if missing:
         raise wrdata.BadData(f"{path}: changes missing from the run: {', '.join(missing)}")
     return changes
 
 
-def worst(changes):
-    """The change that sets each figure, by magnitude."""
+def worst(changes, ends=False):
+    """The change that sets each figure, by magnitude; the short run at the ends has no OUT move."""
     found = {"source": max(changes, key=lambda change: abs(change.source_charge())),
              "residual": max(changes, key=lambda change: abs(change.residual)),
              "peak": max(changes, key=lambda change: abs(change.peak))}
     inside = [change for change in changes if change.out_move is not None]
-    if not inside:
+    if inside:
+        found["out"] = max(inside, key=lambda change: abs(change.out_move))
+    elif not ends:
         raise wrdata.BadData(f"no change at a level within {OUT_RANGE_V[0]} to {OUT_RANGE_V[1]} V")
-    found["out"] = max(inside, key=lambda change: abs(change.out_move))
     lags = [change for change in changes if change.lag is not None]
     if lags:
         found["lag"] = max(lags, key=lambda change: change.lag)
@@ -192,17 +200,18 @@ def worst(changes):
     return found
 
 
-def figures(changes):
+def figures(changes, ends=False):
     """The bench's figures by name, in their printed units."""
-    found = worst(changes)
+    found = worst(changes, ends)
     values = {"events": len(changes),
               "old_source_fc": max(abs(change.old_charge) for change in changes) * 1e15,
               "new_source_fc": max(abs(change.new_charge) for change in changes) * 1e15,
               "source_fc": abs(found["source"].source_charge()) * 1e15,
               "residual_mv": abs(found["residual"].residual) * 1e3,
-              "out_mv": abs(found["out"].out_move) * 1e3,
               "peak_mv": abs(found["peak"].peak) * 1e3,
               "break_ns": min(change.break_time for change in changes) * 1e9}
+    if "out" in found:
+        values["out_mv"] = abs(found["out"].out_move) * 1e3
     if "lag" in found:
         values["lag_ns"] = found["lag"].lag * 1e9
     return values
@@ -223,14 +232,15 @@ def table(changes):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: injection.py RUN_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[2:] not in ([], ["--ends"]):
+        print("usage: injection.py RUN_FOLDER [--ends]", file=sys.stderr)
         return 2
     folder = Path(argv[1])
+    ends = argv[2:] == ["--ends"]
     try:
-        changes = evaluate(folder / TABLE)
-        found = worst(changes)
-        values = figures(changes)
+        changes = evaluate(folder / TABLE, ends)
+        found = worst(changes, ends)
+        values = figures(changes, ends)
     except wrdata.BadData as error:
         print(f"injection: {error}", file=sys.stderr)
         return 1
@@ -241,7 +251,8 @@ def main(argv):
     print(f"worst source charge {source.source_charge() * 1e15:.2f} fC from the {side} pad: {source}")
     print(f"worst residual {found['residual'].residual * 1e3:.2f} mV: {found['residual']}")
     print(f"worst peak {found['peak'].peak * 1e3:.2f} mV: {found['peak']}")
-    print(f"worst OUT move {found['out'].out_move * 1e3:.3f} mV: {found['out']}")
+    if "out" in found:
+        print(f"worst OUT move {found['out'].out_move * 1e3:.3f} mV: {found['out']}")
     if "lag" in found:
         print(f"break dummy lag {found['least_lag'].lag * 1e9:.3f} to {found['lag'].lag * 1e9:.3f} ns, "
               f"longest: {found['lag']}")

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Types out benches/injection.sp, and benches/padmux8/injection.sp with the argument 8."""
+"""Types out benches/injection.sp, benches/padmux8/injection.sp with the argument 8, and the short
+benches/injection_ends.sp with the argument ends."""
 
 import re
 import sys
 from pathlib import Path
 
-from injection import LEVELS_V
+from injection import ENDS_CODES, ENDS_V, LEVELS_V
 from switching_deck import EDGE_NS, bits, grid, points
 
 BENCHES = Path(__file__).resolve().parent
@@ -20,9 +21,10 @@ TMAX_NS = 1000
 # the channel of each pad count: its deck, its netlist as the deck includes it, and its subcircuit
 CHANNELS = {4: ("injection.sp", "../netlist/padmux.spice", "padmux"),
             8: ("padmux8/injection.sp", "../../netlist/padmux8.spice", "padmux8")}
+ENDS_DECK = "injection_ends.sp"
 
 HEAD = """\
-fullswing-padmux injection: select changes between pads held at one level
+fullswing-padmux injection: {title}
 * typed out by injection_deck.py: change that script, not this deck
 .include {include}
 .options reltol={reltol} vntol=1e-7 method=gear
@@ -85,25 +87,26 @@ def probes(channels, dummy):
     return names + (["v(xdut.none)", "v(xdut.noneb)"] if dummy else [])
 
 
-def schedule(channels):
+def schedule(codes, levels=LEVELS_V):
     """Block start of each level and the edge times of its changes, in ns."""
-    codes = walk(channels)
     blocks, start = [], 0
-    for level in LEVELS_V:
+    for level in levels:
         edges = [start + (SETTLE_US + index * SLOT_US) * 1000 for index in range(len(codes) - 1)]
         blocks.append((start, level, edges))
         start = edges[-1] + SLOT_US * 1000
     return blocks, start
 
 
-def deck(channels=4, dummy=None):
+def deck(channels=4, dummy=None, ends=False):
+    if ends and channels != 4:
+        raise ValueError("the short bench at the ends of the pad range has four channels")
     if dummy is None:
         dummy = has_break_dummy(channels)
-    codes = walk(channels)
+    codes, levels = (ENDS_CODES, ENDS_V) if ends else (walk(channels), LEVELS_V)
     width = bits(channels)
-    blocks, stop = schedule(channels)
+    blocks, stop = schedule(codes, levels)
 
-    pads = [(0, LEVELS_V[0])]
+    pads = [(0, levels[0])]
     selects = [[(0, 0)] for _ in range(width)]
     edges = []
     for start, level, block_edges in blocks:
@@ -122,8 +125,10 @@ def deck(channels=4, dummy=None):
     sources = "\n".join([f"rpad{k} pad{k}src pad{k} 1k" for k in range(channels)]
                         + [f"rs{bit} s{bit}src s{bit} 1k" for bit in range(width)])
     reltol, spacing = SOLVER[channels]
-    text = HEAD.format(include=include, reltol=reltol, pins=pins, cell=cell, sources=sources,
-                       levels=", ".join(f"{level:g}" for level in LEVELS_V), settle=SETTLE_US, slot=SLOT_US,
+    title = ("channels 0 and 1 at the ends of the pad range" if ends
+             else "select changes between pads held at one level")
+    text = HEAD.format(title=title, include=include, reltol=reltol, pins=pins, cell=cell, sources=sources,
+                       levels=", ".join(f"{level:g}" for level in levels), settle=SETTLE_US, slot=SLOT_US,
                        codes=" ".join(map(str, codes)))
 
     for pad in range(channels):
@@ -143,7 +148,8 @@ def deck(channels=4, dummy=None):
 
 
 if __name__ == "__main__":
-    channels = int(sys.argv[1]) if len(sys.argv) > 1 else 4
-    path = BENCHES / CHANNELS[channels][0]
+    ends = sys.argv[1:] == ["ends"]
+    channels = 4 if ends or len(sys.argv) < 2 else int(sys.argv[1])
+    path = BENCHES / (ENDS_DECK if ends else CHANNELS[channels][0])
     path.parent.mkdir(exist_ok=True)
-    path.write_text(deck(channels))
+    path.write_text(deck(channels, ends=ends))

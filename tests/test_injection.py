@@ -41,11 +41,12 @@ def swap(columns, first, second):
 class Run:
     """A whole run tiled from the one-change case: every one-bit change at every level, in the deck's order."""
 
-    def __init__(self, channels=4, dummy=False):
+    def __init__(self, channels=4, dummy=False, ends=False):
         template = case("injection_one_change_dummy.txt" if dummy else "injection_one_change.txt")
-        codes = injection_deck.walk(channels)
+        codes = injection.ENDS_CODES if ends else injection_deck.walk(channels)
+        levels = injection.ENDS_V if ends else injection.LEVELS_V
         self.channels = channels
-        self.changes = [(level, old, new) for level in injection.LEVELS_V for old, new in zip(codes, codes[1:])]
+        self.changes = [(level, old, new) for level in levels for old, new in zip(codes, codes[1:])]
         self.blocks = [self.block(template, index, *change) for index, change in enumerate(self.changes)]
 
     def block(self, template, index, level, old, new):
@@ -279,6 +280,10 @@ def test_deck_matches_its_generator(channels, path):
     assert (ROOT / "benches" / path).read_text() == injection_deck.deck(channels)
 
 
+def test_ends_deck_matches_its_generator():
+    assert (ROOT / "benches" / "injection_ends.sp").read_text() == injection_deck.deck(4, ends=True)
+
+
 @pytest.mark.parametrize("channels", [4, 8])
 def test_walk_makes_every_one_bit_change_once_each_way(channels):
     codes = injection_deck.walk(channels)
@@ -305,7 +310,7 @@ def test_dummy_read_from_the_channel_netlist(tmp_path, monkeypatch):
 
 
 def test_deck_windows_fit_between_edges():
-    blocks, stop = injection_deck.schedule(4)
+    blocks, stop = injection_deck.schedule(injection_deck.walk(4))
     edges = [edge for _, _, block in blocks for edge in block]
     window = injection.WINDOW_S * 1e9
     assert np.all(np.diff(edges) > window)
@@ -379,3 +384,46 @@ def test_switch_deck_decoder_ports_match_the_schematic():
     deck = (ROOT / "benches" / "tg_mux4_injection.sp").read_text()
     wrapper = next(line for line in deck.splitlines() if line.startswith(".subckt sel_decoder "))
     assert wrapper.split()[1:] == schematic.split()[1:]
+
+
+# the short run at the ends of the pad range
+
+def test_ends_run(tmp_path):
+    code, figures, output = run("injection.py", Run(ends=True).write(tmp_path), "--ends")
+    assert code == 0, output
+    assert figures["events"] == 4
+    assert figures["source_fc"] == pytest.approx(2, abs=1e-3)
+    assert figures["residual_mv"] == pytest.approx(20, abs=1e-3)
+    assert "out_mv" not in figures
+
+
+def test_ends_run_twice_the_charge(tmp_path):
+    bench = Run(ends=True)
+    bench.scale(bench.find(0.3, 0, 1), "i(vpad0)", 2)
+    code, figures, output = run("injection.py", bench.write(tmp_path), "--ends")
+    assert code == 0, output
+    assert figures["source_fc"] == pytest.approx(4, abs=1e-3)
+    assert "from the old pad: code 0 to 1 at 0.30 V" in output
+
+
+def test_ends_run_missing_a_change_fails(tmp_path):
+    bench = Run(ends=True)
+    code, figures, output = run("injection.py", bench.write(tmp_path, drop=bench.find(3.0, 1, 0)), "--ends")
+    assert code != 0 and not figures
+    assert "1 to 0 at 3.0 V" in output
+
+
+def test_ends_run_is_not_a_whole_run(tmp_path):
+    code, figures, output = run("injection.py", Run(ends=True).write(tmp_path))
+    assert code != 0 and not figures
+    assert "changes missing" in output
+
+
+def test_unknown_option_fails(tmp_path):
+    code, figures, _ = run("injection.py", Run(ends=True).write(tmp_path), "--end")
+    assert code == 2 and not figures
+
+
+def test_ends_deck_has_four_channels():
+    with pytest.raises(ValueError):
+        injection_deck.deck(8, ends=True)
