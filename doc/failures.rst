@@ -9,7 +9,9 @@ its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells we
 rings and strapped clamps. Entries 29 to 32 were met in runs of the buffer while its compensation
 was moved to the cascode's source (scratch decks of the stability, supply-rejection and operating-point
 benches), 33 to 35 in the model bench, 36 and 37 while the buffer was drawn, 38 to 40 while the
-decoder was drawn, and 41 to 45 while the eight-input version was built.
+decoder was drawn, 41 to 45 while the eight-input version was built, and 46 to 52 while the
+charge-injection cancellation was built (scratch and signoff runs of the injection and break benches,
+and whole runs of .ci/run).
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +293,51 @@ decoder was drawn, and 41 to 45 while the eight-input version was built.
      - The deck takes the switching deck's 56 slots and keeps the 0.1 ns step only for 40 ns from each
        select edge, by a breakpoint grid, with up to 2 ns elsewhere. A run still takes 730 s at slow, so
        the decoder's lost lock is planted in padmux8's configuration rather than in the decoder's own.
+   * - 46
+     - The eight-input injection bench took about 35 s a select change at slow, so that one run of its
+       120 changes would have taken about 70 minutes (stopped after 24.5).
+     - The four-input deck's settings (reltol 1e-5, a 0.2 ns breakpoint grid for 60 ns from each edge, a
+       100 ns largest step). On the extracted channel every grid point forces a run of small steps.
+     - The eight-input deck runs at reltol 1e-4 with no grid and a 1 us largest step, about 6 s a change.
+       Against reltol 1e-5 with the grid it reads MUX within 0.6 %, OUT within 2 % and the new source's
+       charge 2 % low at slow.
+   * - 47
+     - OUT moved 4.0 to 4.4 mV on a change between pads at one level in the uncancelled four-input
+       channel, and 5.4 to 6.5 mV with eight inputs, against the plan's 1.1 mV.
+     - The plan took OUT to follow MUX at the buffer's unity-gain bandwidth during the break. The break's
+       30 mV, few-ns pulse on MUX instead sets the buffer ringing at about 9 MHz for about 300 ns (tt,
+       2.15 V, code 3 to 2: +3.97 mV 30 ns after the break). The same holds at reltol 1e-6.
+     - The OUT rows are set from the measured figures (half of the uncancelled worst), not from the plan.
+   * - 48
+     - With NONE added to the decoder's break bench, the lost-lock fault gave no break figure and the
+       fault check failed.
+     - The bench's script stopped with an error when NONE did not span a break, which a lost lock never
+       has.
+     - A break that NONE misses is counted (none_missed) and never voids the break figure. The lost lock
+       reads -2.05 ns.
+   * - 49
+     - NONE of the eight-input decoder, taken as a NOR2 of the two halves' shared lock gates, rose 3.2 to
+       6.0 ns after the last ENB at tt, after the new channel conducted on some changes, and lengthened
+       the break by 12 %.
+     - The shared lock gates are slow by design (long series NMOS), and they carried the extra load.
+     - NONE and NONEB come from a NOR4 of each half's EN, a NAND2 and an inverter of their own, 0.40 ns
+       after the last ENB at tt.
+   * - 50
+     - A 6 um PMOS in the eight-input decoder's NONE inverter grew the cell from 10286 to 11150 um2.
+     - The PMOS row is as tall as its widest device.
+     - The inverter keeps a 3 um PMOS. Two 3 um devices in parallel gave 0.406 ns against 0.400 ns.
+   * - 51
+     - A CI run of the eight-input channel's last state failed in make signoff after 29.5 minutes, and the
+       tail of its output showed only the last configurations' logs, all passed, so the failed one was
+       not known. A later whole run of the same commit passed.
+     - The logs were printed whole in the order of the configurations, and nothing summed them up at the
+       end. The model's block runs also had a time-out of 900 s of their own, which a busy machine
+       brings nearer (the eight-input capacitance run took 505 s at slow in a loaded run).
+     - On a failure .ci/run ends with every configuration's verdict line and failed items, then the open
+       items. The model's block runs have no time-out of their own, because the bench's bounds them.
+   * - 52
+     - padmux8's lost-lock fault ran the whole eight-input switching bench again at every corner, about
+       10 minutes, which with the injection benches would have taken CI past 30 minutes.
+     - The fault was caught by the switching_overlap row, whose bench takes every one of 56 changes.
+     - A short deck takes the eight changes between the halves (every channel off and on once), with its
+       own overlap row. The lost lock reads 467 fC there at tt, and a run takes 81 s at slow.
