@@ -10,12 +10,12 @@ ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 u
 T {NMOS 3 um, PMOS 6 um at minimum L: about 1700 Ohm worst over 0.3 to 3.0 V
 at ss, 3.0 V, -20 C, and 1260 Ohm at ff, 3.0 V, 85 C. the MUX node is kept small} -60 -250 0 0 0.25 0.25 {}
 T {pad-side dummies: source and drain on INk, the gate on the opposite enable, two fingers at the switch's L.
-each takes back the charge that its switch leaves in INk as it opens. the pad's share of the channel charge
-and the enables' feedthrough is a little over half, so NMOS 1.64 um and PMOS 3.6 um (0.55 and 0.6 of the
-switch) give the least source charge over 0.3 to 3.0 V at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
+each takes back the charge that its switch leaves in INk as it opens. the enables' edges are slow enough
+that the pad side takes more than half of the channel charge, so NMOS 1.96 um and PMOS 3.48 um (0.65 and
+0.58 of the switch) give the least source charge over 0.3 to 3.0 V on the drawn channel at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
 T {break dummy: on only while NONE is high (every ENB high), it takes back the old switch's MUX share for the
 break. one pair serves every channel. the old switch returns most of its charge to its source before it
-stops conducting, so 0.37 (NMOS) and 0.49 (PMOS) of the switch's W L leave the least residual over
+stops conducting, so 0.31 (NMOS) and 0.35 (PMOS) of the switch's W L leave the least residual over
 0.3 to 3.0 V at every corner. the long L carries that charge on less junction and overlap, which keeps
 C_MUX within 10 % of the uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of
 a device whose two ends share that net, so each dummy's second end reaches MUX through one rsil} 1140 180 0 0 0.25 0.25 {}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 920 100 0 1 {name=p48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 130 0 1 {name=p49 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -100 0 0 {name=MDP0
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -186,7 +186,7 @@ C {lab_pin.sym} 170 -100 0 1 {name=p52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 170 -70 0 1 {name=p53 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MDN0
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -198,7 +198,7 @@ C {lab_pin.sym} 170 100 0 1 {name=p56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 130 0 1 {name=p57 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -100 0 0 {name=MDP1
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -210,7 +210,7 @@ C {lab_pin.sym} 470 -100 0 1 {name=p60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -70 0 1 {name=p61 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MDN1
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -222,7 +222,7 @@ C {lab_pin.sym} 470 100 0 1 {name=p64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 130 0 1 {name=p65 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -100 0 0 {name=MDP2
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -234,7 +234,7 @@ C {lab_pin.sym} 770 -100 0 1 {name=p68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -70 0 1 {name=p69 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MDN2
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -246,7 +246,7 @@ C {lab_pin.sym} 770 100 0 1 {name=p72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 130 0 1 {name=p73 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -100 0 0 {name=MDP3
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -258,7 +258,7 @@ C {lab_pin.sym} 1070 -100 0 1 {name=p76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -70 0 1 {name=p77 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MDN3
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -270,7 +270,7 @@ C {lab_pin.sym} 1070 100 0 1 {name=p80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 130 0 1 {name=p81 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=MBP
 l=1.1u
-w=1.07u
+w=0.77u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1220 -100 0 1 {name=p84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -70 0 1 {name=p85 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MBN
 l=1.2u
-w=0.42u
+w=0.35u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -11,12 +11,12 @@ ad = (W/2) z2, pd = 2 (W/2 + z2), as = W z1, ps = 2 (W + 2 z1), with z1 = 0.34 u
 T {each gate is tg_mux4's: NMOS 3 um, PMOS 6 um at minimum L, about 1700 Ohm worst over 0.3 to 3.0 V
 at ss, 3.0 V, -20 C. seven off gates hang on MUX here, so the node is kept small} -60 -250 0 0 0.25 0.25 {}
 T {pad-side dummies: source and drain on INk, the gate on the opposite enable, two fingers at the switch's L.
-each takes back the charge that its switch leaves in INk as it opens. the pad's share of the channel charge
-and the enables' feedthrough is a little over half, so NMOS 1.64 um and PMOS 3.6 um (0.55 and 0.6 of the
-switch) give the least source charge over 0.3 to 3.0 V at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
+each takes back the charge that its switch leaves in INk as it opens. the enables' edges are slow enough
+that the pad side takes more than half of the channel charge, so NMOS 1.96 um and PMOS 3.48 um (0.65 and
+0.58 of the switch) give the least source charge over 0.3 to 3.0 V on the drawn channel at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
 T {break dummy: on only while NONE is high (every ENB high), it takes back the old switch's MUX share for the
 break. one pair serves every channel. the old switch returns most of its charge to its source before it
-stops conducting, so 0.37 (NMOS) and 0.49 (PMOS) of the switch's W L leave the least residual over
+stops conducting, so 0.31 (NMOS) and 0.35 (PMOS) of the switch's W L leave the least residual over
 0.3 to 3.0 V at every corner. the long L carries that charge on less junction and overlap, which keeps
 C_MUX within 10 % of the uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of
 a device whose two ends share that net, so each dummy's second end reaches MUX through one rsil} 2340 180 0 0 0.25 0.25 {}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 2120 100 0 1 {name=p92 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 130 0 1 {name=p93 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -100 0 0 {name=MDP0
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -335,7 +335,7 @@ C {lab_pin.sym} 170 -100 0 1 {name=p96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 170 -70 0 1 {name=p97 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MDN0
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -347,7 +347,7 @@ C {lab_pin.sym} 170 100 0 1 {name=p100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 130 0 1 {name=p101 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -100 0 0 {name=MDP1
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -359,7 +359,7 @@ C {lab_pin.sym} 470 -100 0 1 {name=p104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -70 0 1 {name=p105 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MDN1
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -371,7 +371,7 @@ C {lab_pin.sym} 470 100 0 1 {name=p108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 130 0 1 {name=p109 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 -100 0 0 {name=MDP2
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -383,7 +383,7 @@ C {lab_pin.sym} 770 -100 0 1 {name=p112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -70 0 1 {name=p113 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MDN2
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -395,7 +395,7 @@ C {lab_pin.sym} 770 100 0 1 {name=p116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 130 0 1 {name=p117 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -100 0 0 {name=MDP3
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -407,7 +407,7 @@ C {lab_pin.sym} 1070 -100 0 1 {name=p120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -70 0 1 {name=p121 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MDN3
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -419,7 +419,7 @@ C {lab_pin.sym} 1070 100 0 1 {name=p124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 130 0 1 {name=p125 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -100 0 0 {name=MDP4
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -431,7 +431,7 @@ C {lab_pin.sym} 1370 -100 0 1 {name=p128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1370 -70 0 1 {name=p129 sig_type=std_logic lab=IN4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1350 100 0 0 {name=MDN4
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -443,7 +443,7 @@ C {lab_pin.sym} 1370 100 0 1 {name=p132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1370 130 0 1 {name=p133 sig_type=std_logic lab=IN4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1650 -100 0 0 {name=MDP5
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -455,7 +455,7 @@ C {lab_pin.sym} 1670 -100 0 1 {name=p136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 -70 0 1 {name=p137 sig_type=std_logic lab=IN5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1650 100 0 0 {name=MDN5
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -467,7 +467,7 @@ C {lab_pin.sym} 1670 100 0 1 {name=p140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 130 0 1 {name=p141 sig_type=std_logic lab=IN5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1950 -100 0 0 {name=MDP6
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -479,7 +479,7 @@ C {lab_pin.sym} 1970 -100 0 1 {name=p144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1970 -70 0 1 {name=p145 sig_type=std_logic lab=IN6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 100 0 0 {name=MDN6
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -491,7 +491,7 @@ C {lab_pin.sym} 1970 100 0 1 {name=p148 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1970 130 0 1 {name=p149 sig_type=std_logic lab=IN6}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -100 0 0 {name=MDP7
 l=0.4u
-w=3.6u
+w=3.48u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -503,7 +503,7 @@ C {lab_pin.sym} 2270 -100 0 1 {name=p152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2270 -70 0 1 {name=p153 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2250 100 0 0 {name=MDN7
 l=0.45u
-w=1.64u
+w=1.96u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -515,7 +515,7 @@ C {lab_pin.sym} 2270 100 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2270 130 0 1 {name=p157 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=MBP
 l=1.1u
-w=1.07u
+w=0.77u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -527,7 +527,7 @@ C {lab_pin.sym} 2420 -100 0 1 {name=p160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -70 0 1 {name=p161 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MBN
 l=1.2u
-w=0.42u
+w=0.35u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -4,8 +4,8 @@ import kit
 from kit import db, box, pin
 
 SWITCHES = {"nmosHV": {"w": "3u", "l": "0.45u", "ng": 2}, "pmosHV": {"w": "6u", "l": "0.4u", "ng": 2}}
-DUMMIES = {"nmosHV": {"w": "1.64u", "l": "0.45u", "ng": 2}, "pmosHV": {"w": "3.6u", "l": "0.4u", "ng": 2}}
-BREAK = {"nmosHV": {"w": "0.42u", "l": "1.2u", "ng": 1}, "pmosHV": {"w": "1.07u", "l": "1.1u", "ng": 1}}
+DUMMIES = {"nmosHV": {"w": "1.96u", "l": "0.45u", "ng": 2}, "pmosHV": {"w": "3.48u", "l": "0.4u", "ng": 2}}
+BREAK = {"nmosHV": {"w": "0.35u", "l": "1.2u", "ng": 1}, "pmosHV": {"w": "0.77u", "l": "1.1u", "ng": 1}}
 
 LINK = {"w": "0.5u", "l": "0.5u", "b": "0"}
 
