@@ -12,6 +12,7 @@ from bench_scripts import CASES, write_table
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
+import plot_injection  # noqa: E402
 import plot_noise  # noqa: E402
 import plot_psrr  # noqa: E402
 import plot_ron  # noqa: E402
@@ -302,3 +303,51 @@ def test_bench_of_two_cells_both_extracted(tmp_path):
     assert plot_run.netlist(tmp_path) == "every cell extracted"
     (tmp_path / "cells.spice").write_text("\n".join(lines[:3] + ["* bias_mirror"] + lines[4:]) + "\n")
     assert plot_run.netlist(tmp_path) == "extracted buffer_opamp, other cells schematic"
+
+
+# charge injection before and after the dummies
+
+SWITCH_LOG = "".join(f"charge_{int(level)}v{round(level * 100) % 100:02d}_fc = {charge}\n"
+                     for level, charge in ((0.3, -9.0), (0.6, -7.5), (0.9, -6.0), (1.15, -5.0), (1.65, -1.5),
+                                           (2.15, 3.0), (3.0, 9.0)))
+CHANGES = """level_v old new time_us old_fc new_fc break_ns peak_mv residual_mv out_mv lag_ns
+0.30 0 1 30.005 7.07 -7.22 3.148 -26.39 -20.72 - -
+0.30 1 0 61.005 7.20 -7.06 3.301 -26.70 -20.72 - -
+1.65 0 1 586.005 0.57 -0.71 4.279 9.92 9.14 0.749 -
+1.65 1 0 617.005 0.69 -0.57 4.445 10.06 9.04 0.771 -
+"""
+
+
+def test_switch_curve_known_answer():
+    level, charge = plot_injection.switch_curve(SWITCH_LOG)
+    assert list(level) == [0.3, 0.6, 0.9, 1.15, 1.65, 2.15, 3.0]
+    assert charge[0] == -9.0 and charge[-1] == 9.0
+
+
+def test_switch_curve_with_few_levels_fails():
+    with pytest.raises(plot_run.BadData):
+        plot_injection.switch_curve("".join(SWITCH_LOG.splitlines(keepends=True)[:5]))
+
+
+def test_source_curve_takes_the_largest_magnitude():
+    level, charge = plot_injection.source_curve(CHANGES)
+    assert list(level) == [0.3, 1.65]
+    assert charge[0] == pytest.approx(-7.22) and charge[1] == pytest.approx(-0.71)
+
+
+def test_source_curve_in_either_order():
+    lines = CHANGES.splitlines()
+    swapped = "\n".join([lines[0], lines[2], lines[1], lines[4], lines[3]]) + "\n"
+    assert list(plot_injection.source_curve(swapped)[1]) == list(plot_injection.source_curve(CHANGES)[1])
+
+
+@pytest.mark.parametrize("text", ["", "level old new\n0.3 0 1\n", CHANGES + "0.30 0 1 30.005 x 1.0\n"])
+def test_source_curve_garbled_fails(text):
+    with pytest.raises(plot_run.BadData):
+        plot_injection.source_curve(text)
+
+
+def test_injection_plot_missing_folder_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPTS / "plot_injection.py"), *[str(tmp_path)] * 4,
+                           str(tmp_path / "out.png")], capture_output=True, text=True)
+    assert done.returncode == 1 and "missing" in done.stderr
