@@ -567,6 +567,64 @@ No extracted run was made at that review.
        0.41 VDD at tt).
      - rows select_high_level and select_low_level of padmux8
 
+Review of the charge-injection cancellation
+-------------------------------------------
+
+The cancellation (the mux cells' pad-side dummies and break dummy, the decoders' NONE and NONEB, the
+injection benches, the rows and the planted dummy slip) was read by one reviewer who had no part in it,
+while the model's part was still being built. The reviewer ran the injection bench at fast, its short
+deck at the ends of the range at every corner, scratch decks at two crossings and on two-bit changes, and
+the settling bench at every corner, all with every cell extracted, and edited copies of the extracted
+netlist with the dummies' gates tied off or the break structure removed. padmux8's injection bench,
+tg_mux8's dummies, the switching and break benches and mismatch samples were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 51
+     - The kick-back rows failed on the cancelled channel: 119.66, 120.25 and 119.14 fC at tt, slow and
+       fast against the uncancelled 118.47, 120.06 and 116.08 fC, and 131.48 against 130.67 fC in padmux8
+       at tt. The break dummy's devices cost about 0.9 fC and its far end's wiring with the rsil about
+       1.1 fC, and at fast 1 fC more came from elsewhere.
+     - high
+     - @KICK_FIX@
+     - rows kick_back_tt, kick_back_slow and kick_back_fast of padmux and padmux8
+   * - 52
+     - Magic books a net's whole Metal1 area as the junction of a device whose two ends share that net,
+       so each pad-side dummy carries 12.0 to 12.9 um2 and 134 to 145 um of junction on its INk in the
+       extraction, against 0.5 to 0.9 um2 drawn.
+     - low
+     - The effect was measured small: with those junctions zeroed the ends deck's source charge moved
+       from 1.015 to 0.971 fC at tt, and pad leakage reads 2.354 nA at fast against 2.33 nA before the
+       cancellation. It stays open as a tool row of signoff/pending.
+     - pad_leakage; signoff/pending
+   * - 53
+     - The residual is read where the new switch reaches 0.3 V of gate drive, about 0.5 ns before it
+       really conducts. At a drive of 0.6 V the worst residual at fast is 7.32 mV, against 5.50 mV at
+       0.3 V, still under the 8.34 mV bound.
+     - low
+     - None yet. The bound holds at either reading.
+     - injection_residual
+   * - 54
+     - The one-switch bench loads the pad side with an ideal 1 pF and drives MUX from a source through
+       1 kOhm where the buffer would be.
+     - low
+     - That is how discrete multiplexers are characterised, and no row is bound to its figure. The
+       datasheet says so beside the curve.
+     - datasheet
+
+Cases that held: the pad-side dummies cancel between the five levels too (the one-switch curve at slow
+runs from -0.41 fC at 0.3 V to +2.07 fC at 3.0 V, with no peak between), two-bit changes read no worse
+than one-bit ones (1.01 fC and 2.81 mV at tt), and each injection row fails when the break dummy's gates
+are tied off (residual 23.19 mV at the ends at tt, 23.31 mV and OUT 3.95 mV at 1.15 V at fast). A
+threshold sigma of about 15 mV against 2 V of drive makes the dummies' mismatch about 1 % of their charge.
+
 Findings of the plan's later review, and of a run made at the same review:
 
 .. list-table::
@@ -581,8 +639,16 @@ Findings of the plan's later review, and of a run made at the same review:
    * - 32
      - A dummy that acts after the old switch can't lower MUX's peak during the break.
      - high
-     - Open. The charge-injection cancellation is not built.
-     - none yet
+     - Pad-side dummies on every channel cancel the sources' charge, and one break dummy on MUX, gated by
+       the decoder's NONE and NONEB, takes back the old switch's share for the rest of the break. The rows
+       bind the sources' charge and MUX's residual at a quarter of the uncancelled channel's worst and
+       OUT's move at half of it, and MUX's peak and the dummy's lag are printed and bound by nothing. The
+       uncancelled worst figures came from the injection bench (11.06 fC, 33.36 mV and 4.42 mV with four
+       inputs, 12.46 fC, 29.39 mV and 6.54 mV with eight), not from the plan's estimate. At 0.3 V the
+       break dummy starts conducting up to 0.45 ns before the old NMOS leaves off, so it lowers the peak
+       there too (26.4 to 16.8 mV at tt, review below).
+     - rows injection_source, injection_residual, injection_out of padmux and padmux8,
+       injection_source_ends of padmux, and the planted dummy_slip
    * - 33
      - Leaving power-down could bypass the lock.
      - medium
@@ -617,7 +683,9 @@ Findings of the plan's later review, and of a run made at the same review:
      - The offset bench converges only on the draws that CI takes; 200 samples give a wider sigma.
      - medium
      - `make mismatch-200` runs the offset and switching benches with 200 fixed-seed samples at each
-       corner, outside CI. On the cascoded buffer with every cell extracted, all 200 offset samples at tt
-       converged, with a sigma of 1.80 mV against CI's 2.07 mV, and all 200 switching samples at tt
-       converged with no wrong selection and no overlap. The target's other corners were not run.
-     - make mismatch-200 (offset and switching at tt run; slow and fast not run)
+       corner, outside CI. On the cascoded buffer with every cell extracted, every one of the 600 offset
+       samples converged (tt in an earlier run; slow and fast in a run of the channel before the
+       cancellation), with sigmas of 1.80, 1.76 and 1.83 mV. All 200 switching samples at tt converged
+       with no wrong selection and no overlap. The switching samples at slow and fast were not run.
+     - make mismatch-200 (offset at every corner and switching at tt run; switching at slow and fast not
+       run)
