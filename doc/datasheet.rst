@@ -379,7 +379,12 @@ extracted, the draw that `make mismatch-200` makes) every sample converged, the 
 -0.17 mV and the widest sample 7.2 mV, so CI's 30 samples read about 15 % high at tt. The switching
 bench with 200 samples at tt (`signoff sim signoff/padmux.toml switching --corner tt --samples 200`)
 converged in every sample: no wrong selection, no charge while two channels conducted, 21.1 to 27.7 fC
-from the old pad and 0.045 to 0.048 V of glitch.
+from the old pad and 0.045 to 0.048 V of glitch. At slow and fast, 200 offset samples each
+(`signoff sim signoff/padmux.toml offset --corner slow,fast --samples 200`, every cell extracted, the
+channel before the charge-injection cancellation, whose dummies do not touch the buffer) all converged, with
+sigmas of 1.76 and 1.83 mV and samples from -6.15 to 7.04 mV and from -6.22 to 7.28 mV. So every one of the
+600 offset draws of `make mismatch-200` converges. The switching bench's 200 samples at slow and fast
+(about 13 hours of one core) were not run.
 
 The ratio of the buffer's four tail units to the reference has a sigma of 0.099 (2.5 %) over 30 samples
 at slow, from bias_mirror's bench (design review, finding 43). The break before make of the drawn decoder
@@ -1584,3 +1589,58 @@ leakage, noise, switching and select_input benches. Every row is met but the str
 Planted faults of padmux8: lock_lost8 (the enable gates' lock inputs of sel_decoder8 tied to VSS) is
 caught by switching_overlap, dropped_reset8 (the three-bit register's reset dropped) by logic_reset, and
 miller_tenth, the four-input channel's patch of the shared buffer, by phase_margin.
+
+Charge-injection cancellation
+-----------------------------
+
+A select change moves charge between the pads' sources. When the old switch opens, its channel charge and
+gate feedthrough leave partly into its pad and partly onto MUX, which floats for the break of 2.5 to
+4 ns. The NMOS's channel charge falls and the PMOS's grows with the level, so one switch of the drawn
+tg_mux4 opened onto 1 pF injects -9.0 fC at 0.3 V and +9.1 fC at 3.0 V at tt, crossing zero near 1.8 V.
+Sizing alone could cancel it at one level only. Dummies on MUX for every channel would each add their
+junctions to MUX, several times the fold's saving, and would leave the charge drawn from the new source
+unchanged. The channel therefore cancels in two places:
+
+- pad-side dummies on every channel, source and drain on INk, the NMOS dummy's gate on ENBk and the PMOS
+  dummy's on ENk. Each takes back the share of its switch's charge that goes into the pad as the switch
+  opens, and gives it back as the switch closes, at every level, because it is the same device type at the
+  same level. They cost MUX nothing. Their widths (NMOS 1.96 um, PMOS 3.48 um, at the switches' lengths,
+  against switches of 3 and 6 um) were set on the drawn channel from the measured split of the charge, not
+  from the textbook half.
+- one break dummy on MUX, a transmission gate of 0.35/1.2 um NMOS and 0.77/1.1 um PMOS whose gates are
+  the decoder's NONE and NONEB. NONE is high while every ENB is high, which is the break, and comes from a
+  NOR4 of every EN (a NOR4 of each half's EN, a NAND2 and an inverter in sel_decoder8). The dummy takes back
+  the old switch's share on MUX for the rest of the break and gives it back as the new switch closes. Its
+  long channel gives the charge with little junction. Its far end returns to MUX through one rsil, because
+  Magic books a net's whole Metal1 area as the junction of a device whose two ends share that net.
+
+The injection bench (benches/injection.sp, typed by benches/injection_deck.py, and its eight-input copy)
+holds every pad at 0.3, 1.15, 1.65, 2.15 and 3.0 V in turn through 1 kOhm and makes every one-bit select
+change in both directions at each level (40 changes, 120 with eight inputs). benches/injection.py prints
+the charge that the old and the new pad's source deliver over 30 us after the edge less each source's
+settled current, MUX's peak during the break, MUX's residual just before the new switch conducts (0.3 V of
+gate drive, as the switching bench counts conduction), OUT's largest move at the levels within 1.15 to
+2.15 V, and the break dummy's lag behind the old switch's turn-off. The rows bind the sources' charge and the
+residual at a quarter of the uncancelled channel's worst and OUT's move at half of it. MUX's peak is
+printed and bound by nothing, because a dummy that acts after the old switch can't lower it everywhere
+(design review, finding 32).
+
+@INJECTION_TABLE@
+
+The uncancelled figures are the injection bench's runs of the channel before the cancellation (commit
+16ae757, `signoff sim signoff/padmux.toml injection --corner tt,slow,fast` and the same for padmux8,
+every cell extracted). The cancelled figures are from the last whole run of .ci/run. OUT moves more than
+the buffer's bandwidth alone would give, because the few-ns pulse on MUX sets the buffer ringing at about
+9 MHz for about 300 ns (design failures, entry 47). The short deck benches/injection_ends.sp makes code 0
+to 1 and back at 0.3 and 3.0 V, where the row injection_source_ends catches the planted slip of channel 0's
+NMOS dummy onto EN0 (23.2 fC at tt against 2.76 fC).
+
+.. image:: injection.png
+   :alt: injected charge against pad level, with and without the dummies
+
+The left plot is the discrete multiplexers' figure: one switch of the drawn tg_mux4 opened onto 1 pF on
+its pad side from a fixed input on MUX, its EN and ENB from the sel_decoder schematic. It follows how
+discrete multiplexers are characterised and is bound by no row. The right plot is the channel's largest
+source charge at each level. Both are drawn by scripts/plot_injection.py from the runs above.
+
+@COST_TABLE@
