@@ -4,8 +4,9 @@ fullswing-padmux is a four-to-one analog input channel for a battery-powered aud
 Four ESD-protected pads pass through a transmission-gate multiplexer of folded switches into a two-stage
 unity-gain buffer, which drives the codec's 5 pF sampling capacitor. The buffer's compensation capacitor
 returns to the source of a cascode over its input pair, so that ripple on the battery supply stays off
-OUT. The channel runs from 3.0 to 3.6 V over -20 to 85 C and draws 15.7 uA at typical. All of it is the
-kit's sg13_hv MOS, rppd and cap_cmim devices, and every leaf cell is drawn. An eight-input version,
+OUT. Dummies beside the switches cancel the switches' charge injection over the whole pad range. The
+channel runs from 3.0 to 3.6 V over -20 to 85 C and draws 15.7 uA at typical. All of it is the kit's
+sg13_hv MOS, rppd, rsil and cap_cmim devices, and every leaf cell is drawn. An eight-input version,
 padmux8, is the same channel with eight pads, an eight-input mux (tg_mux8) and a 3-to-8 decoder
 (sel_decoder8) with the same lock, judged by the same limits at the same corners.
 
@@ -14,7 +15,7 @@ PAD0 ──┬── rppd ──┬── TG0 (folded) ──┐
    pad_clamp   pad_series            │
 PAD1 … PAD3 (same)          TG1..TG3 ├── MUX ──(+)buffer_opamp──┬── OUT ── 5 pF
                                      │           (-)────────────┘
-S0, S1 ── sel_decoder ── EN0..3, ENB0..3 ──┘     VBN
+S0, S1 ── sel_decoder ── EN0..3, ENB0..3, NONE, NONEB ──┘     VBN
 IBIAS (1 uA in) ── bias_mirror ─────────────────┘
 ```
 
@@ -111,7 +112,8 @@ is a deliberate test bug, and each is caught:
 | lock_lost | the decoder's lock of the other channels left out | sel_decoder | break_before_make (-1.91 ns) |
 | short_diode | the bias mirror's diode drawn and typed shorter | bias_mirror | tail_ratio (3.59) |
 | open_drain | the same stub left out of tg_mux8's layout | tg_mux8 | LVS |
-| lock_lost8 | the eight-input decoder's enable gates with their lock inputs tied to VSS | padmux8 | switching_overlap |
+| dummy_slip | channel 0's NMOS dummy on EN0, its own switch's enable, in tg_mux4's schematic and layout | padmux | injection_source_ends (23.2 fC at tt) |
+| lock_lost8 | the eight-input decoder's enable gates with their lock inputs tied to VSS | padmux8 | switching_overlap_halves (467 fC at tt) |
 | dropped_reset8 | the three-bit select register's reset branch dropped | padmux8 | logic_reset (45 unknown or wrong outputs) |
 | miller_tenth | as above | padmux8 | phase_margin (-5.4 deg at fast) |
 
@@ -198,15 +200,15 @@ not built yet.
 A configuration of kind models does not check that the corners are there, that the blocks are
 transistors, or that a figure comes from a simulation. tests/test_netlists.py checks that the
 configuration has the tt, slow and fast corners, that every leaf cell holds only the kit's devices
-(sg13_hv MOS, rppd, cap_cmim and cparasitic wire loads), that a drawn cell has no wire load of its own and
+(sg13_hv MOS, rppd, rsil, cap_cmim and cparasitic wire loads), that a drawn cell has no wire load of its own and
 every other cell has one, that the routes between cells are loads of the top level, that each switch of
 tg_mux4 is folded with its ad, as, pd and ps given, that the top level instantiates only the leaf cells
 and uses no m= on them, and that every bench is a deck with an analysis, except the rules command.
-tests/test_extracted_fold.py checks that the extracted tg_mux4 puts exactly the fold's drain area and
-perimeter on MUX. Every figure is printed by a deck or by a script that reads the deck's own output or
+tests/test_extracted_fold.py checks that the extracted tg_mux4 and tg_mux8 put exactly the fold's drain
+area and perimeter, and the break dummy's drawn junctions, on MUX. Every figure is printed by a deck or by a script that reads the deck's own output or
 the drawn GDS, and each script (benches/settle.py, benches/leakage.py, benches/switching.py,
 layout/rules.py, benches/thd.py, benches/loop.py, benches/noise_groups.py, benches/sel_decoder_break.py,
-scripts/unfold.py, the plot scripts) has tests of known answers in tests/. benches/loop.py reads the
+benches/injection.py, benches/tg_mux4_injection.py, scripts/unfold.py, the plot scripts) has tests of known answers in tests/. benches/loop.py reads the
 loop gain at each input level and takes the phase margin at every unity crossing and the gain margin at
 every crossing of the phase through an odd multiple of -180 degrees; its tests hold a three-pole loop to
 its exact margins, a loop that a resonance lifts back through unity, a doubled gain, and missing, inverted
@@ -244,7 +246,7 @@ the same figure of the kit's analog pad, which `make kit-strap` measures with th
 | cells/ | xschem leaf cells; sel_decoder.sch, sel_decoder8.sch and tg_mux8.sch are typed out by the scripts of the same names |
 | netlist/padmux.spice, netlist/padmux8.spice | the four- and eight-input channels above the leaf cells, with the route loads between cells |
 | layout/ | KLayout scripts of the drawn cells, their shared helpers (kit.py, and units.py for the buffer's and the bias mirror's unit devices), the rule script (rules.py) and its measure of the kit's analog pad (kit_strap.py) |
-| benches/ | ngspice decks and their post scripts (the switching, break and mux on-resistance decks are typed out by switching_deck.py, sel_decoder_break_deck.py and mux_ron_deck.py), and the Icarus testbenches of the select logic with their runner |
+| benches/ | ngspice decks and their post scripts (the switching, injection, break and mux on-resistance decks are typed out by switching_deck.py, injection_deck.py, sel_decoder_break_deck.py and mux_ron_deck.py), and the Icarus testbenches of the select logic with their runner |
 | benches/padmux8/ | the eight-input channel's decks under the four-input names; padmux8_decks.py types out those that differ only in the pad count |
 | rtl/ | the select registers (sel_register.sv, sel_register8.sv), and the SystemVerilog models of the select decoders that their testbenches use |
 | flow/ | the stock flow's configurations (config.mk, config8.mk over common.mk), SDC and script, and the reader of its reports |
