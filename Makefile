@@ -170,7 +170,14 @@ verdicts:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: netlists layout extracted flow flow8 test signoff pending
+# the tests run beside the sign-off, whose first minutes leave a core free, and their log follows its logs
+check: netlists layout extracted flow flow8
+	@mkdir -p build
+	@{ $(MAKE) --no-print-directory test >build/test.log 2>&1; echo $$? >build/test.rc; } & \
+	$(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	echo "pytest:"; cat build/test.log; \
+	test "$$(cat build/test.rc)" = 0 && test $$status = 0
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build
