@@ -9,8 +9,8 @@ BREAK = {"nmosHV": {"w": "0.35u", "l": "1.2u", "ng": 1}, "pmosHV": {"w": "0.77u"
 
 LINK = {"w": "0.5u", "l": "0.5u", "b": "0"}
 
-MUX_HALF = 0.15
-SECOND_X = -0.6     # the break dummies' second ends, on their own bridge
+MUX_HALF = 0.105    # the narrowest strip that still encloses Via1, less of MUX over the substrate
+SECOND_X = -0.42    # the second ends' bridge at Metal2's least space from MUX's, see draw()
 ACTIVE_X = 0.6
 DUMMY_X = 1.2
 TIE_X = 0.5         # a dummy's strips are joined this far before its active
@@ -140,18 +140,22 @@ def break_dummy(layout, top, device, y, net):
     return strips
 
 
-def second_end(layout, top, area):
-    """A dummy's second end out to the left under its bridge, with a via pad."""
+def second_end(layout, top, area, left=SECOND_X - 0.105):
+    """A dummy's second end out to the left under its bridge, its Metal1 from left to a via pad."""
     y = area.center().y
-    box(layout, top, "Metal1", SECOND_X - 0.145, area.bottom, area.left + 0.01, area.top)
-    box(layout, top, "Metal1", SECOND_X - 0.145, y - 0.145, SECOND_X + 0.145, y + 0.145)
+    box(layout, top, "Metal1", left, min(area.bottom, y - 0.145), max(area.left + 0.01, SECOND_X + 0.105),
+        max(area.top, y + 0.145))
     box(layout, top, "Via1", SECOND_X - 0.095, y - 0.095, SECOND_X + 0.095, y + 0.095)
     return y
 
 
 def link(layout, top, mux_end, second):
-    """The rsil between MUX and the dummies' second ends, left of the nmos dummy, a head level with each end."""
-    x = SECOND_X - 0.145 - 0.18 - 0.5
+    """The rsil between MUX and the dummies' second ends, left of the nmos dummy, a head level with each end.
+
+    Returns the left edge of its heads' Metal1.
+    """
+    # heads against the via pad, the body 0.19 um clear of the dummy's gate (Gat.b)
+    x = SECOND_X - 0.105 - 0.52
     middle = (mux_end.center().y + second.center().y) / 2
     length = float(LINK["l"][:-1])
     kit.place(layout, top, "rsil", x, middle - length / 2, **LINK)
@@ -159,6 +163,7 @@ def link(layout, top, mux_end, second):
     for area, level in zip(sorted((mux_end, second), key=lambda end: end.bottom), heads):
         box(layout, top, "Metal1", x + 0.02, min(area.bottom, level - 0.13), x + 0.48, max(area.top, level + 0.13))
         box(layout, top, "Metal1", x + 0.02, area.bottom, area.left + 0.01, area.top)
+    return x + 0.02
 
 
 def track(layout, top, side, x, ends):
@@ -242,12 +247,15 @@ def draw(name, channels, path):
 
     # break dummies on the strip next to the rings: each one's end toward the switches is MUX, and the ends
     # toward the rings reach MUX through one rsil, because Magic books a net's whole Metal1 area as the
-    # junction of a device whose two ends share that net
+    # junction of a device whose two ends share that net. an rsil by each dummy would leave the second ends
+    # no run, but in the pmos's well its RES layer cuts the buried layer that the kit's rules derive from
+    # NWell (NBL.b). the second ends keep their bridge, as close to MUX's as Metal2 allows: through the
+    # rsil it is MUX itself, so its field is better ended on MUX than on the rings
     nmos_mux, nmos_second = break_dummy(layout, top, "nmosHV", nmos_rows[("break", None)], "NONE")
     pmos_second, pmos_mux = break_dummy(layout, top, "pmosHV", pmos_rows[("break", None)], "NONEB")
-    link(layout, top, nmos_mux, nmos_second)
-    levels = [second_end(layout, top, area) for area in (nmos_second, pmos_second)]
-    box(layout, top, "Metal2", SECOND_X - 0.145, levels[0] - 0.145, SECOND_X + 0.145, levels[1] + 0.145)
+    levels = [second_end(layout, top, nmos_second, link(layout, top, nmos_mux, nmos_second)),
+              second_end(layout, top, pmos_second)]
+    box(layout, top, "Metal2", SECOND_X - 0.105, levels[0] - 0.145, SECOND_X + 0.105, levels[1] + 0.145)
 
     # mux strip: metal1 in each row, metal2 across the rings
     box(layout, top, "Metal1", -MUX_HALF, min(area.bottom for area in mux["nmosHV"]), MUX_HALF, nmos_mux.top + 0.1)
