@@ -593,7 +593,11 @@ tg_mux8's dummies, the switching and break benches and mismatch samples were not
        at tt. The break dummy's devices cost about 0.9 fC and its far end's wiring with the rsil about
        1.1 fC, and at fast 1 fC more came from elsewhere.
      - high
-     - @KICK_FIX@
+     - The break structure was redrawn three times (narrower MUX strip and bridge, one rsil on the NMOS
+       side), which brought the kick to 119.42, 120.04 and 118.90 fC. The rows stay missed at tt and fast,
+       because the break dummy's own capacitance costs about 1 fC and the bench reads the kick at reltol
+       1e-4, which moves it by 2.5 to 3 fC (design failures, entry 53). They stand on signoff/pending with
+       their best figures. C_MUX is 35.30 fF at tt against the row's 36.3 fF.
      - rows kick_back_tt, kick_back_slow and kick_back_fast of padmux and padmux8
    * - 52
      - Magic books a net's whole Metal1 area as the junction of a device whose two ends share that net,

@@ -9,7 +9,7 @@ its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells we
 rings and strapped clamps. Entries 29 to 32 were met in runs of the buffer while its compensation
 was moved to the cascode's source (scratch decks of the stability, supply-rejection and operating-point
 benches), 33 to 35 in the model bench, 36 and 37 while the buffer was drawn, 38 to 40 while the
-decoder was drawn, 41 to 45 while the eight-input version was built, and 46 to 52 while the
+decoder was drawn, 41 to 45 while the eight-input version was built, and 46 to 55 while the
 charge-injection cancellation was built (scratch and signoff runs of the injection and break benches,
 and whole runs of .ci/run).
 
@@ -341,3 +341,29 @@ and whole runs of .ci/run).
      - The fault was caught by the switching_overlap row, whose bench takes every one of 56 changes.
      - A short deck takes the eight changes between the halves (every channel off and on once), with its
        own overlap row. The lost lock reads 467 fC there at tt, and a run takes 81 s at slow.
+   * - 53
+     - The kick-back charge of the 1.15 to 2.15 V change rose with the cancellation, against rows that hold
+       it to the uncancelled channel's figure at each corner: 119.66, 120.25 and 119.14 fC at tt, slow and
+       fast against 118.47, 120.06 and 116.08 fC (settling bench, every cell extracted), and 131.48
+       against 130.67 fC in padmux8 at tt.
+     - The break dummy and its far end's wiring add about 1 fF to MUX, and 1 fF costs 0.99 fC at fast. With
+       the whole break structure deleted from the extracted netlist the kick still reads 116.92 fC at fast.
+       The settling bench reads the kick at reltol 1e-4, where it moves by 2.5 to 3 fC against 1e-5
+       (116.09 against 118.92 fC for the uncancelled channel at fast), more than the rows' margins. At
+       1e-5 the cancelled channel is 0.39 fC above the uncancelled at tt and 1.66 fC at fast.
+     - Three layout attempts, each run at fast: an rsil against each dummy's far end so that muxb has no
+       run (119.29 fC), the same with a 0.21 um MUX strip (119.06 fC), and one rsil on the NMOS side with a
+       narrow bridge at Metal2's least space from MUX (118.90 fC, 118.89 before its DRC fix). The last is
+       drawn, with 119.42 and 120.04 fC at tt and slow. The rows stay on signoff/pending with these best
+       figures.
+   * - 54
+     - An rsil inside the PMOS well failed NBL.b, and a 0.4 um gap between the break dummy's row and the
+       switches failed pSD.b.
+     - The rsil's RES layer cuts a 0.5 um hole in the buried layer that the kit's deck derives from NWell,
+       under the 1.5 um notch rule, and the two rows' pSD regions left a notch under 0.31 um.
+     - One rsil on the NMOS side, and the usual 0.8 um row gap.
+   * - 55
+     - A 0.2 um via pad on the break dummy's far end failed V1.c, V1.c1 and M1.b, and the rsil sat 0.15 um
+       from the gate poly (Gat.b).
+     - The pad was drawn at the via's own size, and the rsil was placed against the dummy.
+     - A 0.21 um pad merged into the rsil's head Metal1, and the rsil 0.19 um from the gate.
