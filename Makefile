@@ -100,6 +100,13 @@ mismatch-200: netlists layout
 mismatch8-200: netlists layout
 	signoff sim $(CONFIG8) offset switching --corner $(MISMATCH_CORNERS) --samples 200 --out build/mc200_8
 
+.PHONY: injection-curve
+
+# one switch of the drawn tg_mux4 opened onto 1 pF at eleven levels, the discrete multiplexers' figure, which no
+# row binds and so no signoff run makes
+injection-curve: netlists layout
+	signoff sim signoff/tg_mux4.toml tg_mux4_injection --corner tt,slow,fast -j 3 --out build/injection/switch
+
 .PHONY: model-ron-sweep model-thd-sweep thd-transient
 
 # the model's long sweeps, from fresh block runs of the model bench

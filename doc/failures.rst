@@ -9,7 +9,7 @@ its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells we
 rings and strapped clamps. Entries 29 to 32 were met in runs of the buffer while its compensation
 was moved to the cascode's source (scratch decks of the stability, supply-rejection and operating-point
 benches), 33 to 35 in the model bench, 36 and 37 while the buffer was drawn, 38 to 40 while the
-decoder was drawn, 41 to 45 while the eight-input version was built, and 46 to 55 while the
+decoder was drawn, 41 to 45 while the eight-input version was built, and 46 to 60 while the
 charge-injection cancellation was built (scratch and signoff runs of the injection and break benches,
 and whole runs of .ci/run).
 
@@ -367,3 +367,29 @@ and whole runs of .ci/run).
        from the gate poly (Gat.b).
      - The pad was drawn at the via's own size, and the rsil was placed against the dummy.
      - A 0.21 um pad merged into the rsil's head Metal1, and the rsil 0.19 um from the gate.
+   * - 56
+     - A break dummy at half the switch's width and at its length added 13 % to C_MUX (4.3 fF on the
+       schematic).
+     - Its junctions and overlaps on MUX grow with its width, while its channel charge grows with W L.
+     - A long-channel break dummy of about a third of the switch's W L (0.35/1.2 um NMOS and 0.77/1.1 um
+       PMOS).
+   * - 57
+     - The extracted PMOS break dummy had as = 7.49 pm2 and ps = 73.8 um, the MUX net's Metal1 area, which
+       put the extracted C_MUX at 41.4 fF against 35.2 fF.
+     - Magic books a net's whole Metal1 area as the junction of a device whose two ends share that net.
+     - Each break dummy's far end is a net of its own, MUXB, joined to MUX by one rsil in the NMOS row. An
+       rsil in the PMOS well is not recognised by the kit's deck and notches the buried layer (NBL.b).
+   * - 58
+     - Dummy rows placed between the switch rows lengthened the MUX strip by 0.8 fF, extracted.
+     - The strip had to pass every dummy row.
+     - The dummy rows lie beyond the switch rows, so the MUX strip passes none of them.
+   * - 59
+     - Dummy sizes fitted on a scratch decoder over-cancelled on the drawn channel: -10.85 mV of residual
+       and 2.79 fC from a source.
+     - The drawn decoder's enable edges are slower, so the pad side takes more of the switch's charge.
+     - The sizes were fitted again on the extracted channel.
+   * - 60
+     - The four-input channel's dummy sizes left 10.12 mV of residual in padmux8 at tt, against 7.34 mV.
+     - The eight-input decoder's NONE comes later and its edges are slower.
+     - tg_mux8 has its own sizes: a 2.3 um pad-side NMOS dummy and a break dummy of 0.3/1.02 um NMOS and
+       0.93/1.1 um PMOS (5.93, 6.62 and 6.94 mV at tt, slow and fast).

@@ -130,11 +130,11 @@ subcircuit into build/subckt, and sel_decoder's deck wraps tg_mux4's schematic n
 |---|---|---|---|---|---|
 | pad_clamp | clamp_leakage | 5 nA | 1.91 nA | fast | 1418.8 um2 |
 | pad_series | series_resistance | 590 Ohm | 538.9 Ohm | slow | 669.1 um2 |
-| tg_mux4 | switch_ron | 1900 Ohm | 1746.9 Ohm | slow | 496.5 um2 |
-| sel_decoder | break_before_make | 1 ns at least | 2.72 ns | slow | 2997.3 um2 |
+| tg_mux4 | switch_ron | 1900 Ohm | 1746.8 Ohm | slow | 1007.7 um2 |
+| sel_decoder | break_before_make | 1 ns at least | 2.80 ns | slow | 3205.8 um2 |
 | buffer_opamp | phase_margin | 55 deg at least | 71.8 deg | fast | 6865.3 um2 |
 | bias_mirror | tail_ratio | 3.9 to 4.1 | 3.99 | slow | 159.7 um2 |
-| tg_mux8 | switch_ron | 1900 Ohm | 1746.9 Ohm | slow | 807.9 um2 |
+| tg_mux8 | switch_ron | 1900 Ohm | 1746.8 Ohm | slow | 2006.9 um2 |
 | sel_decoder8 | break_before_make | 1 ns at least | 3.20 ns | slow | 9951.8 um2 |
 
 The figures at every corner, the crossings of the ranges, the kick-back charge and what the fold saves,
@@ -171,6 +171,7 @@ prints each log whole. The long runs are targets of their own, and none of them 
 | `make thd-transient` | the whole channel's THD transient at tt, at reltol 1e-6 and 1e-7, configured in sweeps/thd.toml and sweeps/thd_tight.toml |
 | `make kit-strap` | the strap figure of the kit's analog pad, which is the clamp_strap row's limit |
 | `make mismatch-200` | the offset and switching benches with 200 fixed-seed samples at each corner (MISMATCH_CORNERS=tt for one) |
+| `make injection-curve` | one switch of the drawn tg_mux4 opened onto 1 pF at eleven levels and every corner, the discrete multiplexers' figure of the datasheet |
 | `make crossings8`, `make kickback-fold8`, `make mismatch8-200` | the same runs on the eight-input channel, configured in sweeps/crossings8.toml and signoff/padmux8.toml |
 
 The project needs these tools:
