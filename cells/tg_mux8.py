@@ -16,12 +16,12 @@ SWITCHES = {
 # the kit's own junctions on every dummy
 DUMMIES = {
     "p": {"symbol": "sg13_hv_pmos", "w": "3.48u", "l": "0.4u", "ng": 2, "gate": "EN", "body": "VDD"},
-    "n": {"symbol": "sg13_hv_nmos", "w": "1.96u", "l": "0.45u", "ng": 2, "gate": "ENB", "body": "VSS"},
+    "n": {"symbol": "sg13_hv_nmos", "w": "2.3u", "l": "0.45u", "ng": 2, "gate": "ENB", "body": "VSS"},
 }
 LINK = {"w": "0.5e-6", "l": "0.5e-6"}
 BREAK = {
-    "p": {"symbol": "sg13_hv_pmos", "w": "0.77u", "l": "1.1u", "ng": 1, "gate": "NONEB", "body": "VDD"},
-    "n": {"symbol": "sg13_hv_nmos", "w": "0.35u", "l": "1.2u", "ng": 1, "gate": "NONE", "body": "VSS"},
+    "p": {"symbol": "sg13_hv_pmos", "w": "0.93u", "l": "1.1u", "ng": 1, "gate": "NONEB", "body": "VDD"},
+    "n": {"symbol": "sg13_hv_nmos", "w": "0.3u", "l": "1.02u", "ng": 1, "gate": "NONE", "body": "VSS"},
 }
 
 NOTES = [
@@ -35,14 +35,16 @@ NOTES = [
 DUMMY_NOTES = [
     ("pad-side dummies: source and drain on INk, the gate on the opposite enable, two fingers at the switch's L.\n"
      "each takes back the charge that its switch leaves in INk as it opens. the enables' edges are slow enough\n"
-     "that the pad side takes more than half of the channel charge, so NMOS 1.96 um and PMOS 3.48 um (0.65 and\n"
-     "0.58 of the switch) give the least source charge over 0.3 to 3.0 V on the drawn channel at tt, slow and fast", 90),
+     "that the pad side takes more than half of the channel charge, and the eight-input decoder's edges are\n"
+     "slower still, so NMOS 2.3 um and PMOS 3.48 um (0.77 and 0.58 of the switch) give the least source charge\n"
+     "over 0.3 to 3.0 V on this channel at tt, slow and fast", 90),
     ("break dummy: on only while NONE is high (every ENB high), it takes back the old switch's MUX share for the\n"
      "break. one pair serves every channel. the old switch returns most of its charge to its source before it\n"
-     "stops conducting, so 0.31 (NMOS) and 0.35 (PMOS) of the switch's W L leave the least residual over\n"
-     "0.3 to 3.0 V at every corner. the long L carries that charge on less junction and overlap, which keeps\n"
-     "C_MUX within 10 % of the uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of\n"
-     "a device whose two ends share that net, so each dummy's second end reaches MUX through one rsil",
+     "stops conducting, and the eight-input decoder's NONE comes later than the four-input one's, so 0.23\n"
+     "(NMOS) and 0.43 (PMOS) of the switch's W L leave the least residual over 0.3 to 3.0 V on this channel.\n"
+     "the long L carries that charge on less junction and overlap, which keeps C_MUX within 10 % of the\n"
+     "uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of a device whose two ends\n"
+     "share that net, so each dummy's second end reaches MUX through one rsil",
      300 * CHANNELS - 60),
 ]
 

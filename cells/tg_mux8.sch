@@ -12,14 +12,16 @@ T {each gate is tg_mux4's: NMOS 3 um, PMOS 6 um at minimum L, about 1700 Ohm wor
 at ss, 3.0 V, -20 C. seven off gates hang on MUX here, so the node is kept small} -60 -250 0 0 0.25 0.25 {}
 T {pad-side dummies: source and drain on INk, the gate on the opposite enable, two fingers at the switch's L.
 each takes back the charge that its switch leaves in INk as it opens. the enables' edges are slow enough
-that the pad side takes more than half of the channel charge, so NMOS 1.96 um and PMOS 3.48 um (0.65 and
-0.58 of the switch) give the least source charge over 0.3 to 3.0 V on the drawn channel at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
+that the pad side takes more than half of the channel charge, and the eight-input decoder's edges are
+slower still, so NMOS 2.3 um and PMOS 3.48 um (0.77 and 0.58 of the switch) give the least source charge
+over 0.3 to 3.0 V on this channel at tt, slow and fast} 90 180 0 0 0.25 0.25 {}
 T {break dummy: on only while NONE is high (every ENB high), it takes back the old switch's MUX share for the
 break. one pair serves every channel. the old switch returns most of its charge to its source before it
-stops conducting, so 0.31 (NMOS) and 0.35 (PMOS) of the switch's W L leave the least residual over
-0.3 to 3.0 V at every corner. the long L carries that charge on less junction and overlap, which keeps
-C_MUX within 10 % of the uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of
-a device whose two ends share that net, so each dummy's second end reaches MUX through one rsil} 2340 180 0 0 0.25 0.25 {}
+stops conducting, and the eight-input decoder's NONE comes later than the four-input one's, so 0.23
+(NMOS) and 0.43 (PMOS) of the switch's W L leave the least residual over 0.3 to 3.0 V on this channel.
+the long L carries that charge on less junction and overlap, which keeps C_MUX within 10 % of the
+uncancelled node. RB: Magic books a net's whole Metal1 area as the junction of a device whose two ends
+share that net, so each dummy's second end reaches MUX through one rsil} 2340 180 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=IN0}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=IN1}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=IN2}
@@ -335,7 +337,7 @@ C {lab_pin.sym} 170 -100 0 1 {name=p96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 170 -70 0 1 {name=p97 sig_type=std_logic lab=IN0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MDN0
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -359,7 +361,7 @@ C {lab_pin.sym} 470 -100 0 1 {name=p104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -70 0 1 {name=p105 sig_type=std_logic lab=IN1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MDN1
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -383,7 +385,7 @@ C {lab_pin.sym} 770 -100 0 1 {name=p112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 770 -70 0 1 {name=p113 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MDN2
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -407,7 +409,7 @@ C {lab_pin.sym} 1070 -100 0 1 {name=p120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -70 0 1 {name=p121 sig_type=std_logic lab=IN3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MDN3
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -431,7 +433,7 @@ C {lab_pin.sym} 1370 -100 0 1 {name=p128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1370 -70 0 1 {name=p129 sig_type=std_logic lab=IN4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1350 100 0 0 {name=MDN4
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -455,7 +457,7 @@ C {lab_pin.sym} 1670 -100 0 1 {name=p136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 -70 0 1 {name=p137 sig_type=std_logic lab=IN5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1650 100 0 0 {name=MDN5
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -479,7 +481,7 @@ C {lab_pin.sym} 1970 -100 0 1 {name=p144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1970 -70 0 1 {name=p145 sig_type=std_logic lab=IN6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 100 0 0 {name=MDN6
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -503,7 +505,7 @@ C {lab_pin.sym} 2270 -100 0 1 {name=p152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2270 -70 0 1 {name=p153 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2250 100 0 0 {name=MDN7
 l=0.45u
-w=1.96u
+w=2.3u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -515,7 +517,7 @@ C {lab_pin.sym} 2270 100 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2270 130 0 1 {name=p157 sig_type=std_logic lab=IN7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=MBP
 l=1.1u
-w=0.77u
+w=0.93u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -526,8 +528,8 @@ C {lab_pin.sym} 2380 -100 0 0 {name=p159 sig_type=std_logic lab=NONEB}
 C {lab_pin.sym} 2420 -100 0 1 {name=p160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -70 0 1 {name=p161 sig_type=std_logic lab=MUX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=MBN
-l=1.2u
-w=0.35u
+l=1.02u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -114,9 +114,8 @@ def switch(layout, top, device, side, y, in_x, gate_net):
     return drain, (source_low, source_high), (head_x, drain.center().y)
 
 
-def dummy(layout, top, device, side, y, in_x):
+def dummy(layout, top, device, parameters, side, y, in_x):
     """A pad-side dummy: two fingers whose middle strip is tied back to the outer ones, all on the input."""
-    parameters = DUMMIES[device]
     active_end = DUMMY_X + finger(parameters)
     strips, gates = turned(layout, top, device, parameters, active_end, y, side)
     low, middle, high = strips
@@ -131,9 +130,8 @@ def dummy(layout, top, device, side, y, in_x):
     return (low, high), (head_x, middle.center().y)
 
 
-def break_dummy(layout, top, device, y, net):
+def break_dummy(layout, top, device, parameters, y, net):
     """A break dummy centred on the mux strip, its head to the right; returns its strips, the lower first."""
-    parameters = BREAK[device]
     active_end = finger(parameters) / 2
     strips, gates = turned(layout, top, device, parameters, active_end, y, 1)
     gate_head(layout, top, 1, gates, active_end, gates[0].center().y, net)
@@ -180,7 +178,7 @@ def stack(low, spans):
     return levels
 
 
-def draw(name, channels, path):
+def draw(name, channels, path, dummies=DUMMIES, breaks=BREAK):
     """Half the gates on each side of the mux strip. On each side the inner channel lies nearest the other
     device type, so each input bar nests inside the next one out. The dummies' rows lie beyond the switches'
     in the same order, so the mux strip passes none of them, and the break dummy sits on the strip next to
@@ -191,7 +189,7 @@ def draw(name, channels, path):
     ring_x = in_x[-1] + IN_WIDTH + IN_CLEARANCE
     layout, top = kit.new_layout(name)
     spans = {group: {device: span(layout, device, table[device]) for device in table}
-             for group, table in (("switch", SWITCHES), ("dummy", DUMMIES), ("break", BREAK))}
+             for group, table in (("switch", SWITCHES), ("dummy", dummies), ("break", breaks))}
 
     # nmos rows from the bottom: dummies, then switches, outer channel first, and the break dummy
     nmos_order = [(kind, index) for kind in ("dummy", "switch") for index in reversed(range(per_side))]
@@ -225,8 +223,8 @@ def draw(name, channels, path):
                 drain, sources, heads[gate] = switch(layout, top, device, side, rows[("switch", index)],
                                                      in_x[index], f"{gate}{channel}")
                 mux[device].append(drain)
-                strips, heads[inverse + "_dummy"] = dummy(layout, top, device, side, rows[("dummy", index)],
-                                                          in_x[index])
+                strips, heads[inverse + "_dummy"] = dummy(layout, top, device, dummies[device], side,
+                                                          rows[("dummy", index)], in_x[index])
                 ends.setdefault(index, []).extend(area for pair in (sources, strips) for area in pair)
 
             # each enable reaches the other row's dummy on its own track
@@ -243,8 +241,8 @@ def draw(name, channels, path):
     # break dummies on the strip next to the rings: each one's end toward the switches is MUX, and the ends
     # toward the rings reach MUX through one rsil, because Magic books a net's whole Metal1 area as the
     # junction of a device whose two ends share that net
-    nmos_mux, nmos_second = break_dummy(layout, top, "nmosHV", nmos_rows[("break", None)], "NONE")
-    pmos_second, pmos_mux = break_dummy(layout, top, "pmosHV", pmos_rows[("break", None)], "NONEB")
+    nmos_mux, nmos_second = break_dummy(layout, top, "nmosHV", breaks["nmosHV"], nmos_rows[("break", None)], "NONE")
+    pmos_second, pmos_mux = break_dummy(layout, top, "pmosHV", breaks["pmosHV"], pmos_rows[("break", None)], "NONEB")
     link(layout, top, nmos_mux, nmos_second)
     levels = [second_end(layout, top, area) for area in (nmos_second, pmos_second)]
     box(layout, top, "Metal2", SECOND_X - 0.145, levels[0] - 0.145, SECOND_X + 0.145, levels[1] + 0.145)
