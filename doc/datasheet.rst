@@ -1193,26 +1193,30 @@ bars of 3 um (NMOS) and 5 um (PMOS) on the same five layers.
      - 669.1
    * - tg_mux4
      - four identical gates mirrored about a short MUX strip, each device two fingers with the shared drain
-       toward MUX, EN and ENB on Metal3, the NMOS row and the PMOS well each in a double ring
-     - switch_ron 1746.9 Ohm at slow (1900 Ohm)
-     - 496.5
+       toward MUX, the pad-side dummies' rows beyond the switches', each enable carried to the other
+       type's dummy on Metal4, the break dummy on the MUX strip next to the rings with its rsil in the
+       NMOS row, the NMOS rows and the PMOS well each in a double ring
+     - switch_ron 1746.8 Ohm at slow (1900 Ohm)
+     - 1007.7
    * - sel_decoder
      - the static gates in one row, NMOS in a ptap ring and PMOS in an ntap-ringed NWell, a routing channel
        between them, the S0 and S1 Schmitt inputs at the left end, decode, lock and gate of each channel
        side by side, and EN and ENB leaving on Metal4, a layer only they use, toward the mux at the right,
-       lines of different channels two tracks apart
-     - break_before_make 2.72 ns at slow (1 ns at least), the drawn decoder driving the tg_mux4 schematic
-     - 2997.3
+       lines of different channels two tracks apart, and the NOR4 and inverter of NONE and NONEB after
+       the drive inverters
+     - break_before_make 2.80 ns at slow (1 ns at least), the drawn decoder driving the tg_mux4 schematic
+     - 3205.8
    * - tg_mux8
-     - tg_mux4's drawing with four gates on each side of the MUX strip, the input bars nested
-     - switch_ron 1746.9 Ohm at slow (1900 Ohm)
-     - 807.9
+     - tg_mux4's drawing with four gates on each side of the MUX strip, the input bars nested, and
+       dummies of its own sizes
+     - switch_ron 1746.8 Ohm at slow (1900 Ohm)
+     - 2006.9
    * - sel_decoder8
      - sel_decoder's row with a third Schmitt input, and for each channel a NAND3 decode, a NAND3 lock
        over the other three ENB of its half and a NOR3 enable gate; each half's ENB meet in one shared
-       NAND4 lock for the other half
-     - break_before_make 3.20 ns at slow (1 ns at least), the drawn decoder driving the tg_mux8 schematic
-     - 9951.8
+       NAND4 lock for the other half, and NONE from a NOR4 of each half's EN, a NAND2 and an inverter
+     - break_before_make 3.38 ns at slow (1 ns at least), the drawn decoder driving the tg_mux8 schematic
+     - 10285.6
    * - buffer_opamp
      - the input pair as ABBA over BAAB with a dummy at each end, the cascodes above in ABBA order, the load
        ABBA with dummies on the pair's columns in one orientation, the second stage in the load's well, the
@@ -1521,11 +1525,11 @@ levels on all three pins (0.62 and 0.41 VDD at tt).
      - padmux
      - padmux8
    * - Mux (um2, LVS)
-     - tg_mux4 496.5
-     - tg_mux8 807.9
+     - tg_mux4 1007.7
+     - tg_mux8 2006.9
    * - Decoder (um2, LVS)
-     - sel_decoder 2997.3
-     - sel_decoder8 9951.8
+     - sel_decoder 3205.8
+     - sel_decoder8 10285.6
    * - Select register (standard cells, flow)
      - 19 cells, 234.1 um2
      - 27 cells, 335.7 um2
@@ -1625,7 +1629,61 @@ residual at a quarter of the uncancelled channel's worst and OUT's move at half 
 printed and bound by nothing, because a dummy that acts after the old switch can't lower it everywhere
 (design review, finding 32).
 
-@INJECTION_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, slow, fast)
+     - Uncancelled
+     - Cancelled
+     - Bound
+   * - padmux: source charge (fC)
+     - 8.97, 7.22, 11.06
+     - 1.19, 1.07, 1.58
+     - 2.76
+   * - padmux: MUX residual (mV)
+     - 29.2, 28.7, 33.4
+     - 5.6, 5.2, 6.4
+     - 8.34
+   * - padmux: OUT move (mV)
+     - 3.97, 4.42, 3.60
+     - 1.87, 1.85, 1.79
+     - 2.2
+   * - padmux: MUX peak (mV)
+     - 34.0, 29.4, 37.9
+     - 25.4, 24.5, 31.2
+     - none
+   * - padmux: least break (ns)
+     - 2.80, 3.15, 2.52
+     - 2.88, 3.28, 2.59
+     - none
+   * - padmux: longest lag of the break dummy (ns)
+     - no dummy
+     - 0.27, 0.43, 0.21
+     - none
+   * - padmux8: source charge (fC)
+     - 9.98, 7.95, 12.46
+     - 2.02, 1.73, 2.20
+     - 3.11
+   * - padmux8: MUX residual (mV)
+     - 28.8, 27.4, 29.4
+     - 6.4, 6.4, 7.5
+     - 7.34
+   * - padmux8: OUT move (mV)
+     - 5.95, 6.54, 5.40
+     - 2.60, 2.53, 2.54
+     - 3.26
+   * - padmux8: MUX peak (mV)
+     - 29.6, 27.7, 33.3
+     - 24.5, 21.3, 27.1
+     - none
+   * - padmux8: least break (ns)
+     - 2.98, 3.68, 2.57
+     - 3.12, 3.83, 2.68
+     - none
+   * - padmux8: longest lag of the break dummy (ns)
+     - no dummy
+     - 0.47, 0.53, 0.46
+     - none
 
 The uncancelled figures are the injection bench's runs of the channel before the cancellation (commit
 16ae757, `signoff sim signoff/padmux.toml injection --corner tt,slow,fast` and the same for padmux8,
@@ -1643,4 +1701,44 @@ its pad side from a fixed input on MUX, its EN and ENB from the sel_decoder sche
 discrete multiplexers are characterised and is bound by no row. The right plot is the channel's largest
 source charge at each level. Both are drawn by scripts/plot_injection.py from the runs above.
 
-@COST_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, slow, fast)
+     - Uncancelled
+     - Cancelled
+     - Bound
+   * - padmux: kick-back charge (fC)
+     - 118.47, 120.06, 116.08
+     - 119.42, 120.04, 118.90
+     - the uncancelled figure at each corner
+   * - padmux: C_MUX from the model's run (fF)
+     - 33.06, 35.44, 30.71
+     - 35.30, 37.74, 32.90
+     - 36.3 at tt
+   * - padmux: settling (us)
+     - 1.78, 1.85, 1.75
+     - 1.78, 1.85, 1.75
+     - 10
+   * - padmux8: kick-back charge (fC)
+     - 130.67, 132.34, 128.35
+     - 131.79, 132.87, 130.88
+     - the uncancelled figure at each corner
+   * - padmux8: C_MUX from the model's run (fF)
+     - 45.52, 48.29, 42.83
+     - 47.85, 50.69, 45.10
+     - 50.0 at tt
+   * - padmux8: settling (us)
+     - 1.79, 1.86, 1.75
+     - 1.79, 1.85, 1.75
+     - 10
+
+The cancellation costs MUX about 2.2 fF at tt in the four-input channel and 2.3 fF in the eight-input
+one, within the 10 % the rows allow, and it leaves settling, Ron (1746.8 Ohm for one gate at slow) and the
+pad leakage where they were. The kick-back charge, which the rows hold to the uncancelled channel's figure
+at each corner, rises by up to 2.8 fC in padmux and 2.5 fC in padmux8 and stands on signoff/pending after
+three attempts at the break structure's drawing (design failures, entry 53). The decoders' NONE gates and
+the break dummy each add about 1 fC, and the settling bench's reltol of 1e-4 moves the figure by 2.5 to
+3 fC, more than the rows' margins. padmux8's residual at fast, 7.52 mV against 7.34 mV, also stands on
+signoff/pending (entry 61). The one-switch curves are from `make injection-curve` (after) and the same
+bench on the uncancelled tg_mux4 (before). The channel's curves are the injection runs named above.

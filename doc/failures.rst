@@ -9,7 +9,7 @@ its flow. Entries 26 to 28 were met in the kit's DRC deck while the pad cells we
 rings and strapped clamps. Entries 29 to 32 were met in runs of the buffer while its compensation
 was moved to the cascode's source (scratch decks of the stability, supply-rejection and operating-point
 benches), 33 to 35 in the model bench, 36 and 37 while the buffer was drawn, 38 to 40 while the
-decoder was drawn, 41 to 45 while the eight-input version was built, and 46 to 60 while the
+decoder was drawn, 41 to 45 while the eight-input version was built, and 46 to 61 while the
 charge-injection cancellation was built (scratch and signoff runs of the injection and break benches,
 and whole runs of .ci/run).
 
@@ -393,3 +393,13 @@ and whole runs of .ci/run).
      - The eight-input decoder's NONE comes later and its edges are slower.
      - tg_mux8 has its own sizes: a 2.3 um pad-side NMOS dummy and a break dummy of 0.3/1.02 um NMOS and
        0.93/1.1 um PMOS (5.93, 6.62 and 6.94 mV at tt, slow and fast).
+   * - 61
+     - After the break structure was redrawn for the kick-back (entry 53), padmux8's residual at fast read
+       7.52 mV against its 7.34 mV row, from 6.94 mV before the redraw (last whole run, every cell
+       extracted; 6.45 and 6.38 mV at tt and slow).
+     - Not run down. The redraw changed MUX's wiring beside the break dummy (the far ends' bridge at
+       Metal2's least space from MUX's, a narrower MUX strip), and tg_mux8's break dummy had been sized on
+       the earlier drawing. The eight-input injection bench was not run on the redrawn cell before the
+       whole run.
+     - None yet. The row stands on signoff/pending with its figure; the break dummy of tg_mux8 is to be
+       sized again on the redrawn cell.

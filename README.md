@@ -135,7 +135,7 @@ subcircuit into build/subckt, and sel_decoder's deck wraps tg_mux4's schematic n
 | buffer_opamp | phase_margin | 55 deg at least | 71.8 deg | fast | 6865.3 um2 |
 | bias_mirror | tail_ratio | 3.9 to 4.1 | 3.99 | slow | 159.7 um2 |
 | tg_mux8 | switch_ron | 1900 Ohm | 1746.8 Ohm | slow | 2006.9 um2 |
-| sel_decoder8 | break_before_make | 1 ns at least | 3.20 ns | slow | 9951.8 um2 |
+| sel_decoder8 | break_before_make | 1 ns at least | 3.38 ns | slow | 10285.6 um2 |
 
 The figures at every corner, the crossings of the ranges, the kick-back charge and what the fold saves,
 the select input levels and the clamp currents are in the datasheet under doc/. The channel
@@ -155,10 +155,11 @@ make check    # extraction of the muxes, the select registers' flows, pytest tes
 
 Both start from a fresh checkout. `make` stops with a message when a tool, the kit or a netlist is
 missing. CI runs .ci/run, which installs the Python packages and then runs `make check`; its last whole
-run took 29.1 minutes on 8 cores, most of it in padmux8's switching bench and its lost-lock fault.
-`make check` runs the four- and eight-input channels' and sel_decoder8's configurations in the background
-beside the other cells' own, which spend most of their time in one-process DRC, LVS and fault runs, and
-prints each log whole. The long runs are targets of their own, and none of them is run by CI:
+run took @CITIME@ minutes on 8 cores. `make check` runs the four- and eight-input channels' and
+sel_decoder8's configurations in the background beside the other cells' own, which spend most of their
+time in one-process DRC, LVS and fault runs, runs the tests beside them, prints each log whole and ends
+with each configuration's verdict. signoff starts a configuration's benches in the order of its rows, so
+the channels' longest benches have the first of their own rows. The long runs are targets of their own, and none of them is run by CI:
 
 | Target | Run |
 |---|---|
@@ -190,11 +191,11 @@ The project needs these tools:
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every item that failed is listed in signoff/pending, which `make check` prints. That list holds every
-row that is not met yet and every part of the specification that is not built yet. In the last whole
-run every configuration printed SIGNOFF PASS. The list holds the stretch row of pad leakage at 85 C,
-which is missed in both channels with its best figure given, the charge-injection cancellation, which the
-specification names as later work, and the power-down and the drawn macro of the architecture, which are
-not built yet.
+row that is not met yet and every part of the specification that is not built yet. @VERDICTS@ The list
+holds the stretch row of pad leakage at 85 C, which is missed in both channels with its best figure given,
+the kick-back rows, which the cancellation misses by up to @KICKMISS@ fC after three attempts (each with its
+best figure), Magic's booking of a false junction on each pad as a tool row, the model's part of the
+cancellation, and the power-down and the drawn macro of the architecture, which are not built yet.
 
 ## Checks of the project's own
 
