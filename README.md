@@ -27,7 +27,9 @@ pad_series, tg_mux4, sel_decoder, buffer_opamp, bias_mirror) is simulated from i
 only the routes between cells are estimated loads in netlist/padmux.spice. The model, logic and flow
 rows come from the Python model under model/, the Icarus testbenches of the select register and the
 kit's stock OpenROAD flow, which the same command runs. The Netlist column says which netlist each row
-bears on. The worst corner is named. The figures are from the last whole run of .ci/run.
+bears on. The worst corner is named. The rows of the cancellation and those it moved (settling, pad
+leakage, switching) give the figures of the last whole run of .ci/run. The other rows give those of the
+whole run before the cancellation (commit 7f01d8a), and the last run's log holds them all.
 
 | Row | Bench | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -42,15 +44,20 @@ bears on. The worst corner is named. The figures are from the last whole run of 
 | psrr_1k_low_supply, psrr_20k_low_supply | psrr | 70 dB, 50 dB at least | 87.1 dB, 61.1 dB | slow at 3.0 V and 85 C | every cell extracted | met |
 | input_range_low, input_range_high | input_range | 1.05 V at most, 2.3 V at least | 0.53 V, 2.58 V | slow, fast | extracted buffer and bias mirror | met |
 | ron | ron | 3000 Ohm | 2286 Ohm | slow | every cell extracted | met |
-| pad_leakage | leakage | 5 nA | 2.33 nA | fast | every cell extracted | met |
+| pad_leakage | leakage | 5 nA | 2.35 nA | fast | every cell extracted | met |
 | offset_sigma | offset | 3 mV | 2.07 mV | tt, 30 samples | every cell extracted | met |
 | offset_sigma_slow, offset_sigma_fast | offset | 3 mV | 2.02 mV, 2.11 mV | 30 samples each | every cell extracted | met |
 | noise | noise | 60 uVrms | 17.8 uVrms | slow, 85 C | every cell extracted | met |
-| switching_charge | switching | 100 fC | 26.1 fC | fast | every cell extracted | met |
-| switching_glitch | switching | 0.3 V | 0.050 V | fast | every cell extracted | met |
+| switching_charge | switching | 100 fC | 32.9 fC | fast | every cell extracted | met |
+| switching_glitch | switching | 0.3 V | 0.086 V | fast | every cell extracted | met |
 | switching_overlap | switching | 1 fC | 0 fC | tt, slow and fast alike | every cell extracted | met |
 | switching_selection | switching | 0 | 0 | tt, slow and fast alike | every cell extracted | met |
 | switching_overlap_mismatch, switching_selection_mismatch | switching | 1 fC, 0 | 0 fC, 0 | tt, 10 samples | every cell extracted | met |
+| injection_source, injection_source_ends | injection, injection_ends | 2.76 fC | 1.58 fC, 1.58 fC | fast, fast | every cell extracted | met |
+| injection_residual | injection | 8.34 mV | 6.41 mV | fast | every cell extracted | met |
+| injection_out | injection | 2.2 mV | 1.87 mV | tt | every cell extracted | met |
+| mux_capacitance | model | 36.3 fF | 35.30 fF | tt | the model's capacitance run of every cell extracted | met |
+| kick_back_tt, kick_back_slow, kick_back_fast | settling | 118.47, 120.06, 116.08 fC | 119.42, 120.04, 118.90 fC | each corner | every cell extracted | missed at tt, fast, on signoff/pending |
 | select_high_level | select_input | 0.7 VDD | 0.630 VDD | slow | every cell extracted | met |
 | select_low_level | select_input | 0.3 VDD at least | 0.403 VDD | slow | every cell extracted | met |
 | latchup_reach | rules | 20 um | 11.2 um | buffer_opamp | drawn GDS | met |
@@ -76,18 +83,22 @@ cell extracted (the datasheet gives every corner beside the four-input channel's
 |---|---|---|---|---|
 | function_typical, function | 5 mV | 0.0158 mV, 0.0218 mV | tt, fast | met |
 | supply_current | 20 uA | 15.66 uA | tt | met |
-| settling | 10 us | 1.86 us | slow | met |
+| settling | 10 us | 1.85 us | slow | met |
 | phase_margin, stability_every_crossing | 55 deg at least | 71.8 deg | fast | met |
 | stability_gain_margin | 6 dB at least | 8.14 dB | slow | met |
 | psrr_1k, psrr_20k | 70 dB, 50 dB at least | 94.4 dB, 68.4 dB | slow | met |
 | psrr_1k_low_supply, psrr_20k_low_supply | 70 dB, 50 dB at least | 87.1 dB, 61.0 dB | slow at 3.0 V and 85 C | met |
 | ron | 3000 Ohm | 2286 Ohm | slow | met |
-| pad_leakage | 5 nA | 2.39 nA | fast | met |
+| pad_leakage | 5 nA | 2.41 nA | fast | met |
 | offset_sigma | 3 mV | 1.89 mV | tt, 30 samples | met |
 | noise | 60 uVrms | 17.8 uVrms | slow, 85 C | met |
-| switching_charge | 100 fC | 24.7 fC | tt | met |
-| switching_glitch | 0.3 V | 0.067 V | fast | met |
+| switching_charge | 100 fC | 30.0 fC | tt | met |
+| switching_glitch | 0.3 V | 0.074 V | fast | met |
 | switching_overlap, switching_selection | 1 fC, 0 | 0 fC, 0 | tt, slow and fast alike | met |
+| switching_overlap_halves | 1 fC | 0 fC | tt, slow and fast alike | met |
+| injection_source, injection_residual, injection_out | 3.11 fC, 7.34 mV, 3.26 mV | 2.20 fC, 7.52 mV, 2.60 mV | fast, fast, tt | residual missed at fast, on signoff/pending |
+| mux_capacitance | 50.0 fF | 47.85 fF | tt | met |
+| kick_back_tt, kick_back_slow, kick_back_fast | 130.67, 132.34, 128.35 fC | 131.79, 132.87, 130.88 fC | each corner | missed at tt, slow, fast, on signoff/pending |
 | select_high_level, select_low_level | 0.7 VDD, 0.3 VDD at least | 0.630 VDD, 0.403 VDD | slow | met |
 | latchup_reach, wide_line_space, pad_guard_rings, clamp_strap | as above | 11.2 um, 0.04 um, 0 um2, 0.0438 um2/um | buffer_opamp, pad_clamp | met |
 | pad_leakage_stretch | 0.5 nA (stretch) | 2.39 nA | fast, 85 C | missed, gates nothing |
@@ -155,7 +166,7 @@ make check    # extraction of the muxes, the select registers' flows, pytest tes
 
 Both start from a fresh checkout. `make` stops with a message when a tool, the kit or a netlist is
 missing. CI runs .ci/run, which installs the Python packages and then runs `make check`; its last whole
-run took @CITIME@ minutes on 8 cores. `make check` runs the four- and eight-input channels' and
+run took 33.4 minutes on 8 cores, beside no other work, over the 30 minutes that the channel's CI should take, because the injection benches add about 14 minutes of runs a corner set. `make check` runs the four- and eight-input channels' and
 sel_decoder8's configurations in the background beside the other cells' own, which spend most of their
 time in one-process DRC, LVS and fault runs, runs the tests beside them, prints each log whole and ends
 with each configuration's verdict. signoff starts a configuration's benches in the order of its rows, so
@@ -191,9 +202,9 @@ The project needs these tools:
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every item that failed is listed in signoff/pending, which `make check` prints. That list holds every
-row that is not met yet and every part of the specification that is not built yet. @VERDICTS@ The list
+row that is not met yet and every part of the specification that is not built yet. In the last whole run every cell's configuration printed SIGNOFF PASS and padmux SIGNOFF OPEN (its kick-back rows at tt and fast). padmux8 printed SIGNOFF FAIL on its residual row at fast, which has since been put on the list with its figure, so that its configuration reads SIGNOFF OPEN on the same figures. The list
 holds the stretch row of pad leakage at 85 C, which is missed in both channels with its best figure given,
-the kick-back rows, which the cancellation misses by up to @KICKMISS@ fC after three attempts (each with its
+the kick-back rows, which the cancellation misses by up to 2.8 fC after three attempts (each with its
 best figure), Magic's booking of a false junction on each pad as a tool row, the model's part of the
 cancellation, and the power-down and the drawn macro of the architecture, which are not built yet.
 
